@@ -1,22 +1,30 @@
 # Agrix: build, benches and tests.
+#   make layout  agrix_core's GDS (build/layout/agrix_core.gds) from layout/core.py
 #   make bench   the main bench (dc) at the typical corner, through signoff
 #   make test    what CI runs: build, the whole sign-off on each configuration,
 #                the pending list, then the measurement tests
 # Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
-# (.ci/run makes that environment).
+# (.ci/run makes that environment); PYTHON_EXE, a python with KLayout's module.
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build bench test signoff pending pytest plots clean
+.PHONY: all build layout bench test signoff pending pytest plots clean
 
 all: test
 
-# Nothing is compiled yet: the blocks are hand-written SPICE, read as they are.
-build:
+# The blocks are hand-written SPICE, read as they are; the drawn core's GDS is made
+# here, since signoff judges a layout and makes none.
+build: layout
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+
+# agrix_core drawn with the kit's PCells; also redraws doc/core_layout.png.
+layout:
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/core.py
 
 bench: build
 	signoff sim signoff/agrix.toml dc --corner tt

@@ -8,7 +8,8 @@ loop: loop gain at G by double injection, sense 5 to 50 mV, through the fixture
 * injection (Vx ac 1, Ix ac 0) then current injection (Vx ac 0, Ix ac 1), each
 * written to its own table, loop_<mv>mv_v.dat and loop_<mv>mv_i.dat.
 * bench/meas/loop.py combines them into T(f) and prints pm_deg (least over the
-* points), pm_at_<mv>mv_deg, ugf_hz and ea_gain_db.
+* points), pm_at_<mv>mv_deg, gm_db (least gain margin over the points and their
+* -180 deg crossings), gm_at_<mv>mv_db, ugf_hz and ea_gain_db.
 * The sweep starts at 10 mHz so that the EA's gain, v(GEA) / v(A - B) at the
 * first point, is its DC gain, and ends at 1 GHz, far past the unity gain.
 .include $ROOT/ip/agrix.spice

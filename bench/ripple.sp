@@ -8,8 +8,9 @@ ripple: a 1 MHz, 50 mV ripple on VCC at 50 mV sense, through the fixture
 * sine's start. The time step is capped at 5 ns (200 points a period).
 * Writes ripple.dat: time, v(vcc) (VCC at the DUT's pin), v(out),
 * v(xdut.xtop.xfb.gm) (MP0's gate) and v(xdut.xtop.a) (MP0's source);
-* bench/meas/ripple.py fits each at 1 MHz and prints rejection_db and
-* vcc_to_ga_db.
+* bench/meas/ripple.py prints rejection_db (VCC's tone fitted at 1 MHz against
+* all that moves at OUT, every harmonic included), rejection_fund_db (OUT's
+* fundamental alone) and vcc_to_ga_db.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param iload=5 fr=1meg ar=50m

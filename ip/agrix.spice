@@ -15,15 +15,14 @@ xtop VCC GND RSP RSN OUT IBIAS G G agrix_open
 .subckt agrix_open VCC GND RSP RSN OUT IBIAS GEA GFB
 xcore RSP RSN A B TAIL X1 X2 D1 D2 MID OUT GND agrix_core
 xea   VCC GND X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC agrix_ea
-xfb   VCC GND A GFB OUT IBIAS agrix_fb
+xfb   VCC GND A GFB OUT IBIAS D2 agrix_fb
 xbias VCC GND IBIAS TAIL NBC VCAS VCP agrix_bias
-* Estimated wire loads on the long nets of the schematic (about 0.1 fF/um of
-* metal over field), dropped net by net once a block is drawn and extracted.
-Cw_a   A   GND 40f
-Cw_b   B   GND 40f
+* Estimated wire loads between blocks (about 0.1 fF/um of metal over field). The
+* sense lines A and B and the pair's drains X1/X2 run inside agrix_core, whose
+* extraction carries them (A and B about 87 fF each): their estimates are gone.
+* G, D2, MID and OUT run between blocks, which are not drawn together yet.
 Cw_g   GEA GND 30f
 Cw_d2  D2  GND 20f
-Cw_x2  X2  GND 20f
 Cw_mid MID GND 20f
 Cw_out OUT GND 50f
 .ends agrix_open

@@ -4,22 +4,37 @@
 * comparator (gates only on LS and OUT) integrates the excess of I_S over about
 * 16 uA on VJ, and the follower MNJ then lifts G: the output current limit, a
 * loop of its own with one dominant pole. Nothing leaves A but into OUT.
+* MP0 and MPR share a 10 kOhm source resistor Rd: it degenerates the follower, so
+* the loop's gain at 50 mV (and with it the high-frequency plateau that the EA's
+* cascode compensation leaves) drops by about 7 dB, while the 5 mV end, set by R1,
+* hardly moves.
+* Idle clamp: with no or reversed sense MP0 can't carry the loop's current, and the
+* EA would drive G towards VCC. MNQ, a source follower's copy, holds G just below
+* A (about 0.1 V) by injecting into D2 through MPQ1/MPQ2, which turns MP3 down;
+* so G never rises above A (no p+ on GM forward into the wells on A) and
+* wakes within a few tenths of a volt of its working point.
 * Power order: PGOOD is high only with the bias present and VCC above about
 * 2.4 V. Without it MPOFF ties GM to A (MP0 off), MNOUT holds OUT at GND, and the
 * NMOS switch MNSW cuts GM from the EA's output G, whose devices (MP3c, MP3)
 * would otherwise drag GM, and A with it, into an unpowered VCC. When PGOOD
 * rises, MPSS lets MP0 in slowly (soft start), so OUT rises without overshoot.
-* Ports: VCC GND A G OUT NBL
-.subckt agrix_fb VCC GND A G OUT NBL
+* Ports: VCC GND A G OUT NBL D2
+.subckt agrix_fb VCC GND A G OUT NBL D2
 
 * Output switch: no DC current, so no drop; gate on a filtered PGOOD. W/L 40 keeps
 * it near 1 kOhm at slow_cold (G 1.7 V, gate 3.0 V), far above the loop's poles.
 XMNSW G SWG GM GND sg13_hv_nmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * MP0 and its replica MPR, equal halves (N = 1): W/L 200 each keeps 5 uA a half in
-* weak to moderate inversion (VSD,sat near 0.12 V). Wells on A.
-XMP0 OUT GM A A sg13_hv_pmos w=100u l=0.5u ng=8 m=1 as=22.75p ad=19p ps=128.64u pd=103.04u
-XMPR LS GM A A sg13_hv_pmos w=100u l=0.5u ng=8 m=1 as=22.75p ad=19p ps=128.64u pd=103.04u
+* weak to moderate inversion (VSD,sat near 0.12 V). Wells on A; sources on AS.
+XMP0 OUT GM AS A sg13_hv_pmos w=100u l=0.5u ng=8 m=1 as=22.75p ad=19p ps=128.64u pd=103.04u
+XMPR LS GM AS A sg13_hv_pmos w=100u l=0.5u ng=8 m=1 as=22.75p ad=19p ps=128.64u pd=103.04u
+* Rd: one rppd, w = 1 um, l = 38 um (about 10 kOhm), A to AS. It carries I_S, so
+* it drops 0.1 V at 50 mV: MP0 keeps about 0.2 V of VSD at rail 1.6 V with OUT at
+* 1.25 V. Inside the loop it adds no error: all of I_S still reaches OUT. One
+* resistor, not two units in series: with two, the loop bench's operating point
+* at tt failed to converge (doc/failures.md).
+XRd A AS GND rppd w=1u l=38u b=0 m=1
 * Rs: rsil, about 8 kOhm (TC1 +3100 ppm/K tracks the comparator's n UT ln 4
 * threshold, about 64 mV at 27 C): the limit holds I_S / 2 x Rs at it, I_S near
 * 16 uA (14 uA at slow_cold, 19 uA at fast_hot).
@@ -64,6 +79,22 @@ XMNJ VCC VJ G GND sg13_hv_nmos w=24u l=1u ng=2 m=1 as=4.08p ad=8.16p ps=12.68u p
 * Bias: 1 uA from NBL into a PMOS diode, mirrored 1:1 (tail) and 1:2 (followers).
 XMNL0 PBL NBL GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPL0 PBL PBL VCC VCC sg13_hv_pmos w=10u l=4u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* Idle clamp. MNF follows A from VCC on 4 uA (4 bias units): VK = A - VGS(MNF).
+* MNQ (gate G, source VK, same body as MNF) conducts once G - VK exceeds its own
+* VGS: W/L 16 against MNQ's 8 at about half the current puts the clamp about
+* 0.1 V below A, whatever the rail (both see the same source-bulk voltage). Its
+* current, mirrored 1:1 by MPQ1/MPQ2, flows into D2 and turns MP3 down: a local
+* loop that holds G with only the current needed (at most the 4 uA of MNFB).
+* D2, not X2: X2 has no path for an injected current once the pair has switched
+* to MN1, and the operating point then failed to converge. In operation G sits about 0.5 V below the clamp and
+* MNQ is off. Schematic runs (tt, slow_cold, fast_hot, rails 1.6 and 2.5 V):
+* G - A -0.11 to -0.07 V at -5 mV sense and at most +0.05 V at -50 mV.
+XMNF VCC A VK GND sg13_hv_nmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMNFB VK NBL GND GND sg13_hv_nmos w=8u l=8u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNQ QD G VK GND sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPQ1 QD QD VCC VCC sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPQ2 D2 QD VCC VCC sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PGOOD: high only with the bias present and VCC above about 2.4 V (tt).
 * PGN is pulled up by a long PMOS (0.45 uA) and down by a bias unit (1 uA)

@@ -221,3 +221,132 @@ def test_runs_at_different_frequencies_fail(tmp_path):
     res = run_script(tmp_path)
     assert res.returncode != 0
     assert "different frequencies" in res.stderr
+
+
+# Gain margin
+
+
+def three_pole(f, a0, p1, p2, p3):
+    return a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2) * (1 + 1j * f / p3))
+
+
+def three_pole_gm_db(a0, p1, p2, p3):
+    # the phase is -180 deg where f^2 = p1 p2 + p2 p3 + p3 p1
+    fc = np.sqrt(p1 * p2 + p2 * p3 + p3 * p1)
+    return -20 * np.log10(abs(three_pole(fc, a0, p1, p2, p3)))
+
+
+def test_three_equal_poles_known_margin():
+    # A0 / (1 + s/p)^3 reaches -180 deg at sqrt(3) p, where |T| = A0 / 8
+    gm, n, cond = loop.gain_margin(FREQ, three_pole(FREQ, 4.0, 1e4, 1e4, 1e4))
+    assert gm == pytest.approx(20 * np.log10(2.0), abs=0.02)
+    assert n == 1 and cond == 0
+    # twice the loop gain: 6.02 dB less
+    gm2, _, _ = loop.gain_margin(FREQ, three_pole(FREQ, 8.0 / 3.0, 1e4, 1e4, 1e4))
+    assert gm2 == pytest.approx(20 * np.log10(3.0), abs=0.02)
+
+
+def test_three_unequal_poles_known_margin():
+    a0, p = 1000.0, (100.0, 1e5, 1e6)
+    expect = three_pole_gm_db(a0, *p)
+    assert expect == pytest.approx(20.8, abs=0.1)
+    gm, n, _ = loop.gain_margin(FREQ, three_pole(FREQ, a0, *p))
+    assert gm == pytest.approx(expect, abs=0.02)
+    gm2, _, _ = loop.gain_margin(FREQ, three_pole(FREQ, 2 * a0, *p))
+    assert gm2 == pytest.approx(expect - 20 * np.log10(2.0), abs=0.02)
+
+
+def test_two_poles_and_a_right_half_plane_zero_known_margin():
+    # A0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)): -180 deg where f^2 = p1 p2 + z p1 + z p2
+    a0, p1, p2, z = 1e4, 100.0, 3e6, 1e7
+    t = a0 * (1 - 1j * FREQ / z) / ((1 + 1j * FREQ / p1) * (1 + 1j * FREQ / p2))
+    fc = np.sqrt(p1 * p2 + z * p1 + z * p2)
+    tc = a0 * (1 - 1j * fc / z) / ((1 + 1j * fc / p1) * (1 + 1j * fc / p2))
+    assert abs(np.degrees(np.angle(tc))) == pytest.approx(180.0, abs=1e-6)
+    gm, n, _ = loop.gain_margin(FREQ, t)
+    assert n == 1
+    assert gm == pytest.approx(-20 * np.log10(abs(tc)), abs=0.02)
+    assert gm == pytest.approx(20.0, abs=0.1)
+
+
+def test_gain_margin_of_a_swapped_sign_fails():
+    with pytest.raises(MeasureError, match="negative-feedback"):
+        loop.gain_margin(FREQ, -three_pole(FREQ, 4.0, 1e4, 1e4, 1e4))
+
+
+def piecewise(mag_knots, ph_knots, x_knots):
+    x = np.log10(FREQ)
+    mag = 10 ** (np.interp(x, x_knots, mag_knots) / 20)
+    return mag * np.exp(1j * np.radians(np.interp(x, x_knots, ph_knots)))
+
+
+@pytest.mark.parametrize("mag_knots,expect", [
+    # the phase crosses -180 deg five times: twice with |T| above 1 (28.3 and 21.7 dB:
+    # no margin), then at -17.14, -25 and -31.67 dB: the least margin is the first
+    ([60, 30, 25, 20, 0, -20, -30, -35, -120], 120 / 7),
+    # the same crossings at -25.71, -25 and -15 dB: the least margin is the last
+    ([60, 30, 25, 20, 0, -30, -20, -5, -120], 15.0),
+])
+def test_least_of_several_phase_crossings_either_order(mag_knots, expect):
+    x_knots = [-2, 2, 2.5, 3, 4, 5, 5.5, 6, 9]
+    ph_knots = [-5, -170, -200, -170, -120, -190, -170, -200, -260]
+    gm, n, cond = loop.gain_margin(FREQ, piecewise(mag_knots, ph_knots, x_knots))
+    assert cond == 2 and n == 3
+    assert gm == pytest.approx(expect, abs=0.01)
+
+
+def test_no_phase_crossing_reads_the_sweep_top():
+    # two poles never reach -180 deg: the margin is read at 1 GHz, a lower bound
+    t = two_pole(FREQ, 76.0, 1e6, 3e6)
+    gm, n, _ = loop.gain_margin(FREQ, t)
+    assert n == 0
+    assert gm == pytest.approx(-20 * np.log10(abs(t[-1])), abs=1e-6)
+    assert gm > 100
+
+
+def test_no_phase_crossing_with_too_much_gain_at_the_top_fails():
+    # one pole, swept to 10 MHz only: |T| is -20 dB at the top, no crossing seen
+    f = np.logspace(-2, 7, 9 * 25 + 1)
+    t = 1e4 / (1 + 1j * f / 100.0)
+    with pytest.raises(MeasureError, match="gain margin is unknown"):
+        loop.gain_margin(f, t)
+
+
+def test_no_phase_crossing_with_gain_rising_at_the_top_fails():
+    # |T| falls to -60 dB at 100 MHz and rises to -40 dB at 1 GHz; the phase stays above -180
+    t = piecewise([60, 0, -60, -40], [-5, -120, -150, -160], [-2, 4, 8, 9])
+    with pytest.raises(MeasureError, match="not falling"):
+        loop.gain_margin(FREQ, t)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_least_gain_margin_over_points_in_both_orders(tmp_path, monkeypatch, capsys, worst_first):
+    pts = list(loop.SENSE_MV)
+    worst = pts[0] if worst_first else pts[-1]
+    for mv in pts:
+        a0 = 4.0 if mv == worst else 2.0          # 6.02 dB against 12.04 dB
+        write_point(tmp_path, mv, three_pole(FREQ, a0, 1e4, 1e4, 1e4))
+    out = run_main(tmp_path, monkeypatch, capsys)
+    assert out["gm_db"] == pytest.approx(20 * np.log10(2.0), abs=0.02)
+    assert out[f"gm_at_{worst}mv_db"] == pytest.approx(20 * np.log10(2.0), abs=0.02)
+    other = pts[-1] if worst_first else pts[0]
+    assert out[f"gm_at_{other}mv_db"] == pytest.approx(20 * np.log10(4.0), abs=0.02)
+
+
+def test_script_prints_gain_margin_and_says_where_it_read_it(tmp_path):
+    copy_good(tmp_path)
+    res = run_script(tmp_path)
+    assert res.returncode == 0, res.stderr
+    out = dict(line.split(" = ") for line in res.stdout.splitlines())
+    assert float(out["gm_db"]) > 100
+    assert "read at the sweep's top" in res.stderr
+
+
+def test_script_fails_when_the_gain_margin_is_unknown(tmp_path):
+    copy_good(tmp_path)
+    t = piecewise([60, 0, -60, -40], [-5, -120, -150, -160], [-2, 4, 8, 9])
+    write_point(tmp_path, 20, t)
+    res = run_script(tmp_path)
+    assert res.returncode != 0
+    assert "gain margin is unknown" in res.stderr
+    assert "gm_db" not in res.stdout

@@ -39,11 +39,12 @@ def write_table(path, columns):
 
 
 def bench_like(t, a_vcc=0.05, a_out=0.002, a_gm=1.0e-3, a_a=0.8e-3):
-    """Signals like the bench's: each with its own phase, offset, drift and harmonic."""
+    """Signals like the bench's: each with its own phase, offset, drift and harmonic;
+    OUT carries a 1 mV second harmonic beside its fundamental a_out."""
     return {
         "time": t,
         "v(vcc)": 3.3 + a_vcc * np.sin(W * t),
-        "v(out)": 1.25 + 2e-3 * t / 20e-6 + a_out * np.sin(W * t + 1.0) + 1e-3 * np.sin(2 * W * t),
+        "v(out)": 1.25 + a_out * np.sin(W * t + 1.0) + 1e-3 * np.sin(2 * W * t),
         "v(xdut.xtop.xfb.gm)": 1.17 + a_gm * np.sin(W * t + 0.3) + 2e-4 * np.cos(3 * W * t),
         "v(xdut.xtop.a)": 1.75 - 1e-3 * t / 20e-6 + a_a * np.sin(W * t + 0.1),
     }
@@ -53,9 +54,9 @@ def ga_amplitude(a_gm=1.0e-3, a_a=0.8e-3):
     return abs(a_gm * np.exp(0.3j) - a_a * np.exp(0.1j))
 
 
-def run_script(folder):
+def run_script(folder, *args):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, SCRIPT, *args], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
 
@@ -72,15 +73,63 @@ def test_fit_reads_only_periods_10_to_20():
     assert ripple.amplitude(t, y) == pytest.approx(0.003, rel=1e-3)
 
 
-@pytest.mark.parametrize("a_out,expect_db", [
-    (0.002, 20 * np.log10(0.05 / 0.002)),   # +27.96 dB: OUT's ripple below VCC's
-    (0.1, 20 * np.log10(0.05 / 0.1)),       # -6.02 dB: OUT's ripple above VCC's
+@pytest.mark.parametrize("a_out,expect_db,fund_db", [
+    # OUT's disturbance is its fundamental and the 1 mV second harmonic together
+    (0.002, 20 * np.log10(0.05 / np.hypot(0.002, 1e-3)), 20 * np.log10(0.05 / 0.002)),  # +26.99, +27.96 dB
+    (0.1, 20 * np.log10(0.05 / np.hypot(0.1, 1e-3)), 20 * np.log10(0.05 / 0.1)),        # -6.02 dB
 ])
-def test_rejection_known_ratio(tmp_path, a_out, expect_db):
+def test_rejection_known_ratio(tmp_path, a_out, expect_db, fund_db):
     path = write_table(tmp_path / "ripple.dat", bench_like(time_grid(), a_out=a_out))
     figs = ripple.measure(path)
-    assert figs["rejection_db"] == pytest.approx(expect_db, abs=0.1)
+    assert figs["rejection_db"] == pytest.approx(expect_db, abs=0.02)
+    assert figs["rejection_fund_db"] == pytest.approx(fund_db, abs=0.02)
     assert figs["vcc_to_ga_db"] == pytest.approx(20 * np.log10(ga_amplitude() / 0.05), abs=0.1)
+
+
+def test_distorted_tone_reads_lower_rejection_than_its_fundamental():
+    # 2 mV fundamental, 1.5 mV second, 1 mV third harmonic and a 0.5 mV tone at
+    # 2.5 MHz: sqrt(2^2 + 1.5^2 + 1^2 + 0.5^2) = 2.7386 mV against 2 mV alone
+    t = time_grid()
+    out = (0.9 + 2e-3 * np.sin(W * t + 0.2) + 1.5e-3 * np.sin(2 * W * t + 1.1)
+           + 1e-3 * np.cos(3 * W * t) + 0.5e-3 * np.sin(2.5 * W * t))
+    assert ripple.disturbance(t, out) == pytest.approx(2.7386e-3, rel=2e-3)
+    assert ripple.amplitude(t, out) == pytest.approx(2e-3, rel=2e-3)
+
+
+def test_a_drift_counts_as_disturbance():
+    # 1 mV of linear drift over the stretch: sqrt(2) x 1 mV / sqrt(12) = 0.408 mV
+    t = time_grid()
+    assert ripple.disturbance(t, 0.5 + 1e-3 * (t - 10e-6) / 10e-6) == pytest.approx(0.40825e-3, rel=2e-3)
+
+
+def test_other_frequency_and_stretch(tmp_path):
+    # the 100 kHz bench: periods 2 to 6 of a 100 kHz tone in a 60 us run
+    f = 100e3
+    t = time_grid(stop=60e-6)
+    w = 2 * np.pi * f
+    cols = {"time": t, "v(vcc)": 3.3 + 0.05 * np.sin(w * t),
+            "v(out)": 1.25 + 2e-3 * np.sin(w * t + 0.5) + 2e-3 * np.sin(3 * w * t),
+            "v(xdut.xtop.xfb.gm)": 1.17 + 1e-3 * np.sin(w * t), "v(xdut.xtop.a)": np.full_like(t, 1.75)}
+    path = write_table(tmp_path / "ripple.dat", cols)
+    figs = ripple.measure(path, f, 2, 6)
+    assert figs["rejection_db"] == pytest.approx(20 * np.log10(0.05 / np.hypot(2e-3, 2e-3)), abs=0.02)
+    assert figs["rejection_fund_db"] == pytest.approx(20 * np.log10(0.05 / 2e-3), abs=0.02)
+    assert figs["vcc_to_ga_db"] == pytest.approx(20 * np.log10(1e-3 / 0.05), abs=0.02)
+    # the same table read as a 1 MHz run: VCC is no tone there
+    with pytest.raises(MeasureError, match="no clean tone|no test"):
+        ripple.measure(path)
+
+
+@pytest.mark.parametrize("argv", [["1e6"], ["1e6", "10"], ["abc", "2", "6"], ["1e6", "2.5", "6"],
+                                  ["1e6", "6", "2"], ["-1e6", "2", "6"], ["1e6", "2", "6", "7"]])
+def test_bad_arguments_fail(argv):
+    with pytest.raises(MeasureError):
+        ripple.arguments(argv)
+
+
+def test_arguments_known():
+    assert ripple.arguments([]) == (1e6, 10, 20)
+    assert ripple.arguments(["10e6", "50", "70"]) == (10e6, 50, 70)
 
 
 def test_vcc_to_ga_is_the_difference_not_either_node(tmp_path):
@@ -129,5 +178,16 @@ def test_script_prints_and_fails(tmp_path):
     r = run_script(tmp_path)
     assert r.returncode == 0, r.stderr
     figs = dict(line.split(" = ") for line in r.stdout.splitlines())
-    assert float(figs["rejection_db"]) == pytest.approx(27.96, abs=0.1)
+    assert float(figs["rejection_db"]) == pytest.approx(26.99, abs=0.02)
+    assert float(figs["rejection_fund_db"]) == pytest.approx(27.96, abs=0.02)
     assert float(figs["vcc_to_ga_db"]) == pytest.approx(-45.41, abs=0.1)
+
+
+def test_script_with_arguments(tmp_path):
+    write_table(tmp_path / "ripple.dat", bench_like(time_grid()))
+    r = run_script(tmp_path, "1e6", "12", "18")
+    assert r.returncode == 0, r.stderr
+    r = run_script(tmp_path, "1e6", "12")
+    assert r.returncode != 0 and "rejection_db" not in r.stdout
+    r = run_script(tmp_path, "1e6", "12", "30")
+    assert r.returncode != 0 and "the fit needs" in r.stderr

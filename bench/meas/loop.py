@@ -31,9 +31,25 @@ highest, else the measurement fails. Where |T| crosses 1 several times, the
 phase margin is the least over all crossings and the unity-gain frequency is
 the last (highest) crossing; the count is reported on stderr.
 
+Gain margin: at each phase crossing, where the phase (unwrapped as above)
+passes -180 deg (or -180 deg less or more a whole turn: T real and negative)
+with |T| below 1, the margin is -20 log10 |T| there (log |T| and the phase
+interpolated linearly in log f between the samples on either side). The gain
+margin of a sense point is the least over its crossings. A crossing where |T|
+is 1 or more (a loop that is stable only conditionally) is no margin and is
+reported on stderr.
+With no such crossing in the sweep, the sweep alone does not show the margin.
+It is then read at the sweep's top, -20 log10 |T(f_top)|, a lower bound for a
+crossing beyond the sweep as long as |T| keeps falling; and that reading stands
+only if |T| at the top is at most NO_CROSSING_MAX_DB (far below any limit a
+row sets) and lower than anywhere else in the sweep's last decade. Otherwise
+the measurement fails: missing data never reads as a margin.
+
 Prints:
     pm_deg           least phase margin over the sense points (the row)
     pm_at_<mv>mv_deg the phase margin at each sense point
+    gm_db            least gain margin over the sense points
+    gm_at_<mv>mv_db  the gain margin at each sense point
     ugf_hz           highest unity-gain frequency over the sense points (the
                      fastest loop; 50 mV in this design)
     ea_gain_db       the error amplifier's gain v(GEA) / v(A - B) at the lowest
@@ -49,6 +65,7 @@ from wrdata import MeasureError, emit, read_table, run_dir
 
 SENSE_MV = (5, 10, 20, 30, 40, 50)
 VECS = ("v(gfb)", "v(gea)", "i(vx)", "v(xdut.a)", "v(xdut.b)")
+NO_CROSSING_MAX_DB = -30.0   # |T| at the sweep's top that a missing phase crossing needs
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -92,6 +109,50 @@ def margin(f, t):
     return ugfs[-1], min(pms), len(idx)
 
 
+def gain_margin(f, t):
+    """Return (gm_db, crossings, conditional) of a loop gain t sampled at f.
+
+    crossings: the phase crossings with |T| below 1 (0 when the margin is read at
+    the sweep's top); conditional: those with |T| of 1 or more, which give no margin.
+    Checks f and t as margin() does.
+    """
+    margin(f, t)
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    mag = np.log10(np.abs(t))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    x = np.log10(f)
+    gms, conditional = [], 0
+    for k in range(f.size - 1):
+        p0, p1 = phase[k], phase[k + 1]
+        if p0 == p1:
+            continue
+        lo, hi = min(p0, p1), max(p0, p1)
+        # the levels 180 + 360 m in [lo, hi), each crossed once between k and k + 1
+        m_first = int(np.ceil((lo - 180.0) / 360.0))
+        m_last = int(np.ceil((hi - 180.0) / 360.0)) - 1
+        for m in range(m_first, m_last + 1):
+            w = (180.0 + 360.0 * m - p0) / (p1 - p0)
+            mc = mag[k] + w * (mag[k + 1] - mag[k])
+            if mc < 0:
+                gms.append(-20.0 * mc)
+            else:
+                conditional += 1
+    if gms:
+        return min(gms), len(gms), conditional
+    top_db = 20.0 * mag[-1]
+    last = x >= x[-1] - 1.0
+    if top_db > NO_CROSSING_MAX_DB:
+        raise MeasureError(
+            f"loop gain: no phase crossing with |T| below 1 up to {f[-1]:.3g} Hz, and |T| there "
+            f"is {top_db:.1f} dB, not below {NO_CROSSING_MAX_DB:g} dB: the gain margin is unknown")
+    if np.count_nonzero(last) < 2 or np.any(mag[last][:-1] <= mag[-1]):
+        raise MeasureError(
+            f"loop gain: no phase crossing with |T| below 1 up to {f[-1]:.3g} Hz, and |T| is not "
+            "falling at the sweep's top: the gain margin is unknown")
+    return -top_db, 0, conditional
+
+
 def read_point(folder, mv):
     """Read the two tables of one sense point; return f, T and the EA gain."""
     tv = read_table(os.path.join(folder, f"loop_{mv}mv_v.dat"), ["frequency"], VECS, min_rows=3)
@@ -109,17 +170,26 @@ def read_point(folder, mv):
 
 def main():
     folder = run_dir()
-    pms, ugfs, eas = {}, {}, {}
+    pms, ugfs, eas, gms = {}, {}, {}, {}
     for mv in SENSE_MV:
         f, t, ea_db = read_point(folder, mv)
         ugf, pm, n = margin(f, t)
         if n > 1:
             print(f"loop at {mv} mV: |T| crosses 1 {n} times; least margin, last crossing",
                   file=sys.stderr)
-        pms[mv], ugfs[mv], eas[mv] = pm, ugf, ea_db
+        gm, nph, cond = gain_margin(f, t)
+        if nph == 0:
+            print(f"loop at {mv} mV: no phase crossing up to {f[-1]:.3g} Hz; gain margin "
+                  "read at the sweep's top (a lower bound)", file=sys.stderr)
+        if cond:
+            print(f"loop at {mv} mV: {cond} phase crossings with |T| of 1 or more", file=sys.stderr)
+        pms[mv], ugfs[mv], eas[mv], gms[mv] = pm, ugf, ea_db, gm
     emit("pm_deg", min(pms.values()))
     for mv in SENSE_MV:
         emit(f"pm_at_{mv}mv_deg", pms[mv])
+    emit("gm_db", min(gms.values()))
+    for mv in SENSE_MV:
+        emit(f"gm_at_{mv}mv_db", gms[mv])
     emit("ugf_hz", max(ugfs.values()))
     emit("ea_gain_db", min(eas.values()))
 

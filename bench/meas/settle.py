@@ -1,24 +1,33 @@
-"""Settling time of Agrix's output after a 10 to 40 mV sense step.
+"""Settling time of Agrix's output after a 10 to 40 mV sense step and back.
 
-bench/settle.sp steps I_LOAD (100 ns edge) and writes settle.dat with the
-columns time, v(out) and vsense (the shunt's own voltage).
+bench/settle.sp steps I_LOAD up (100 ns edge, MP0 turning up) and, 30 us later,
+down again (MP0 turning down), and writes settle.dat with the columns time,
+v(out) and vsense (the shunt's own voltage).
 
-The edge: vsense is flat, ramps linearly and is flat again. Its 10 % and 90 %
-crossings t10 and t90 give the ramp's start, t0 = t10 - (t90 - t10) / 8.
+The edges: vsense is flat, ramps linearly up, is flat, ramps down and is flat
+again. It must cross the level halfway between its least and largest values
+exactly twice, up and then down; the run is split halfway between those two
+crossings, the rising edge in the first part and the falling one in the second.
+In each part, the edge's 10 % and 90 % crossings t10 and t90 give the ramp's
+start, t0 = t10 - (t90 - t10) / 8.
 
-The step of OUT: its initial value is the mean over INITIAL_S before t0, its
-final value the mean over the last FINAL_S of the run, and the step is their
-difference. The band is +-BAND of the step around the final value. The settling
-time is from t0 until OUT last leaves the band (the crossing interpolated
-between the samples on either side). OUT must stay inside the band over the
-whole final stretch, and move the same way as vsense, or the measurement fails.
+The step of OUT at each edge: its initial value is the mean over INITIAL_S
+before t0, its final value the mean over the last FINAL_S before the next edge
+(the rising edge) or before the end of the run (the falling edge), and the step
+is their difference. The band is +-BAND of the step around the final value. The
+settling time is from t0 until OUT last leaves the band (the crossing
+interpolated between the samples on either side). OUT must stay inside the band
+over the whole final stretch, and move the same way as vsense, or the
+measurement fails.
 
 Prints:
-    settle_us       the settling time to 1 %, in us
-    overshoot_pct   OUT's furthest excursion past its final value, in the
-                    step's direction, as a percentage of the step (0 if none)
+    settle_us           the settling time to 1 % after the rising edge, in us
+    overshoot_pct       OUT's furthest excursion past its final value after the
+                        rising edge, in the step's direction, as a percentage of
+                        the step (0 if none)
+    settle_fall_us      the same settling time after the falling edge
+    overshoot_fall_pct  the same overshoot after the falling edge
 """
-
 
 import numpy as np
 
@@ -84,16 +93,38 @@ def settle(t, y, t0, band=BAND, initial_s=INITIAL_S, final_s=FINAL_S):
     return tc - t0, overshoot, step
 
 
-def measure(path):
-    """Return {'settle_us', 'overshoot_pct'} from a settle table."""
-    d = read_table(path, ["time", "v(out)", "vsense"], min_rows=10)
-    t = d["time"]
-    t0 = edge_start(t, d["vsense"])
-    ts, over, step = settle(t, d["v(out)"], t0)
-    if np.sign(step) != np.sign(d["vsense"][-1] - d["vsense"][0]):
-        raise MeasureError("settle: OUT steps against the sense voltage")
-    return {"settle_us": ts * 1e6, "overshoot_pct": over * 100.0}
+def split_edges(t, vs):
+    """Return the index that splits vs between its rising and its falling edge."""
+    lo, hi = float(np.min(vs)), float(np.max(vs))
+    if hi - lo <= 1e-6 * max(abs(lo), abs(hi), 1e-12):
+        raise MeasureError("vsense: no step")
+    above = vs >= 0.5 * (lo + hi)
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    if idx.size != 2 or above[idx[0]] or not above[idx[1]]:
+        raise MeasureError(
+            f"vsense crosses its mid level {idx.size} times; one rising edge and then "
+            "one falling edge are needed")
+    tsplit = 0.5 * (t[idx[0]] + t[idx[1] + 1])
+    return int(np.searchsorted(t, tsplit))
 
+
+def measure(path):
+    """Return the four figures of a settle table, in print order."""
+    d = read_table(path, ["time", "v(out)", "vsense"], min_rows=10)
+    t, y, vs = d["time"], d["v(out)"], d["vsense"]
+    t, y = waveform(t, y, "settle")
+    k = split_edges(t, vs)
+    t0r = edge_start(t[:k], vs[:k])
+    t0f = edge_start(t[k:], vs[k:])
+    rise = t < t0f
+    ts_r, over_r, step_r = settle(t[rise], y[rise], t0r)
+    ts_f, over_f, step_f = settle(t[k:], y[k:], t0f)
+    if step_r <= 0:
+        raise MeasureError("settle: OUT steps against the sense voltage on the rising edge")
+    if step_f >= 0:
+        raise MeasureError("settle: OUT steps against the sense voltage on the falling edge")
+    return {"settle_us": ts_r * 1e6, "overshoot_pct": over_r * 100.0,
+            "settle_fall_us": ts_f * 1e6, "overshoot_fall_pct": over_f * 100.0}
 
 if __name__ == "__main__":
     run_post("settle", measure, TABLE)

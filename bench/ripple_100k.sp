@@ -1,0 +1,30 @@
+ripple_100k: a 100 kHz, 50 mV ripple on VCC at 50 mV sense, through the fixture
+* As bench/ripple.sp at 100 kHz. I_LOAD holds 5 A (50 mV across the 10 mOhm
+* shunt); the rail source is vcm + 10 mOhm x 5 A, so the shunt's supply side sits
+* at the rail {vcm}. The supply source Vsup carries {vdd} plus a 50 mV, 100 kHz
+* sine from t = 0; the fixture's 1 Ohm feeds VCC.
+* The transient starts from the operating point (the sine at zero phase there);
+* the first 2 periods (20 us) let the loop and the slow nodes settle on the sine's
+* start, periods 2 to 6 are measured. The time step is capped at 20 ns (500
+* points a period, and 50 over the loop's 1 us settling).
+* Writes ripple.dat: time, v(vcc) (VCC at the DUT's pin), v(out),
+* v(xdut.xtop.xfb.gm) (MP0's gate) and v(xdut.xtop.a) (MP0's source);
+* bench/meas/ripple.py (100e3 2 6) prints rejection_db (VCC's tone against all
+* that moves at OUT), rejection_fund_db and vcc_to_ga_db.
+.include $ROOT/ip/agrix.spice
+.include $ROOT/bench/fixture.spice
+.param iload=5 fr=100k ar=50m
+Vrail RAIL 0 {vcm+0.01*iload}
+Iload LOAD 0 {iload}
+Vsup VSUP 0 SIN({vdd} {ar} {fr} 0 0 0)
+Ibias VCC IBIAS 1u
+xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
+xdut VCC 0 RSP RSN OUT IBIAS agrix
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.a)
+tran 20n 60u 0 20n
+wrdata ripple.dat v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.a)
+.endc
+.end

@@ -90,9 +90,9 @@ on signoff/pending, as it is now.
 ## Tree
 
 - ip/: the blocks, hand-written SPICE, one a file; ip/agrix.spice is the top level.
-- bench/: the ngspice decks (dc, cmrr, ripple, settle, loop, iq, cmstep, powerup,
-  overdrive), their shared fixture (bench/fixture.spice) and the Python measurements of
-  the post scripts (bench/meas/).
+- bench/: the ngspice decks (dc, cmrr, ripple, ripple_100k, ripple_10m, settle, loop,
+  iq, cmstep, powerup, overdrive, railramp, wake, reverse), their shared fixture
+  (bench/fixture.spice) and the Python measurements of the post scripts (bench/meas/).
 - signoff/: agrix.toml (kind models), the locked agrix.limits.toml, pending.
 - tests/: pytest tests of the measurements, their cases, and the planted faults.
 - doc/: datasheet, review table, failures, the second review's cases.
