@@ -12,11 +12,14 @@ The gain is ROUT / R1 with R1 = 5 kOhm, so every 50 Ohm of metal and vias in ser
 with R1 between RSP and the tap at A costs 1 % of gain; the wiring budget is 0.1 %,
 5 Ohm. An extraction of capacitance alone ("c") adds no series resistance, so the
 gain_error row and the core's ROUT / R1 ratio row would read the ideal ratio from a
-layout that is 1 % low. Rule for the drawn core (not drawn yet; listed in
-signoff/pending under core_layout): the extracted netlist that judges gain_error and
-the ratio row carries the wire and via resistance of the R1, R2 and ROUT paths, by an
-extraction with resistance, or else by resistances computed from the drawn paths and
-added to the netlist; one that carries none fails.
+layout that is 1 % low. The drawn core (layout/core.py) answers it by construction,
+with the extraction kept at capacitance: MN1's gate taps A at R1's own heads (a Kelvin
+tap, so the strap that carries MP0's current is outside the gain), and the straps
+that do carry I_S (RSP to R1, OUT through the ROUT units to GND) are wide, with via
+arrays where they change layer. layout/core.py prints each strap's resistance from
+its drawn size and the kit's sheet and via resistances: 0.61 Ohm in R1's path and
+6.0 Ohm in ROUT's, a wiring gain error of -0.007 % against the 0.1 % budget
+(doc/review.md).
 
 2. With the rail up and VCC at 0 V, MPOFF drags A into VCC through MP3c
 ------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 Reads what `signoff sim signoff/agrix.toml loop|settle --corner tt` left in
 build/signoff/agrix.sim.BENCH/spec/BENCH/tt_vcm_1.6/ and writes
 doc/loop_tt.png (loop gain at 5 and 50 mV sense) and doc/settle_tt.png (the 10 to
-40 mV step). The PNGs are generated files: this script is their source.
+40 mV step and the step back to 10 mV). The PNGs are generated files: this script is their source.
 """
 
 import os
@@ -44,7 +44,7 @@ def loop_plot(path):
     ax1.set_xlim(1e2, 1e8)
     ax1.set_ylim(-60, 100)
     ax1.legend()
-    ax1.set_title("Agrix loop gain at G, tt, rail 1.6 V (schematic, bench/loop.sp)")
+    ax1.set_title("Agrix loop gain at G, tt, rail 1.6 V (extracted core, bench/loop.sp)")
     fig.tight_layout()
     fig.savefig(path, dpi=80)
 
@@ -57,7 +57,7 @@ def settle_plot(path):
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
     ax.legend()
-    ax.set_title("10 to 40 mV step, tt, rail 1.6 V (schematic, bench/settle.sp)")
+    ax.set_title("Steps 10 to 40 to 10 mV, tt, rail 1.6 V (extracted core)", fontsize=10)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
 

@@ -22,28 +22,38 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
 - Left open: Cb is now a quarter of MID's gate capacitance, not the half that the
   review of the plan asked for (DR7); see F2.
 
-## F2. The loop's gain margin is about 5 dB; MID and D2 ring after a rail step
+## F2. The loop's gain margin was about 5 dB; MID and D2 rang after a rail step
 
 - Seen: bench/loop.sp (Tian's double injection) on the first cut: phase margin
   59 to 64 deg at 50 mV (row: 50 deg), but |T| stays flat near -5.5 dB from 3 to
   10 MHz while its phase passes -180 deg near 6 MHz: gain margin 4.2 to 6.9 dB over
-  the three corners. bench/cmstep.sp: MID and D2 ring at 5 to 6 MHz with a decay
+  the three corners. bench/cmstep.sp: MID and D2 rang at 5 to 6 MHz with a decay
   ratio of 30 to 43 %.
-- Cause: the indirect (cascode) compensation. The pair's current at X2 splits between
-  the cascode MN2c and Cc; above gm(MN2c)/(2 pi Cc), about 3 MHz, part of it reaches
-  G straight through Cc, and the local loop G - Cc - X2 - MN2c - D2 - MP3 - G has a
-  second pole at D2, which carries MP3's 2.6 pF of gate. Moving Cc from X2 to ground
-  (a test only) removed the flat stretch. Rz, a larger Cc, a capacitor at G, a larger
-  Cb and a doubled pair current (tested) did not raise the margin above 7 dB; a
-  smaller MP3 (W/L kept, L = 2 um) raised it to 8.6 dB but cost 0.46 to 0.87 mV of
-  systematic offset.
-- After F1's fix (VCAS held to TAIL by 3 pF) the rail step no longer rings: cmstep
-  overshoot of MID and D2 is 7 to 8 % at all three corners (direct ngspice runs of
-  bench/cmstep.sp). The gain margin stays 4.2 to 6.5 dB at 50 mV.
-- Status: the gain margin is open (no row holds it; doc/review.md lists it under
-  DR4). The way out is the plan's: loads and MP3 small, in strong inversion or
-  degenerated, so that D2's capacitance drops; it needs the slow_cold headroom
-  budget redone first.
+- Cause, as found by splitting the loop's tables (v(GEA) / v(A - B) and
+  v(A - B) / v(GFB) at 50 mV, tt): above about 3 MHz the EA's gain G / (A - B) stops
+  falling and sits near 0 dB, with its phase still turning. Cc then ties G to X2,
+  and X2 moves with the pair's current over the cascode's 1 / gm (0.8 of A - B at
+  5 MHz): a path from A straight to G, of the wrong sign, that the indirect
+  compensation leaves at high frequency. Its size is about gm1 / gm(MN2c), near 1
+  for two devices in weak inversion at the same current; the loop's plateau is that
+  times the follower's gain MP0 / R1, 0.55 at 50 mV: -5.5 dB.
+- Attempts (own runs of bench/loop.sp, tt, 50 mV; gain margin against 5.2 dB):
+  1. Around the EA: 2 or 4 pF from G to ground 4.8 / 3.8 dB (worse); Rz 30 kOhm
+     6.4 dB (phase margin -12 deg); the cascodes three times wider 6.4 dB; MP3 at
+     8u/2u 6.6 dB; loads and MP3 at L = 3 um (area and C(D2) a quarter) 5.0 dB;
+     2 uA more through each cascode 6.9 dB; 10 pF from A to B 6.7 dB (phase
+     margin 58 deg). None reaches 10 dB: D2's pole was not the limit.
+  2. The follower: MP0 and MPR get a common source resistor Rd (A to AS). The
+     follower's gain at 50 mV falls from 0.55 to about 0.25 while the 5 mV end, set
+     by R1, hardly moves: 10.0 dB with 5 kOhm, 13.0 dB with 10 kOhm.
+  3. Kept: Rd = 10 kOhm and Cc cut from 4.7 to 1.6 pF, which brings the unity gain
+     at 50 mV back to 0.7 to 0.9 MHz (0.4 MHz at 5 mV). The step edges, the
+     moving rail and VCC ripple at 10 MHz all gained (F11, doc/review.md R13 to R15).
+- After: signoff/agrix.toml's loop_gain_margin row (at least 10 dB), least 12.0 dB
+  (slow_cold, rail 2.5 V) over the three corners and both rails, phase margin least
+  68.7 deg, extracted core (signoff run of 2026-12-23). MID and D2 overshoot 8 to
+  16 % after the rail step (rows at 25 %). A planted fault that bypasses Rd
+  (tests/faults/rd_bypassed.patch) is caught by that row.
 
 ## F3. The step measurement read a wiggle on a recovery as ringing
 
@@ -109,3 +119,81 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
 - Seen: with the rail up and VCC at 0 V, a copy with MNSW replaced by a short drew
   42 to 63 uA into RSP (A through MPOFF to G, then through MP3c and MP3 into VCC).
 - Fix: kept MNSW; powerup prints irsp_off_ua: 1.5 to 10 nA over the corners.
+
+## F8. The idle clamp's first forms
+
+- Seen: with no or reversed sense MP0 cannot carry the loop's current and the EA
+  drove G to 2.05 to 3.37 V; at -50 mV sense 8.4 uA then flowed from VCC through MP3,
+  MP3c, MNSW and the p+ drains of MPOFF and MPSS (GM - A 0.6 V, wells on A) into A
+  and out of RSP. Waking from 0 to 40 mV took up to 7.1 us.
+- Attempts (own runs of bench/reverse.sp-like and wake decks):
+  1. An NMOS follower VK = A - VGS and a PMOS from G to ground with its gate on VK:
+     at -50 mV the EA's stage 2 sourced 40 uA into it and G still rose 0.61 V above
+     A (tt). At fast_hot it sat too low instead: MP0 leaked and OUT read 66 to
+     206 mV at zero sense.
+  2. A PMOS follower above G and a PMOS with its gate on A, injecting into X2: right
+     at tt, but its source must rise to A + VSG, which VCC 3.0 V and rail 2.5 V do
+     not allow: G rose to 2.8 V at slow_cold.
+  3. Kept: two NMOS of the same body, MNF (gate A) and MNQ (gate G), both sourced
+     on VK, MNQ's current mirrored into D2: G held 0.07 to 0.11 V below A at -5 mV
+     and at most 0.05 V above it at -50 mV, every corner and rail.
+- Its injection went first into X2: the operating point at tt, rail 2.5 V, 30 mV then
+  failed (gmin and source stepping), and ngspice's transient fallback left the soft
+  start half charged (PG2 at 1.04 V) and OUT at 0 V. Once the pair has switched to
+  MN1, X2 has no path for an injected current; D2 always has one. Into D2, the
+  operating points converge.
+- Rd as two rppd units in series: the loop bench's operating point at 20 mV, tt,
+  rail 1.6 V failed; as one rppd (w = 1 um, l = 38 um) it converges at every point.
+
+## F9. Systematic offset over the budget at fast_hot
+
+- Seen: dc (no mismatch) at fast_hot: vos -0.18 mV at rail 1.6 V and -0.23 mV at
+  2.5 V against the plan's 0.2 mV; -0.46 mV, with a gain error of 0.19 %, at the
+  crossing ff, 105 C, VCC 3.0 V, rail 2.5 V.
+- Cause: the pair's current must equal the sink MN4 (4 units), since MP3, a copy of
+  the loads, carries the pair's current. 1 % between them is about 0.08 mV of input
+  offset (own run: MN4 1 % wider moved vos by +0.083 mV). The tail units sat at
+  TAIL's VDS (0.8 to 1.7 V, with the rail), MN4 at about 0.3 V; and the VCAS diode's
+  1 uA, which leaves the pair's share, came from MPVC, which at VCC 3.0 V, rail
+  2.5 V, ff 105 C had 0.16 V left and lost current.
+- Fix: a cascode MNTC (gate NBC, like MN4c) under TAIL, so the tail units see MN4's
+  VDS; the VCAS diode at 0.25 uA (MPVC a quarter of MPB0, MNCD at W/L 1/16) and
+  matched by a quarter unit in the tail (same W, 4 x L; a narrow unit at W/4 left
+  +0.12 mV).
+- After: offset_systematic, at most 0.08 mV (fast_hot, rail 1.6 V) over the three
+  corners and both rails; +0.04 mV and a gain error of 0.014 % at ff, 105 C, VCC
+  3.0 V, rail 2.5 V (own run).
+
+## F10. A moving rail reached OUT
+
+- Seen: a 0.9 V rail ramp at 30 mV sense moved OUT by 23.5 mV (tt) over 20 us, by
+  0.49 V over 1 us and by 1.3 V over a 100 ns edge.
+- Cause: the rail moves A, B and G together, but the pair's tail, and with it X1 and
+  X2, follows at only about 0.83 of the rate (the pair's body effect). G - X2 must
+  then change and Cc, which integrates it, needs an input error of about
+  Cc (1 - 0.83) dV/dt / gm1: 0.38 mV at 45 mV/us (own run, probes on A, B and the
+  resistor currents: A - B moved by -0.43 mV, G - A by 0.8 mV).
+- Attempts (bench/railramp.sp, both ramp directions, 20 us):
+  1. Cc 4.7 -> 1.6 pF (with Rd, F2): 11 mV at tt up, 15.3 mV at fast_hot down.
+  2. Capacitance at B to balance A's: the error grew by 5.6 mV per pF (own run): the
+     wells on A were not the cause.
+  3. Kept: Cr + Rr, Cc's twin, from B to X1: B follows the rail as G does, so X1
+     receives the current that X2 does and the pair sees a common-mode step. 7.3 mV
+     at fast_hot, 5.6 mV at tt (signoff sim of bench/railramp.sp, extracted core,
+     2026-12-23); the 1 us ramp 97 to 119 mV, the 100 ns edge 0.40 to 0.46 V. It
+     costs about 2 dB of 1 MHz ripple rejection (B is free of the VCC ripple that G
+     carries): 23.0 dB worst against 25.2 dB.
+
+## F11. The loads-on-D1 fault is no longer caught
+
+- Seen: `signoff run signoff/agrix.toml --only faults` (2026-12-23): with the PMOS
+  loads' gates on D1, no ripple item failed. Own runs with the fault: 1 MHz ripple
+  rejection 21.8 dB worst (fast_hot, rail 2.5 V; 23.0 dB without it), 10 MHz and
+  100 kHz ripple, CMRR (111 dB), gain margin (11.1 dB) and the rail-step overshoot
+  of MID and D2 (2 % and 11 %) all within their rows.
+- Cause: with MP0 degenerated by Rd (F2) the loop carries less of G's ripple to A, and
+  the slip that made D2 follow VCC less closely now costs 1.2 dB, not the 5 to 7 dB
+  it did.
+- Status: the fault stays in signoff/agrix.toml as it was; its miss is listed in
+  signoff/pending. No row was loosened or aimed elsewhere to catch it. The new output
+  stage has its own planted fault (Rd bypassed), which the gain-margin row catches.
