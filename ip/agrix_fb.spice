@@ -89,11 +89,17 @@ XMPL0 PBL PBL VCC VCC sg13_hv_pmos w=10u l=4u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u
 * D2, not X2: X2 has no path for an injected current once the pair has switched
 * to MN1, and the operating point then failed to converge. In operation G sits about 0.5 V below the clamp and
 * MNQ is off. Schematic runs (tt, slow_cold, fast_hot, rails 1.6 and 2.5 V):
-* G - A -0.11 to -0.07 V at -5 mV sense and at most +0.05 V at -50 mV.
+* G - A about -0.03 V at -5 mV sense and at most +0.07 V at -50 mV.
 XMNF VCC A VK GND sg13_hv_nmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMNFB VK NBL GND GND sg13_hv_nmos w=8u l=8u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNQ QD G VK GND sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPQ1 QD QD VCC VCC sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* XRq1/XRq2 (1.2 MOhm, rhigh) hold QD at VCC while MNQ is off, so MPQ2 is firmly off
+* and QD is no node that only leakage defines: without them the operating point
+* failed to converge in some runs (doc/failures.md F8). The clamp then starts to
+* inject once MNQ carries about 0.5 uA, which lifts its level by some 40 mV.
+XRq1 VCC rqm GND rhigh w=0.5u l=185u b=0 m=1
+XRq2 rqm QD GND rhigh w=0.5u l=185u b=0 m=1
 XMPQ2 D2 QD VCC VCC sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PGOOD: high only with the bias present and VCC above about 2.4 V (tt).

@@ -143,7 +143,14 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   MN1, X2 has no path for an injected current; D2 always has one. Into D2, the
   operating points converge.
 - Rd as two rppd units in series: the loop bench's operating point at 20 mV, tt,
-  rail 1.6 V failed; as one rppd (w = 1 um, l = 38 um) it converges at every point.
+  rail 1.6 V failed; as one rppd (w = 1 um, l = 38 um) it converged there.
+- The crossings run (doc/crossings.md) then found one more: dc at fs, 0 C, VCC 3.0 V,
+  rail 2.5 V, mismatch sample 29, 45 mV: the operating point failed and the
+  transient fallback left OUT at 0 V (err_mv 1125). The clamp's mirror node QD was
+  defined only by leakage while MNQ is off. A 1.2 MOhm rhigh pair from VCC to QD
+  holds it at VCC: that run and the earlier failing loop run (two Rd units) then
+  converge by Newton. It moves the clamp up by about 40 mV: G - A about -0.03 V at
+  -5 mV and at most +0.07 V at -50 mV (own runs of the reverse deck).
 
 ## F9. Systematic offset over the budget at fast_hot
 
