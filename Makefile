@@ -3,6 +3,8 @@
 #   make bench   the main bench (dc) at the typical corner, through signoff
 #   make test    what CI runs: build, the whole sign-off on each configuration,
 #                the pending list, then the measurement tests
+#   make crossings  outside CI: the plan's crossings (bench/crossings.toml), each
+#                block's benches once there, recorded in doc/crossings.md
 # Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
 # (.ci/run makes that environment); PYTHON_EXE, a python with KLayout's module.
 
@@ -11,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout bench test signoff pending pytest plots clean
+.PHONY: all build layout bench test signoff pending pytest plots crossings clean
 
 all: test
 
@@ -57,3 +59,9 @@ plots: build
 	signoff sim signoff/agrix.toml loop --corner tt
 	signoff sim signoff/agrix.toml settle --corner tt
 	$(PYTHON) doc/plots.py
+
+# The plan's crossings, outside CI: one `signoff sim` of the benches at each corner of
+# bench/crossings.toml, at most 2 ngspice runs at once; writes doc/crossings.md and
+# fails while a row is missed or unread there.
+crossings: build
+	$(PYTHON) bench/crossings.py

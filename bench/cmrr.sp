@@ -16,16 +16,20 @@ Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xdut VCC 0 RSP RSN OUT IBIAS agrix
+* Each point is solved twice, as in bench/dc.sp (doc/failures.md F8).
 .control
 let errv = vector(3)
+op
 op
 let errv[0] = v(out)/25 - (v(xfix.rtop) - v(load))
 alterparam rail = 1.6
 reset
 op
+op
 let errv[1] = v(out)/25 - (v(xfix.rtop) - v(load))
 alterparam rail = 2.5
 reset
+op
 op
 let errv[2] = v(out)/25 - (v(xfix.rtop) - v(load))
 let span = vecmax(errv) - vecmin(errv)

@@ -13,6 +13,10 @@ Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xdut VCC 0 RSP RSN OUT IBIAS agrix
+* Each point is solved twice. Where Newton from zero fails, ngspice falls back to a
+* short transient that can leave the soft start half charged (OUT near 0 V); the
+* second op starts Newton from there and reaches the one DC state, while after a
+* good first op it changes nothing (doc/failures.md F8).
 .control
 let vsv = vector(5)
 let vov = vector(5)
@@ -20,6 +24,7 @@ let k = 0
 foreach il 0.5 1.0 3.0 4.5 5.0
   alterparam iload = $il
   reset
+  op
   op
   let vsv[k] = v(xfix.rtop) - v(load)
   let vov[k] = v(out)

@@ -151,6 +151,20 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   holds it at VCC: that run and the earlier failing loop run (two Rd units) then
   converge by Newton. It moves the clamp up by about 40 mV: G - A about -0.03 V at
   -5 mV and at most +0.07 V at -50 mV (own runs of the reverse deck).
+- Still one more (dc, ss, 105 C, VCC 3.0 V, res wcs, sample 18, 45 mV): Newton from
+  zero failed with the singular-matrix warnings on the long ROUT chain of the
+  extracted core. ngspice's rshunt = 1e14 (100 TOhm from each node to ground, about
+  30 fA at 3 V; err_mv moves by 5 uV at the output) makes every failing case above
+  converge without gmin or source stepping, with or without the QD resistors. It is
+  in the [spice] options of signoff/agrix.toml and signoff/core.toml; the QD
+  resistors stay, since a node that leakage alone defines is poor design anyway.
+- Even so, a run of the crossings' dc bench at ss, 105 C, VCC 3.0 V (30 mismatch
+  samples) failed Newton from zero at 45 mV in three samples, and in each only
+  there: any small change to the circuit (the clamp, the soft start, the limit, Rd
+  as an ideal resistor) made that sample converge, so no one part is to blame. A
+  second op right after the first, starting Newton from the fallback's state,
+  reaches the DC state (OUT 1.1326 V, as the same point reached from 50 mV). bench/dc.sp
+  and bench/cmrr.sp solve each point twice.
 
 ## F9. Systematic offset over the budget at fast_hot
 
