@@ -1,5 +1,6 @@
 * agrix_fb: the feedback PMOS and what guards it.
-* MP0 (gate GM, source A, n-well on A) pulls I_S = Vsense / R1 out of A into OUT.
+* MP0 (gate GM, source AS, Rd from A; n-well on A) pulls I_S = Vsense / R1 out of
+* A into OUT.
 * Half of it is a replica MPR whose current returns to OUT through Rs; a
 * comparator (gates only on LS and OUT) integrates the excess of I_S over about
 * 16 uA on VJ, and the follower MNJ then lifts G: the output current limit, a
@@ -10,7 +11,7 @@
 * hardly moves.
 * Idle clamp: with no or reversed sense MP0 can't carry the loop's current, and the
 * EA would drive G towards VCC. MNQ, a source follower's copy, holds G just below
-* A (about 0.1 V) by injecting into D2 through MPQ1/MPQ2, which turns MP3 down;
+* A (a few tens of mV) by injecting into D2 through MPQ1/MPQ2, which turns MP3 down;
 * so G never rises above A (no p+ on GM forward into the wells on A) and
 * wakes within a few tenths of a volt of its working point.
 * Power order: PGOOD is high only with the bias present and VCC above about
@@ -82,13 +83,13 @@ XMPL0 PBL PBL VCC VCC sg13_hv_pmos w=10u l=4u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u
 
 * Idle clamp. MNF follows A from VCC on 4 uA (4 bias units): VK = A - VGS(MNF).
 * MNQ (gate G, source VK, same body as MNF) conducts once G - VK exceeds its own
-* VGS: W/L 16 against MNQ's 8 at about half the current puts the clamp about
-* 0.1 V below A, whatever the rail (both see the same source-bulk voltage). Its
+* VGS: W/L 16 against MNQ's 8 at about half the current puts the clamp a few
+* tens of mV below A, whatever the rail (both see the same source-bulk voltage). Its
 * current, mirrored 1:1 by MPQ1/MPQ2, flows into D2 and turns MP3 down: a local
 * loop that holds G with only the current needed (at most the 4 uA of MNFB).
 * D2, not X2: X2 has no path for an injected current once the pair has switched
-* to MN1, and the operating point then failed to converge. In operation G sits about 0.5 V below the clamp and
-* MNQ is off. Schematic runs (tt, slow_cold, fast_hot, rails 1.6 and 2.5 V):
+* to MN1, and the operating point then failed to converge. In operation G sits
+* about 0.5 V below the clamp and MNQ is off. Schematic runs (tt, slow_cold, fast_hot, rails 1.6 and 2.5 V):
 * G - A about -0.03 V at -5 mV sense and at most +0.07 V at -50 mV.
 XMNF VCC A VK GND sg13_hv_nmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMNFB VK NBL GND GND sg13_hv_nmos w=8u l=8u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
