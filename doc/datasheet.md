@@ -26,16 +26,16 @@ Worst over tt, slow_cold (ss, VCC 3.0 V, 0 C) and fast_hot (ff, VCC 3.6 V, 105 C
 both rail ends; the results table in README.md gives each row with its run.
 
 - Transfer error 2.9 mV at the output (fast_hot); gain error 0.070 %; systematic
-  offset at most 0.08 mV, 1.15 mV in the worst of 30 mismatch samples (tt).
+  offset at most 0.06 mV, 1.15 mV in the worst of 30 mismatch samples (tt).
 - CMRR 105 dB. VCC ripple at OUT: 23.0 dB below VCC at 1 MHz, 40.7 dB at 100 kHz,
   27.9 dB at 10 MHz.
-- Settling to 1 %: 1.68 us rising (10 to 40 mV), 1.73 us falling (40 to 10 mV), 1.91 us
-  from no load (0 to 40 mV); 0 to 5 mV reaches 90 % in 2.3 to 2.9 us.
+- Settling to 1 %: 1.68 us rising (10 to 40 mV), 1.73 us falling (40 to 10 mV), 1.92 us
+  from no load (0 to 40 mV); 0 to 5 mV reaches 90 % in 2.8 to 3.3 us.
 - Loop: phase margin at least 68.7 deg, gain margin at least 12.0 dB, unity gain 0.36
   to 0.92 MHz from 5 to 50 mV (tt, own runs of bench/loop.sp).
 - A moving rail, 0.9 V at 30 mV sense: OUT within 7.3 mV of 25 x Vsense for a 20 us
   ramp; 97 to 119 mV for a 1 us ramp; 0.40 to 0.46 V for a 100 ns edge.
-- Reversed sense (-5 and -50 mV): no current out of RSP, OUT at most 4.4 mV (fast_hot).
+- Reversed sense (-5 and -50 mV): no current out of RSP, OUT at most 1.1 mV (fast_hot).
 - Current limit with OUT shorted to GND: 14.1 to 18.8 uA; recovery from a 500 mV
   overdrive within 3.5 us.
 
@@ -44,7 +44,7 @@ doc/crossings.md. Not yet characterised: noise, the model.
 
 Known limits: on a falling VCC, between about rail + 0.5 V and the undervoltage lockout
 (2.4 V at tt), and on a VCC ramp after the rail, OUT rises above 25 x Vsense for a few
-us (up to 183 mV over it). At zero sense OUT rests at up to about 18 mV at fast_hot
+us (up to 183 mV over it). At zero sense OUT rests at up to about 3 mV at fast_hot
 (MP0's leakage below the idle clamp; own run, schematic core); the function is specified from 5 mV.
 
 ## Curves
