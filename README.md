@@ -43,8 +43,8 @@ IBIAS), which the benches include. agrix_core is drawn by layout/core.py
 
 ## Results
 
-From `signoff run signoff/agrix.toml` of 2026-12-23 (the same figures as its benches'
-`signoff sim` runs of that day) over the corners tt (VCC 3.3 V, 27 C), slow_cold (ss,
+From `signoff run signoff/agrix.toml` of 2026-12-23 (CI on a clean clone of commit
+8f268a1; the circuit is that of the crossings' commit 1df2b14) over the corners tt (VCC 3.3 V, 27 C), slow_cold (ss,
 3.0 V, 0 C, res/cap wcs) and fast_hot (ff, 3.6 V, 105 C, res/cap bcs), rails 1.6 and
 2.5 V where a row sweeps them. Every figure is **extracted** in the sense that
 agrix_core, which holds the gain's resistors and the input pair, is simulated from its
@@ -54,21 +54,22 @@ schematics' transistors with estimated wire loads between blocks (not drawn yet)
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| transfer error, 5 to 50 mV (function_tt, function) | <= 51.25 mV | 0.80 / 0.74 mV | 2.88 mV (fast_hot, 1.6 V) | met |
-| gain error, slope 10 to 45 mV, magnitude | <= 1.0 % (stretch 0.5 %) | 0.015 / 0.013 % | 0.070 % (fast_hot, 1.6 V) | met, extracted core |
-| input offset, 30 fixed-seed samples (tt) | <= 2.0 mV | 1.15 mV (worst sample) | | met |
+| transfer error, 5 to 50 mV (function_tt, function) | <= 51.25 mV | 0.80 / 0.74 mV | 1.43 mV (fast_hot, 1.6 V) | met |
+| gain error, slope 10 to 45 mV, magnitude | <= 1.0 % (stretch 0.5 %) | 0.015 / 0.013 % | 0.022 % (fast_hot, 1.6 V) | met, extracted core |
+| input offset, 30 fixed-seed samples (tt) | <= 2.0 mV | 1.17 mV (worst sample) | | met |
 | DC CMRR, rail 1.6 to 2.5 V | >= 66 dB | 112.6 dB | 105.2 dB (slow_cold) | met |
-| ripple rejection, 1 MHz on VCC, 50 mV | >= 20 dB | 24.0 / 23.7 dB | 23.0 dB (fast_hot, 2.5 V) | met, extracted core |
+| ripple rejection, 1 MHz on VCC, 50 mV | >= 20 dB | 24.0 / 23.6 dB | 23.0 dB (fast_hot, 2.5 V) | met, extracted core |
 | settling, 10 to 40 mV step, 1 % | <= 5 us | 1.56 / 1.55 us | 1.68 us (slow_cold, 2.5 V) | met, extracted core |
 | phase margin, least over 5 to 50 mV | >= 50 deg | 70.3 / 68.7 deg | 68.7 deg (tt, 2.5 V) | met |
 | VCC quiescent current, bias included | <= 40 uA (tt) | 21.2 uA | | met |
 | model against transistors at 30 mV | <= 2 mV | | | not built (pending) |
 | own: gain margin, least over 5 to 50 mV | >= 10 dB | 12.7 / 12.3 dB | 12.0 dB (slow_cold, 2.5 V) | met |
 | own: systematic offset, no mismatch | <= 0.2 mV | 0.032 / 0.030 mV | 0.058 mV (fast_hot, 1.6 V) | met |
-| own: offset, 3 sigma of the 30 samples (stretch) | within 1.0 mV | -1.79 to +1.47 mV | | missed (stretch; the pair's own sigma is 0.45 mV) |
+| own: at ff, 105 C, VCC 3.0 V, rail 2.5 V: systematic offset; current limit | <= 0.2 mV; 13 to 20 uA | | 0.024 mV; 19.1 uA | met |
+| own: offset, 3 sigma of the 30 samples (stretch) | within 1.0 mV | -1.80 to +1.47 mV | | missed (stretch; the pair's own sigma is 0.45 mV) |
 | own: settling of the falling edge, 40 to 10 mV | <= 5 us | 1.63 / 1.61 us | 1.73 us (slow_cold, 2.5 V) | met |
 | own: waking, 0 to 40 mV, 1 % | <= 5 us | 1.79 / 1.77 us | 1.92 us (slow_cold, 2.5 V) | met |
-| own: ripple at 100 kHz / 10 MHz | >= 20 dB | 40.8 / 28.5 dB | 40.7 / 27.9 dB | met |
+| own: ripple at 100 kHz / 10 MHz | >= 20 dB | 40.8 / 28.4 dB (1.6 V) | 40.6 / 27.8 dB | met |
 | own: rail ramp 0.9 V in 20 us, OUT's deviation | <= 12.5 mV | 5.6 mV | 7.3 mV (fast_hot) | met |
 | own: reversed sense -5 / -50 mV: current out of RSP, GM - A, OUT | 0.5 uA, 0.3 V, 10 mV | 0 uA, 0.067 V, 0.002 mV | 0 uA, 0.072 V, 1.06 mV (fast_hot) | met |
 | own: current limit, OUT at GND, 500 mV | 13 to 20 uA | 15.8 / 16.2 uA | 14.1 to 18.8 uA | met |

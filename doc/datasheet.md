@@ -25,10 +25,10 @@ Operating range: VCC 3.0 to 3.6 V, 0 to 105 C, rail 1.6 to 2.5 V, load 2 pF.
 Worst over tt, slow_cold (ss, VCC 3.0 V, 0 C) and fast_hot (ff, VCC 3.6 V, 105 C) and
 both rail ends; the results table in README.md gives each row with its run.
 
-- Transfer error 2.9 mV at the output (fast_hot); gain error 0.070 %; systematic
-  offset at most 0.06 mV, 1.15 mV in the worst of 30 mismatch samples (tt).
-- CMRR 105 dB. VCC ripple at OUT: 23.0 dB below VCC at 1 MHz, 40.7 dB at 100 kHz,
-  27.9 dB at 10 MHz.
+- Transfer error 1.4 mV at the output (fast_hot); gain error 0.022 %; systematic
+  offset at most 0.06 mV, 1.17 mV in the worst of 30 mismatch samples (tt).
+- CMRR 105 dB. VCC ripple at OUT: 23.0 dB below VCC at 1 MHz, 40.6 dB at 100 kHz,
+  27.8 dB at 10 MHz.
 - Settling to 1 %: 1.68 us rising (10 to 40 mV), 1.73 us falling (40 to 10 mV), 1.92 us
   from no load (0 to 40 mV); 0 to 5 mV reaches 90 % in 2.8 to 3.3 us.
 - Loop: phase margin at least 68.7 deg, gain margin at least 12.0 dB, unity gain 0.36

@@ -11,9 +11,9 @@ circuit. The failures and attempts behind them are in doc/failures.md.
 
 | id | finding | shown by | figure at tt | status |
 |---|---|---|---|---|
-| DR1 | Cc to D2 carries VCC ripple into MP0's gate | bench/ripple.sp: rejection_db (the whole disturbance at OUT, harmonics included) at 50 mV, every corner, both rails | 24.0 / 23.7 dB; worst 23.0 dB (fast_hot, 2.5 V) | met (row 20 dB). Cc + Rz go from G to X2. vcc_to_ga_db is now -33 dB: with Rd (R11) G - A no longer maps one to one onto MP0's current, so it is printed but is no proxy for OUT any more |
+| DR1 | Cc to D2 carries VCC ripple into MP0's gate | bench/ripple.sp: rejection_db (the whole disturbance at OUT, harmonics included) at 50 mV, every corner, both rails | 24.0 / 23.6 dB; worst 23.0 dB (fast_hot, 2.5 V) | met (row 20 dB). Cc + Rz go from G to X2. vcc_to_ga_db is now -33 dB: with Rd (R11) G - A no longer maps one to one onto MP0's current, so it is printed but is no proxy for OUT any more |
 | DR2 | CMRR is set by the EA's gain | bench/cmrr.sp (cmrr_db), bench/loop.sp (ea_gain_db) | CMRR 112.6 dB | met (row 66 dB: 105.2 dB worst, slow_cold) |
-| DR3 | systematic offset from MP3's VSD | bench/dc.sp without mismatch: offset_systematic (R12); offset row over 30 samples | vos +0.032 / +0.030 mV; worst sample 1.15 mV | met: at most 0.058 mV (fast_hot, 1.6 V) against 0.2 mV, after the tail was matched to MN4 (F9) |
+| DR3 | systematic offset from MP3's VSD | bench/dc.sp without mismatch: offset_systematic (R12); offset row over 30 samples | vos +0.032 / +0.030 mV; worst sample 1.17 mV | met: at most 0.058 mV (fast_hot, 1.6 V) against 0.2 mV, after the tail was matched to MN4 (F9) |
 | DR4 | the second pole from MP3's gate | bench/loop.sp: pm_deg, gm_db, ugf_hz over 5 to 50 mV | phase margin 70.3 / 68.7 deg, gain margin 12.7 / 12.3 dB | met; see R11 |
 | DR5 | the current limit at a low rail, and its bias | bench/overdrive.sp: is_lim_ua with OUT at GND, recover_us on the normal load | 15.8 / 16.2 uA; recovery 3.1 / 3.2 us | met at the three corners (14.1 to 18.8 uA, rows 13 to 20 uA) and at ff, 105 C, VCC 3.0 V, rail 2.5 V (19.1 uA, once 21.3 uA; now the row current_limit_hot_low_supply) |
 | DR6 | nothing held MP0 off without VCC or the bias | bench/powerup.sp: out_max_v, irsp_off_ua, out_over_mv, err_final_mv | OUT 2.3 / 2.9 mV unpowered; RSP 1.8 / 2.3 nA at VCC 0 V; OUT 183 / 148 mV above 25 x Vsense in the power orders | unpowered: met (60 mV worst, fast_hot, 1.6 V, a VCC dip; row 0.1 V). Overshoot: missed, pending (F5) |
@@ -22,10 +22,10 @@ circuit. The failures and attempts behind them are in doc/failures.md.
 | DR9 | the corners miss the fastest and slowest loop and the least headroom | doc/crossings.md (`make crossings`, commit 1df2b14): dc, cmrr, loop, settle, ripple, overdrive and powerup at ten crossings, 30 mismatch samples each | phase margin at the fastest loop (ff, 0 C, res/cap bcs) 65.3 deg (row 60 deg) | every row met at every crossing but power_order_overshoot (pending, up to 973 mV) and the stretch offset_3sigma. The crossing ff, 105 C, VCC 3.0 V, rail 2.5 V, once missed (offset -0.46 mV, limit 21.3 uA), is now two rows at fast_hot with vdd 3.0 V |
 | DR10 | stage-1 gain and the pair's headroom | bench/dc.sp and bench/loop.sp at slow_cold; crossings fs, sf | slow_cold: err 0.57 / 0.37 mV, phase margin 71.6 / 70.1 deg; the cascodes keep 0.37 V of VDS and the pair 0.27 V at rail 2.5 V (own operating point) | met at slow_cold; fs and sf in doc/crossings.md |
 | R11 | the gain margin was 4 to 6.5 dB: the EA's gain stops falling above 3 MHz (Cc ties G to X2, which moves with the pair) | bench/loop.sp: gm_db, the least margin over the sense points and phase crossings; row loop_gain_margin (10 dB) | 12.7 / 12.3 dB | met: least 12.0 dB (slow_cold, 2.5 V); phase margin least 68.7 deg. Rd (10 kOhm) degenerates MP0, Cc 4.7 -> 1.6 pF (F2). Planted fault tests/faults/rd_bypassed.patch caught by the row |
-| R12 | systematic offset at every corner; the offset samples' spread | offset_systematic (0.2 mV) at every corner and rail; offset_3sigma, a stretch row (statistic 3sigma, 1.0 mV) | +0.032 / +0.030 mV; 3sigma band -1.79 to +1.47 mV | offset_systematic met (0.058 mV worst, fast_hot, 1.6 V; 0.024 mV at ff, 105 C, VCC 3.0 V, rail 2.5 V, now a row). offset_3sigma missed (stretch, gates nothing): the pair alone gives sigma 0.45 mV (7 mV um / sqrt(240 um2) a half, two halves a side), so 3 sigma is 1.35 mV before the loads; only a larger pair, a change of the drawn core, would reach it |
+| R12 | systematic offset at every corner; the offset samples' spread | offset_systematic (0.2 mV) at every corner and rail; offset_3sigma, a stretch row (statistic 3sigma, 1.0 mV) | +0.032 / +0.030 mV; 3sigma band -1.80 to +1.47 mV | offset_systematic met (0.058 mV worst, fast_hot, 1.6 V; 0.024 mV at ff, 105 C, VCC 3.0 V, rail 2.5 V, now a row). offset_3sigma missed (stretch, gates nothing): the pair alone gives sigma 0.45 mV (7 mV um / sqrt(240 um2) a half, two halves a side), so 3 sigma is 1.35 mV before the loads; only a larger pair, a change of the drawn core, would reach it |
 | R13 | the falling edge was not measured | bench/settle.sp steps 10 -> 40 -> 10 mV; settle_fall_us; row settle_fall (5 us) | 1.63 / 1.61 us (rise 1.56 / 1.55 us) | met: 1.73 us worst (slow_cold, 2.5 V) |
 | R14 | a moving rail reaches OUT | bench/railramp.sp: the rail 1.6 -> 2.5 -> 1.6 V at 30 mV, ramps of 20 us, 1 us and 100 ns; row rail_ramp (20 us ramp, 12.5 mV) | 5.6 mV; 1 us: 97 mV; 100 ns: 0.41 V | met: 7.3 mV worst (fast_hot). Cc smaller, and Cc's twin Cr from B to X1 (F10). The 1 us and 100 ns figures are the datasheet's |
-| R15 | VCC ripple above and below 1 MHz | bench/ripple_100k.sp, bench/ripple_10m.sp; rows ripple_100k, ripple_10m (20 dB); ripple.py counts every harmonic | 100 kHz 40.8 / 41.7 dB; 10 MHz 28.5 / 27.9 dB | met: 100 kHz 40.7 dB, 10 MHz 27.9 dB worst. At slow_cold, rail 2.5 V the 100 kHz harmonics now cost 1.3 dB (46.4 against 47.7 dB for the fundamental alone); MPVC keeps 0.21 V there |
+| R15 | VCC ripple above and below 1 MHz | bench/ripple_100k.sp, bench/ripple_10m.sp; rows ripple_100k, ripple_10m (20 dB); ripple.py counts every harmonic | 100 kHz 40.8 / 41.7 dB; 10 MHz 28.4 / 27.8 dB | met: 100 kHz 40.6 dB, 10 MHz 27.8 dB worst. At slow_cold, rail 2.5 V the 100 kHz harmonics now cost 1.3 dB (46.4 against 47.7 dB for the fundamental alone); MPVC keeps 0.21 V there |
 | R16 | waking from no load took up to 7.1 us | bench/wake.sp: 0 -> 40 mV to 1 % (wake_us), 0 -> 5 mV to 90 % (wake5_t90_us); row settle_wake (5 us) | 1.79 / 1.77 us; 0 -> 5 mV 2.8 us | met: 1.92 us worst (slow_cold, 2.5 V). The idle clamp holds G 0.09 to 0.38 V below A at zero sense (F8) |
 | R17 | reversed sense drove current out of RSP through forward-biased junctions | bench/reverse.sp at -5 and -50 mV: irsp_out_ua, gma_v, out_mv; rows reverse_rsp_current (0.5 uA), reverse_gm_a (0.3 V), reverse_out (10 mV) | 0 uA; GM - A 0.067 V; OUT 0.002 mV | met: GM - A at most 0.072 V, OUT at most 1.1 mV (fast_hot), no current out of RSP. The same idle clamp (F8) |
 
