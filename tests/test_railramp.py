@@ -14,6 +14,7 @@ import pytest
 
 import railramp
 from wrdata import MeasureError
+from tables import write_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -54,16 +55,6 @@ def out_with(heights, static=STATIC, tau=0.5e-6):
     for (start, length), h in zip(RAMPS, heights):
         y = y + bump(start, length, h, tau)
     return y
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    with open(path, "w") as f:
-        f.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
-        for row in data:
-            f.write(" " + " ".join(f"{x:.8e} " for x in row) + "\n")
-    return str(path)
 
 
 def run_script(folder):

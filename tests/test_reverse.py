@@ -10,6 +10,7 @@ import pytest
 
 import reverse
 from wrdata import MeasureError
+from tables import write_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -21,16 +22,6 @@ T = np.arange(0.0, 200e-6 + 1e-12, 20e-9)
 def settling(final, start=0.0, tau=5e-6, t0=15e-6):
     """From start to final with tau after t0 (the power-up's end)."""
     return final + (start - final) * np.exp(-np.clip(T - t0, 0.0, None) / tau)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    with open(path, "w") as f:
-        f.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
-        for row in data:
-            f.write(" " + " ".join(f"{x:.8e} " for x in row) + "\n")
-    return str(path)
 
 
 def write_point(folder, mv, out, gma, irsp, t=T):

@@ -9,6 +9,7 @@ import pytest
 
 import ripple
 from wrdata import MeasureError
+from tables import write_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -25,17 +26,6 @@ def time_grid(stop=20e-6, seed=2):
     t = np.concatenate([[0.0], np.cumsum(dt)])
     t = t[t < stop]
     return np.append(t, stop)
-
-
-def write_table(path, columns):
-    """Write a table as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    with open(path, "w") as f:
-        f.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
-        for row in data:
-            f.write(" " + " ".join(f"{x:.8e} " for x in row) + "\n")
-    return str(path)
 
 
 def bench_like(t, a_vcc=0.05, a_out=0.002, a_gm=1.0e-3, a_a=0.8e-3):

@@ -9,6 +9,7 @@ import pytest
 
 import settle
 from wrdata import MeasureError
+from tables import write_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -47,17 +48,6 @@ def out_up_and_down(t, tau_rise, tau_fall, y0=0.25, y1=1.0):
 
 def triangle(t, centre, height, half_width):
     return height * np.clip(1.0 - np.abs(t - centre) / half_width, 0.0, None)
-
-
-def write_table(path, columns):
-    """Write a table as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    with open(path, "w") as f:
-        f.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
-        for row in data:
-            f.write(" " + " ".join(f"{x:.8e} " for x in row) + "\n")
-    return str(path)
 
 
 def run_script(folder):

@@ -10,6 +10,7 @@ import pytest
 
 import wake
 from wrdata import MeasureError
+from tables import write_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -35,16 +36,6 @@ def delayed(t, final, delay, tau, initial=0.0):
     """OUT resting at initial, then a first-order rise to final from T0 + delay."""
     u = np.clip(t - T0 - delay, 0.0, None)
     return initial + (final - initial) * (1.0 - np.exp(-u / tau))
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    with open(path, "w") as f:
-        f.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
-        for row in data:
-            f.write(" " + " ".join(f"{x:.8e} " for x in row) + "\n")
-    return str(path)
 
 
 def write_run(folder, d40=(3e-6, 0.5e-6), d5=(20e-6, 2e-6), out40=None, out5=None):

@@ -27,7 +27,7 @@ Prints, in mV:
 
 import numpy as np
 
-from wrdata import MeasureError, read_table, run_post, waveform
+from wrdata import MeasureError, crossings, read_table, run_post, waveform
 
 TABLE = "railramp.dat"
 GAIN = 25.0
@@ -39,28 +39,20 @@ SETTLED_S = 5e-6       # e is judged settled over the window's last stretch
 BAND_V = 0.5e-3        # +-0.5 mV around e's mean there
 
 
-def _crossings(t, y, level):
-    """All times at which y crosses level, interpolated, with their direction (+1 up)."""
-    above = y >= level
-    idx = np.nonzero(above[:-1] != above[1:])[0]
-    times = t[idx] + (level - y[idx]) / (y[idx + 1] - y[idx]) * (t[idx + 1] - t[idx])
-    return times, np.where(above[idx + 1], 1, -1)
-
-
 def ramps(t, rail):
     """[(start, length, direction)] of every ramp of rail, in order."""
     lo, hi = float(np.min(rail)), float(np.max(rail))
     if hi - lo < MIN_SWING_V:
         raise MeasureError(f"railramp: the rail swings {hi - lo:.3g} V, no ramp")
-    mids, dirs = _crossings(t, rail, 0.5 * (lo + hi))
+    mids, dirs = crossings(t, rail, 0.5 * (lo + hi))
     cuts = np.concatenate(([t[0]], 0.5 * (mids[:-1] + mids[1:]), [t[-1]]))
     found = []
     for k, (tm, d) in enumerate(zip(mids, dirs)):
         part = (t >= cuts[k]) & (t <= cuts[k + 1])
         tp, yp = t[part], rail[part]
         a, b = (lo, hi) if d > 0 else (hi, lo)
-        t10s, _ = _crossings(tp, yp, a + 0.1 * (b - a))
-        t90s, _ = _crossings(tp, yp, a + 0.9 * (b - a))
+        t10s, _ = crossings(tp, yp, a + 0.1 * (b - a))
+        t90s, _ = crossings(tp, yp, a + 0.9 * (b - a))
         if t10s.size != 1 or t90s.size != 1 or not t10s[0] < tm < t90s[0]:
             raise MeasureError(f"railramp: the ramp through {tm * 1e6:.4g} us is no clean edge")
         length = (t90s[0] - t10s[0]) / 0.8

@@ -31,7 +31,7 @@ Prints:
 
 import numpy as np
 
-from wrdata import MeasureError, read_table, run_post, waveform
+from wrdata import MeasureError, crossings, read_table, run_post, waveform
 
 TABLE = "settle.dat"
 BAND = 0.01        # +-1 % of the step
@@ -41,12 +41,8 @@ FINAL_S = 5e-6     # OUT's final value: mean over this span at the end of the ru
 
 def _crossing(t, y, level):
     """First time at which y crosses level, interpolated; None if it never does."""
-    above = y >= level
-    idx = np.nonzero(above[:-1] != above[1:])[0]
-    if idx.size == 0:
-        return None
-    k = idx[0]
-    return t[k] + (level - y[k]) / (y[k + 1] - y[k]) * (t[k + 1] - t[k])
+    times, _ = crossings(t, y, level)
+    return times[0] if times.size else None
 
 
 def edge_start(t, vs):

@@ -91,3 +91,11 @@ def run_post(label, measure, table):
             emit(name, value)
     except MeasureError as exc:
         sys.exit(f"{label}: {exc}")
+
+
+def crossings(t, y, level):
+    """Every time at which y crosses level, interpolated, and its direction (+1 up)."""
+    above = y >= level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    times = t[idx] + (level - y[idx]) / (y[idx + 1] - y[idx]) * (t[idx + 1] - t[idx])
+    return times, np.where(above[idx + 1], 1, -1)
