@@ -1,16 +1,17 @@
 dc: transfer at 5, 10, 30, 45 and 50 mV sense, through the fixture
 * Vsense is the shunt's own voltage. The rail source is set to vcm + 10 mOhm x I_LOAD,
-* so the shunt's supply side sits at the rail {vcm} at every point.
+* so the shunt's supply side sits at the rail {vcm} at every point. The bias source
+* is {ibias} (1 uA; the bias-range rows run it at 0.7 and 1.3 uA).
 * Prints err_mv (worst |Vout - 25 Vsense|), gain_error_pct (|slope - 25| / 25 from
 * 10 to 45 mV, a magnitude) with its sign in gain_error_signed_pct, vos_mv (input
 * offset from the same two points) and vos_abs_mv, and vout at each point.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
-.param iload=0.5
+.param iload=0.5 ibias=1u
 Vrail RAIL 0 {vcm+0.01*iload}
 Iload LOAD 0 {iload}
 Vsup VSUP 0 {vdd}
-Ibias VCC IBIAS 1u
+Ibias VCC IBIAS {ibias}
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xdut VCC 0 RSP RSN OUT IBIAS agrix
 * Each point is solved twice. Where Newton from zero fails, ngspice falls back to a

@@ -7,7 +7,9 @@ overdrive: current limit and recovery after a 500 mV sense overdrive, through th
 * Run 2, OUT on its normal load (fixture's 2 pF and ROUT): overdrive from 5 to 25 us,
 *   release edge starting at 25 us; recover_us is the time from the start of the
 *   release edge until OUT stays within 1 % of its final value (OUT at 65 us), and
-*   is_max_ua is the peak I_S of the run.
+*   is_max_ua is the peak I_S of the run. vout_final_v is OUT at 65 us and
+*   final_err_mv its distance from 25 x Vsense there (a magnitude): recovery is
+*   timed against OUT's own final value, so this holds that value to the gain.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param il0=3 il1=50 ton=5u toff=1 ted=100n rsh=100
@@ -19,7 +21,7 @@ xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xdut VCC 0 RSP RSN OUT IBIAS agrix
 Rshort OUT 0 {rsh}
 .control
-save v(out) i(l.xfix.ltp)
+save v(out) i(l.xfix.ltp) v(xfix.rtop) v(load)
 * run 1: OUT to GND through 100 Ohm, overdrive held
 alterparam rsh = 100
 alterparam toff = 1
@@ -40,6 +42,7 @@ tran 10n 65u
 let t = time
 let nl = length(t) - 1
 let vfin = v(out)[nl]
+let final_err_mv = 1000*abs(vfin - 25*(v(xfix.rtop)[nl] - v(load)[nl]))
 let bad = abs(v(out) - vfin) gt 0.01*abs(vfin)
 let tlast = vecmax(bad*t)
 let recover_us = 1e6*(tlast - 25e-6)
@@ -47,5 +50,6 @@ let is_max_ua = 1e6*vecmax(i(l.xfix.ltp))
 echo "recover_us = $&recover_us"
 echo "is_max_ua = $&is_max_ua"
 echo "vout_final_v = $&vfin"
+echo "final_err_mv = $&final_err_mv"
 .endc
 .end
