@@ -2,7 +2,9 @@
 #   make layout  agrix_core's GDS (build/layout/agrix_core.gds) from layout/core.py
 #   make bench   the main bench (dc) at the typical corner, through signoff
 #   make test    what CI runs: build, the whole sign-off on each configuration,
-#                the pending list, then the measurement tests
+#                the pending list, the error budget, then the measurement tests
+#   make budget  the error budget from the model, with the figures of the last
+#                `make signoff` (build/signoff/agrix/spec/values.csv)
 #   make crossings  outside CI: the plan's crossings (bench/crossings.toml), each
 #                block's benches once there, recorded in doc/crossings.md
 # Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
@@ -13,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout bench test signoff pending pytest plots crossings clean
+.PHONY: all build layout bench test signoff pending budget pytest plots crossings clean
 
 all: test
 
@@ -43,12 +45,16 @@ pending:
 	@echo "== signoff/pending (open items, each with its reason and best figure)"
 	@cat signoff/pending
 
+budget:
+	$(PYTHON) model/budget.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: build
 	$(MAKE) signoff
 	$(MAKE) pending
+	$(MAKE) budget
 	$(MAKE) pytest
 
 clean:
