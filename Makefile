@@ -5,6 +5,8 @@
 #                the pending list, the error budget, then the measurement tests
 #   make budget  the error budget from the model, with the figures of the last
 #                `make signoff` (build/signoff/agrix/spec/values.csv)
+#   make results RUN="..."  the results table of README.md and doc/datasheet.md, from
+#                the last `make signoff` (build/signoff/agrix/spec), naming RUN
 #   make crossings  outside CI: the plan's crossings (bench/crossings.toml), each
 #                block's benches once there, recorded in doc/crossings.md
 # Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
@@ -15,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout bench test signoff pending budget pytest plots crossings clean
+.PHONY: all build layout bench test signoff pending budget results pytest plots crossings clean
 
 all: test
 
@@ -47,6 +49,10 @@ pending:
 
 budget:
 	$(PYTHON) model/budget.py
+
+results:
+	@test -n "$(RUN)" || { echo 'name the run: make results RUN="signoff run of DATE, commit X"'; exit 1; }
+	$(PYTHON) doc/results.py --run "$(RUN)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
