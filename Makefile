@@ -1,5 +1,7 @@
 # Agrix: build, benches and tests.
 #   make layout  agrix_core's GDS (build/layout/agrix_core.gds) from layout/core.py
+#   make model   the Verilog-A model model/agrix.va compiled by OpenVAF into
+#                build/model/agrix.osdi (the bench "model" fits and checks it)
 #   make bench   the main bench (dc) at the typical corner, through signoff
 #   make test    what CI runs: build, the whole sign-off on each configuration,
 #                the pending list, the error budget, then the measurement tests
@@ -10,20 +12,22 @@
 #   make crossings  outside CI: the plan's crossings (bench/crossings.toml), each
 #                block's benches once there, recorded in doc/crossings.md
 # Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
-# (.ci/run makes that environment); PYTHON_EXE, a python with KLayout's module.
+# (.ci/run makes that environment); PYTHON_EXE, a python with KLayout's module;
+# OPENVAF, OpenVAF's compiler.
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+OPENVAF ?= /usr/local/bin/openvaf
 
-.PHONY: all build layout bench test signoff pending budget results pytest plots crossings clean
+.PHONY: all build layout model bench test signoff pending budget results pytest plots crossings clean
 
 all: test
 
 # The blocks are hand-written SPICE, read as they are; the drawn core's GDS is made
 # here, since signoff judges a layout and makes none.
-build: layout
+build: layout model
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
@@ -31,6 +35,15 @@ build: layout
 layout:
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/core.py
+
+# The model, compiled again whenever its source is newer; for any CPU (generic),
+# never for this machine's alone (OpenVAF's default is native).
+model: build/model/agrix.osdi
+
+build/model/agrix.osdi: model/agrix.va
+	@command -v $(OPENVAF) >/dev/null || { echo "OPENVAF=$(OPENVAF) is missing"; exit 1; }
+	@mkdir -p $(@D)
+	$(OPENVAF) --target_cpu generic $< -o $@
 
 bench: build
 	signoff sim signoff/agrix.toml dc --corner tt
@@ -47,7 +60,7 @@ pending:
 	@echo "== signoff/pending (open items, each with its reason and best figure)"
 	@cat signoff/pending
 
-budget:
+budget: model
 	$(PYTHON) model/budget.py
 
 results:
