@@ -11,6 +11,10 @@
 #                the last `make signoff` (build/signoff/agrix/spec), naming RUN
 #   make crossings  outside CI: the plan's crossings (bench/crossings.toml), each
 #                block's benches once there, recorded in doc/crossings.md
+#   make plots   the datasheet's curves (doc/*.png) from the dc, loop and settle
+#                benches at three corners; make ripple-sweep first (outside CI)
+#   make ripple-sweep  outside CI: VCC ripple rejection 100 kHz to 10 MHz,
+#                recorded in doc/ripple_sweep.md
 # Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
 # (.ci/run makes that environment); PYTHON_EXE, a python with KLayout's module;
 # OPENVAF, OpenVAF's compiler.
@@ -21,7 +25,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= /usr/local/bin/openvaf
 
-.PHONY: all build layout model bench test signoff pending budget results pytest plots crossings clean
+.PHONY: all build layout model bench test signoff pending budget results pytest plots ripple-sweep crossings clean
 
 all: test
 
@@ -79,11 +83,29 @@ test: build
 clean:
 	rm -rf build
 
-# The datasheet's curves, from the loop and settle benches at tt (generated PNGs).
+# The datasheet's curves (generated PNGs in doc/, drawn by doc/plots.py): the dc, loop
+# and settle benches at each of PLOT_CORNERS, then the dc bench's 30 mismatch samples
+# at tt, one corner at a time and two ngspice runs at once; each run's output is kept
+# in build/plots/NAME.log, where doc/plots.py reads its netlists. The ripple curve is
+# drawn from doc/ripple_sweep.md (make ripple-sweep).
+PLOT_CORNERS := tt slow_cold fast_hot
 plots: build
-	signoff sim signoff/agrix.toml loop --corner tt
-	signoff sim signoff/agrix.toml settle --corner tt
+	@mkdir -p build/plots
+	@set -o pipefail; for c in $(PLOT_CORNERS); do \
+	  echo "== signoff sim signoff/agrix.toml dc loop settle --corner $$c --samples 0"; \
+	  signoff sim signoff/agrix.toml dc loop settle --corner $$c --samples 0 -j 2 --out build/plots/$$c \
+	    | tee build/plots/$$c.log || exit 1; \
+	done
+	@echo "== signoff sim signoff/agrix.toml dc --corner tt --samples 30"
+	@set -o pipefail; signoff sim signoff/agrix.toml dc --corner tt --samples 30 -j 2 --out build/plots/offset \
+	  | tee build/plots/offset.log
 	$(PYTHON) doc/plots.py
+
+# The VCC ripple from 100 kHz to 10 MHz, outside CI: bench/ripple_sweep.sp at each
+# frequency, corner and rail through signoff, two ngspice runs at once; writes
+# doc/ripple_sweep.md (generated) and fails when a run fails.
+ripple-sweep: build
+	$(PYTHON) bench/ripple_sweep.py
 
 # The plan's crossings, outside CI: one `signoff sim` of the benches at each corner of
 # bench/crossings.toml, at most 2 ngspice runs at once; writes doc/crossings.md and

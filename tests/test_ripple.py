@@ -111,7 +111,8 @@ def test_other_frequency_and_stretch(tmp_path):
 
 
 @pytest.mark.parametrize("argv", [["1e6"], ["1e6", "10"], ["abc", "2", "6"], ["1e6", "2.5", "6"],
-                                  ["1e6", "6", "2"], ["-1e6", "2", "6"], ["1e6", "2", "6", "7"]])
+                                  ["1e6", "6", "2"], ["-1e6", "2", "6"], ["1e6", "2", "6", "7"],
+                                  ["1e6", "2.0", "6.5"], ["1e6", "nan", "6"], ["1e6", "2", "inf"]])
 def test_bad_arguments_fail(argv):
     with pytest.raises(MeasureError):
         ripple.arguments(argv)
@@ -120,6 +121,8 @@ def test_bad_arguments_fail(argv):
 def test_arguments_known():
     assert ripple.arguments([]) == (1e6, 10, 20)
     assert ripple.arguments(["10e6", "50", "70"]) == (10e6, 50, 70)
+    # as signoff's --at passes them to bench/ripple_sweep.sp's post script
+    assert ripple.arguments(["100000.0", "2.0", "6.0"]) == (100e3, 2, 6)
 
 
 def test_vcc_to_ga_is_the_difference_not_either_node(tmp_path):

@@ -10,7 +10,7 @@ v(xdut.xtop.xfb.gm) (MP0's gate) and v(xdut.xtop.a) (MP0's source):
 
 Arguments: the tone's frequency in Hz, the first and the last period of the
 measured stretch (a whole number of periods, counted from t = 0, after the
-loop has settled on the sine's start). Without arguments: 1 MHz, 10, 20.
+loop has settled on the sine's start; 2.0 reads as 2). Without arguments: 1 MHz, 10, 20.
 
 Every signal is resampled (linear interpolation) onto POINTS_PER_PERIOD points
 a period over that stretch.
@@ -123,10 +123,14 @@ def arguments(argv):
     if len(argv) != 3:
         raise MeasureError("ripple: give the frequency in Hz, the first and the last period, or nothing")
     try:
-        freq, first, last = float(argv[0]), int(argv[1]), int(argv[2])
+        freq, first, last = float(argv[0]), float(argv[1]), float(argv[2])
     except ValueError:
+        first = None
+    # a whole number may come written as 2.0 (signoff's --at hands parameters over so)
+    if first is None or not all(np.isfinite([first, last])) or first != int(first) or last != int(last):
         raise MeasureError(
-            f"ripple: arguments {' '.join(argv)!r} are not a frequency and two whole periods") from None
+            f"ripple: arguments {' '.join(argv)!r} are not a frequency and two whole periods")
+    first, last = int(first), int(last)
     if not (np.isfinite(freq) and freq > 0 and 0 <= first < last):
         raise MeasureError(f"ripple: arguments {' '.join(argv)!r}: a positive frequency, first before last")
     return freq, first, last

@@ -1,0 +1,239 @@
+"""Tests of doc/plots.py's reading of its inputs, and of bench/ripple_sweep.py's
+reading of signoff's output: known answers, and a missing or garbled input that fails."""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from tables import write_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import plots  # noqa: E402
+import ripple_sweep  # noqa: E402
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# --- the dc bench's transfer points -------------------------------------------------
+
+def test_transfer_known_errors():
+    # Vout 126.2, 249.5, 750.3, 1124.0, 1250.8 mV against 25 x 5, 10, 30, 45, 50 mV
+    sense, err = plots.transfer(case("plots_dc_run.log"))
+    assert list(sense) == [5, 10, 30, 45, 50]
+    assert err == pytest.approx([1.2, -0.5, 0.3, -1.0, 0.8], abs=1e-9)
+
+
+def test_transfer_garbled_value_fails():
+    with pytest.raises(plots.PlotError, match="vout_30mv_v.*not a number"):
+        plots.transfer(case("plots_dc_garbled.log"))
+
+
+def test_transfer_missing_file_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.transfer(str(tmp_path / "run.log"))
+
+
+def test_transfer_missing_point_or_repeated_point_fails(tmp_path):
+    with open(case("plots_dc_run.log")) as f:
+        lines = f.readlines()
+    short = tmp_path / "short.log"
+    short.write_text("".join(ln for ln in lines if not ln.startswith("vout_45mv_v")))
+    with pytest.raises(plots.PlotError, match="no line for vout_45mv_v"):
+        plots.transfer(str(short))
+    twice = tmp_path / "twice.log"
+    twice.write_text("".join(lines) + "vout_5mv_v = 0.1262\n")
+    with pytest.raises(plots.PlotError, match="twice"):
+        plots.transfer(str(twice))
+
+
+@pytest.mark.parametrize("err_mv", ["2.4", "0.6"])
+def test_transfer_disagreeing_err_mv_fails(tmp_path, err_mv):
+    # the deck's own worst error, twice or half the points' 1.2 mV: a misread point
+    with open(case("plots_dc_run.log")) as f:
+        text = f.read().replace("err_mv = 1.2\n", f"err_mv = {err_mv}\n")
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError, match="does not agree"):
+        plots.transfer(str(path))
+
+
+# --- signoff's output: netlists and a finished run ------------------------------------
+
+def test_sim_log_names_the_extracted_core():
+    date, words = plots.read_sim_log(case("plots_sim.log"))
+    assert words == "extracted core, schematic ea/fb/bias"
+    assert len(date) == 10
+
+
+def test_sim_log_schematic_core():
+    assert plots.netlist_words("Schematic of agrix_core, agrix_ea") == "schematic core, schematic ea"
+
+
+def test_sim_log_unfinished_or_failed_fails(tmp_path):
+    with open(case("plots_sim.log")) as f:
+        lines = f.readlines()
+    cut = tmp_path / "cut.log"
+    cut.write_text("".join(lines[:-1]))
+    with pytest.raises(plots.PlotError, match="did not finish"):
+        plots.read_sim_log(str(cut))
+    failed = tmp_path / "failed.log"
+    failed.write_text("settle tt vcm=1.6: the post of bench settle exited with 1: settle: not settled\n"
+                      + lines[-1])
+    with pytest.raises(plots.PlotError, match="a run failed"):
+        plots.read_sim_log(str(failed))
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.read_sim_log(str(tmp_path / "none.log"))
+
+
+# --- the offset samples ---------------------------------------------------------------
+
+def write_samples(folder, values, rail="1.8"):
+    for n, v in enumerate(values, start=1):
+        run = folder / f"tt_sample_{n}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"err_mv = 1\nvos_mv = {v}\nvos_abs_mv = {abs(v)}\n")
+        (run / "run.sp").write_text(f"* run\n.param vcm={rail}\n.param vcm={rail}\n.end\n")
+
+
+def test_offsets_known_in_sample_order(tmp_path):
+    values = [0.05 * n * (-1) ** n for n in range(1, 31)]   # -0.05, +0.1, ... +1.5
+    write_samples(tmp_path, values)
+    vos, rail = plots.offsets(str(tmp_path))
+    assert list(vos) == pytest.approx(values)   # sample 10 after 9, not after 1
+    assert rail == 1.8
+
+
+def test_offsets_missing_sample_fails(tmp_path):
+    write_samples(tmp_path, [0.1] * 30)
+    shutil.rmtree(tmp_path / "tt_sample_17")
+    with pytest.raises(plots.PlotError, match="not 1 to 30"):
+        plots.offsets(str(tmp_path))
+
+
+def test_offsets_garbled_sample_fails(tmp_path):
+    write_samples(tmp_path, [0.1] * 30)
+    (tmp_path / "tt_sample_3" / "run.log").write_text("vos_mv = nan\n")
+    with pytest.raises(plots.PlotError, match="not finite"):
+        plots.offsets(str(tmp_path))
+
+
+# --- the loop: the sense point of the least phase margin ------------------------------
+
+def write_loop_point(folder, mv, p2_hz):
+    """Tables whose double-injection T is 1e4 / ((1 + s/2pi 100) (1 + s/2pi p2)):
+    the voltage run's v(gfb) is D = T / (1 + T), every other probe value 0 but the
+    EA's input and output."""
+    f = np.logspace(-2, 9, 276)
+    s = 2j * np.pi * f
+    t = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * p2_hz)))
+    d = t / (1 + t)
+    zero = np.zeros(f.size)
+    for run, gfb in (("v", d), ("i", zero + 0j)):
+        cols = {"frequency": f}
+        for name, z in (("v(gfb)", gfb), ("v(gea)", zero + 1.0), ("i(vx)", zero + 0j),
+                        ("v(xdut.a)", zero + 1e-4), ("v(xdut.b)", zero + 0j)):
+            cols[name] = np.real(z)
+            cols[name + " "] = np.imag(z)   # the imaginary column under the same name
+        path = write_table(folder / f"loop_{mv}mv_{run}.dat", cols)
+        with open(path) as fh:
+            text = fh.read()
+        head, rest = text.split("\n", 1)
+        names = [n.strip() for n in head.split()]
+        with open(path, "w") as fh:
+            fh.write(" " + " ".join(names) + "\n" + rest)
+
+
+@pytest.mark.parametrize("worst_mv", [5, 50])
+def test_loop_worst_picks_the_least_margin_either_end(tmp_path, worst_mv):
+    # the second pole at 2 MHz everywhere but at worst_mv, where it is at 500 kHz
+    for mv in (5, 10, 20, 30, 40, 50):
+        write_loop_point(tmp_path, mv, 5e5 if mv == worst_mv else 2e6)
+    mv, f, t, ugf, pm = plots.loop_worst(str(tmp_path))
+    assert mv == worst_mv
+    # |T| = 1 where (1e6 / f)^2 = 1 + (f / p2)^2 (the first pole far below): with
+    # u = f^2, u^2 + p2^2 u - 1e12 p2^2 = 0, f = 625 kHz; PM = 180 - atan(f / 100) -
+    # atan(f / p2) = 38.7 deg
+    p2 = 5e5
+    f_u = np.sqrt((-p2**2 + np.sqrt(p2**4 + 4e12 * p2**2)) / 2)
+    assert ugf == pytest.approx(f_u, rel=0.005)
+    assert pm == pytest.approx(180 - np.degrees(np.arctan(f_u / 100) + np.arctan(f_u / p2)), abs=0.3)
+
+
+def test_loop_worst_missing_table_fails(tmp_path):
+    for mv in (5, 10, 20, 30, 40):
+        write_loop_point(tmp_path, mv, 2e6)
+    with pytest.raises(plots.PlotError, match="loop_50mv_v.dat: no such file"):
+        plots.loop_worst(str(tmp_path))
+
+
+# --- the ripple sweep's table ---------------------------------------------------------
+
+def test_ripple_table_known():
+    date, corners, netlists, table = plots.read_ripple_sweep(case("plots_ripple_sweep.md"))
+    assert date == "2026-01-02" and corners == ["tt"]
+    assert netlists["tt"].startswith("extracted agrix_core")
+    f, rej = table["tt", 2.5]
+    assert list(f) == [1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7]
+    assert list(rej) == [41.5, 36.0, 28.5, 23.5, 21.0, 24.5, 27.5]
+    assert table["tt", 1.6][1][4] == 22.5
+
+
+def test_ripple_table_garbled_fails():
+    with pytest.raises(plots.PlotError, match="row not read"):
+        plots.read_ripple_sweep(case("plots_ripple_sweep_garbled.md"))
+
+
+def test_ripple_table_missing_row_or_file_fails(tmp_path):
+    with open(case("plots_ripple_sweep.md")) as f:
+        lines = f.readlines()
+    path = tmp_path / "sweep.md"
+    path.write_text("".join(ln for ln in lines if "| tt | 2.5 | 5000000 |" not in ln))
+    with pytest.raises(plots.PlotError, match="rail 2.5 V has 6 of the 7"):
+        plots.read_ripple_sweep(str(path))
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.read_ripple_sweep(str(tmp_path / "none.md"))
+
+
+# --- bench/ripple_sweep.py on signoff's output ----------------------------------------
+
+def test_sweep_parse_known():
+    with open(case("ripple_sweep_sim.log")) as f:
+        found, netlists = ripple_sweep.parse(f.read(), "tt")
+    assert found[1.6] == {"rejection_db": 22.804, "rejection_fund_db": 22.81}
+    assert found[2.5] == {"rejection_db": 22.17, "rejection_fund_db": 22.18}
+    assert ripple_sweep.netlist_words(netlists).startswith("extracted agrix_core")
+
+
+def test_sweep_parse_failed_or_missing_rail_fails():
+    with open(case("ripple_sweep_sim.log")) as f:
+        lines = f.read().splitlines()
+    with pytest.raises(ripple_sweep.SweepError, match="no line for rail 2.5 V"):
+        ripple_sweep.parse("\n".join([lines[0], lines[2]]), "tt")
+    broken = lines[1].split(": ")[0] + ": the post of bench ripple_sweep exited with 1: ripple: no test"
+    with pytest.raises(ripple_sweep.SweepError, match="line not read"):
+        ripple_sweep.parse("\n".join([lines[0], broken, lines[2]]), "tt")
+    with pytest.raises(ripple_sweep.SweepError, match="not slow_cold"):
+        ripple_sweep.parse("\n".join(lines), "slow_cold")
+
+
+# --- the script ----------------------------------------------------------------------
+
+def test_script_fails_on_missing_runs_and_writes_nothing(tmp_path):
+    out = tmp_path / "doc"
+    out.mkdir()
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "doc", "plots.py"), "--runs",
+                        str(tmp_path / "runs"), "--ripple", case("plots_ripple_sweep.md"), "--out", str(out)],
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "plots:" in r.stderr and "no such file" in r.stderr
+    assert not list(out.iterdir())

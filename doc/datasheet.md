@@ -52,12 +52,12 @@ us (up to 183 mV over it). At zero sense OUT rests at up to about 3 mV at fast_h
 Loop gain at G (Tian's double injection, loop whole), tt, rail 1.6 V, at 5 and 50 mV
 sense; from `make plots` (signoff sim of bench/loop.sp, extracted core):
 
-![loop gain](loop_tt.png)
+![loop gain](loop.png)
 
 OUT for steps of the load current 10 to 40 to 10 mV (100 ns edges), tt, rail 1.6 V;
 from `make plots` (signoff sim of bench/settle.sp, extracted core):
 
-![step](settle_tt.png)
+![step](settle.png)
 
 The drawn core (layout/core.py, which also writes this picture):
 
