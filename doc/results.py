@@ -137,7 +137,7 @@ def build(root, run):
     out = [BEGIN,
            f"From `signoff run signoff/agrix.toml`, {run}: agrix_core extracted from its drawn "
            f"layout, the other blocks' transistors from their schematics; rows with samples are "
-           f"schematic mismatch runs at tt. tt gives each rail (1.6 / 2.5 V) where the row sweeps "
+           f"the 30 fixed-seed mismatch samples at tt. tt gives each rail (1.6 / 2.5 V) where the row sweeps "
            f"it; least and greatest are over every corner, rail and sample of the row. Status is "
            f"the sign-off's own.",
            "",

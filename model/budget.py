@@ -110,7 +110,7 @@ def extremes(rows):
         "vos_hi_mv": max(0.0, v_hi) + vs_abs,
     }
     sources = [
-        f"G least {g_min[1]:.5g} V/V (model_gain, {g_min[0]}, {g_min[3] or 'netlist not stated'})",
+        f"G least {g_min[1]:.5g} V/V (model_gain, {g_min[0]})",
         f"G most {g_max[1]:.5g} V/V (model_gain, {g_max[0]})",
         f"gain error over the samples {ge_lo:+.4g} to {ge_hi:+.4g} % (gain_error_mismatch, {spread[0][0]}): "
         f"-+{100 * s:.4g} % about the mean",
@@ -227,8 +227,7 @@ def main(argv):
         print(f"budget: {exc}", file=sys.stderr)
         return 1
     print(f"Agrix error budget: (G +- GE) x Vsense +- G x Vos, from the model ({osdi})")
-    print(f"inputs: {values_path} (signoff run signoff/agrix.toml; agrix_core extracted, "
-          f"the other blocks schematic)")
+    print(f"inputs: {values_path}, the table of figures of a `signoff run signoff/agrix.toml`:")
     for s in sources:
         print(f"  {s}")
     print(f"G {ends['g_lo']:.4f} to {ends['g_hi']:.4f} V/V; "
