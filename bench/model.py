@@ -224,27 +224,31 @@ def deck_sources(step=False):
 
 
 def dc_control(ac=False, first=()):
-    """The five DC points, each solved twice and printed; then the .ac run at 30 mV.
+    """The five DC points, each settled and printed; then the .ac run at 30 mV.
     first: control lines that come before."""
     lines = [
-        "* Each point solved twice: a first op that fails falls back on a transient that",
-        "* may leave the soft start half charged; the second starts from there (bench/dc.sp).",
+        "* Each point as bench/dc.sp: an operating point continued by a 100 us transient",
+        "* with the sources held, read at its end; drift is how far OUT moved over the",
+        "* last 20 us (bench/model.py fails the run above 10 uV).",
         ".control",
         *first,
         "set numdgt=10",
+        "save v(xfix.rtop) v(load) v(rsp) v(rsn) v(out) i(l.xfix.ltp) i(vsup) v(vcc) v(ibias)",
         f"foreach il {' '.join(f'{x:g}' for x in LOADS)}",
         "  alterparam iload = $il",
         "  reset",
-        "  op",
-        "  op",
-        "  let vsense = v(xfix.rtop) - v(load)",
-        "  let vpins = v(rsp) - v(rsn)",
-        "  let vout = v(out)",
-        "  let irsp = i(l.xfix.ltp)",
-        "  let isup = -i(vsup)",
-        "  let vcc = v(vcc)",
-        "  let vibias = v(ibias)",
-        "  print vsense vpins vout irsp isup vcc vibias",
+        "  tran 0.5u 100u",
+        "  let nl = length(time) - 1",
+        "  let vsense = v(xfix.rtop)[nl] - v(load)[nl]",
+        "  let vpins = v(rsp)[nl] - v(rsn)[nl]",
+        "  let vout = v(out)[nl]",
+        "  let irsp = i(l.xfix.ltp)[nl]",
+        "  let isup = -i(vsup)[nl]",
+        "  let vcc = v(vcc)[nl]",
+        "  let vibias = v(ibias)[nl]",
+        "  let tail = time ge 80e-6",
+        "  let drift = vecmax(tail*abs(v(out) - vout))",
+        "  print vsense vpins vout irsp isup vcc vibias drift",
         "end"]
     if ac:
         lines += [
@@ -332,20 +336,32 @@ def run_ngspice(folder, name, text):
     deck, log = os.path.join(folder, name + ".sp"), os.path.join(folder, name + ".log")
     with open(deck, "w") as f:
         f.write(text)
-    with open(log, "w") as f:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
+    err = os.path.join(folder, name + ".err")
+    # stdout and stderr apart: ngspice's notes (stderr) would otherwise split printed lines
+    with open(log, "w") as f, open(err, "w") as g:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=g)
     with open(log) as f:
         out = f.read()
-    bad = [m.group(0).strip() for m in NGSPICE_ERROR.finditer(out)]
+    with open(err) as g:
+        notes = g.read()
+    bad = [m.group(0).strip() for m in NGSPICE_ERROR.finditer(out + "\n" + notes)]
     if done.returncode != 0 or bad:
         why = bad[0] if bad else f"exit code {done.returncode}"
         raise MeasureError(f"ngspice failed on {name}.sp: {why}; see {log}")
     return out
 
 
+DRIFT_MAX = 10e-6                     # V: OUT must be still over a DC point's last 20 us
+
+
 def dc_points(text):
-    """{name: array over the five points} from the lines that the decks print."""
-    return parse_values(text, ("vsense", "vpins", "vout", "irsp", "isup", "vcc", "vibias"), len(LOADS))
+    """{name: array over the five points} from the lines that the decks print; fails
+    when OUT was still moving at a point's end."""
+    pts = parse_values(text, ("vsense", "vpins", "vout", "irsp", "isup", "vcc", "vibias", "drift"), len(LOADS))
+    if np.max(pts["drift"]) > DRIFT_MAX:
+        raise MeasureError(f"OUT still moved {1e6 * np.max(pts['drift']):.3g} uV over a DC point's last "
+                           f"20 us (at most {1e6 * DRIFT_MAX:g} uV): not settled")
+    return pts
 
 
 def needs_env(name):

@@ -15,7 +15,7 @@ xtop VCC GND RSP RSN OUT IBIAS G G agrix_open
 .subckt agrix_open VCC GND RSP RSN OUT IBIAS GEA GFB
 xcore RSP RSN A B TAIL X1 X2 D1 D2 MID OUT GND agrix_core
 xea   VCC GND X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B agrix_ea
-xfb   VCC GND A GFB OUT IBIAS D2 agrix_fb
+xfb   VCC GND A GFB OUT IBIAS D2 MID agrix_fb
 xbias VCC GND IBIAS TAIL NBC VCAS VCP agrix_bias
 * Estimated wire loads between blocks (about 0.1 fF/um of metal over field). The
 * sense lines A and B and the pair's drains X1/X2 run inside agrix_core, whose

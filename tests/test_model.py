@@ -178,7 +178,8 @@ def dc_log(values):
 def five_points():
     vs = np.array([0.005, 0.010, 0.030, 0.045, 0.050])
     return {"vsense": vs, "vpins": vs - 0.5 * vs / 5e3, "vout": 25 * vs, "irsp": vs / 5e3,
-            "isup": np.full(5, 21.2e-6), "vcc": np.full(5, 3.29998), "vibias": np.full(5, 0.8867)}
+            "isup": np.full(5, 21.2e-6), "vcc": np.full(5, 3.29998), "vibias": np.full(5, 0.8867),
+            "drift": np.array([0.0, 1e-9, 2e-6, 0.0, 3e-7])}
 
 
 def test_dc_points_are_read():
@@ -186,6 +187,13 @@ def test_dc_points_are_read():
     got = model.dc_points(dc_log(values))
     for name in values:
         assert got[name] == pytest.approx(values[name], rel=1e-9)
+
+
+def test_a_point_not_settled_fails():
+    values = five_points()
+    values["drift"][3] = 25e-6
+    with pytest.raises(MeasureError, match="25 uV .* not settled"):
+        model.dc_points(dc_log(values))
 
 
 def test_a_missing_point_fails():

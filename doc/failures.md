@@ -93,11 +93,89 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   0.25 uA sink), sits in PGN's pull-down path: PGOOD falls below 2.43 V at tt (2.66 V
   at ss 0 C, 2.04 V at ff 105 C). MNOUT (gate PGN) empties OUT and holds it at 0 V
   while the bias is missing.
-- Left open: between VCC = rail + 0.5 V and the lockout the EA cannot hold G up, so
-  OUT rises above 25 x Vsense for about 2 us on a falling VCC: out_over_mv 167 mV
+- Left open then: between VCC = rail + 0.5 V and the lockout the EA cannot hold G up,
+  so OUT rises above 25 x Vsense for about 2 us on a falling VCC: out_over_mv 167 mV
   (rail 1.6 V) and 504 mV (rail 2.5 V) at tt. Tried: an absolute lockout (no single
   threshold lies above 2.7 V and below 3.0 V at slow_cold), a comparator on VCC - A
   (its operating point failed at slow_cold). Listed in signoff/pending.
+- Third attempt: a headroom lockout, a soft-start hold and a resistive load for the
+  absolute lockout (ip/agrix_fb.spice; ports VCC GND A G OUT NBL D2 MID). Runs:
+  `signoff sim signoff/agrix.toml powerup --corner C --samples 0`, schematic of
+  agrix_ea, agrix_fb and agrix_bias, agrix_core extracted (capacitance), rails 1.6
+  and 2.5 V; the cause of each miss from direct ngspice runs of one case of the
+  deck with the same netlists.
+  - Before, out_over_mv (rail 1.6 / 2.5 V), four cases: tt 183 / 148, slow_cold
+    183 / 24, fast_hot 59 / 182. Four causes, not one:
+    - rail first (case 1; 183 mV, tt and slow_cold, rail 1.6 V): PGOOD rose at VCC
+      2.4 V, but the EA's first stage stayed dead for about 10 us after the bias
+      came up (VCAS charges 3 pF from 0.25 uA; D2 and MID at VCC), so MP3 was off
+      and MN4 pulled G and GM to 0 V just as the soft start let MP0 in;
+    - VCC first (case 2; 96 mV tt, 182 mV fast_hot, rail 2.5 V): with the rail
+      still below about 1 V the pair is off and G sits at 0 V; MP0 conducts as A
+      passes its threshold, before the EA holds G;
+    - VCC dip (case 3; 148 mV tt, rail 2.5 V): the EA loses G from VCC - A of
+      about 0.26 V down, while the lockout waits for VCC 2.43 V, below the rail;
+    - VCC dip at fast_hot, rail 1.6 V (59 mV): the bias source fails with VCC; the
+      IBIAS node decays slowly (0.46 V 1 us after the source reached 0 uA), so
+      VD's bias-unit load and MNPG kept MNV and PGN's pull-down on until VCC was
+      below A.
+    The new case 5 (VCC rising in 1 ms after the rail, 10 mV; run on the lockout
+    as it was), rail 1.6 / 2.5 V: out_over_mv tt 0.8 / 420, slow_cold 0.6 / 36,
+    fast_hot 1.5 / 276 mV, and at rail 2.5 V out_max_v 0.67, 0.29 and 0.53 V
+    (PGOOD rose with VCC below the rail or just above it).
+  - Fix: (1) a replica of the pair (MNR, gate on A) and its load (MPL) puts TR at
+    the pair's TAIL; MPX from VCC onto HH needs VSG = VGS(pair) + H, so PGOOD (MNHG
+    in PGN's pull-down) is high only with VCC - A above H: PGOOD falls and rises
+    at 0.35 V at tt and slow_cold, 0.38 to 0.39 V at fast_hot, rail 2.5 V (HH at
+    0.49 to 0.53 V at rail 1.6 V; VCC ramped at 12 to 18 mV/us, direct runs), and
+    the replica's branch starves with A too low for the pair. (2) The soft
+    start's charger MPCH is gated by ZAN, off while a copy of the loads on MID
+    carries no current. (3) VD's load is 2 MOhm of rhigh
+    instead of a bias unit, so the absolute lockout (2.48 V tt, 2.66 V slow_cold,
+    2.15 V fast_hot) no longer waits for the IBIAS node to decay.
+  - Steps that failed on the way: MPX at W/L 1/100 (0.06 uA): its channel charge
+    held HH up while VCC fell, 153 mV (tt, rail 2.5 V, case 3); W/L 0.5/12 at
+    0.25 uA: 50.4 mV there; W/L 1/10 at 0.5 uA (kept): 30.6 mV. With the bias-unit
+    load on VD the headroom lockout's three gates on the IBIAS node slowed its
+    decay further: 142 mV (fast_hot, rail 1.6 V, case 3), out_max_v 1.38 V.
+  - After, five cases (rail 1.6 / 2.5 V): out_over_mv tt 1.2 / 29.3, slow_cold
+    0.84 / 16.5, fast_hot 2.1 / 40.6 mV (the worst, case 3; limit 51.25 mV);
+    out_max_v 2.4 / 2.9, 2.3 / 3.3, 2.6 / 3.2 mV; err_final_mv 0.77 / 0.72,
+    0.56 / 0.36, 1.40 / 1.30 mV; irsp_off_ua at most 8.5 nA (case 5 counts OUT
+    as unpowered until the bias source is up and while VCC is below the rail plus
+    0.3 V; bench/powerup.sp says why). Met at the three corners.
+  - Crossings (`signoff sim bench/crossings.toml dc powerup --corner X`, one run
+    each, not the whole `make crossings`): out_over_mv ff_hot_vcc3 1.8 / 5.2 mV
+    (was 960 mV at rail 2.5 V), fs_cold_vcc3 15.1 mV (was 116), fs_hot_vcc3
+    0.5 mV (was 973), sf_cold_vcc3 59.8 mV (was 219): still missed there. At
+    sf_cold_vcc3 the excess comes at the end of the soft start in every case, not
+    from the lockout: G sits near 2.0 V, where MNSW (gate at VCC 3.0 V, source G)
+    is nearly off, so MPSS holds GM at A apart from G, and GM jumps to G when MPSS
+    lets go. dc met at the four (function 0.48 to 1.37 mV). Not run: sf_hot_vcc3,
+    ff_cold_bcs, ss_hot_wcs, ss_cold_bcs, ff_hot_wcs.
+  - Margin at slow_cold, rail 2.5 V, VCC 3.0 V: PGOOD rises at VCC - A of about
+    0.35 V; at 5 mV sense with 50 mV of 1 MHz ripple VCC - A dips to 0.455 V.
+  - Other benches after (same runs, every row met): dc, ripple, settle, wake,
+    reverse, iq, loop, overdrive at tt; dc, ripple, loop at slow_cold and fast_hot.
+    Ripple 23.7 / 23.3 dB tt, 22.6 dB fast_hot rail 2.5 V; phase margin 68.0 deg
+    and gain margin 12.4 dB at tt, rail 2.5 V; iq 22.4 uA (the lockouts add about
+    1.2 uA).
+  - Then function_bias_low and function_bias_high (IBIAS 0.7 and 1.3 uA) missed
+    at slow_cold, rail 2.5 V: err_mv 1125 mV. The operating point failed at some
+    sense points (gmin and source stepping), ngspice fell back to a transient
+    operating point, and that left the EA's first stage and the soft start in
+    their power-up state and OUT at 0 V (as in F8); the second op started from
+    zero again and failed the same way. Not a second DC state: from a node set
+    close to that state Newton converged straight to the working point (OUT
+    250.6 mV at 10 mV, direct run). rshunt 1e11 and larger gmin only moved the
+    failure to other points. Fix, in the benches: bench/dc.sp and the model
+    bench's DC points continue each operating point with a 100 us transient with
+    the sources held and read its end (the power-up sequence then finishes as it
+    does on the die), and print nothing unless OUT is still within 10 uV over the
+    last 20 us. slow_cold, IBIAS 0.7 / 1.3 uA, rail 2.5 V: err_mv 0.64 / 0.13 mV,
+    the same as the operating points of the circuit before this attempt (0.64327
+    / 0.13906 mV). The model bench printed its DC lines split by ngspice's notes
+    (stdout and stderr in one file) at tt, rail 1.6 V: it now reads stdout alone.
 
 ## F6. The current limit oscillated
 
