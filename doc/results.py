@@ -39,7 +39,8 @@ class ResultsError(Exception):
 
 
 def row_names(root=ROOT, configs=CONFIGS):
-    """{about: (name, stretch)} over the [[spec]] rows of the configurations."""
+    """{about: [(name, stretch), ...]} over the [[spec]] rows of the configurations, in
+    their order (rows may share an about text, as one figure's min and max rows do)."""
     names = {}
     for cfg in configs:
         path = os.path.join(root, cfg)
@@ -51,8 +52,18 @@ def row_names(root=ROOT, configs=CONFIGS):
             except tomllib.TOMLDecodeError as exc:
                 raise ResultsError(f"{path}: {exc}") from None
         for spec in data.get("spec", []):
-            names[spec["about"]] = (spec["name"], bool(spec.get("stretch", False)))
+            names.setdefault(spec["about"], []).append((spec["name"], bool(spec.get("stretch", False))))
     return names
+
+
+def cells_of(line):
+    """A markdown table line's cells; a pipe escaped as \\| stays inside its cell."""
+    inner = line.strip()
+    if inner.startswith("|"):
+        inner = inner[1:]
+    if inner.endswith("|") and not inner.endswith("\\|"):
+        inner = inner[:-1]
+    return [c.strip() for c in re.split(r"(?<!\\)\|", inner)]
 
 
 def read_table(path):
@@ -63,13 +74,13 @@ def read_table(path):
         lines = [ln.rstrip("\n") for ln in f if ln.strip()]
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         raise ResultsError(f"{path}: not a sign-off table")
-    header = [c.strip() for c in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     want = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
     if header != want:
         raise ResultsError(f"{path}: header {header}, expected {want}")
     rows = []
     for ln in lines[2:]:
-        cells = [c.strip() for c in ln.strip("|").split("|")]
+        cells = cells_of(ln)
         if len(cells) != len(want):
             raise ResultsError(f"{path}: a line has {len(cells)} cells: {ln!r}")
         rows.append(dict(zip(want, cells)))
@@ -99,14 +110,14 @@ def read_typical(path):
     return typ
 
 
-def fmt(x):
-    """A figure to 3 significant digits, plain."""
+def fmt(x, digits=3):
+    """A figure to 3 significant digits (a gain in V/V to 5), plain."""
     if x == "":
         return ""
     v = float(x)
     if v == 0:
         return "0"
-    s = f"{v:.3g}"
+    s = f"{v:.{digits}g}"
     if "e" in s:
         mant, exp = s.split("e")
         return f"{mant}e{int(exp)}"
@@ -144,13 +155,16 @@ def build(root, run):
            "| row | limit | tt | least | greatest | worst at | status |",
            "|---|---|---|---|---|---|---|"]
     for r in table:
-        if r["Row"] not in names:
-            raise ResultsError(f"table row {r['Row']!r} is no [[spec]] about text in {CONFIGS}")
-        name, _ = names[r["Row"]]
+        about = r["Row"].replace("\\|", "|")
+        if not names.get(about):
+            raise ResultsError(f"table row {r['Row']!r} is no [[spec]] about text in {CONFIGS}"
+                               f" (or more rows carry it than the configurations hold)")
+        name, _ = names[about].pop(0)
         unit = r["Unit"]
+        digits = 5 if unit == "V/V" else 3
         t = typ.get(name, [])
-        tt = " / ".join(fmt(v) for _, v in t)
-        cell = lambda x: f"{fmt(x)} {unit}" if x != "" else ""
+        tt = " / ".join(fmt(v, digits) for _, v in t)
+        cell = lambda x: f"{fmt(x, digits)} {unit}" if x != "" else ""
         out.append(f"| {name}: {r['Row']} | {r['Limit']} {unit} | {tt + ' ' + unit if tt else ''} | "
                    f"{cell(r['Least'])} | {cell(r['Greatest'])} | {where_text(r['Where'])} | {r['Status']} |")
     out.append(END)

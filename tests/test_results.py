@@ -43,6 +43,11 @@ def test_table_known_answer(tmp_path):
     assert "| ripple: Output ripple below a 1 MHz VCC ripple | at least 20 dB | 24.7 / 23.6 dB |" in text
     assert "| offset_3sigma: Offset, 3 sigma | at least -1, at most 1 mV |  | -1.8 mV | 1.47 mV | " \
            "tt, 3sigma of 30 samples | missed on the schematic (stretch) |" in text
+    # two rows with one about text keep their own names, in order
+    assert "| limit_low: I_S with OUT held at GND | at least 13 uA | 15.8 uA |" in text
+    assert "| limit_high: I_S with OUT held at GND | at most 20 uA | 15.8 uA |" in text
+    # a pipe escaped in the sign-off's table stays escaped, and the row keeps its name
+    assert "| final: \\|OUT - 25 x Vsense\\| after an overdrive | at most 51.25 mV |  | 0.369 mV | 1.28 mV |" in text
     # and --check now agrees
     assert results.main(["--root", str(root), "--run", "test run", "--check"]) == 0
     assert results.main(["--root", str(root), "--run", "another run", "--check"]) == 1
@@ -67,6 +72,14 @@ def test_unknown_row_fails(tmp_path):
     p = root / "build" / "signoff" / "agrix" / "spec" / "table.md"
     p.write_text(p.read_text().replace("Output ripple below", "Ripple under"))
     with pytest.raises(results.ResultsError, match="no \\[\\[spec\\]\\] about"):
+        results.build(str(root), "x")
+
+
+def test_a_table_row_too_many_fails(tmp_path):
+    root = make_root(tmp_path)
+    p = root / "build" / "signoff" / "agrix" / "spec" / "table.md"
+    p.write_text(p.read_text() + p.read_text().splitlines()[-1] + "\n")
+    with pytest.raises(results.ResultsError, match="more rows carry it"):
         results.build(str(root), "x")
 
 

@@ -1,13 +1,18 @@
 # Agrix review table
 
-The design review's findings DR1 to DR10 and the repairs R11 to R17 found in the first
+The design review's findings DR1 to DR10 and the repairs R11 to R20 found in the first
 cut's review, each with the bench or run that shows it in this project, its figure at
 the typical corner and its status. Figures: `signoff sim signoff/agrix.toml BENCH
 --corner C` runs of 2026-12-23 at tt, slow_cold and fast_hot, with agrix_core
 extracted from its drawn layout (capacitance) and the other blocks' transistors
 (schematic, estimated wire loads between blocks); tt at rail 1.6 / 2.5 V unless a cell
 says otherwise. "Own run" marks a direct ngspice run of a bench deck on a copy of the
-circuit. The failures and attempts behind them are in doc/failures.md.
+circuit. The failures and attempts behind them are in doc/failures.md. Rows DR1 to
+R17 were measured before the headroom lockout (R18) went in; the sign-off run of
+2026-12-23 05:12 UTC (commit 6eb539f), whose table README.md and doc/datasheet.md carry,
+moved, among others, the worst ripple by 0.4 dB (22.6 dB), the least phase margin by
+0.7 deg (68.0 deg) and iq by 1.2 uA (22.4 uA); that table holds every row's figure of
+the run, and DR6 and R18 to R20 here give its figures.
 
 | id | finding | shown by | figure at tt | status |
 |---|---|---|---|---|
@@ -16,7 +21,7 @@ circuit. The failures and attempts behind them are in doc/failures.md.
 | DR3 | systematic offset from MP3's VSD | bench/dc.sp without mismatch: offset_systematic (R12); offset row over 30 samples | vos +0.032 / +0.030 mV; worst sample 1.17 mV | met: at most 0.058 mV (fast_hot, 1.6 V) against 0.2 mV, after the tail was matched to MN4 (F9) |
 | DR4 | the second pole from MP3's gate | bench/loop.sp: pm_deg, gm_db, ugf_hz over 5 to 50 mV | phase margin 70.3 / 68.7 deg, gain margin 12.7 / 12.3 dB | met; see R11 |
 | DR5 | the current limit at a low rail, and its bias | bench/overdrive.sp: is_lim_ua with OUT at GND, recover_us on the normal load | 15.8 / 16.2 uA; recovery 3.1 / 3.2 us | met at the three corners (14.1 to 18.8 uA, rows 13 to 20 uA) and at ff, 105 C, VCC 3.0 V, rail 2.5 V (19.1 uA, once 21.3 uA; now the row current_limit_hot_low_supply) |
-| DR6 | nothing held MP0 off without VCC or the bias | bench/powerup.sp: out_max_v, irsp_off_ua, out_over_mv, err_final_mv | OUT 2.3 / 2.9 mV unpowered; RSP 1.8 / 2.3 nA at VCC 0 V; OUT 183 / 148 mV above 25 x Vsense in the power orders | unpowered: met (60 mV worst, fast_hot, 1.6 V, a VCC dip; row 0.1 V). Overshoot: missed, pending (F5) |
+| DR6 | nothing held MP0 off without VCC or the bias | bench/powerup.sp: out_max_v, irsp_off_ua, out_over_mv, err_final_mv, five power orders (R18) | OUT 2.4 / 2.9 mV unpowered; RSP 1.8 / 2.3 nA at VCC 0 V; OUT 1.2 / 29.3 mV above 25 x Vsense | met: OUT unpowered at most 3.3 mV (row 0.1 V), overshoot at most 40.6 mV (fast_hot, 2.5 V, VCC dip; row 51.25 mV), after the third attempt of F5 (R18) |
 | DR7 | the MID loop rings | bench/cmstep.sp: overshoot of MID and D2 after a 0.9 V rail step (rail 1.6 V) | MID 9.6 %, D2 15.6 % | met (own rows, 25 %) |
 | DR8 | an ideal break at G reads the margin high | bench/loop.sp: Tian's double injection between the EA's output and the feedback block's input, loop whole (agrix_open) | as DR4 | done |
 | DR9 | the corners miss the fastest and slowest loop and the least headroom | doc/crossings.md (`make crossings`, commit 1df2b14): dc, cmrr, loop, settle, ripple, overdrive and powerup at ten crossings, 30 mismatch samples each | phase margin at the fastest loop (ff, 0 C, res/cap bcs) 65.3 deg (row 60 deg) | every row met at every crossing but power_order_overshoot (pending, up to 973 mV) and the stretch offset_3sigma. The crossing ff, 105 C, VCC 3.0 V, rail 2.5 V, once missed (offset -0.46 mV, limit 21.3 uA), is now two rows at fast_hot with vdd 3.0 V |
@@ -28,6 +33,9 @@ circuit. The failures and attempts behind them are in doc/failures.md.
 | R15 | VCC ripple above and below 1 MHz | bench/ripple_100k.sp, bench/ripple_10m.sp; rows ripple_100k, ripple_10m (20 dB); ripple.py counts every harmonic | 100 kHz 40.8 / 41.7 dB; 10 MHz 28.4 / 27.8 dB | met: 100 kHz 40.6 dB, 10 MHz 27.8 dB worst. At slow_cold, rail 2.5 V the 100 kHz harmonics now cost 1.3 dB (46.4 against 47.7 dB for the fundamental alone); MPVC keeps 0.21 V there |
 | R16 | waking from no load took up to 7.1 us | bench/wake.sp: 0 -> 40 mV to 1 % (wake_us), 0 -> 5 mV to 90 % (wake5_t90_us); row settle_wake (5 us) | 1.79 / 1.77 us; 0 -> 5 mV 2.8 us | met: 1.92 us worst (slow_cold, 2.5 V). The idle clamp holds G 0.09 to 0.38 V below A at zero sense (F8) |
 | R17 | reversed sense drove current out of RSP through forward-biased junctions | bench/reverse.sp at -5 and -50 mV: irsp_out_ua, gma_v, out_mv; rows reverse_rsp_current (0.5 uA), reverse_gm_a (0.3 V), reverse_out (10 mV) | 0 uA; GM - A 0.067 V; OUT 0.002 mV | met: GM - A at most 0.072 V, OUT at most 1.1 mV (fast_hot), no current out of RSP. The same idle clamp (F8) |
+| R18 | a slowly rising VCC overshot (the lockout was absolute, the EA needs VCC - A) | bench/powerup.sp case 5: rail first, 10 mV, VCC 0 to vdd in 1 ms, the bias 0.25 to 0.5 ms into it; row power_order_overshoot over all five cases | case 5 before: 420 mV over at rail 2.5 V (tt); all cases after: 1.2 / 29.3 mV | met at the three corners: 40.6 mV worst (fast_hot, 2.5 V, the VCC dip). Third recorded attempt of F5: a headroom lockout from a replica of the pair (PGOOD at VCC - A of about 0.35 V), a soft-start hold while the EA's first stage is dead, a resistor for the absolute lockout's load. Four crossings rerun once (F5): sf, 0 C, VCC 3.0 V still 59.8 mV over (outside CI; the datasheet's known limits) |
+| R19 | the bias tolerance was not stated, and the dc bench lost its operating point at 0.5 and 2 uA | rows function_bias_low and function_bias_high: bench/dc.sp at IBIAS 0.7 and 1.3 uA, every corner and rail; the datasheet states 0.7 to 1.3 uA | 1.02 / 0.95 mV at 0.7 uA, 0.67 / 0.62 mV at 1.3 uA | met: 1.90 mV worst (fast_hot, 0.7 uA, 1.6 V). With the headroom lockout the operating point failed at slow_cold, 2.5 V (err 1125 mV): dc and the model bench now settle each point by a 100 us transient and print nothing unless OUT is still (F5) |
+| R20 | overdrive timed recovery against its own final value, which no row held | overdrive.final_err_mv, \|OUT - 25 x Vsense\| 40 us after the release; row overdrive_final (51.25 mV) | 0.70 / 0.65 mV | met: 1.28 mV worst (fast_hot, 1.6 V) |
 
 R11 and R14 to R17 were designed as one output stage: Rd in MP0's source, the idle
 clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agrix_ea.
