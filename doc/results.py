@@ -20,13 +20,14 @@ Anything missing or unreadable fails with a message and exit status 1.
 """
 
 import argparse
-import csv
 import os
 import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import budget  # noqa: E402  (the reader of the sign-off's values.csv)
 SPEC = os.path.join("build", "signoff", "agrix", "spec")
 CONFIGS = ("signoff/agrix.limits.toml", "signoff/agrix.toml")
 DOCS = ("README.md", "doc/datasheet.md")
@@ -88,25 +89,17 @@ def read_table(path):
 
 
 def read_typical(path):
-    """{row name: [(where, value)]} at the typical corner (no samples) from values.csv."""
-    if not os.path.isfile(path):
-        raise ResultsError(f"{path}: no such file (run `make signoff` first)")
+    """{row name: [(where, value)]} at the typical corner (no samples) from values.csv,
+    read by the error budget's reader (model/budget.py)."""
+    try:
+        rows = budget.read_values(path)
+    except budget.BudgetError as exc:
+        raise ResultsError(str(exc)) from None
     typ = {}
-    with open(path, newline="") as f:
-        reader = csv.reader(f)
-        header = next(reader, None)
-        if header is None or header[:4] != ["row", "where", "value", "unit"]:
-            raise ResultsError(f"{path}: not a sign-off table of values")
-        for rec in reader:
-            if len(rec) < 4:
-                raise ResultsError(f"{path}: short line {rec!r}")
-            where = rec[1]
-            if not (where == "tt" or where.startswith("tt ")) or "sample" in where:
-                continue
-            try:
-                typ.setdefault(rec[0], []).append((where, float(rec[2])))
-            except ValueError:
-                raise ResultsError(f"{path}: value {rec[2]!r} is not a number") from None
+    for name, recs in rows.items():
+        for where, value, _, _ in recs:
+            if (where == "tt" or where.startswith("tt ")) and "sample" not in where:
+                typ.setdefault(name, []).append((where, value))
     return typ
 
 
