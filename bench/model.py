@@ -331,15 +331,19 @@ def model_deck(header, card, step):
 
 # --------------------------------------------------------------------- running
 
-def run_ngspice(folder, name, text):
-    """Write the deck name.sp in folder, run it (log in name.log) and return its output."""
+def run_ngspice(folder, name, text, timeout=None):
+    """Write the deck name.sp in folder, run it (log in name.log) and return its output.
+    timeout: seconds, or None to wait (a command bench runs under signoff's own limit)."""
     deck, log = os.path.join(folder, name + ".sp"), os.path.join(folder, name + ".log")
     with open(deck, "w") as f:
         f.write(text)
     err = os.path.join(folder, name + ".err")
     # stdout and stderr apart: ngspice's notes (stderr) would otherwise split printed lines
     with open(log, "w") as f, open(err, "w") as g:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=g)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=g, timeout=timeout)
+        except (OSError, subprocess.TimeoutExpired) as exc:
+            raise MeasureError(f"ngspice did not run {name}.sp: {exc}") from None
     with open(log) as f:
         out = f.read()
     with open(err) as g:

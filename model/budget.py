@@ -33,11 +33,13 @@ Anything missing or unreadable fails with a message and exit status 1.
 import csv
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+import model as model_bench  # noqa: E402  (bench/model.py: its ngspice runner)
 
 GAIN_NOMINAL = 25.0
 SENSE_MV = (5.0, 10.0, 30.0, 50.0)
@@ -192,19 +194,15 @@ def parse_model_output(text, sense_mv):
 
 
 def run_model(osdi, ends, sense_mv):
+    """The model deck through the model bench's ngspice runner (its error checks)."""
     if not os.path.isfile(osdi):
         raise BudgetError(f"{osdi}: no such file (run `make model` first)")
     with tempfile.TemporaryDirectory() as tmp:
-        deck = os.path.join(tmp, "budget.sp")
-        with open(deck, "w") as f:
-            f.write(model_deck(os.path.abspath(osdi), ends, sense_mv))
         try:
-            res = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, timeout=300)
-        except (OSError, subprocess.TimeoutExpired) as exc:
-            raise BudgetError(f"ngspice did not run: {exc}") from None
-    text = res.stdout + res.stderr
-    if res.returncode != 0 or re.search(r"^\s*Error", text, re.M):
-        raise BudgetError(f"ngspice failed (exit {res.returncode}):\n{text[-2000:]}")
+            text = model_bench.run_ngspice(tmp, "budget", model_deck(os.path.abspath(osdi), ends, sense_mv),
+                                           timeout=300)
+        except model_bench.MeasureError as exc:
+            raise BudgetError(str(exc)) from None
     return parse_model_output(text, sense_mv)
 
 
