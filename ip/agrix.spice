@@ -10,13 +10,17 @@ xtop VCC GND RSP RSN OUT IBIAS G G agrix_open
 .ends agrix
 
 * agrix_open: the same wiring with G as two ports, GEA (the EA's output, with Cc)
-* and GFB (the feedback block's input). agrix joins them; the loop bench puts its
-* probe between them and leaves the loop whole.
+* and GFB (the feedback block's input, with the current limit's follower and the
+* idle clamp). agrix joins them; the loop bench puts its probe between them and
+* leaves the loop whole.
 .subckt agrix_open VCC GND RSP RSN OUT IBIAS GEA GFB
-xcore RSP RSN A B TAIL X1 X2 D1 D2 MID OUT GND agrix_core
-xea   VCC GND X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B agrix_ea
-xfb   VCC GND A GFB OUT IBIAS D2 MID agrix_fb
-xbias VCC GND IBIAS TAIL NBC VCAS VCP agrix_bias
+xcore  RSP RSN A B TAIL X1 X2 D1 D2 MID OUT GND agrix_core
+xea    VCC GND X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B agrix_ea
+xfb    GND A GFB OUT LS PGOOD PG2 agrix_fb
+xilim  VCC GND GFB OUT LS IBIAS agrix_ilim
+xclamp VCC GND A GFB D2 IBIAS agrix_clamp
+xpgood VCC GND A OUT IBIAS MID PGOOD PG2 agrix_pgood
+xbias  VCC GND IBIAS TAIL NBC VCAS VCP agrix_bias
 * Estimated wire loads between blocks (about 0.1 fF/um of metal over field). The
 * sense lines A and B and the pair's drains X1/X2 run inside agrix_core, whose
 * extraction carries them (A and B about 87 fF each): their estimates are gone.

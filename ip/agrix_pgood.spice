@@ -1,0 +1,115 @@
+* agrix_pgood: the power order's lockouts and the soft start.
+* PGOOD is high only with the bias present, VCC above about 2.5 V (absolute
+* lockout) and VCC - A above the EA's headroom, about 0.35 V at rail 2.5 V
+* (headroom lockout: a replica of the pair and its load, so it moves with the EA
+* over corners and rails; it also holds PGOOD low while A is too low for the pair,
+* a rail still rising). While PGOOD is low MNOUT holds OUT at GND, and agrix_fb's
+* MPOFF and MNSW hold MP0 off. When PGOOD rises, PG2 climbs slowly and agrix_fb's
+* MPSS lets MP0 in (soft start), so OUT rises without overshoot; the soft start
+* waits while the EA's first stage carries no current (MID at VCC: its cascode
+* bias VCAS still charging after the bias comes up), since the EA's sink would
+* meanwhile pull G, and MP0's gate, to GND.
+* Ports: VCC GND A OUT NBL MID PGOOD PG2
+*   A    read by the replica's gate only;  MID  the EA loads' gate, read by a gate
+*   NBL  the bias unit's gate (IBIAS);  PGOOD, PG2  to agrix_fb's switches
+.subckt agrix_pgood VCC GND A OUT NBL MID PGOOD PG2
+
+* PGOOD: high only with the bias present, VCC above about 2.5 V (tt) and the
+* headroom lockout's HH high. PGN is pulled up by a long PMOS (0.45 uA) and down
+* by a bias unit (1 uA) through MNV and MNHG in series. MNV's gate VD = VCC less
+* two PMOS diode drops: MNV conducts only when VCC exceeds two VSG(p) plus a
+* VGS(n). MNHG's gate is HH (below). The inverter makes PGOOD = VCC or 0. PGN
+* carries only small gates (a few fF), so MPPU lifts it within a fraction of a us.
+XMPPU PGN GND VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNV PGN VD PGH GND sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MNHG: W/L 1 like MNV; with HH at VCC it adds tens of mV to the pull-down path.
+XMNHG PGH HH PGS GND sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNPG PGS NBL GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPI PGOOD PGN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI PGOOD PGN GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MNOUT empties OUT (2 pF) in about 0.1 us once PGOOD falls and holds it at 0 V
+* while VCC is up without the bias; off (gate PGN near 0 V) in operation, where
+* it leaks about 40 pA at 105 C (5 uV at OUT).
+XMNOUT OUT PGN GND GND sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* VD: two long PMOS diodes (W/L 1/4, wells on their sources) from VCC on a 2 MOhm
+* load (four rhigh units of 0.5 MOhm, about 0.25 uA at VD = 0.5 V): the threshold
+* is 2.48 V at tt, 2.66 V at ss 0 C (below VCC 3.0 V) and 2.15 V at ff 105 C (own
+* runs, VCC ramped down at 18 mV/us, rail 1.6 V). The load is a resistor, not a
+* bias unit: when VCC dips the bias source (fed by VCC) fails with it, and the
+* IBIAS node then decays only slowly (still 0.46 V 1 us after the source reached
+* 0 uA, against 0.77 V at 0.8 uA, fast_hot, rail 1.6 V): a bias-unit load kept
+* VD up and MNV on, and PGOOD fell only once VCC had sunk below A, 0.5 us after
+* the EA had lost G (powerup case 3, fast_hot, rail 1.6 V: 59 mV over the sense,
+* 142 mV with the headroom lockout's three bias gates added on that node; 2 mV
+* with the resistor). In operation it draws VD / 2 MOhm, about 0.9 uA at tt.
+XMPD1 VD1 VD1 VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD2 VD VD VD1 VD1 sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRD1 VD rd1 GND rhigh w=0.5u l=185u b=0 m=1
+XRD2 rd1 rd2 GND rhigh w=0.5u l=185u b=0 m=1
+XRD3 rd2 rd3 GND rhigh w=0.5u l=185u b=0 m=1
+XRD4 rd3 GND GND rhigh w=0.5u l=185u b=0 m=1
+* Soft start: PG2, the gate of agrix_fb's MPSS, climbs slowly once PGOOD rises
+* (MPCH, W/L 0.5/100, about 0.45 uA, into CPG2: 0.06 V/us), so OUT rises without
+* overshoot 15 to 30 us after PGOOD, also with the bias at half its value. MNDIS
+* (W/L 1, tens of uA) empties PG2 within 0.3 us when PGN rises. CPG2: a PMOS gate
+* over an n-well on GND (accumulation, about 7.6 pF for PG2 above 0.2 V, so the
+* ramp is even where MPSS fades). MPCH no weaker: the operating point must find
+* PG2 at VCC by Newton alone. In operation PG2 sits at VCC through MPCH's triode
+* (about 2 MOhm) on 7.6 pF, so VCC ripple at 1 MHz reaches MPSS's gate about 40 dB
+* down.
+XMPCH PG2 ZAN VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNDIS PG2 PGN GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCPG2 GND PG2 GND GND sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.7u pd=84.7u
+* Headroom lockout. The EA holds G only with VCC - A above its own headroom (the
+* pair's drains, cascodes and loads between A - VGS(pair) and VCC - VSG(load)):
+* about 0.1 to 0.35 V in DC (schematic, VCC swept down with PGOOD held high, 10
+* and 50 mV sense, OUT 5 mV off; tt, slow_cold, fast_hot, rails 1.6 and 2.5 V),
+* more while VCC falls fast. An
+* absolute threshold can't follow that across the rails, so a replica compares
+* VCC with A: MNR copies the pair (gate on A only, so nothing leaves A), and its
+* source TR sits at the pair's TAIL, A - VGS(pair); MPX, from VCC onto HH, needs
+* VSG = VGS(pair) + H to beat the sink MNHS, so HH is high only with VCC - A > H.
+* PGOOD follows HH through MNHG. Own runs (VCC ramped down and up at 12 to 18
+* mV/us, 50 mV sense; schematic of this block, extracted core): at rail 2.5 V
+* PGOOD falls and rises at VCC - A = 0.35 V at tt and slow_cold, 0.38 to 0.39 V
+* at fast_hot, 0.38 V at fs 0 C and 0.27 V at sf 0 C (VCC 3.0 V); HH alone falls
+* at 0.49 to 0.53 V at rail 1.6 V (the replica's body effect, which the EA's need
+* shares in part). At slow_cold, rail 2.5 V, VCC 3.0 V, 5 mV sense with 50 mV of
+* VCC ripple, VCC - A dips to 0.455 V: 0.1 V above the release.
+* MPL: the loads' current density (0.25 uA at W/L 0.5, loads 2 uA at W/L 4).
+XMPL DR DR VCC VCC sg13_hv_pmos w=3u l=6u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* MNR: the pair's current density (0.25 uA at W/L 3.75, pair 2 uA at W/L 30), so
+* TR = TAIL; 15 um2 of gate, about 35 fF on A (the pair puts about 1 pF there).
+XMNR DR A TR GND sg13_hv_nmos w=7.5u l=2u ng=1 m=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+* MNS: a quarter bias unit, 0.25 uA. With A too low for the pair (below about
+* VGS + 0.3 V: a rail still rising) the sink leaves saturation, the branch
+* starves, MPY with it, and HH falls: PGOOD waits for the rail too.
+XMNS TR NBL GND GND sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* MPY: MPL x 4 (1 uA at most), MPX's supply: twice MNHS, so it decides only when
+* the branch starves.
+XMPY HY DR VCC VCC sg13_hv_pmos w=12u l=6u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* MPX: W/L 0.1, in strong inversion at 0.5 uA: its VSG exceeds VGS(pair) by H,
+* about 0.35 V (L sets it: L 12 um gave 0.40 V at tt, rail 2.5 V, too near the
+* 0.455 V that slow_cold leaves; L 10 um 0.35 V). Strong inversion keeps
+* H flat over temperature, since MPX's and MNR's thresholds fall together.
+* Well on its source. Small (10 um2): HH must fall within a fraction of a us
+* while VCC falls at 0.33 V/us (a larger MPX, W/L 0.01 at 1 x 100 um, held HH
+* up through its channel charge until the EA had lost G).
+XMPX HH TR HY HY sg13_hv_pmos w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MNHS: half a bias unit, 0.5 uA, the threshold current.
+XMNHS HH NBL GND GND sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Soft-start hold. MPZ copies one EA load (gate MID) at a sixth of its W/L (0.33
+* uA of its 2 uA) against an eighth of a bias unit (MNZ): ZA is high while each
+* load carries more than about 0.75 uA, and the inverter gives MPCH's gate
+* ZAN = 0 then (as before: PG2 charges). While the first stage is dead (MID at
+* VCC: VCAS charges 3 pF from 0.25 uA for about 10 us after the bias comes up)
+* ZAN = VCC: MPCH is off and PG2 stays where it is, so MP0 waits. MID carries
+* the loads' common current whatever the EA's differential state, so the hold
+* does not wait on the loop (the EA pulls G down while MPSS holds MP0 off). In
+* operation MPZ's 24 um2 add about 60 fF to MID (the loads' gates: about 0.7 pF).
+XMPZ ZA MID VCC VCC sg13_hv_pmos w=4u l=6u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNZ ZA NBL GND GND sg13_hv_nmos w=0.5u l=16u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZI ZAN ZA VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNZI ZAN ZA GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends agrix_pgood

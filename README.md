@@ -26,19 +26,22 @@ operating point.
           |     R3 -MID- R4     averaging pair (rhigh), Cb across each
           |     MP3 (gate D2) + MP3c -> G <- MN4c + MN4 (4 uA)
           |     Cc + Rz from G to X2 (indirect Miller); its twin Cr + Rr from B to X1
-  agrix_fb|  MNSW (power-good switch) -> GM;  idle clamp: MNF/MNQ (G just below A) -> D2
+  agrix_fb|  MNSW (power-good switch) -> GM;  MPOFF, MPSS (soft start) hold GM at A
           Rd 10k
          MP0 (gate GM, source on AS, well on A) + replica MPR -> Rs ->+
           |                                                   |
          OUT -----------------------------------------------<-+
-          |   current limit (followers, pair, OTA onto VJ, MNJ lifts G)
+          |   agrix_ilim: current limit (followers, pair, OTA onto VJ, MNJ lifts G)
+          |   agrix_clamp: idle clamp, MNF/MNQ (G just below A) -> D2
         ROUT = 25 x 5k --- GND          ADC: 2 pF
-          power order: PGOOD (bias, VCC over the lockout, VCC - A over the EA's headroom
-          by a replica of the pair), MPOFF, soft start MPSS (held while the EA is dead), MNOUT
+          agrix_pgood: PGOOD (bias, VCC over the lockout, VCC - A over the EA's headroom
+          by a replica of the pair), soft start's ramp PG2 (held while the EA is dead), MNOUT
 ```
 
 One block a file in ip/: agrix_core (pair, R1, R2, R3/R4, ROUT units), agrix_ea,
-agrix_fb, agrix_bias, and the top level ip/agrix.spice (ports VCC GND RSP RSN OUT
+agrix_fb (MP0, its replica, Rd, Rs and the power order's switches), agrix_ilim (the
+current limit), agrix_clamp (the idle clamp), agrix_pgood (the lockouts and the soft
+start), agrix_bias, and the top level ip/agrix.spice (ports VCC GND RSP RSN OUT
 IBIAS), which the benches include. agrix_core is drawn by layout/core.py
 (doc/core_layout.png).
 
