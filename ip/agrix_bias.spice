@@ -7,11 +7,11 @@
 * VCAS: a diode stack riding on TAIL, so the pair's VDS holds at every rail.
 * VCP: VCC minus a load replica minus an MP3c replica, so MP3's VSD = the loads' VSD.
 * NBC: cascode bias of MN4c.
-* Ports: VCC GND IBIAS TAIL NBC VCAS VCP
-.subckt agrix_bias VCC GND IBIAS TAIL NBC VCAS VCP
+* Ports: VCC VSS IBIAS TAIL NBC VCAS VCP
+.subckt agrix_bias VCC VSS IBIAS TAIL NBC VCAS VCP
 
 * IBIAS diode: the unit for every NMOS mirror (W/L 2/8, about 0.9 V VGS at 1 uA).
-XMNB0 IBIAS IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Tail sink: 4 units for the pair and a quarter unit (same W, 4 x L) for the VCAS
 * diode's 0.25 uA. The pair's current must equal MN4's (the EA's sink, 4 units) or
@@ -22,17 +22,17 @@ XMNB0 IBIAS IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4
 * quarter unit. Before (5 units on TAIL, a 1 uA diode): systematic offset -0.21 mV
 * at fast_hot, rail 2.5 V, and -0.46 mV with VCC at 3.0 V there, where MPVC ran out
 * of headroom; after: +0.07 and +0.04 mV (schematic, doc/failures.md).
-XMNT1 TLS IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNT2 TLS IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNT3 TLS IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNT4 TLS IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNT5 TLS IBIAS GND GND sg13_hv_nmos w=2u l=32u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT1 TLS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT2 TLS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT3 TLS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT4 TLS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT5 TLS IBIAS VSS VSS sg13_hv_nmos w=2u l=32u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNTC: W/L 8 at 4.25 uA (weak inversion, VGS about that of MN4c): TAIL keeps at
 * least 0.3 V across it at slow_cold, rail 1.6 V.
-XMNTC TAIL NBC TLS GND sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNTC TAIL NBC TLS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * PMOS reference: 1 uA into a PMOS diode (W/L 4/4).
-XMNP0 PB IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNP0 PB IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPB0 PB PB VCC VCC sg13_hv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VCAS: 0.25 uA from VCC (MPVC, a quarter of MPB0) into a narrow diode whose source
@@ -41,7 +41,7 @@ XMPB0 PB PB VCC VCC sg13_hv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u p
 * VCC 3.0 V and rail 2.5 V MPVC has 0.15 to 0.2 V: what it loses there is a
 * quarter of what a 1 uA source lost.
 XMPVC VCAS PB VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNCD VCAS VCAS TAIL GND sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNCD VCAS VCAS TAIL VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * VCAS rides on TAIL at 1 MHz too: the diode alone is about 0.5 MOhm, and the
 * cascodes' gate-drain capacitance to D1/D2 (which follow VCC) put VCC ripple on
 * it at -33 dB, which X2 carries through Cc to G. 3 pF (cap_cmim) holds it.
@@ -49,11 +49,11 @@ XCvc VCAS TAIL cap_cmim w=45u l=45u m=1
 
 * NBC: 1 uA into a long diode: VGS(MN4c) plus about 0.25 V for MN4.
 XMPNC NBC PB VCC VCC sg13_hv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNC0 NBC NBC GND GND sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC0 NBC NBC VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VCP: a load replica at half width (1 uA, the loads' current density) and an
 * MP3c replica at a quarter (1 uA against 4 uA), well on its source like MP3c.
 XMPC1 N1 N1 VCC VCC sg13_hv_pmos w=12u l=6u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMPC2 VCP VCP N1 N1 sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNVP VCP IBIAS GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNVP VCP IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends agrix_bias

@@ -8,13 +8,13 @@
 * its current is set by ratio: no systematic offset.
 * Compensation: Cc + Rz from G to X2 (indirect Miller through MN2c); no capacitor
 * from G returns to a node that follows VCC.
-* Ports: VCC GND X1 X2 D1 D2 MID G VCAS VCP NB2 NBC B
-.subckt agrix_ea VCC GND X1 X2 D1 D2 MID G VCAS VCP NB2 NBC B
+* Ports: VCC VSS X1 X2 D1 D2 MID G VCAS VCP NB2 NBC B
+.subckt agrix_ea VCC VSS X1 X2 D1 D2 MID G VCAS VCP NB2 NBC B
 
 * Pair cascodes: weak inversion at 2 uA (W/L 20) for a small VGS; VCAS sets the
 * pair's VDS at about 0.25 V.
-XMN1c D1 VCAS X1 GND sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMN2c D2 VCAS X2 GND sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMN1c D1 VCAS X1 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMN2c D2 VCAS X2 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * Loads: 2 uA each, W/L 4 in moderate inversion (VSG about 0.8 V, gm about 20 uS,
 * 0.3 x the pair's gm); W L = 144 um2 gives sigma(VT) 0.37 mV, 0.12 mV input-referred.
@@ -35,11 +35,11 @@ XMP3b S3 D2 VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u
 XMP3c G VCP S3 S3 sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Sink: MN4 = 4 mirror units of the bias (1 uA each, L = 8 um), cascode MN4c.
-XMN4c G NBC S4 GND sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMN4a S4 NB2 GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4b S4 NB2 GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4c2 S4 NB2 GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4d S4 NB2 GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4c G NBC S4 VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMN4a S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4b S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4c2 S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4d S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Miller compensation, indirect: Cc = 1.6 pF puts the loop's unity gain at 50 mV
 * near 0.9 MHz at tt and slow_cold (own loop runs), with the follower degenerated
@@ -49,7 +49,7 @@ XMN4d S4 NB2 GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u 
 * Cc (1 - 0.83) dV/dt / gm1.
 * Rz (10 kOhm) adds a zero near 10 MHz.
 XCc G GZ cap_cmim w=33u l=33u m=1
-XRz GZ X2 GND rppd w=1u l=38u b=0 m=1
+XRz GZ X2 VSS rppd w=1u l=38u b=0 m=1
 * Cr + Rr: Cc's twin from B to X1. On a moving rail B follows A (and G) exactly
 * while X1 and X2 lag alike, so Cr puts into X1 the current that Cc puts into X2:
 * common mode, no input error. Cr carries no loop signal (B is the quiet input).
@@ -57,5 +57,5 @@ XRz GZ X2 GND rppd w=1u l=38u b=0 m=1
 * deviation 15.3 mV without it, 7.3 mV with it. It costs about 2 dB of 1 MHz VCC
 * ripple rejection, since B is free of the ripple that G carries.
 XCr B BZ cap_cmim w=33u l=33u m=1
-XRr BZ X1 GND rppd w=1u l=38u b=0 m=1
+XRr BZ X1 VSS rppd w=1u l=38u b=0 m=1
 .ends agrix_ea

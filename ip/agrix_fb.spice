@@ -12,15 +12,15 @@
 * cuts GM from the EA's output G, whose devices (MP3c, MP3) would otherwise drag
 * GM, and A with it, into an unpowered VCC; when PGOOD rises MPSS lets MP0 in
 * slowly as PG2 climbs.
-* Ports: GND A G OUT LS PGOOD PG2
+* Ports: VSS A G OUT LS PGOOD PG2
 *   G      the EA's output (with the limit's follower and the idle clamp on it)
 *   LS     the replica's drain, Rs to OUT: the current limit's sense
 *   PGOOD  power good, VCC or 0;  PG2  the soft start's ramp, VCC in operation
-.subckt agrix_fb GND A G OUT LS PGOOD PG2
+.subckt agrix_fb VSS A G OUT LS PGOOD PG2
 
 * Output switch: no DC current, so no drop; gate on a filtered PGOOD. W/L 40 keeps
 * it near 1 kOhm at slow_cold (G 1.7 V, gate 3.0 V), far above the loop's poles.
-XMNSW G SWG GM GND sg13_hv_nmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMNSW G SWG GM VSS sg13_hv_nmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * MP0 and its replica MPR, equal halves (N = 1): W/L 200 each keeps 5 uA a half in
 * weak to moderate inversion (VSD,sat near 0.12 V). Wells on A; sources on AS.
@@ -31,15 +31,15 @@ XMPR LS GM AS A sg13_hv_pmos w=100u l=0.5u ng=8 m=1 as=22.75p ad=19p ps=128.64u 
 * 1.25 V. Inside the loop it adds no error: all of I_S still reaches OUT. One
 * resistor, not two units in series: with two, the loop bench's operating point
 * at tt failed to converge (doc/failures.md).
-XRd A AS GND rppd w=1u l=38u b=0 m=1
+XRd A AS VSS rppd w=1u l=38u b=0 m=1
 * Rs: rsil, about 8 kOhm (TC1 +3100 ppm/K tracks the comparator's n UT ln 4
 * threshold, about 64 mV at 27 C): the limit holds I_S / 2 x Rs at it, I_S near
 * 16 uA (14 uA at slow_cold, 19 uA at fast_hot).
-XRs LS OUT GND rsil w=0.5u l=600u b=0 m=1
+XRs LS OUT VSS rsil w=0.5u l=600u b=0 m=1
 
 * Switch gate filter (0.6 MOhm, 0.6 pF): keeps VCC ripple off the switch's gate.
-XRSWF PGOOD SWG GND rhigh w=0.5u l=185u b=0 m=1
-XCSWF SWG GND cap_cmim w=20u l=20u m=1
+XRSWF PGOOD SWG VSS rhigh w=0.5u l=185u b=0 m=1
+XCSWF SWG VSS cap_cmim w=20u l=20u m=1
 * MPOFF: GM to A while PGOOD is low; off (VSG < 0) once VCC and the bias are up.
 * W/L 8 holds GM within a few mV of A against the EA's 4 uA; gate overlap to
 * PGOOD (which follows VCC) about 1 fF.

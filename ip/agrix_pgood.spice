@@ -9,10 +9,10 @@
 * waits while the EA's first stage carries no current (MID at VCC: its cascode
 * bias VCAS still charging after the bias comes up), since the EA's sink would
 * meanwhile pull G, and MP0's gate, to GND.
-* Ports: VCC GND A OUT NBL MID PGOOD PG2
+* Ports: VCC VSS A OUT NBL MID PGOOD PG2
 *   A    read by the replica's gate only;  MID  the EA loads' gate, read by a gate
 *   NBL  the bias unit's gate (IBIAS);  PGOOD, PG2  to agrix_fb's switches
-.subckt agrix_pgood VCC GND A OUT NBL MID PGOOD PG2
+.subckt agrix_pgood VCC VSS A OUT NBL MID PGOOD PG2
 
 * PGOOD: high only with the bias present, VCC above about 2.5 V (tt) and the
 * headroom lockout's HH high. PGN is pulled up by a long PMOS (0.45 uA) and down
@@ -20,17 +20,17 @@
 * two PMOS diode drops: MNV conducts only when VCC exceeds two VSG(p) plus a
 * VGS(n). MNHG's gate is HH (below). The inverter makes PGOOD = VCC or 0. PGN
 * carries only small gates (a few fF), so MPPU lifts it within a fraction of a us.
-XMPPU PGN GND VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNV PGN VD PGH GND sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPPU PGN VSS VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNV PGN VD PGH VSS sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNHG: W/L 1 like MNV; with HH at VCC it adds tens of mV to the pull-down path.
-XMNHG PGH HH PGS GND sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNPG PGS NBL GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNHG PGH HH PGS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNPG PGS NBL VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPI PGOOD PGN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNI PGOOD PGN GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI PGOOD PGN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MNOUT empties OUT (2 pF) in about 0.1 us once PGOOD falls and holds it at 0 V
 * while VCC is up without the bias; off (gate PGN near 0 V) in operation, where
 * it leaks about 40 pA at 105 C (5 uV at OUT).
-XMNOUT OUT PGN GND GND sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNOUT OUT PGN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * VD: two long PMOS diodes (W/L 1/4, wells on their sources) from VCC on a 2 MOhm
 * load (four rhigh units of 0.5 MOhm, about 0.25 uA at VD = 0.5 V): the threshold
 * is 2.48 V at tt, 2.66 V at ss 0 C (below VCC 3.0 V) and 2.15 V at ff 105 C (own
@@ -44,10 +44,10 @@ XMNOUT OUT PGN GND GND sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68
 * with the resistor). In operation it draws VD / 2 MOhm, about 0.9 uA at tt.
 XMPD1 VD1 VD1 VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD2 VD VD VD1 VD1 sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRD1 VD rd1 GND rhigh w=0.5u l=185u b=0 m=1
-XRD2 rd1 rd2 GND rhigh w=0.5u l=185u b=0 m=1
-XRD3 rd2 rd3 GND rhigh w=0.5u l=185u b=0 m=1
-XRD4 rd3 GND GND rhigh w=0.5u l=185u b=0 m=1
+XRD1 VD rd1 VSS rhigh w=0.5u l=185u b=0 m=1
+XRD2 rd1 rd2 VSS rhigh w=0.5u l=185u b=0 m=1
+XRD3 rd2 rd3 VSS rhigh w=0.5u l=185u b=0 m=1
+XRD4 rd3 VSS VSS rhigh w=0.5u l=185u b=0 m=1
 * Soft start: PG2, the gate of agrix_fb's MPSS, climbs slowly once PGOOD rises
 * (MPCH, W/L 0.5/100, about 0.45 uA, into CPG2: 0.06 V/us), so OUT rises without
 * overshoot 15 to 30 us after PGOOD, also with the bias at half its value. MNDIS
@@ -58,8 +58,8 @@ XRD4 rd3 GND GND rhigh w=0.5u l=185u b=0 m=1
 * (about 2 MOhm) on 7.6 pF, so VCC ripple at 1 MHz reaches MPSS's gate about 40 dB
 * down.
 XMPCH PG2 ZAN VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNDIS PG2 PGN GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCPG2 GND PG2 GND GND sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.7u pd=84.7u
+XMNDIS PG2 PGN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.7u pd=84.7u
 * Headroom lockout. The EA holds G only with VCC - A above its own headroom (the
 * pair's drains, cascodes and loads between A - VGS(pair) and VCC - VSG(load)):
 * about 0.1 to 0.35 V in DC (schematic, VCC swept down with PGOOD held high, 10
@@ -80,11 +80,11 @@ XCPG2 GND PG2 GND GND sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 XMPL DR DR VCC VCC sg13_hv_pmos w=3u l=6u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * MNR: the pair's current density (0.25 uA at W/L 3.75, pair 2 uA at W/L 30), so
 * TR = TAIL; 15 um2 of gate, about 35 fF on A (the pair puts about 1 pF there).
-XMNR DR A TR GND sg13_hv_nmos w=7.5u l=2u ng=1 m=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMNR DR A TR VSS sg13_hv_nmos w=7.5u l=2u ng=1 m=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * MNS: a quarter bias unit, 0.25 uA. With A too low for the pair (below about
 * VGS + 0.3 V: a rail still rising) the sink leaves saturation, the branch
 * starves, MPY with it, and HH falls: PGOOD waits for the rail too.
-XMNS TR NBL GND GND sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNS TR NBL VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * MPY: MPL x 4 (1 uA at most), MPX's supply: twice MNHS, so it decides only when
 * the branch starves.
 XMPY HY DR VCC VCC sg13_hv_pmos w=12u l=6u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -97,7 +97,7 @@ XMPY HY DR VCC VCC sg13_hv_pmos w=12u l=6u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u 
 * up through its channel charge until the EA had lost G).
 XMPX HH TR HY HY sg13_hv_pmos w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MNHS: half a bias unit, 0.5 uA, the threshold current.
-XMNHS HH NBL GND GND sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNHS HH NBL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Soft-start hold. MPZ copies one EA load (gate MID) at a sixth of its W/L (0.33
 * uA of its 2 uA) against an eighth of a bias unit (MNZ): ZA is high while each
@@ -109,7 +109,7 @@ XMNHS HH NBL GND GND sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u 
 * does not wait on the loop (the EA pulls G down while MPSS holds MP0 off). In
 * operation MPZ's 24 um2 add about 60 fF to MID (the loads' gates: about 0.7 pF).
 XMPZ ZA MID VCC VCC sg13_hv_pmos w=4u l=6u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNZ ZA NBL GND GND sg13_hv_nmos w=0.5u l=16u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNZ ZA NBL VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZI ZAN ZA VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNZI ZAN ZA GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNZI ZAN ZA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends agrix_pgood

@@ -116,7 +116,7 @@ r_out = sq("M1", HB - YO, 1.96) + RVIA / 32
 # GND end of ROUT (XRO25, p33, top head) and the dummy XRD2 on one plate to the ring.
 box("M1", x0(33) + 0.02, 38.53, 112.0, 40.9)
 via("Metal1", "Metal2", xc(33), YG, 4, 4)
-port("GND", "M2", xc(33), YG)
+port("VSS", "M2", xc(33), YG)
 r_gnd = sq("M1", YG - HT, 1.96) + RVIA / 16
 box("M1", x0(34) + 0.02, -2.4, 112.0, -0.13)              # XRD2 bottom head to the ring
 box("M1", -4.0, 38.53, x0(0) + 1.98, 40.9)                # XRD1 both heads to the ring
