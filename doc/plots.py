@@ -3,10 +3,11 @@
 Inputs, all from `signoff sim` runs (the Makefile's plots and ripple-sweep targets):
 
     build/plots/CORNER.log, build/plots/CORNER/spec/...
-        `signoff sim signoff/agrix.toml dc loop settle --corner CORNER --samples 0`
+        `signoff sim signoff/agrix.toml dc loop settle railac --corner CORNER --samples 0`
         for CORNER in tt, slow_cold, fast_hot: the run's output (its netlists and
         date) and each run's folder, BENCH/CORNER_vcm_RAIL: run.log (the dc bench's
-        printed figures), loop_<mv>mv_v.dat and _i.dat, settle.dat.
+        printed figures), loop_<mv>mv_v.dat and _i.dat, settle.dat; and
+        railac/CORNER (no row, so at the corner's own rail): railac.dat.
     build/plots/offset.log, build/plots/offset/spec/dc/tt_sample_N/
         `signoff sim signoff/agrix.toml dc --corner tt --samples 30`: vos_mv of each
         mismatch sample (its run.log) and the rail (its run.sp).
@@ -26,12 +27,21 @@ Outputs, generated files whose source is this script (about 600 x 400 px each):
                           limit of 2.0 mV in magnitude
     doc/ripple_sweep.png  rejection_db against the ripple's frequency, each corner
                           and rail, with the 20 dB of the ripple rows
+    doc/rail_to_out.png   |v(out) / v(rail)| from 10 kHz to 10 MHz (bench/railac.sp,
+                          small signal, 50 mV sense), each corner at its own rail,
+                          with the -20 dB that the rail ripple rows ask
 
 Each PNG names its bench, corners, netlists (from signoff's own line) and date.
 Every input is read and checked before anything is drawn: a missing or garbled
 input fails (exit 1 and the reason) and no PNG is written.
 
     python3 doc/plots.py [--runs build/plots] [--ripple doc/ripple_sweep.md] [--out doc]
+                         [--only CURVE ...]
+
+--only draws some of the curves (names as in CURVES) from their own inputs alone:
+`--only rail_to_out` needs build/plots/CORNER.log and railac/CORNER of each corner,
+as `signoff sim signoff/agrix.toml railac --corner CORNER --samples 0 --out
+build/plots/CORNER` leaves them.
 """
 
 import argparse
@@ -54,6 +64,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "meas"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import loop  # noqa: E402
+import railac  # noqa: E402
 import settle  # noqa: E402
 from ripple_sweep import SWEEP  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
@@ -66,6 +77,8 @@ ERR_AGREE_MV = 0.02                 # the points' worst error against the printe
 SAMPLES = 30
 OFFSET_LIMIT_MV = 2.0
 RIPPLE_LIMIT_DB = 20.0
+RAIL_LIMIT_DB = -20.0               # the rail ripple rows' 20 dB as a transfer
+CURVES = ("transfer", "loop", "settle", "offset", "ripple_sweep", "rail_to_out")
 STYLE = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 DASH = {1.6: "-", 2.5: "--"}
 SIZE = (7.5, 5.0)                   # at DPI: 600 x 400 px
@@ -169,6 +182,18 @@ def settle_run(folder):
     except MeasureError as exc:
         raise PlotError(str(exc)) from None
     return d["time"], d["v(out)"], d["vsense"], figs
+
+
+def railac_run(folder):
+    """(f, |v(out) / v(rail)| in dB, rail in V) of one railac run; its operating point
+    and its three points checked by bench/meas/railac.py."""
+    path = os.path.join(folder, railac.TABLE)
+    try:
+        railac.measure(path)
+        f, h, _, _ = railac.read(path)
+    except MeasureError as exc:
+        raise PlotError(str(exc)) from None
+    return f, 20 * np.log10(np.abs(h)), deck_param(os.path.join(folder, "run.sp"), "vcm")
 
 
 def offsets(folder, count=SAMPLES):
@@ -302,22 +327,34 @@ def runs_words(logs):
     return f"{nets.pop()}; {' to '.join([dates[0], dates[-1]] if len(dates) > 1 else dates)}"
 
 
-def load(runs, ripple_path):
-    """Read and check every input; the data of every plot."""
-    data = {"transfer": {}, "loop": {}, "settle": {}, "corners": {}}
-    logs = {c: read_sim_log(os.path.join(runs, f"{c}.log")) for c in CORNERS}
+def load(runs, ripple_path, curves=CURVES):
+    """Read and check every input of the curves asked for; the data of each."""
+    data = {"transfer": {}, "loop": {}, "settle": {}, "railac": {}, "corners": {}}
+    want = set(curves)
+    if want & {"transfer", "loop", "settle", "rail_to_out"}:
+        logs = {c: read_sim_log(os.path.join(runs, f"{c}.log")) for c in CORNERS}
+        data["runs"] = runs_words(list(logs.values()))
     for c in CORNERS:
         spec = os.path.join(runs, c, "spec")
         for rail in RAILS:
             where = f"{c}_vcm_{rail:g}"
-            data["transfer"][c, rail] = transfer(os.path.join(spec, "dc", where, "run.log"))
-            data["loop"][c, rail] = loop_worst(os.path.join(spec, "loop", where))
-        data["corners"][c] = corner_words(os.path.join(spec, "dc", f"{c}_vcm_1.6", "run.sp"))
-        data["settle"][c] = settle_run(os.path.join(spec, "settle", f"{c}_vcm_1.6"))
-    data["runs"] = runs_words(list(logs.values()))
-    off_log = read_sim_log(os.path.join(runs, "offset.log"))
-    data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (runs_words([off_log]),)
-    data["ripple"] = read_ripple_sweep(ripple_path)
+            if "transfer" in want:
+                data["transfer"][c, rail] = transfer(os.path.join(spec, "dc", where, "run.log"))
+            if "loop" in want:
+                data["loop"][c, rail] = loop_worst(os.path.join(spec, "loop", where))
+        if want & {"transfer", "loop", "settle"}:
+            data["corners"][c] = corner_words(os.path.join(spec, "dc", f"{c}_vcm_1.6", "run.sp"))
+        elif "rail_to_out" in want:
+            data["corners"][c] = corner_words(os.path.join(spec, "railac", c, "run.sp"))
+        if "settle" in want:
+            data["settle"][c] = settle_run(os.path.join(spec, "settle", f"{c}_vcm_1.6"))
+        if "rail_to_out" in want:
+            data["railac"][c] = railac_run(os.path.join(spec, "railac", c))
+    if "offset" in want:
+        off_log = read_sim_log(os.path.join(runs, "offset.log"))
+        data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (runs_words([off_log]),)
+    if "ripple_sweep" in want:
+        data["ripple"] = read_ripple_sweep(ripple_path)
     return data
 
 
@@ -421,29 +458,59 @@ def ripple_plot(path, ripple):
     save(fig, path)
 
 
+def rail_to_out_plot(path, d, runs, corners):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for c, (f, db, rail) in d.items():
+        ax.semilogx(f, db, "-", marker="o", ms=3, color=STYLE[c], label=f"{c}, rail {rail:g} V")
+    ax.axhline(RAIL_LIMIT_DB, color="C3", lw=1)
+    ax.text(9.5e6, RAIL_LIMIT_DB - 0.7, "-20 dB: the rail ripple rows (100 kHz, 1 MHz, 10 MHz)",
+            color="C3", fontsize=8, va="top", ha="right")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("|v(out) / v(rail)| (dB)")
+    ax.set_xlim(1e4, 1e7)
+    ax.legend(fontsize=8)
+    ax.set_title("Agrix: the rail's small signal to OUT, 50 mV sense, 2 pF", fontsize=10)
+    caption(fig, f"bench/railac.sp (signoff sim railac), .ac on the rail source alone; {runs}\n"
+                 f"{corners_caption(corners)}")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    save(fig, path)
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description="Draw the datasheet's curves.")
     p.add_argument("--runs", default=os.path.join(ROOT, "build", "plots"))
     p.add_argument("--ripple", default=os.path.join(ROOT, "doc", "ripple_sweep.md"))
     p.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    p.add_argument("--only", nargs="+", choices=CURVES, default=list(CURVES))
     args = p.parse_args(argv)
+    curves = [c for c in CURVES if c in args.only]
     try:
-        data = load(args.runs, args.ripple)
+        data = load(args.runs, args.ripple, curves)
     except PlotError as exc:
         sys.exit(f"plots: {exc}; no PNG written")
     out = args.out
-    transfer_plot(os.path.join(out, "transfer.png"), data["transfer"], data["runs"], data["corners"])
-    loop_plot(os.path.join(out, "loop.png"), data["loop"], data["runs"], data["corners"])
-    settle_plot(os.path.join(out, "settle.png"), data["settle"], data["runs"], data["corners"])
-    vos, rail, runs = data["offset"]
-    offset_plot(os.path.join(out, "offset.png"), vos, rail, runs)
-    ripple_plot(os.path.join(out, "ripple_sweep.png"), data["ripple"])
-    for c in CORNERS:
-        for rail in RAILS:
-            mv, _, _, ugf, pm = data["loop"][c, rail]
-            print(f"{c} rail {rail:g} V: least PM {pm:.1f} deg at {mv} mV sense, ugf {ugf:.4g} Hz")
-    print(f"offset: {vos.size} samples, mean {np.mean(vos):+.3f} mV, sigma {np.std(vos, ddof=1):.3f} mV")
-    print(f"wrote {', '.join(n + '.png' for n in ('transfer', 'loop', 'settle', 'offset', 'ripple_sweep'))} in {out}")
+    if "transfer" in curves:
+        transfer_plot(os.path.join(out, "transfer.png"), data["transfer"], data["runs"], data["corners"])
+    if "loop" in curves:
+        loop_plot(os.path.join(out, "loop.png"), data["loop"], data["runs"], data["corners"])
+        for c in CORNERS:
+            for rail in RAILS:
+                mv, _, _, ugf, pm = data["loop"][c, rail]
+                print(f"{c} rail {rail:g} V: least PM {pm:.1f} deg at {mv} mV sense, ugf {ugf:.4g} Hz")
+    if "settle" in curves:
+        settle_plot(os.path.join(out, "settle.png"), data["settle"], data["runs"], data["corners"])
+    if "offset" in curves:
+        vos, rail, runs = data["offset"]
+        offset_plot(os.path.join(out, "offset.png"), vos, rail, runs)
+        print(f"offset: {vos.size} samples, mean {np.mean(vos):+.3f} mV, sigma {np.std(vos, ddof=1):.3f} mV")
+    if "ripple_sweep" in curves:
+        ripple_plot(os.path.join(out, "ripple_sweep.png"), data["ripple"])
+    if "rail_to_out" in curves:
+        rail_to_out_plot(os.path.join(out, "rail_to_out.png"), data["railac"], data["runs"], data["corners"])
+        for c, (f, db, rail) in data["railac"].items():
+            at = ", ".join(f"{db[np.argmin(np.abs(f / x - 1))]:.1f} dB at {x / 1e6:g} MHz" for x in (1e5, 1e6, 1e7))
+            print(f"{c} rail {rail:g} V: rail to OUT {at}")
+    print(f"wrote {', '.join(n + '.png' for n in curves)} in {out}")
 
 
 if __name__ == "__main__":

@@ -237,3 +237,64 @@ def test_script_fails_on_missing_runs_and_writes_nothing(tmp_path):
     assert r.returncode != 0
     assert "plots:" in r.stderr and "no such file" in r.stderr
     assert not list(out.iterdir())
+
+
+# --- the rail's small signal to OUT (bench/railac.sp) ---------------------------------
+
+RAILAC_F = 1e4 * 10 ** (np.arange(31) / 10)
+
+
+def write_railac_run(folder, corner="tt", rail=1.8, gain=0.5, out_dc=1.2506):
+    """A railac run's folder: v(out) = gain x v(rail) at every frequency (phase turning),
+    its deck with the rail's .param as signoff writes it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    h = gain * np.exp(-1j * RAILAC_F / 1e6)
+    n = RAILAC_F.size
+    write_table(folder / "railac.dat",
+                {"frequency": RAILAC_F, "v(out)": h.real, "v(out) ": h.imag,
+                 "v(rail)": np.ones(n), "v(rail) ": np.zeros(n),
+                 "out_dc": np.full(n, out_dc), "vsense_dc": np.full(n, 0.05)})
+    (folder / "run.sp").write_text(f"* run at {corner}, 3.3 V, 27 C\n.param vcm={rail}\n.end\n")
+
+
+def test_railac_run_known(tmp_path):
+    write_railac_run(tmp_path, rail=2.5, gain=0.5)
+    f, db, rail = plots.railac_run(str(tmp_path))
+    assert list(f) == pytest.approx(list(RAILAC_F))
+    assert db == pytest.approx(np.full(f.size, -6.0206), abs=1e-4)   # OUT half the rail: -6 dB, not +6
+    assert rail == 2.5
+
+
+def test_railac_run_not_working_or_garbled_fails(tmp_path):
+    write_railac_run(tmp_path / "off", out_dc=0.0)
+    with pytest.raises(plots.PlotError, match="not the working point"):
+        plots.railac_run(str(tmp_path / "off"))
+    write_railac_run(tmp_path / "garbled")
+    shutil.copy(case("railac_garbled.dat"), tmp_path / "garbled" / "railac.dat")
+    with pytest.raises(plots.PlotError, match="not numbers"):
+        plots.railac_run(str(tmp_path / "garbled"))
+    write_railac_run(tmp_path / "nodeck")
+    os.remove(tmp_path / "nodeck" / "run.sp")
+    with pytest.raises(plots.PlotError, match="run.sp: no such file"):
+        plots.railac_run(str(tmp_path / "nodeck"))
+
+
+def test_script_only_rail_to_out(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "doc"
+    out.mkdir()
+    for corner, rail in (("tt", 1.8), ("slow_cold", 2.5), ("fast_hot", 1.6)):
+        runs.mkdir(exist_ok=True)
+        shutil.copy(case("plots_sim.log"), runs / f"{corner}.log")
+        write_railac_run(runs / corner / "spec" / "railac" / corner, corner, rail)
+    cmd = [sys.executable, os.path.join(ROOT, "doc", "plots.py"), "--runs", str(runs),
+           "--ripple", str(tmp_path / "none.md"), "--out", str(out), "--only", "rail_to_out"]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert sorted(p.name for p in out.iterdir()) == ["rail_to_out.png"]
+    assert "fast_hot rail 1.6 V: rail to OUT -6.0 dB at 0.1 MHz" in r.stdout
+    # one corner's table missing: nothing drawn
+    os.remove(out / "rail_to_out.png")
+    os.remove(runs / "slow_cold" / "spec" / "railac" / "slow_cold" / "railac.dat")
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode != 0 and "railac.dat: no such file" in r.stderr
+    assert not list(out.iterdir())

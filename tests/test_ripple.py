@@ -1,6 +1,7 @@
 """Tests of bench/meas/ripple.py on signals with known amplitudes."""
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -184,3 +185,126 @@ def test_script_with_arguments(tmp_path):
     assert r.returncode != 0 and "rejection_db" not in r.stdout
     r = run_script(tmp_path, "1e6", "12", "30")
     assert r.returncode != 0 and "the fit needs" in r.stderr
+
+
+# --- another source of the tone: the rail and the die's ground, 50 and 5 mV sense ---
+
+def sense_tables(folder, source, out_50=(2e-3, 1e-3), out_5=(0.5e-3, 0.0), a_tone=0.025,
+                 f=F, stop=10e-6, tone_name=None):
+    """The two tables of a --source bench: the tone (a_tone at f, on a DC level) in its
+    column, OUT with a fundamental and a second harmonic (out_<mv> in V) at each point."""
+    w = 2 * np.pi * f
+    # steps of 1 to 5 ns at 1 MHz, as the decks' capped steps; 20 times finer at 10 MHz
+    t = time_grid(stop=stop) if f < 5e6 else time_grid(stop=stop * 20) / 20
+    tone = tone_name or ripple.SOURCES[source]["tone"]
+    level = {"rail": 1.85, "ground": 0.0}[source]
+    for mv, (fund, second), dc in ((50, out_50, 1.25), (5, out_5, 0.125)):
+        cols = {"time": t, tone: level + a_tone * np.sin(w * t),
+                "v(out)": dc + fund * np.sin(w * t + 0.7) + second * np.sin(2 * w * t + 0.2)}
+        write_table(folder / f"{source}_{mv}mv.dat", cols)
+
+
+@pytest.mark.parametrize("source", ["rail", "ground"])
+def test_sense_known_rejections(tmp_path, source):
+    # a 25 mV tone (50 mV pp); OUT 2 mV with a 1 mV second harmonic at 50 mV sense
+    # (20 log10(25 / 2.2361) = 20.97 dB, fundamental alone 21.94 dB), 0.5 mV at 5 mV
+    # sense (33.98 dB): the worse is the 50 mV point
+    sense_tables(tmp_path, source)
+    figs = ripple.measure_sense(str(tmp_path), source, 1e6, 5, 10)
+    assert figs["rejection_50mv_db"] == pytest.approx(20.969, abs=0.01)
+    assert figs["rejection_fund_50mv_db"] == pytest.approx(21.938, abs=0.01)
+    assert figs["rejection_5mv_db"] == pytest.approx(33.979, abs=0.01)
+    assert figs["rejection_fund_5mv_db"] == pytest.approx(33.979, abs=0.01)
+    assert figs["rejection_db"] == figs["rejection_50mv_db"]
+
+
+def test_sense_worse_point_either_order(tmp_path):
+    # the same two OUTs swapped between the points: the worse is then the 5 mV one
+    sense_tables(tmp_path, "rail", out_50=(0.5e-3, 0.0), out_5=(2e-3, 1e-3))
+    figs = ripple.measure_sense(str(tmp_path), "rail", 1e6, 5, 10)
+    assert figs["rejection_5mv_db"] == pytest.approx(20.969, abs=0.01)
+    assert figs["rejection_50mv_db"] == pytest.approx(33.979, abs=0.01)
+    assert figs["rejection_db"] == figs["rejection_5mv_db"]
+
+
+def test_sense_out_larger_than_the_tone_reads_negative(tmp_path):
+    # OUT moves 50 mV against a 25 mV tone: -6.02 dB, not +6.02
+    sense_tables(tmp_path, "ground", out_50=(0.05, 0.0), out_5=(0.01, 0.0))
+    figs = ripple.measure_sense(str(tmp_path), "ground", 1e6, 5, 10)
+    assert figs["rejection_50mv_db"] == pytest.approx(-6.021, abs=0.01)
+    assert figs["rejection_5mv_db"] == pytest.approx(7.959, abs=0.01)
+    assert figs["rejection_db"] == pytest.approx(-6.021, abs=0.01)
+
+
+def test_sense_tone_read_from_its_own_column(tmp_path):
+    # a ground table read as a rail bench: no rail tables; a rail table whose tone
+    # column is missing names that column
+    sense_tables(tmp_path, "ground")
+    with pytest.raises(MeasureError, match="rail_50mv.dat: no such file"):
+        ripple.measure_sense(str(tmp_path), "rail", 1e6, 5, 10)
+    sense_tables(tmp_path, "rail", tone_name="v(vcc)")
+    with pytest.raises(MeasureError, match="v\\(rail\\)"):
+        ripple.measure_sense(str(tmp_path), "rail", 1e6, 5, 10)
+
+
+def test_sense_other_frequency(tmp_path):
+    # a 10 MHz tone, periods 20 to 30: read at 1 MHz it is no tone
+    sense_tables(tmp_path, "ground", f=10e6, stop=3e-6)
+    figs = ripple.measure_sense(str(tmp_path), "ground", 10e6, 20, 30)
+    assert figs["rejection_db"] == pytest.approx(20.969, abs=0.01)
+    with pytest.raises(MeasureError, match="no test|no clean tone"):
+        ripple.measure_sense(str(tmp_path), "ground", 1e6, 1, 3)
+
+
+def test_sense_one_table_missing_fails(tmp_path):
+    # the 50 mV point alone is no figure
+    sense_tables(tmp_path, "rail")
+    os.remove(tmp_path / "rail_5mv.dat")
+    with pytest.raises(MeasureError, match="rail_5mv.dat: no such file"):
+        ripple.measure_sense(str(tmp_path), "rail", 1e6, 5, 10)
+
+
+def test_sense_garbled_table_fails(tmp_path):
+    sense_tables(tmp_path, "ground")
+    shutil.copy(os.path.join(CASES, "ground_garbled.dat"), tmp_path / "ground_5mv.dat")
+    with pytest.raises(MeasureError, match="ground_5mv.dat"):
+        ripple.measure_sense(str(tmp_path), "ground", 1e6, 5, 10)
+
+
+def test_sense_no_tone_fails(tmp_path):
+    sense_tables(tmp_path, "rail", a_tone=0.0)
+    with pytest.raises(MeasureError, match="no test"):
+        ripple.measure_sense(str(tmp_path), "rail", 1e6, 5, 10)
+
+
+def test_sense_unknown_source_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no source"):
+        ripple.measure_sense(str(tmp_path), "vcc", 1e6, 5, 10)
+
+
+@pytest.mark.parametrize("argv", [["--source"], ["--source", "vcc", "1e6", "5", "10"],
+                                  ["--source", "gnd", "1e6", "5", "10"], ["--source", "rail"]])
+def test_bad_source_fails(argv):
+    # VCC is the default, never named; a --source takes no default frequency
+    with pytest.raises(MeasureError, match="--source .*needs"):
+        ripple.source_of(argv)
+
+
+def test_source_arguments_known():
+    assert ripple.source_of(["--source", "ground", "10e6", "20", "30"]) == ("ground", ["10e6", "20", "30"])
+    assert ripple.source_of(["100e3", "2", "6"]) == (None, ["100e3", "2", "6"])
+    assert ripple.source_of([]) == (None, [])
+
+
+def test_script_with_source(tmp_path):
+    r = run_script(tmp_path, "--source", "rail", "1e6", "5", "10")
+    assert r.returncode != 0 and "no such file" in r.stderr and "rejection" not in r.stdout
+    sense_tables(tmp_path, "rail")
+    r = run_script(tmp_path, "--source", "rail", "1e6", "5", "10")
+    assert r.returncode == 0, r.stderr
+    figs = dict(line.split(" = ") for line in r.stdout.splitlines())
+    assert list(figs) == ["rejection_db", "rejection_50mv_db", "rejection_5mv_db",
+                          "rejection_fund_50mv_db", "rejection_fund_5mv_db"]
+    assert float(figs["rejection_db"]) == pytest.approx(20.969, abs=0.01)
+    r = run_script(tmp_path, "--source", "rail", "1e6", "5")
+    assert r.returncode != 0 and "rejection" not in r.stdout

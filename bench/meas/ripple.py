@@ -1,41 +1,63 @@
-"""Rejection of a VCC ripple at Agrix's output: the whole disturbance at OUT.
+"""Rejection of a ripple at Agrix's output: the whole disturbance at OUT.
 
-The ripple benches put a sine on the supply source at 50 mV sense and write
-ripple.dat with the columns time, v(vcc) (VCC at the DUT's pin), v(out),
-v(xdut.xtop.xfb.gm) (MP0's gate) and v(xdut.xtop.a) (MP0's source):
+One measurement for every source of the tone: VCC, the rail, the die's ground.
+Each bench puts a sine on one source and writes a table with the columns time,
+the tone's column and v(out) (OUT against the DUT's ground), among others.
+
+VCC (the default): the ripple benches, at 50 mV sense, write ripple.dat with
+the columns time, v(vcc) (VCC at the DUT's pin), v(out), v(xdut.xtop.xfb.gm)
+(MP0's gate) and v(xdut.xtop.a) (MP0's source):
 
     bench/ripple.sp        1 MHz, periods 10 to 20 (the defaults)
     bench/ripple_100k.sp   100 kHz:  python3 bench/meas/ripple.py 100e3 2 6
     bench/ripple_10m.sp    10 MHz:   python3 bench/meas/ripple.py 10e6 50 70
 
-Arguments: the tone's frequency in Hz, the first and the last period of the
-measured stretch (a whole number of periods, counted from t = 0, after the
-loop has settled on the sine's start; 2.0 reads as 2). Without arguments: 1 MHz, 10, 20.
+--source rail and --source ground: the benches run 50 and 5 mV sense and write
+one table for each, SOURCES[source] names them and their tone's column:
+
+    rail    rail_50mv.dat, rail_5mv.dat: time, v(rail) (the rail source's
+            node), v(out)         bench/rail_ripple_100k.sp, _1m.sp, _10m.sp
+    ground  ground_50mv.dat, ground_5mv.dat: time, dgnd (the die's ground
+            against the board's), v(out) (against the die's ground)
+                                  bench/ground_bounce_1m.sp, _10m.sp
+
+Arguments: [--source rail|ground] then the tone's frequency in Hz, the first and
+the last period of the measured stretch (a whole number of periods, counted from
+t = 0, after the loop has settled on the sine's start; 2.0 reads as 2). Without
+the three: 1 MHz, 10, 20 for VCC; a --source needs them.
 
 Every signal is resampled (linear interpolation) onto POINTS_PER_PERIOD points
 a period over that stretch.
 
-The tone on VCC: its amplitude at the frequency, fitted by least squares with
-sin and cos at the frequency and its harmonics up to FIT_HARMONICS, a constant
-and a linear drift (the root of the sum of the squared sin and cos coefficients
-of the fundamental). What the fit leaves of VCC must be small
-(MAX_VCC_RESIDUAL of the tone's rms), or the frequency is not the deck's and
-the measurement fails.
+The tone (on VCC, the rail or the die's ground): its amplitude at the
+frequency, fitted by least squares with sin and cos at the frequency and its
+harmonics up to FIT_HARMONICS, a constant and a linear drift (the root of the
+sum of the squared sin and cos coefficients of the fundamental). What the fit
+leaves of the tone's column must be small (MAX_TONE_RESIDUAL of the tone's rms),
+or the frequency is not the deck's and the measurement fails; a tone below
+MIN_TONE_V is no test.
 
 The disturbance at OUT: everything at OUT over the stretch that is not its
 mean, the tone, every harmonic, a drift and any other content alike, as the
 amplitude of the sine of the same power: sqrt(2) x rms(OUT - mean(OUT)). A run
 that has not settled reads worse, never better.
 
-Prints:
+Prints, for VCC:
     rejection_db        20 log10(|VCC tone| / OUT's disturbance) (positive:
                         OUT's disturbance is smaller than VCC's tone)
     rejection_fund_db   the same with OUT's fitted fundamental alone, for the
                         record (never below rejection_db)
     vcc_to_ga_db        20 log10(|GM - A| / |VCC|) at the fundamental: the
                         ripple across MP0's gate and source, relative to VCC's
+for the rail and the die's ground:
+    rejection_db        the worse (smaller) of the two sense points' rejections
+    rejection_50mv_db, rejection_5mv_db
+                        each point's: 20 log10(|tone| / OUT's disturbance)
+    rejection_fund_50mv_db, rejection_fund_5mv_db
+                        each point's with OUT's fitted fundamental alone
 """
 
+import os
 import sys
 
 import numpy as np
@@ -47,9 +69,16 @@ FREQ_HZ = 1e6
 FIRST_PERIOD = 10
 LAST_PERIOD = 20
 POINTS_PER_PERIOD = 200
-MIN_VCC_RIPPLE_V = 1e-3   # a VCC ripple below this is no test
-MAX_VCC_RESIDUAL = 0.05   # VCC less its fitted tone, rms, against the tone's rms
+MIN_TONE_V = 1e-3         # a tone below this is no test
+MAX_TONE_RESIDUAL = 0.05  # the tone's column less its fitted tone, rms, against the tone's rms
 FIT_HARMONICS = 5         # the fit's harmonics, so that they do not lean on the fundamental
+
+# --source: the tables of a bench that runs 50 and 5 mV sense, and its tone's column
+SENSE_MV = (50, 5)
+SOURCES = {
+    "rail": {"tables": "rail_{mv}mv.dat", "tone": "v(rail)"},
+    "ground": {"tables": "ground_{mv}mv.dat", "tone": "dgnd"},
+}
 
 
 def resample(t, y, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD, points=POINTS_PER_PERIOD):
@@ -93,27 +122,66 @@ def disturbance(t, y, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD, points
     return float(np.sqrt(2.0 * np.mean((yg - yg.mean()) ** 2)))
 
 
-def measure(path, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD):
-    """Return {'rejection_db', 'rejection_fund_db', 'vcc_to_ga_db'} from a ripple table."""
-    d = read_table(path, ["time", "v(vcc)", "v(out)", "v(xdut.xtop.xfb.gm)", "v(xdut.xtop.a)"],
-                   min_rows=10)
+def rejection(d, tone, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD):
+    """(rejection_db, rejection_fund_db, the tone's amplitude) of a table read into d:
+    the tone fitted on column tone, against all that moves at v(out)."""
     t = d["time"]
     span = (freq, first, last)
-    a_vcc, r_vcc = fit(t, d["v(vcc)"], *span)
-    if a_vcc < MIN_VCC_RIPPLE_V:
-        raise MeasureError(f"ripple: VCC's ripple at {freq:.4g} Hz is {a_vcc:.3g} V, no test")
-    if r_vcc > MAX_VCC_RESIDUAL * a_vcc / np.sqrt(2.0):
+    a_tone, r_tone = fit(t, d[tone], *span)
+    if a_tone < MIN_TONE_V:
+        raise MeasureError(f"ripple: {tone}'s ripple at {freq:.4g} Hz is {a_tone:.3g} V, no test")
+    if r_tone > MAX_TONE_RESIDUAL * a_tone / np.sqrt(2.0):
         raise MeasureError(
-            f"ripple: VCC is no clean tone at {freq:.4g} Hz (what the fit leaves is "
-            f"{100 * r_vcc * np.sqrt(2.0) / a_vcc:.3g} % of it): is that the deck's frequency?")
+            f"ripple: {tone} is no clean tone at {freq:.4g} Hz (what the fit leaves is "
+            f"{100 * r_tone * np.sqrt(2.0) / a_tone:.3g} % of it): is that the deck's frequency?")
     a_out = disturbance(t, d["v(out)"], *span)
     a_fund = amplitude(t, d["v(out)"], *span)
-    a_ga = amplitude(t, d["v(xdut.xtop.xfb.gm)"] - d["v(xdut.xtop.a)"], *span)
-    if a_out <= 0 or a_fund <= 0 or a_ga <= 0:
-        raise MeasureError("ripple: OUT or GM - A does not move at all")
-    return {"rejection_db": 20.0 * np.log10(a_vcc / a_out),
-            "rejection_fund_db": 20.0 * np.log10(a_vcc / a_fund),
+    if a_out <= 0 or a_fund <= 0:
+        raise MeasureError("ripple: OUT does not move at all")
+    return 20.0 * np.log10(a_tone / a_out), 20.0 * np.log10(a_tone / a_fund), a_tone
+
+
+def measure(path, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD):
+    """Return {'rejection_db', 'rejection_fund_db', 'vcc_to_ga_db'} from a VCC ripple table."""
+    d = read_table(path, ["time", "v(vcc)", "v(out)", "v(xdut.xtop.xfb.gm)", "v(xdut.xtop.a)"],
+                   min_rows=10)
+    span = (freq, first, last)
+    rej, rej_fund, a_vcc = rejection(d, "v(vcc)", *span)
+    a_ga = amplitude(d["time"], d["v(xdut.xtop.xfb.gm)"] - d["v(xdut.xtop.a)"], *span)
+    if a_ga <= 0:
+        raise MeasureError("ripple: GM - A does not move at all")
+    return {"rejection_db": rej, "rejection_fund_db": rej_fund,
             "vcc_to_ga_db": 20.0 * np.log10(a_ga / a_vcc)}
+
+
+def measure_sense(folder, source, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD):
+    """The rejections of a bench that runs 50 and 5 mV sense (source: a key of SOURCES),
+    from its two tables in folder: the worse of the two and each one."""
+    if source not in SOURCES:
+        raise MeasureError(f"ripple: no source {source!r} (one of {', '.join(SOURCES)})")
+    tone = SOURCES[source]["tone"]
+    each = {}
+    for mv in SENSE_MV:
+        path = os.path.join(folder, SOURCES[source]["tables"].format(mv=mv))
+        d = read_table(path, ["time", tone, "v(out)"], min_rows=10)
+        each[mv] = rejection(d, tone, freq, first, last)[:2]
+    figs = {"rejection_db": min(rej for rej, _ in each.values())}
+    for mv in SENSE_MV:
+        figs[f"rejection_{mv}mv_db"] = each[mv][0]
+    for mv in SENSE_MV:
+        figs[f"rejection_fund_{mv}mv_db"] = each[mv][1]
+    return figs
+
+
+def source_of(argv):
+    """(source or None for VCC, the rest of argv) from '--source NAME ...'."""
+    if not argv or argv[0] != "--source":
+        return None, list(argv)
+    if len(argv) < 2 or argv[1] not in SOURCES:
+        raise MeasureError(f"ripple: --source needs one of {', '.join(SOURCES)}")
+    if len(argv) == 2:
+        raise MeasureError(f"ripple: --source {argv[1]} needs the frequency in Hz, the first and the last period")
+    return argv[1], list(argv[2:])
 
 
 def arguments(argv):
@@ -138,7 +206,12 @@ def arguments(argv):
 
 if __name__ == "__main__":
     try:
-        span = arguments(sys.argv[1:])
+        source, rest = source_of(sys.argv[1:])
+        span = arguments(rest)
     except MeasureError as exc:
         sys.exit(str(exc))
-    run_post("ripple", lambda path: measure(path, *span), TABLE)
+    if source is None:
+        run_post("ripple", lambda path: measure(path, *span), TABLE)
+    else:
+        # the folder of the run: its two tables are named by SOURCES
+        run_post("ripple", lambda folder: measure_sense(folder, source, *span), "")

@@ -147,7 +147,9 @@ on signoff/pending, as it is now.
 
 - ip/: the blocks, hand-written SPICE, one a file; ip/agrix.spice is the top level.
 - bench/: the ngspice decks (dc, cmrr, ripple, ripple_100k, ripple_10m, settle, loop,
-  iq, cmstep, powerup, overdrive, railramp, wake, reverse, ripple_sweep), their shared
+  iq, cmstep, powerup, overdrive, railramp, wake, reverse, ripple_sweep, railac,
+  rail_ripple_100k, rail_ripple_1m, rail_ripple_10m, ground_bounce_1m,
+  ground_bounce_10m), their shared
   fixture (bench/fixture.spice), the Python measurements of the post scripts
   (bench/meas/), the model's command bench (bench/model.py) and the ripple sweep's
   driver (bench/ripple_sweep.py).

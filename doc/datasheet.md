@@ -244,6 +244,14 @@ VCC ripple rejection from 100 kHz to 10 MHz, 50 mV sense:
 
 ![ripple](ripple_sweep.png)
 
+The rail's small signal to OUT from 10 kHz to 10 MHz, 50 mV sense, three corners
+(each at its own rail; bench/railac.sp, `signoff sim ... railac` of 2026-12-23, circuit
+of commit 2c2bb18, agrix_core extracted, the other blocks schematic; drawn by
+`python3 doc/plots.py --only rail_to_out` from those runs). The rail ripple rows ask
+20 dB, -20 dB here, at 100 kHz, 1 MHz and 10 MHz:
+
+![rail to OUT](rail_to_out.png)
+
 The input offset of the 30 fixed-seed mismatch samples (tt), with the 2 mV limit:
 
 ![offset](offset.png)

@@ -36,6 +36,12 @@ the run, and DR6 and R18 to R20 here give its figures.
 | R18 | a slowly rising VCC overshot (the lockout was absolute, the EA needs VCC - A) | bench/powerup.sp case 5: rail first, 10 mV, VCC 0 to vdd in 1 ms, the bias 0.25 to 0.5 ms into it; row power_order_overshoot over all five cases | case 5 before: 420 mV over at rail 2.5 V (tt); all cases after: 1.2 / 29.3 mV | met at the three corners: 40.6 mV worst (fast_hot, 2.5 V, the VCC dip). Third recorded attempt of F5: a headroom lockout from a replica of the pair (PGOOD at VCC - A of about 0.35 V), a soft-start hold while the EA's first stage is dead, a resistor for the absolute lockout's load. Four crossings rerun once (F5): sf, 0 C, VCC 3.0 V still 59.8 mV over (outside CI; the datasheet's known limits) |
 | R19 | the bias tolerance was not stated, and the dc bench lost its operating point at 0.5 and 2 uA | rows function_bias_low and function_bias_high: bench/dc.sp at IBIAS 0.7 and 1.3 uA, every corner and rail; the datasheet states 0.7 to 1.3 uA | 1.02 / 0.95 mV at 0.7 uA, 0.67 / 0.62 mV at 1.3 uA | met: 1.90 mV worst (fast_hot, 0.7 uA, 1.6 V). With the headroom lockout the operating point failed at slow_cold, 2.5 V (err 1125 mV): dc and the model bench now settle each point by a 100 us transient and print nothing unless OUT is still (F5) |
 | R20 | overdrive timed recovery against its own final value, which no row held | overdrive.final_err_mv, \|OUT - 25 x Vsense\| 40 us after the release; row overdrive_final (51.25 mV) | 0.70 / 0.65 mV | met: 1.28 mV worst (fast_hot, 1.6 V) |
+| R21 | the rail itself carries the logic's ripple (the shunt sits in the accelerator's rail), and it reaches OUT | bench/rail_ripple_100k.sp, rail_ripple_1m.sp, rail_ripple_10m.sp: a 25 mV sine on the rail source at 50 and 5 mV sense, rejection_db the worse point (bench/meas/ripple.py --source rail: the whole disturbance at OUT, as for VCC); rows rail_ripple_100k, rail_ripple_1m, rail_ripple_10m (20 dB), every corner, both rails; bench/railac.sp: the rail's small signal to OUT, 10 kHz to 10 MHz (doc/rail_to_out.png) | 100 kHz 23.5 / 25.1 dB, 1 MHz 3.7 / 4.6 dB, 10 MHz 15.1 / 15.5 dB (the 50 mV point the worse); railac at rail 1.8 V: -24.4, -4.0, -15.3 dB | missed at 1 MHz (2.50 dB worst) and 10 MHz (15.01 dB worst), both fast_hot, 1.6 V: pending, the circuit's repair open; 100 kHz met, 20.8 dB worst (fast_hot, 1.6 V). Circuit of commit 2c2bb18 |
+| R22 | the die's ground bounces against the board's, and OUT is read on the die's ground | bench/ground_bounce_1m.sp, ground_bounce_10m.sp: node 0 is the die's ground (the DUT's GND, the ADC's 2 pF), the rail source, I_LOAD and VCC's source sit on the board's ground, a 25 mV sine between the two; OUT against the die's ground, 50 and 5 mV sense (ripple.py --source ground); rows ground_bounce_1m, ground_bounce_10m (20 dB), every corner, both rails | 1 MHz 3.9 / 4.9 dB, 10 MHz 16.8 / 17.3 dB (the 50 mV point the worse) | missed: 2.84 dB and 16.29 dB worst (fast_hot, 1.6 V): pending, the circuit's repair open. Circuit of commit 2c2bb18 |
+
+R21 and R22: `signoff sim signoff/agrix.toml BENCH --corner C --samples 0` runs of
+2026-12-23 on the circuit of commit 2c2bb18 (agrix_core extracted, the other blocks
+schematic), before any repair of the rail's path; railac at each corner's own rail.
 
 R11 and R14 to R17 were designed as one output stage: Rd in MP0's source, the idle
 clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agrix_ea.
