@@ -11,8 +11,8 @@
 #                the last `make signoff` (build/signoff/agrix/spec), naming RUN
 #   make crossings  outside CI: the plan's crossings (bench/crossings.toml), each
 #                block's benches once there, recorded in doc/crossings.md
-#   make plots   the datasheet's curves (doc/*.png) from the dc, loop and settle
-#                benches at three corners; make ripple-sweep first (outside CI)
+#   make plots   the datasheet's curves (doc/*.png) from the dc, loop, settle and
+#                noise benches at three corners; make ripple-sweep first (outside CI)
 #   make ripple-sweep  outside CI: VCC ripple rejection 100 kHz to 10 MHz,
 #                recorded in doc/ripple_sweep.md
 # Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
@@ -83,8 +83,8 @@ test: build
 clean:
 	rm -rf build
 
-# The datasheet's curves (generated PNGs in doc/, drawn by doc/plots.py): the dc, loop
-# and settle benches at each of PLOT_CORNERS, then the dc bench's 30 mismatch samples
+# The datasheet's curves (generated PNGs in doc/, drawn by doc/plots.py): the dc, loop,
+# settle and noise benches at each of PLOT_CORNERS, then the dc bench's 30 mismatch samples
 # at tt, one corner at a time and two ngspice runs at once; each run's output is kept
 # in build/plots/NAME.log, where doc/plots.py reads its netlists. The ripple curve is
 # drawn from doc/ripple_sweep.md (make ripple-sweep).
@@ -92,8 +92,8 @@ PLOT_CORNERS := tt slow_cold fast_hot
 plots: build
 	@mkdir -p build/plots
 	@set -o pipefail; for c in $(PLOT_CORNERS); do \
-	  echo "== signoff sim signoff/agrix.toml dc loop settle --corner $$c --samples 0"; \
-	  signoff sim signoff/agrix.toml dc loop settle --corner $$c --samples 0 -j 2 --out build/plots/$$c \
+	  echo "== signoff sim signoff/agrix.toml dc loop settle noise --corner $$c --samples 0"; \
+	  signoff sim signoff/agrix.toml dc loop settle noise --corner $$c --samples 0 -j 2 --out build/plots/$$c \
 	    | tee build/plots/$$c.log || exit 1; \
 	done
 	@echo "== signoff sim signoff/agrix.toml dc --corner tt --samples 30"

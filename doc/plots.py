@@ -12,6 +12,9 @@ Inputs, all from `signoff sim` runs (the Makefile's plots and ripple-sweep targe
         mismatch sample (its run.log) and the rail (its run.sp).
     doc/ripple_sweep.md
         the table that `make ripple-sweep` (bench/ripple_sweep.py) writes.
+    build/plots/CORNER/spec/noise/CORNER/
+        the noise bench's folder in the same runs (`... dc loop settle noise ...`):
+        noise_<mv>mv.raw and ac_<mv>mv.dat at 50 and 5 mV sense.
 
 Outputs, generated files whose source is this script (about 600 x 400 px each):
 
@@ -26,12 +29,19 @@ Outputs, generated files whose source is this script (about 600 x 400 px each):
                           limit of 2.0 mV in magnitude
     doc/ripple_sweep.png  rejection_db against the ripple's frequency, each corner
                           and rail, with the 20 dB of the ripple rows
+    doc/noise.png         the input-referred noise density (OUT's over its
+                          closed-loop response Vout / Vsense) from 10 Hz to 10 MHz,
+                          each corner at 50 and 5 mV sense
 
 Each PNG names its bench, corners, netlists (from signoff's own line) and date.
 Every input is read and checked before anything is drawn: a missing or garbled
 input fails (exit 1 and the reason) and no PNG is written.
 
     python3 doc/plots.py [--runs build/plots] [--ripple doc/ripple_sweep.md] [--out doc]
+                         [--only CURVE ...]
+
+--only draws some of the curves (transfer, loop, settle, offset, ripple_sweep,
+noise) and reads only their inputs.
 """
 
 import argparse
@@ -54,6 +64,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "meas"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import loop  # noqa: E402
+import noise  # noqa: E402
 import settle  # noqa: E402
 from ripple_sweep import SWEEP  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
@@ -68,6 +79,9 @@ OFFSET_LIMIT_MV = 2.0
 RIPPLE_LIMIT_DB = 20.0
 STYLE = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 DASH = {1.6: "-", 2.5: "--"}
+NOISE_MV = {50: "-", 5: "--"}         # the noise bench's sense points, and their lines
+NOISE_BAND = (10.0, 10e6)
+CURVES = ("transfer", "loop", "settle", "offset", "ripple_sweep", "noise")
 SIZE = (7.5, 5.0)                   # at DPI: 600 x 400 px
 DPI = 80
 
@@ -302,22 +316,45 @@ def runs_words(logs):
     return f"{nets.pop()}; {' to '.join([dates[0], dates[-1]] if len(dates) > 1 else dates)}"
 
 
-def load(runs, ripple_path):
-    """Read and check every input; the data of every plot."""
-    data = {"transfer": {}, "loop": {}, "settle": {}, "corners": {}}
-    logs = {c: read_sim_log(os.path.join(runs, f"{c}.log")) for c in CORNERS}
+def noise_run(folder):
+    """{mv: (f, input-referred density in V/rtHz)} of one noise run, by
+    bench/meas/noise.py's own reading (OUT's density over |Vout / Vsense|)."""
+    out = {}
+    for mv in NOISE_MV:
+        try:
+            out[mv] = noise.input_density(folder, mv)
+        except MeasureError as exc:
+            raise PlotError(str(exc)) from None
+    return out
+
+
+def load(runs, ripple_path, only=CURVES):
+    """Read and check the inputs of the curves in only; the data of those plots."""
+    data = {"transfer": {}, "loop": {}, "settle": {}, "corners": {}, "noise": {}, "noise_corners": {}}
+    dc_curves = {"transfer", "loop", "settle"} & set(only)
+    if dc_curves or "noise" in only:
+        logs = {c: read_sim_log(os.path.join(runs, f"{c}.log")) for c in CORNERS}
+        data["runs"] = runs_words(list(logs.values()))
     for c in CORNERS:
         spec = os.path.join(runs, c, "spec")
         for rail in RAILS:
             where = f"{c}_vcm_{rail:g}"
-            data["transfer"][c, rail] = transfer(os.path.join(spec, "dc", where, "run.log"))
-            data["loop"][c, rail] = loop_worst(os.path.join(spec, "loop", where))
-        data["corners"][c] = corner_words(os.path.join(spec, "dc", f"{c}_vcm_1.6", "run.sp"))
-        data["settle"][c] = settle_run(os.path.join(spec, "settle", f"{c}_vcm_1.6"))
-    data["runs"] = runs_words(list(logs.values()))
-    off_log = read_sim_log(os.path.join(runs, "offset.log"))
-    data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (runs_words([off_log]),)
-    data["ripple"] = read_ripple_sweep(ripple_path)
+            if "transfer" in only:
+                data["transfer"][c, rail] = transfer(os.path.join(spec, "dc", where, "run.log"))
+            if "loop" in only:
+                data["loop"][c, rail] = loop_worst(os.path.join(spec, "loop", where))
+        if dc_curves:
+            data["corners"][c] = corner_words(os.path.join(spec, "dc", f"{c}_vcm_1.6", "run.sp"))
+        if "settle" in only:
+            data["settle"][c] = settle_run(os.path.join(spec, "settle", f"{c}_vcm_1.6"))
+        if "noise" in only:
+            data["noise"][c] = noise_run(os.path.join(spec, "noise", c))
+            data["noise_corners"][c] = corner_words(os.path.join(spec, "noise", c, "run.sp"))
+    if "offset" in only:
+        off_log = read_sim_log(os.path.join(runs, "offset.log"))
+        data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (runs_words([off_log]),)
+    if "ripple_sweep" in only:
+        data["ripple"] = read_ripple_sweep(ripple_path)
     return data
 
 
@@ -421,29 +458,63 @@ def ripple_plot(path, ripple):
     save(fig, path)
 
 
+def noise_plot(path, d, runs, corners):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for c, points in d.items():
+        for mv, (f, dens) in points.items():
+            band = (f >= NOISE_BAND[0] * (1 - 1e-9)) & (f <= NOISE_BAND[1] * (1 + 1e-9))
+            at = [noise.interp_loglog(f, dens, x) * 1e9 for x in (1e3, 100e3)]
+            ax.loglog(f[band], dens[band] * 1e9, NOISE_MV[mv], color=STYLE[c], lw=1,
+                      label=f"{c}, {mv} mV: {at[0]:.1f} nV at 1 kHz, {at[1]:.1f} nV at 100 kHz")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred noise (nV/rtHz)")
+    ax.set_xlim(*NOISE_BAND)
+    plain = matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}")
+    ax.yaxis.set_major_formatter(plain)
+    ax.yaxis.set_minor_formatter(plain)
+    ax.tick_params(axis="y", which="minor", labelsize=7)
+    ax.grid(True, which="both", color="0.9", lw=0.5)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title("Agrix input-referred noise: OUT's density over |Vout / Vsense| (closed loop)",
+                 fontsize=10)
+    caption(fig, f"bench/noise.sp (signoff sim noise), .noise at OUT; {runs}\n{corners_caption(corners)}")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    save(fig, path)
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description="Draw the datasheet's curves.")
     p.add_argument("--runs", default=os.path.join(ROOT, "build", "plots"))
     p.add_argument("--ripple", default=os.path.join(ROOT, "doc", "ripple_sweep.md"))
     p.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    p.add_argument("--only", nargs="+", choices=CURVES, default=list(CURVES))
     args = p.parse_args(argv)
     try:
-        data = load(args.runs, args.ripple)
+        data = load(args.runs, args.ripple, args.only)
     except PlotError as exc:
         sys.exit(f"plots: {exc}; no PNG written")
     out = args.out
-    transfer_plot(os.path.join(out, "transfer.png"), data["transfer"], data["runs"], data["corners"])
-    loop_plot(os.path.join(out, "loop.png"), data["loop"], data["runs"], data["corners"])
-    settle_plot(os.path.join(out, "settle.png"), data["settle"], data["runs"], data["corners"])
-    vos, rail, runs = data["offset"]
-    offset_plot(os.path.join(out, "offset.png"), vos, rail, runs)
-    ripple_plot(os.path.join(out, "ripple_sweep.png"), data["ripple"])
-    for c in CORNERS:
-        for rail in RAILS:
-            mv, _, _, ugf, pm = data["loop"][c, rail]
-            print(f"{c} rail {rail:g} V: least PM {pm:.1f} deg at {mv} mV sense, ugf {ugf:.4g} Hz")
-    print(f"offset: {vos.size} samples, mean {np.mean(vos):+.3f} mV, sigma {np.std(vos, ddof=1):.3f} mV")
-    print(f"wrote {', '.join(n + '.png' for n in ('transfer', 'loop', 'settle', 'offset', 'ripple_sweep'))} in {out}")
+    if "transfer" in args.only:
+        transfer_plot(os.path.join(out, "transfer.png"), data["transfer"], data["runs"], data["corners"])
+    if "loop" in args.only:
+        loop_plot(os.path.join(out, "loop.png"), data["loop"], data["runs"], data["corners"])
+    if "settle" in args.only:
+        settle_plot(os.path.join(out, "settle.png"), data["settle"], data["runs"], data["corners"])
+    if "offset" in args.only:
+        vos, rail, runs = data["offset"]
+        offset_plot(os.path.join(out, "offset.png"), vos, rail, runs)
+    if "ripple_sweep" in args.only:
+        ripple_plot(os.path.join(out, "ripple_sweep.png"), data["ripple"])
+    if "noise" in args.only:
+        noise_plot(os.path.join(out, "noise.png"), data["noise"], data["runs"], data["noise_corners"])
+    if "loop" in args.only:
+        for c in CORNERS:
+            for rail in RAILS:
+                mv, _, _, ugf, pm = data["loop"][c, rail]
+                print(f"{c} rail {rail:g} V: least PM {pm:.1f} deg at {mv} mV sense, ugf {ugf:.4g} Hz")
+    if "offset" in args.only:
+        print(f"offset: {vos.size} samples, mean {np.mean(vos):+.3f} mV, sigma {np.std(vos, ddof=1):.3f} mV")
+    print(f"wrote {', '.join(n + '.png' for n in CURVES if n in args.only)} in {out}")
 
 
 if __name__ == "__main__":

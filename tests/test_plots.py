@@ -237,3 +237,46 @@ def test_script_fails_on_missing_runs_and_writes_nothing(tmp_path):
     assert r.returncode != 0
     assert "plots:" in r.stderr and "no such file" in r.stderr
     assert not list(out.iterdir())
+
+
+# --- the noise bench's densities ----------------------------------------------------
+
+def test_noise_run_known_density(tmp_path):
+    from test_noise import F, h_of, in_density, write_point
+
+    for mv in (50, 5):
+        write_point(str(tmp_path), mv)
+    d = plots.noise_run(str(tmp_path))
+    assert sorted(d) == [5, 50]
+    f, dens = d[50]
+    assert f == pytest.approx(F, rel=1e-12)
+    # OUT's density over |H|: the input density itself, 56.57 nV at 1 kHz
+    assert dens == pytest.approx(in_density(F), rel=1e-9)
+    assert np.abs(h_of(1e5)) < 25 * 0.99
+
+
+def test_noise_run_missing_point_fails(tmp_path):
+    from test_noise import write_point
+
+    write_point(str(tmp_path), 50)
+    with pytest.raises(plots.PlotError, match="noise_5mv.raw: no such file"):
+        plots.noise_run(str(tmp_path))
+
+
+def test_only_noise_reads_nothing_else(tmp_path):
+    # the dc, loop and settle folders are absent: --only noise must not look for them
+    from test_noise import write_point
+
+    runs = tmp_path / "runs"
+    for c in plots.CORNERS:
+        folder = runs / c / "spec" / "noise" / c
+        folder.mkdir(parents=True)
+        for mv in (50, 5):
+            write_point(str(folder), mv)
+        (folder / "run.sp").write_text(f"* run at {c}, 3.3 V, 27 C\n")
+        shutil.copy(case("plots_sim.log"), runs / f"{c}.log")
+    data = plots.load(str(runs), "no ripple file", only=["noise"])
+    assert sorted(data["noise"]) == sorted(plots.CORNERS)
+    assert data["noise_corners"]["tt"] == "tt, 3.3 V, 27 C"
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.load(str(runs), "no ripple file", only=["noise", "transfer"])
