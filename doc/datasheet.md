@@ -11,7 +11,8 @@ resistance out of the gain, doc/review.md) and agrix_ea, agrix_fb and agrix_bias
 from their schematics' transistors with estimated wire loads between blocks. The curves
 come from `make plots` and `make ripple-sweep` (signoff sim runs of the same netlists,
 2026-12-23). The error budget is the model's (`make budget`, from the sign-off run's
-figures).
+figures). The sections on OUT as a source and on noise come from `signoff sim` runs
+of the benches adc_sample and noise, which have no rows, named there.
 
 ## What Agrix is
 
@@ -196,6 +197,120 @@ overdrive_recovery, 10 us), and 40 us after the release it is within 1.28 mV of
 out of RSP (at most 5e-12 A), MP0's gate at most 72 mV above its source, OUT at most
 1.06 mV (fast_hot). All from the sign-off run, extracted core.
 
+## OUT as a source: a sampling ADC on OUT
+
+OUT is the top of ROUT. The amplifier drives I_S = Vsense / R1 into ROUT through
+MP0, a current source, so OUT's source impedance is ROUT itself: 125 kOhm (25 units
+of R1's kind; 124.9 kOhm at tt, 136.8 kOhm at slow_cold, 114.2 kOhm at fast_hot, the
+model's rout in the sign-off run). In parallel stand Agrix's own 0.28 to 0.31 pF
+(the model's cout: MP0's drain, ROUT's extracted capacitance, the current limit,
+the wire) and the ADC's 2 pF: 2.29 pF in all at tt, a time constant of 0.29 us (a
+pole at 0.56 MHz). Whatever charge a load takes from OUT comes back only through
+ROUT.
+
+A sampling ADC that empties its capacitor Cs and puts it on OUT for a track time
+t takes charge in two ways:
+
+- Each sample: OUT and Cs first share OUT's charge, both at V x 2.29 / (2.29 + Cs)
+  (30 % low for 1 pF), and then recover together with ROUT x (2.29 pF + Cs): 0.41 us
+  for 1 pF at tt (0.42 us fitted to the bench's waveform), 0.45 us at slow_cold,
+  0.38 us at fast_hot. A 300 ns track leaves the sample about 15 % low at any
+  rate. For 0.1 % the track must last ROUT (2.29 pF + Cs) ln(Cs / (2.29 pF + Cs)
+  / 0.001), 2.4 us at tt and 2.6 us at slow_cold for 1 pF: own runs of the bench's
+  deck with those tracks at 10 kHz read -0.03 % (tt) and -0.06 % (slow_cold), OUT's
+  own transfer error (+0.05 % and +0.03 %) included.
+- On average: f x Cs x V, against I_S = V / ROUT. Where OUT cannot recover between
+  samples, its level falls by f x Cs x ROUT of itself, so for 0.1 % an ADC may
+  draw f x Cs x ROUT below 0.001: 1 pF sampled at 8 kHz at most.
+
+Bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; `signoff sim
+signoff/agrix.toml adc_sample --corner C --samples 0`, runs of 2026-12-23 of commit
+9146498, agrix_core extracted from its layout, the other blocks' schematics): 50 mV
+sense, OUT with the fixture's 2 pF, a 1 pF Cs reset to 0 V and put on OUT for
+300 ns by two sg13_hv_nmos switches whose gates swing 0 to VCC with 3 ns edges;
+what Cs holds at the end of the 300 ns against 25 x Vsense, the worst of the last
+10 of 20 samples at 1 MHz and of the last 3 of 4 at 10 kHz, and OUT's level just
+before that sample:
+
+| corner (rail) | 1 MHz: Cs holds | worst at sample | OUT before it | 10 kHz: Cs holds | worst at sample | OUT before it |
+|---|---|---|---|---|---|---|
+| tt (1.8 V) | -15.06 % | 16 | -1.25 % | -14.61 % | 3 | +0.05 % |
+| slow_cold (2.5 V) | -16.26 % | 14 | -1.68 % | -15.66 % | 2 | +0.03 % |
+| fast_hot (1.6 V) | -13.77 % | 16 | -0.98 % | -13.37 % | 3 | +0.09 % |
+
+The judged samples agree within 0.05 % of each other (the bench's measurement fails
+otherwise). At 10 kHz OUT has recovered fully before each sample; the 300 ns track
+alone costs the 15 %. At 1 MHz OUT has not quite recovered (-1.0 to -1.7 %) and the
+sample reads 0.4 to 0.6 % lower still.
+
+What to do:
+
+- A track time of 2.6 us or more for 1 pF (above): Cs then holds OUT within 0.1 %
+  at any rate whose period leaves that track.
+- A hold capacitor Chold on OUT: each sample takes Cs / (Chold + Cs) of it, and the
+  mean draw f x Cs x ROUT stays; OUT's bandwidth falls to 1 / (2 pi ROUT Chold).
+  Own runs of the bench's deck, 300 ns track, after OUT's level has settled: 1 nF
+  at 8 kHz reads -0.11 % (tt) and -0.14 % (slow_cold), the two terms adding; 2 nF
+  at 4 kHz reads -0.03 % and -0.06 % (OUT's own error included), with OUT's
+  bandwidth at 0.64 kHz.
+- A buffer between OUT and the ADC (an op-amp follower, or the ADC's own input
+  buffer), which draws no charge from OUT.
+
+## Noise
+
+Bench noise (bench/noise.sp, bench/meas/noise.py; `signoff sim signoff/agrix.toml
+noise --corner C --samples 0`, runs of 2026-12-23 of commit 9146498, agrix_core
+extracted from its layout, the other blocks' schematics): .noise at OUT from 10 Hz
+to 100 MHz with every device's own noise (the MOS models' thermal and 1/f noise,
+the poly resistors' thermal and 1/f noise), at 50 and 5 mV sense, each corner at
+its own rail. Input-referred means OUT's density divided by the gain, here the
+whole closed-loop response |H(f)| = |Vout / Vsense| from an .ac of the same
+operating point: 25 V/V at low frequency, times the loop's response and OUT's pole
+(|H| at 100 kHz: 24.6 V/V at 50 mV and 24.0 V/V at 5 mV, tt). OUT's rms is its
+density integrated from 10 Hz to 10 MHz (and, for comparison, to 100 MHz).
+
+| corner | sense | 1 kHz (nV/rtHz) | 100 kHz (nV/rtHz) | OUT rms, 10 Hz to 10 MHz | OUT rms, to 100 MHz |
+|---|---|---|---|---|---|
+| tt | 50 mV | 57.3 | 30.5 | 0.633 mV | 0.634 mV |
+| tt | 5 mV | 57.3 | 30.5 | 0.487 mV | 0.487 mV |
+| slow_cold | 50 mV | 55.4 | 28.3 | 0.570 mV | 0.572 mV |
+| slow_cold | 5 mV | 55.4 | 28.3 | 0.453 mV | 0.453 mV |
+| fast_hot | 50 mV | 65.4 | 37.2 | 0.744 mV | 0.745 mV |
+| fast_hot | 5 mV | 65.3 | 37.1 | 0.540 mV | 0.541 mV |
+
+The input-referred density hardly depends on the sense; OUT's rms does, since the
+loop is slower at 5 mV and OUT's noise bandwidth narrower. Who makes it (own
+reading of the tt run's contributions at 50 mV, input-referred): at 100 kHz the
+input pair 22.1 nV/rtHz, the PMOS loads MP1 and MP2 15.7, R1 and R2 9.1 each, R4
+4.9, ROUT 1.8; at 1 kHz the input pair's 1/f noise, 48 nV/rtHz of the 57.3.
+
+The poly resistors make their noise: R1's share is read from the same run's
+contributions (its four rppd units, which the extracted core numbers anew, found
+in the run's netlist as the resistors between RSP and A) and set against
+sqrt(4kT R1), with R1 the operating point's (V(RSP) - V(A)) / I_S:
+
+| corner | R1 | sqrt(4kT R1) | R1's share at 100 kHz, 50 / 5 mV | at 1 kHz, 50 / 5 mV |
+|---|---|---|---|---|
+| tt, 27 C | 4997 Ohm | 9.10 nV/rtHz | 9.08 / 9.08 | 9.19 / 9.10 |
+| slow_cold, 0 C | 5471 Ohm | 9.08 nV/rtHz | 9.07 / 9.07 | 9.17 / 9.08 |
+| fast_hot, 105 C | 4569 Ohm | 9.77 nV/rtHz | 9.74 / 9.74 | 9.85 / 9.77 |
+
+At 1 kHz R1 adds its own 1/f noise at 10 uA (50 mV), hardly any at 1 uA.
+
+The power-good switch MNSW (agrix_fb) is a fully-on sg13_hv_nmos with no DC
+current, the kind of device that some kits give negative thermal noise. Here every
+contribution of every device is finite and not negative and they add up to OUT's
+density within 1 % at every frequency (the bench fails otherwise); MNSW's own share
+is 0.03 to 0.2 nV/rtHz at 100 kHz. Its copy alone, gate at VCC and source at MP0's
+gate voltage, shows 1.009 x 4kT Re(Z) at tt (1.012 at slow_cold, 1.010 at fast_hot;
+Z 117, 499 and 122 Ohm): a channel at rest making its thermal noise.
+
+The input-referred density, three corners, 50 mV (solid) and 5 mV (dashed), drawn
+by doc/plots.py (`--only noise`, from the three runs above; `make plots` draws it
+with the other curves), with each curve's figures at 1 and 100 kHz in its legend:
+
+![noise](noise.png)
+
 ## Known limits
 
 - Input offset: 1.17 mV in the worst of 30 fixed-seed mismatch samples (tt), against
@@ -216,7 +331,10 @@ out of RSP (at most 5e-12 A), MP0's gate at most 72 mV above its source, OUT at 
   reaches 90 % in 2.8 to 3.3 us. At zero sense OUT rests at up to about 3 mV at
   fast_hot (MP0's leakage below the idle clamp; own run of the schematic core); the
   function is specified from 5 mV.
-- Not characterised: noise; mismatch of the current limit and of the power-order
+- OUT is a 125 kOhm source: a sampling ADC's 1 pF on OUT for 300 ns holds 13.4 to
+  16.3 % less than 25 x Vsense (bench adc_sample); the ADC needs a track of 2.6 us,
+  a hold capacitor or a buffer (OUT as a source, above).
+- Not characterised: mismatch of the current limit and of the power-order
   thresholds; the blocks other than agrix_core are not drawn.
 
 ## Curves
@@ -243,6 +361,9 @@ The step, 10 -> 40 -> 10 mV (100 ns edges), three corners, rail 1.6 V:
 VCC ripple rejection from 100 kHz to 10 MHz, 50 mV sense:
 
 ![ripple](ripple_sweep.png)
+
+The input-referred noise density from 10 Hz to 10 MHz, three corners, 50 and 5 mV
+sense: under Noise, above.
 
 The input offset of the 30 fixed-seed mismatch samples (tt), with the 2 mV limit:
 

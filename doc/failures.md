@@ -296,3 +296,12 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
 - Status: the fault stays in signoff/agrix.toml as it was; its miss is listed in
   signoff/pending. No row was loosened or aimed elsewhere to catch it. The new output
   stage has its own planted fault (Rd bypassed), which the gain-margin row catches.
+
+## F12. The ADC bench's reset switch left charge on Cs
+
+- Seen: bench/adc_sample.sp with the reset switch MRST at W/L 8 (like the sample
+  switch): Cs held -6.9 mV (0.55 % of 1.25 V) as each sample started, the channel
+  charge MRST dumps on Cs as its gate falls (tt, own run of the deck).
+- Fix: MRST at W/L 2 (1.7 kOhm at ss, 0 C, still 30 time constants of Cs within the
+  50 ns reset): -2.9 mV. bench/meas/adc_sample.py fails a sample whose Cs starts more
+  than 1 % of 25 x Vsense away from 0 V, so a reset that does not empty Cs is caught.

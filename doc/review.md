@@ -36,6 +36,8 @@ the run, and DR6 and R18 to R20 here give its figures.
 | R18 | a slowly rising VCC overshot (the lockout was absolute, the EA needs VCC - A) | bench/powerup.sp case 5: rail first, 10 mV, VCC 0 to vdd in 1 ms, the bias 0.25 to 0.5 ms into it; row power_order_overshoot over all five cases | case 5 before: 420 mV over at rail 2.5 V (tt); all cases after: 1.2 / 29.3 mV | met at the three corners: 40.6 mV worst (fast_hot, 2.5 V, the VCC dip). Third recorded attempt of F5: a headroom lockout from a replica of the pair (PGOOD at VCC - A of about 0.35 V), a soft-start hold while the EA's first stage is dead, a resistor for the absolute lockout's load. Four crossings rerun once (F5): sf, 0 C, VCC 3.0 V still 59.8 mV over (outside CI; the datasheet's known limits) |
 | R19 | the bias tolerance was not stated, and the dc bench lost its operating point at 0.5 and 2 uA | rows function_bias_low and function_bias_high: bench/dc.sp at IBIAS 0.7 and 1.3 uA, every corner and rail; the datasheet states 0.7 to 1.3 uA | 1.02 / 0.95 mV at 0.7 uA, 0.67 / 0.62 mV at 1.3 uA | met: 1.90 mV worst (fast_hot, 0.7 uA, 1.6 V). With the headroom lockout the operating point failed at slow_cold, 2.5 V (err 1125 mV): dc and the model bench now settle each point by a 100 us transient and print nothing unless OUT is still (F5) |
 | R20 | overdrive timed recovery against its own final value, which no row held | overdrive.final_err_mv, \|OUT - 25 x Vsense\| 40 us after the release; row overdrive_final (51.25 mV) | 0.70 / 0.65 mV | met: 1.28 mV worst (fast_hot, 1.6 V) |
+| R23 | OUT is a 125 kOhm source: what a sampling ADC's draw does to it was not stated | bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; no row, the datasheet's): a 1 pF reset to 0 V and put on OUT for 300 ns by two sg13_hv_nmos switches, at 1 MHz and 10 kHz, 50 mV; `signoff sim ... adc_sample --corner C` of 2026-12-23, commit 9146498, extracted core | 1 MHz: -15.06 % (sample 16 of 20); 10 kHz: -14.61 % (sample 3 of 4) | characterised at the three corners: -13.77 to -16.26 % at 1 MHz, -13.37 to -15.66 % at 10 kHz (slow_cold the worst). doc/datasheet.md states OUT's source (ROUT 125 kOhm, 2.29 pF with the ADC's 2 pF), the draw an ADC may make for 0.1 % (f x Cs x ROUT below 0.001: 1 pF at 8 kHz), the track time (2.6 us for 1 pF) and the remedies, a hold capacitor or a buffer (own runs of the deck: 2 nF at 4 kHz -0.06 % at slow_cold) |
+| R24 | noise was not characterised | bench noise (bench/noise.sp, bench/meas/noise.py; no row): .noise at OUT, 10 Hz to 100 MHz, 50 and 5 mV, referred to the input by the closed-loop response \|Vout / Vsense\| of an .ac; R1's share from the run's own contributions; MNSW's share and its copy's noise against 4kT Re(Z); `signoff sim ... noise --corner C` of 2026-12-23, commit 9146498, extracted core | 57.3 nV/rtHz at 1 kHz, 30.5 nV/rtHz at 100 kHz, OUT 0.633 mV rms (10 Hz to 10 MHz) at 50 mV; R1 9.08 nV/rtHz against sqrt(4kT R1) 9.10 | characterised at the three corners: 55.4 to 65.4 nV/rtHz at 1 kHz, 28.3 to 37.2 at 100 kHz, OUT 0.45 to 0.74 mV rms (fast_hot the most); R1's share within 0.3 % of sqrt(4kT R1) at each corner; MNSW's contributions finite and positive (0.03 to 0.2 nV/rtHz), its copy 1.009 to 1.012 x 4kT Re(Z); curve doc/noise.png |
 
 R11 and R14 to R17 were designed as one output stage: Rd in MP0's source, the idle
 clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agrix_ea.
