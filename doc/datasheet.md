@@ -245,8 +245,9 @@ sample reads 0.4 to 0.6 % lower still.
 
 What to do:
 
-- A track time of 2.6 us or more for 1 pF (above): Cs then holds OUT within 0.1 %
-  at any rate whose period leaves that track.
+- A track time of 2.6 us or more for 1 pF (above), with OUT left to recover
+  between samples (ROUT x 2.29 pF is 0.29 us; the own runs sampled at 10 kHz): Cs
+  then holds OUT within 0.1 %.
 - A hold capacitor Chold on OUT: each sample takes Cs / (Chold + Cs) of it, and the
   mean draw f x Cs x ROUT stays; OUT's bandwidth falls to 1 / (2 pi ROUT Chold).
   Own runs of the bench's deck, 300 ns track, after OUT's level has settled: 1 nF
