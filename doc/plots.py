@@ -3,7 +3,7 @@
 Inputs, all from `signoff sim` runs (the Makefile's plots and ripple-sweep targets):
 
     build/plots/CORNER.log, build/plots/CORNER/spec/...
-        `signoff sim signoff/agrix.toml dc loop settle railac --corner CORNER --samples 0`
+        `signoff sim signoff/agrix.toml dc loop settle railac noise --corner CORNER --samples 0`
         for CORNER in tt, slow_cold, fast_hot: the run's output (its netlists and
         date) and each run's folder, BENCH/CORNER_vcm_RAIL: run.log (the dc bench's
         printed figures), loop_<mv>mv_v.dat and _i.dat, settle.dat; and
@@ -13,6 +13,9 @@ Inputs, all from `signoff sim` runs (the Makefile's plots and ripple-sweep targe
         mismatch sample (its run.log) and the rail (its run.sp).
     doc/ripple_sweep.md
         the table that `make ripple-sweep` (bench/ripple_sweep.py) writes.
+    build/plots/CORNER/spec/noise/CORNER/
+        the noise bench's folder in the same runs:
+        noise_<mv>mv.raw and ac_<mv>mv.dat at 50 and 5 mV sense.
 
 Outputs, generated files whose source is this script (about 600 x 400 px each):
 
@@ -30,6 +33,9 @@ Outputs, generated files whose source is this script (about 600 x 400 px each):
     doc/rail_to_out.png   |v(out) / v(rail)| from 10 kHz to 10 MHz (bench/railac.sp,
                           small signal, 50 mV sense), each corner at its own rail,
                           with the -20 dB that the rail ripple rows ask
+    doc/noise.png         the input-referred noise density (OUT's over its
+                          closed-loop response Vout / Vsense) from 10 Hz to 10 MHz,
+                          each corner at 50 and 5 mV sense
 
 Each PNG names its bench, corners, netlists (from signoff's own line) and date.
 Every input is read and checked before anything is drawn: a missing or garbled
@@ -41,7 +47,7 @@ input fails (exit 1 and the reason) and no PNG is written.
 --only draws some of the curves (names as in CURVES) from their own inputs alone:
 `--only rail_to_out` needs build/plots/CORNER.log and railac/CORNER of each corner,
 as `signoff sim signoff/agrix.toml railac --corner CORNER --samples 0 --out
-build/plots/CORNER` leaves them.
+build/plots/CORNER` leaves them; `--only noise` the same of the noise bench.
 """
 
 import argparse
@@ -64,6 +70,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "meas"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import loop  # noqa: E402
+import noise  # noqa: E402
 import railac  # noqa: E402
 import settle  # noqa: E402
 from ripple_sweep import SWEEP  # noqa: E402
@@ -78,7 +85,9 @@ SAMPLES = 30
 OFFSET_LIMIT_MV = 2.0
 RIPPLE_LIMIT_DB = 20.0
 RAIL_LIMIT_DB = -20.0               # the rail ripple rows' 20 dB as a transfer
-CURVES = ("transfer", "loop", "settle", "offset", "ripple_sweep", "rail_to_out")
+CURVES = ("transfer", "loop", "settle", "offset", "ripple_sweep", "rail_to_out", "noise")
+NOISE_MV = {50: "-", 5: "--"}         # the noise bench's sense points, and their lines
+NOISE_BAND = (10.0, 10e6)
 STYLE = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 DASH = {1.6: "-", 2.5: "--"}
 SIZE = (7.5, 5.0)                   # at DPI: 600 x 400 px
@@ -327,11 +336,23 @@ def runs_words(logs):
     return f"{nets.pop()}; {' to '.join([dates[0], dates[-1]] if len(dates) > 1 else dates)}"
 
 
+def noise_run(folder):
+    """{mv: (f, input-referred density in V/rtHz)} of one noise run, by
+    bench/meas/noise.py's own reading (OUT's density over |Vout / Vsense|)."""
+    out = {}
+    for mv in NOISE_MV:
+        try:
+            out[mv] = noise.input_density(folder, mv)
+        except MeasureError as exc:
+            raise PlotError(str(exc)) from None
+    return out
+
+
 def load(runs, ripple_path, curves=CURVES):
     """Read and check every input of the curves asked for; the data of each."""
-    data = {"transfer": {}, "loop": {}, "settle": {}, "railac": {}, "corners": {}}
+    data = {"transfer": {}, "loop": {}, "settle": {}, "railac": {}, "corners": {}, "noise": {}, "noise_corners": {}}
     want = set(curves)
-    if want & {"transfer", "loop", "settle", "rail_to_out"}:
+    if want & {"transfer", "loop", "settle", "rail_to_out", "noise"}:
         logs = {c: read_sim_log(os.path.join(runs, f"{c}.log")) for c in CORNERS}
         data["runs"] = runs_words(list(logs.values()))
     for c in CORNERS:
@@ -350,6 +371,9 @@ def load(runs, ripple_path, curves=CURVES):
             data["settle"][c] = settle_run(os.path.join(spec, "settle", f"{c}_vcm_1.6"))
         if "rail_to_out" in want:
             data["railac"][c] = railac_run(os.path.join(spec, "railac", c))
+        if "noise" in want:
+            data["noise"][c] = noise_run(os.path.join(spec, "noise", c))
+            data["noise_corners"][c] = corner_words(os.path.join(spec, "noise", c, "run.sp"))
     if "offset" in want:
         off_log = read_sim_log(os.path.join(runs, "offset.log"))
         data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (runs_words([off_log]),)
@@ -476,6 +500,30 @@ def rail_to_out_plot(path, d, runs, corners):
     save(fig, path)
 
 
+def noise_plot(path, d, runs, corners):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for c, points in d.items():
+        for mv, (f, dens) in points.items():
+            band = (f >= NOISE_BAND[0] * (1 - 1e-9)) & (f <= NOISE_BAND[1] * (1 + 1e-9))
+            at = [noise.interp_loglog(f, dens, x) * 1e9 for x in (1e3, 100e3)]
+            ax.loglog(f[band], dens[band] * 1e9, NOISE_MV[mv], color=STYLE[c], lw=1,
+                      label=f"{c}, {mv} mV: {at[0]:.1f} nV at 1 kHz, {at[1]:.1f} nV at 100 kHz")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred noise (nV/rtHz)")
+    ax.set_xlim(*NOISE_BAND)
+    plain = matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}")
+    ax.yaxis.set_major_formatter(plain)
+    ax.yaxis.set_minor_formatter(plain)
+    ax.tick_params(axis="y", which="minor", labelsize=7)
+    ax.grid(True, which="both", color="0.9", lw=0.5)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title("Agrix input-referred noise: OUT's density over |Vout / Vsense| (closed loop)",
+                 fontsize=10)
+    caption(fig, f"bench/noise.sp (signoff sim noise), .noise at OUT; {runs}\n{corners_caption(corners)}")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    save(fig, path)
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description="Draw the datasheet's curves.")
     p.add_argument("--runs", default=os.path.join(ROOT, "build", "plots"))
@@ -510,6 +558,8 @@ def main(argv=None):
         for c, (f, db, rail) in data["railac"].items():
             at = ", ".join(f"{db[np.argmin(np.abs(f / x - 1))]:.1f} dB at {x / 1e6:g} MHz" for x in (1e5, 1e6, 1e7))
             print(f"{c} rail {rail:g} V: rail to OUT {at}")
+    if "noise" in curves:
+        noise_plot(os.path.join(out, "noise.png"), data["noise"], data["runs"], data["noise_corners"])
     print(f"wrote {', '.join(n + '.png' for n in curves)} in {out}")
 
 

@@ -43,6 +43,9 @@ R21 and R22: `signoff sim signoff/agrix.toml BENCH --corner C --samples 0` runs 
 2026-12-23 on the circuit of commit 2c2bb18 (agrix_core extracted, the other blocks
 schematic), before any repair of the rail's path; railac at each corner's own rail.
 
+| R23 | OUT is a 125 kOhm source: what a sampling ADC's draw does to it was not stated | bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; no row, the datasheet's): a 1 pF reset to 0 V and put on OUT for 300 ns by two sg13_hv_nmos switches, at 1 MHz and 10 kHz, 50 mV; `signoff sim ... adc_sample --corner C` of 2026-12-23, commit 9146498, extracted core | 1 MHz: -15.06 % (sample 16 of 20); 10 kHz: -14.61 % (sample 3 of 4) | characterised at the three corners: -13.77 to -16.26 % at 1 MHz, -13.37 to -15.66 % at 10 kHz (slow_cold the worst). doc/datasheet.md states OUT's source (ROUT 125 kOhm, 2.29 pF with the ADC's 2 pF), the draw an ADC may make for 0.1 % (f x Cs x ROUT below 0.001: 1 pF at 8 kHz), the track time (2.6 us for 1 pF) and the remedies, a hold capacitor or a buffer (own runs of the deck: 2 nF at 4 kHz -0.06 % at slow_cold) |
+| R24 | noise was not characterised | bench noise (bench/noise.sp, bench/meas/noise.py; no row): .noise at OUT, 10 Hz to 100 MHz, 50 and 5 mV, referred to the input by the closed-loop response \|Vout / Vsense\| of an .ac; R1's share from the run's own contributions; MNSW's share and its copy's noise against 4kT Re(Z); `signoff sim ... noise --corner C` of 2026-12-23, commit 9146498, extracted core | 57.3 nV/rtHz at 1 kHz, 30.5 nV/rtHz at 100 kHz, OUT 0.633 mV rms (10 Hz to 10 MHz) at 50 mV; R1 9.08 nV/rtHz against sqrt(4kT R1) 9.10 | characterised at the three corners: 55.4 to 65.4 nV/rtHz at 1 kHz, 28.3 to 37.2 at 100 kHz, OUT 0.45 to 0.74 mV rms (fast_hot the most); R1's share within 0.3 % of sqrt(4kT R1) at each corner; MNSW's contributions finite and positive (0.03 to 0.2 nV/rtHz), its copy 1.009 to 1.012 x 4kT Re(Z); curve doc/noise.png |
+
 R11 and R14 to R17 were designed as one output stage: Rd in MP0's source, the idle
 clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agrix_ea.
 
