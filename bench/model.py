@@ -20,16 +20,39 @@ its own parameters; nothing is kept between runs.
    current. Then an .ac run at 30 mV with 1 A (AC) into OUT: the admittance at OUT is
    1 / rout + j w C (MP0's drain feeds OUT as a current source), and C less the
    fixture's ADC load is cout.
+   Three more points outside the linear range: 70 mV at the run's rail (OUT clipped
+   at rail 1.6 V: row model_clip), 30 mV with VCC at 2.4 V (row model_lockout), and
+   100 mV at rail 1.6 V, where OUT is clipped at every corner:
+     rpath = V(RSP, OUT) / I_RSP   (R1, Rd and MP0 fully on, RSP to OUT).
 2. Transistors, a step (model_step.sp): the sense steps 10 -> 40 mV and back (100 ns
    edges, as bench/settle.sp), OUT and V(RSP, RSN) written to model_step.dat. The
    model's response to the same sense waveform, gain (Vsense + vos) through the loop's pole fp and then
    OUT's own pole rout (cout + C_ADC), is fitted to OUT by least squares in fp alone.
-3. The model (model_va.sp): build/model/agrix.osdi (make model) with these parameters
-   in the same fixture: the same five DC points and the same step.
+3. Transistors, the lockouts (model_power.sp), 30 mV sense, two runs:
+   rail 1.6 V: VCC falls from vdd to 2.8 V in 2 us, then at 10 mV/us to 2.0 V; back to
+   vdd in 1 us; then the IBIAS source falls from 1 to 0.7 uA in 2 us and on at
+   0.02 uA/us to 0.2 uA. rail 2.5 V: VCC from vdd to 2.98 V in 2 us, at 10 mV/us to
+   2.6 V, back to vdd in 1 us. Read there (OUT's level: its mean over the last us
+   before VCC falls; a fall or rise is OUT crossing half that level):
+     vuvlo    = VCC where OUT falls, rail 1.6 V (there the absolute lockout lies above
+                the headroom one: 2.48 against about 2.1 V at tt)
+     vhead    = VCC - V(RSP) where OUT falls, rail 2.5 V (the headroom lockout)
+     ibias_on = the IBIAS pin's current where OUT falls on the bias ramp
+     d16, d25 = from VCC's rise through the level where OUT fell, to OUT's rise: the
+                soft start's delay at each rail. The model lets MP0 in when its ramp
+                SS, climbing at sr from 0 V, reaches V(RSP) - vss, and OUT follows
+                through its own pole tau = rout (cout + C_ADC), so
+                  d = (V(RSP) - vss) / sr + tau  at both rails gives sr and vss.
+4. The model (model_va.sp, model_va_step.sp, model_va_power.sp): build/model/agrix.osdi
+   (make model) with these parameters in the same fixture and on the same sources.
 
 Prints:
     err_mv              |Vout(model) - Vout(transistors)| at 30 mV, in mV
     err_max_mv          the same, worst over the five points
+    clip_err_mv         the same at 70 mV (the run's rail)
+    lockout_err_mv      the same at 30 mV with VCC at 2.4 V
+    clip_out_v          the transistors' OUT at 70 mV, V (1.75 V unclipped)
+    lockout_out_v       the transistors' OUT at 30 mV, VCC 2.4 V, V
     gain_vv             gain, V/V (10 to 45 mV)
     vos_mv              input offset, mV (from the same two points)
     pole_hz             the loop's pole fp, Hz
@@ -37,12 +60,24 @@ Prints:
     cout_pf             the IP's own capacitance at OUT, pF
     iq_ua               the VCC pin's current at 30 mV, uA
     rbias_kohm          the IBIAS input as a resistor, kOhm
+    rpath_kohm          RSP to OUT, clipped, kOhm
+    vuvlo_v             the absolute lockout, V
+    vhead_v             the headroom lockout (VCC - V(RSP)), V
+    ibias_on_ua         the bias lockout, uA
+    soft16_us, soft25_us  the soft start's delay at rail 1.6 and 2.5 V, us
+    sr_v_per_us         the soft start's climb, V/us
+    vss_v               MP0 let in at SS = V(RSP) - vss, V
     step_rms_mv         rms of the fit's residual over the step run, mV
     model_step_rms_mv   rms of Vout(model) - Vout(transistors) over the step run, mV
                         (the model simulated by ngspice, not the fit's own formula)
+    model_lock_err_mv   the model's own run of model_power.sp against the transistors:
+                        the VCC where OUT falls, worst of the two rails, mV
+    model_bias_err_na   the same for the bias current where OUT falls, nA
+    model_soft_err_us   the same for the soft start's delay, worst of the two, us
 
 Fails (a message, non-zero exit) when ngspice fails, a figure is missing or garbled,
-the model is not compiled or older than its source, or the fit does not converge.
+the model is not compiled or older than its source, the fit does not converge, or a
+lockout or soft start is not found where the runs look for it.
 """
 
 import os
@@ -56,7 +91,7 @@ from scipy import optimize, signal
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "meas"))
-from wrdata import MeasureError, emit, read_table  # noqa: E402
+from wrdata import MeasureError, emit, read_table, waveform  # noqa: E402
 
 VA = os.path.join(ROOT, "model", "agrix.va")
 OSDI = os.path.join(ROOT, "build", "model", "agrix.osdi")
@@ -66,12 +101,26 @@ TOP = os.path.join(ROOT, "ip", "agrix.spice")
 SHUNT = 0.01                          # Ohm, the fixture's shunt: I_LOAD 1 A is 10 mV
 LOADS = (0.5, 1.0, 3.0, 4.5, 5.0)     # A: 5, 10, 30, 45, 50 mV sense
 LO, MID, HI = 1, 2, 3                 # the 10, 30 and 45 mV points
+# The DC points: (I_LOAD in A, rail in V, VCC in V); None is the run's own vcm or vdd.
+POINTS = tuple((il, None, None) for il in LOADS) + (
+    (7.0, None, None),                # CLIP: 70 mV at the run's rail
+    (3.0, None, 2.4),                 # LOCK: 30 mV, VCC 2.4 V
+    (10.0, 1.6, None))                # PATH: 100 mV at rail 1.6 V, clipped at every corner
+CLIP, LOCK, PATH = 5, 6, 7
+CLIP_MIN = 0.05                       # V: OUT at PATH must lie this far below gain (Vsense + vos)
 IBIAS = 1e-6                          # A, the deck's IBIAS source (VCC to IBIAS)
 AC_HZ = 1e6                           # OUT's admittance is read here
 STEP = dict(lo=1.0, hi=4.0, t1=5e-6, t2=20e-6, edge=100e-9, stop=35e-6, dt=5e-9)
 ILIM = 16e-6                          # A, the model's current limit (not fitted here:
                                       # bench/overdrive.sp measures the transistors')
 FIT_FROM = 1e-6                       # the fit starts this long before the first edge
+# The lockout runs (model_power.sp), 30 mV sense: (table, rail, VCC's slow ramp from and
+# to, the hold after VCC's return, whether the IBIAS ramp follows).
+POWER_LOAD = 3.0
+POWER_RUNS = (("power16", 1.6, 2.8, 2.0, 25e-6, True),
+              ("power25", 2.5, 2.98, 2.6, 35e-6, False))
+POWER_HOLD, POWER_DROP, POWER_RATE, POWER_UP = 5e-6, 2e-6, 10e3, 1e-6   # s, s, V/s, s
+BIAS_FROM, BIAS_TO, BIAS_STEP, BIAS_RAMP = 0.7e-6, 0.2e-6, 2e-6, 25e-6  # A, A, s, s
 FP_RANGE = (1e3, 1e9)                 # Hz, where the fit looks for the pole
 STEP_RMS_MAX = 0.05                   # the fit fails above 5 % of the step, rms
 NGSPICE_ERROR = re.compile(
@@ -203,56 +252,196 @@ def settled_before(t, y, t_edge, span=1e-6, tol=1e-3):
                            "(the operating point was not settled)")
 
 
+def path_resistance(vrsp, vout, irsp, linear_out, clip_min=CLIP_MIN):
+    """rpath = V(RSP, OUT) / I_RSP at a clipped point. linear_out is what OUT would be
+    unclipped, gain (Vsense + vos); OUT must lie clip_min (V) or more below it."""
+    if not linear_out - vout >= clip_min:
+        raise MeasureError(f"OUT is {vout:.4g} V against {linear_out:.4g} V unclipped: not clipped, "
+                           "rpath can't be read there")
+    if not (irsp > 0 and vrsp > vout):
+        raise MeasureError(f"the clipped point: I_RSP {irsp:g} A, V(RSP) {vrsp:g} V, OUT {vout:g} V")
+    return (vrsp - vout) / irsp
+
+
+def power_times(run):
+    """The event times (s) of one lockout run of POWER_RUNS: VCC falls (fall), its slow
+    ramp begins (slow) and ends (low), VCC is back (up), the IBIAS ramp begins (bias) and
+    ends (bias_end), the run ends (stop)."""
+    _, _, v_hi, v_lo, hold, bias = run
+    t = {"fall": POWER_HOLD}
+    t["slow"] = t["fall"] + POWER_DROP
+    t["low"] = t["slow"] + (v_hi - v_lo) / POWER_RATE
+    t["up"] = t["low"] + POWER_UP
+    t["bias"] = t["up"] + hold
+    t["bias_end"] = t["bias"] + (BIAS_STEP + BIAS_RAMP if bias else 0.0)
+    t["stop"] = t["bias_end"] + (5e-6 if bias else 0.0)
+    return t
+
+
+def out_level(t, out, t_end, span=1e-6):
+    """OUT's level: its mean over span before t_end; fails if it is not positive."""
+    sel = (t >= t_end - span) & (t <= t_end)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError(f"no samples of OUT before {t_end * 1e6:.3g} us")
+    level = float(np.mean(out[sel]))
+    if not level > 0:
+        raise MeasureError(f"OUT's level before {t_end * 1e6:.3g} us is {level:g} V: the output is not up")
+    return level
+
+
+def crossing(t, y, level, t_from, t_to, rising, label):
+    """The first time in [t_from, t_to] at which y crosses level (rising or falling),
+    linear between samples, and its sample index after the crossing. y must start on
+    the other side of level at t_from."""
+    t, y = waveform(t, y, label)
+    k0 = int(np.searchsorted(t, t_from))
+    k1 = int(np.searchsorted(t, t_to, side="right"))
+    if k1 - k0 < 2:
+        raise MeasureError(f"{label}: no samples from {t_from * 1e6:.4g} to {t_to * 1e6:.4g} us")
+    seg = y[k0:k1] > level if rising else y[k0:k1] < level
+    if seg[0]:
+        raise MeasureError(f"{label}: already {'above' if rising else 'below'} {level:.4g} "
+                           f"at {t_from * 1e6:.4g} us")
+    if not np.any(seg):
+        raise MeasureError(f"{label}: does not {'rise above' if rising else 'fall below'} {level:.4g} "
+                           f"from {t_from * 1e6:.4g} to {t_to * 1e6:.4g} us")
+    k = k0 + int(np.argmax(seg))
+    f = (level - y[k - 1]) / (y[k] - y[k - 1])
+    return t[k - 1] + f * (t[k] - t[k - 1]), k
+
+
+def at_time(t, y, when):
+    """y at the time when (linear between samples)."""
+    return float(np.interp(when, t, y))
+
+
+def lockout_run(d, run):
+    """From one lockout run (a table with time, v(out), v(vcc), v(rsp), i(vpin)):
+    the VCC and V(RSP) where OUT falls on VCC's slow ramp, the soft start's delay from
+    VCC's return through that VCC to OUT's rise, and (with the bias ramp) the IBIAS
+    pin's current where OUT falls. Returns a dict; fails where OUT does not fall within
+    the slow ramp, does not come back, or does not fall on the bias ramp."""
+    ts = power_times(run)
+    t, out, vcc = d["time"], d["v(out)"], d["v(vcc)"]
+    level = out_level(t, out, ts["fall"])
+    if at_time(t, out, ts["slow"]) < 0.9 * level:
+        raise MeasureError(f"{run[0]}: OUT fell before VCC's slow ramp began (at {run[2]:g} V)")
+    t_fall, _ = crossing(t, out, level / 2, ts["slow"], ts["low"], False, f"{run[0]}: OUT on VCC's ramp")
+    v_fall = at_time(t, vcc, t_fall)
+    got = {"level": level, "vcc": v_fall, "head": v_fall - at_time(t, d["v(rsp)"], t_fall)}
+    t_vcc, _ = crossing(t, vcc, v_fall, ts["low"], ts["up"] + 1e-7, True, f"{run[0]}: VCC's return")
+    t_rise, _ = crossing(t, out, level / 2, t_vcc, ts["bias"], True, f"{run[0]}: OUT after VCC's return")
+    if abs(at_time(t, out, ts["bias"]) - level) > 0.01 * level:
+        raise MeasureError(f"{run[0]}: OUT did not return to within 1 % of {level:.4g} V by "
+                           f"{ts['bias'] * 1e6:.4g} us")
+    got["delay"] = t_rise - t_vcc
+    got["rsp"] = at_time(t, d["v(rsp)"], t_rise)
+    if run[5]:
+        t_b, _ = crossing(t, out, level / 2, ts["bias"], ts["bias_end"], False, f"{run[0]}: OUT on the bias ramp")
+        got["ibias"] = at_time(t, d["i(vpin)"], t_b)
+    return got
+
+
+def worst_gap(model_runs, transistor_runs, key):
+    """The largest |model - transistors| of one figure (key) over the lockout runs."""
+    if not model_runs or len(model_runs) != len(transistor_runs):
+        raise MeasureError(f"{len(model_runs)} runs of the model against {len(transistor_runs)} of the transistors")
+    return max(abs(m[key] - x[key]) for m, x in zip(model_runs, transistor_runs))
+
+
+def soft_start_fit(rsp_a, d_a, rsp_b, d_b, tau):
+    """sr (V/s) and vss (V) from the soft start's delays d_a, d_b (s) at V(RSP) rsp_a <
+    rsp_b: d = (V(RSP) - vss) / sr + tau. Fails unless the higher rail waits longer and
+    MP0 is let in with SS between 0 V and V(RSP)."""
+    if not (rsp_b > rsp_a and d_b > d_a):
+        raise MeasureError(f"the soft start: {d_a * 1e6:.3g} us at {rsp_a:.3g} V and {d_b * 1e6:.3g} us at "
+                           f"{rsp_b:.3g} V (the higher rail must wait longer)")
+    sr = (rsp_b - rsp_a) / (d_b - d_a)
+    vss = rsp_a - sr * (d_a - tau)
+    if not 0 < vss < rsp_a:
+        raise MeasureError(f"the soft start lets MP0 in {vss:.3g} V below V(RSP): not between 0 V and "
+                           f"{rsp_a:.3g} V")
+    return sr, vss
+
+
 # ----------------------------------------------------------------------- decks
 
-def deck_sources(step=False):
-    """The fixture, its sources and the sense load: DC (parameter iload) or the step."""
+DECKS = ("dc", "step", "power")
+
+
+def deck_sources(kind="dc"):
+    """The fixture, its sources and the sense load, for one kind of deck: "dc" (the
+    parameters iload, rl and vc: I_LOAD, the rail and VCC), "step" (the sense step at
+    the run's rail), "power" (the lockout runs: parameters rl, VCC's PWL corners vhi,
+    vlo, tl, tu and the IBIAS ramp's start tb; the IBIAS pin's current through Vpin)."""
     s = STEP
-    if step:
+    ibias, pin = f"Ibias VCC IBIAS {IBIAS:g}", "IBIAS"
+    if kind == "step":
         iload = (f"Iload LOAD 0 PWL(0 {s['lo']} {s['t1']:g} {s['lo']} {s['t1'] + s['edge']:g} {s['hi']} "
                  f"{s['t2']:g} {s['hi']} {s['t2'] + s['edge']:g} {s['lo']} {s['stop']:g} {s['lo']})")
-        rail = f"Vrail RAIL 0 {{vcm+{SHUNT}*{s['lo']}}}"
+        rail = [f"Vrail RAIL 0 {{vcm+{SHUNT}*{s['lo']}}}", "Vsup VSUP 0 {vdd}"]
+    elif kind == "dc":
+        iload = "Iload LOAD 0 {iload}"
+        rail = [f".param iload={LOADS[0]} rl={{vcm}} vc={{vdd}}",
+                f"Vrail RAIL 0 {{rl+{SHUNT}*iload}}", "Vsup VSUP 0 {vc}"]
+    elif kind == "power":
+        t = power_times(POWER_RUNS[0])
+        iload = f"Iload LOAD 0 {POWER_LOAD:g}"
+        rail = [f".param rl={POWER_RUNS[0][1]:g} vhi={POWER_RUNS[0][2]:g} vlo={POWER_RUNS[0][3]:g} "
+                f"tl={t['low']:g} tu={t['up']:g} tb={t['bias']:g}",
+                f"Vrail RAIL 0 {{rl+{SHUNT}*{POWER_LOAD:g}}}",
+                f"Vsup VSUP 0 PWL(0 {{vdd}} {POWER_HOLD:g} {{vdd}} {POWER_HOLD + POWER_DROP:g} {{vhi}} "
+                "{tl} {vlo} {tu} {vdd})",
+                "Vpin IBF IBIAS 0"]
+        ibias = (f"Ibias VCC IBF PWL(0 {IBIAS:g} {{tb}} {IBIAS:g} {{tb+{BIAS_STEP:g}}} {BIAS_FROM:g} "
+                 f"{{tb+{BIAS_STEP + BIAS_RAMP:g}}} {BIAS_TO:g})")
+        pin = "IBF"
     else:
-        iload, rail = "Iload LOAD 0 {iload}", f"Vrail RAIL 0 {{vcm+{SHUNT}*iload}}\n.param iload={LOADS[0]}"
+        raise ValueError(f"no deck of kind {kind!r}")
     return "\n".join([
         f".include {FIXTURE}",
-        rail,
+        *rail,
         iload,
-        "Vsup VSUP 0 {vdd}",
-        f"Ibias VCC IBIAS {IBIAS:g}",
-        "xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture"])
+        ibias,
+        f"xfix RAIL LOAD VSUP VCC RSP RSN OUT {pin} fixture"])
 
 
 def dc_control(ac=False, first=()):
-    """The five DC points, each settled and printed; then the .ac run at 30 mV.
+    """The DC points (POINTS), each settled and printed; then the .ac run at 30 mV.
     first: control lines that come before."""
     lines = [
         "* Each point as bench/dc.sp: an operating point continued by a 100 us transient",
         "* with the sources held, read at its end; drift is how far OUT moved over the",
-        "* last 20 us (bench/model.py fails the run above 10 uV).",
+        "* last 20 us (bench/model.py fails the run above 10 uV). The points: 5, 10, 30,",
+        "* 45 and 50 mV; 70 mV; 30 mV with VCC at 2.4 V; 100 mV at rail 1.6 V.",
         ".control",
         *first,
         "set numdgt=10",
-        "save v(xfix.rtop) v(load) v(rsp) v(rsn) v(out) i(l.xfix.ltp) i(vsup) v(vcc) v(ibias)",
-        f"foreach il {' '.join(f'{x:g}' for x in LOADS)}",
-        "  alterparam iload = $il",
-        "  reset",
-        "  tran 0.5u 100u",
-        "  let nl = length(time) - 1",
-        "  let vsense = v(xfix.rtop)[nl] - v(load)[nl]",
-        "  let vpins = v(rsp)[nl] - v(rsn)[nl]",
-        "  let vout = v(out)[nl]",
-        "  let irsp = i(l.xfix.ltp)[nl]",
-        "  let isup = -i(vsup)[nl]",
-        "  let vcc = v(vcc)[nl]",
-        "  let vibias = v(ibias)[nl]",
-        "  let tail = time ge 80e-6",
-        "  let drift = vecmax(tail*abs(v(out) - vout))",
-        "  print vsense vpins vout irsp isup vcc vibias drift",
-        "end"]
+        "save v(xfix.rtop) v(load) v(rsp) v(rsn) v(out) i(l.xfix.ltp) i(vsup) v(vcc) v(ibias)"]
+    for il, rail, vcc in POINTS:
+        lines += [
+            f"alterparam iload = {il:g}",
+            "alterparam rl = " + ("{vcm}" if rail is None else f"{rail:g}"),
+            "alterparam vc = " + ("{vdd}" if vcc is None else f"{vcc:g}"),
+            "reset",
+            "tran 0.5u 100u",
+            "let nl = length(time) - 1",
+            "let vsense = v(xfix.rtop)[nl] - v(load)[nl]",
+            "let vpins = v(rsp)[nl] - v(rsn)[nl]",
+            "let vout = v(out)[nl]",
+            "let irsp = i(l.xfix.ltp)[nl]",
+            "let isup = -i(vsup)[nl]",
+            "let vcc = v(vcc)[nl]",
+            "let vibias = v(ibias)[nl]",
+            "let vrsp = v(rsp)[nl]",
+            "let tail = time ge 80e-6",
+            "let drift = vecmax(tail*abs(v(out) - vout))",
+            "print vsense vpins vout irsp isup vcc vibias vrsp drift"]
     if ac:
         lines += [
             f"alterparam iload = {LOADS[MID]:g}",
+            "alterparam rl = {vcm}",
+            "alterparam vc = {vdd}",
             "reset",
             "op",
             "op",
@@ -265,21 +454,7 @@ def dc_control(ac=False, first=()):
     return lines + [".endc"]
 
 
-def transistor_dc_deck(header, netlist):
-    return "\n".join([
-        "model_dc: Agrix's transistors at 5, 10, 30, 45 and 50 mV sense, and OUT's admittance",
-        "* Written by bench/model.py. As bench/dc.sp; Itest injects 1 A (AC only) into OUT.",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {TOP}",
-        deck_sources(),
-        "xdut VCC 0 RSP RSN OUT IBIAS agrix",
-        "Itest 0 OUT dc 0 ac 1",
-        *dc_control(ac=True),
-        ".end", ""])
-
-
-def step_control(table, first=()):
+def step_control(prefix, first=()):
     s = STEP
     return [
         "* The time step is capped at 5 ns, as in bench/settle.sp.",
@@ -290,43 +465,91 @@ def step_control(table, first=()):
         "save v(out) v(rsp) v(rsn)",
         f"tran {s['dt']:g} {s['stop']:g} 0 {s['dt']:g}",
         "let vpins = v(rsp) - v(rsn)",
-        f"wrdata {table} v(out) vpins",
+        f"wrdata {prefix}step.dat v(out) vpins",
         ".endc"]
 
 
-def transistor_step_deck(header, netlist):
+def power_control(prefix, first=()):
+    """The lockout runs of POWER_RUNS, each written to PREFIX + its table's name."""
+    lines = [
+        "* A time step of 0.1 us at most: 1 mV of VCC on its 10 mV/us ramp; longer steps",
+        "* lost the run as PGOOD fell (doc/failures.md F12).",
+        ".control",
+        *first,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(out) v(vcc) v(rsp) i(vpin)"]
+    for run in POWER_RUNS:
+        t = power_times(run)
+        lines += [
+            f"alterparam rl = {run[1]:g}",
+            f"alterparam vhi = {run[2]:g}",
+            f"alterparam vlo = {run[3]:g}",
+            f"alterparam tl = {t['low']:g}",
+            f"alterparam tu = {t['up']:g}",
+            # a run without the bias ramp starts it after its end
+            f"alterparam tb = {t['bias'] if run[5] else 1.0:g}",
+            "reset",
+            f"tran 0.1u {t['stop']:g}",
+            f"wrdata {prefix}{run[0]}.dat v(out) v(vcc) v(rsp) i(vpin)"]
+    return lines + [".endc"]
+
+
+def about(kind):
     s = STEP
+    return {
+        "dc": "at 5, 10, 30, 45, 50 and 70 mV sense, 30 mV with VCC at 2.4 V, 100 mV at rail 1.6 V",
+        "step": (f"sense {1e3 * SHUNT * s['lo']:g} -> {1e3 * SHUNT * s['hi']:g} mV at {s['t1'] * 1e6:g} us "
+                 f"and back at {s['t2'] * 1e6:g} us"),
+        "power": ("30 mV sense, VCC ramped down through the lockouts at rail 1.6 and 2.5 V and back, "
+                  "then the IBIAS source ramped down (rail 1.6 V)"),
+    }[kind]
+
+
+def transistor_deck(kind, header, netlist):
+    """model_dc (with OUT's admittance: Itest injects 1 A, AC only, into OUT), model_step
+    (as bench/settle.sp, shorter) or model_power: Agrix's transistors in the fixture."""
+    extra = {"dc": ["Itest 0 OUT dc 0 ac 1"], "step": [], "power": []}[kind]
+    control = {"dc": lambda: dc_control(ac=True), "step": lambda: step_control("model_"),
+               "power": lambda: power_control("model_")}[kind]()
     return "\n".join([
-        f"model_step: Agrix's transistors, sense {1e3 * SHUNT * s['lo']:g} -> {1e3 * SHUNT * s['hi']:g} mV "
-        f"at {s['t1'] * 1e6:g} us and back at {s['t2'] * 1e6:g} us",
-        "* Written by bench/model.py. As bench/settle.sp, shorter; writes model_step.dat.",
+        f"model_{kind}: Agrix's transistors, {about(kind)}",
+        "* Written by bench/model.py; prints or writes what it reads.",
         f".include {header}",
         f".include {netlist}",
         f".include {TOP}",
-        deck_sources(step=True),
+        deck_sources(kind),
         "xdut VCC 0 RSP RSN OUT IBIAS agrix",
-        *step_control("model_step.dat"),
+        *extra,
+        *control,
         ".end", ""])
 
 
+CARD = ("gain", "vos", "fp", "rout", "cout", "ilim", "iq", "rbias",
+        "rpath", "vuvlo", "vhead", "ibias_on", "sr", "vss")
+
+
 def model_card(p):
-    return (".model magrix agrix " + " ".join(f"{k}={p[k]:.10g}" for k in
-            ("gain", "vos", "fp", "rout", "cout", "ilim", "iq", "rbias")))
+    return ".model magrix agrix " + " ".join(f"{k}={p[k]:.10g}" for k in CARD)
 
 
-def model_deck(header, card, step):
-    what = "the step of model_step.sp" if step else "the five DC points of model_dc.sp"
-    lines = [
-        f"model_va{'_step' if step else ''}: model/agrix.va, fitted here, on {what}",
-        "* Written by bench/model.py: the fixture and sources of the transistors' deck.",
-        f".include {header}",
-        deck_sources(step=step),
-        "N1 VCC 0 RSP RSN OUT IBIAS magrix",
-        card]
+def model_deck(kind, header, card):
+    """model_va (DC), model_va_step or model_va_power: the model, fitted here, on the
+    sources of the transistors' deck of the same kind."""
     # pre_osdi loads the compiled model before the circuit is read.
     load = [f"pre_osdi {OSDI}"]
-    control = step_control("model_va_step.dat", load) if step else dc_control(first=load)
-    return "\n".join(lines + control + [".end", ""])
+    control = {"dc": lambda: dc_control(first=load), "step": lambda: step_control("model_va_", load),
+               "power": lambda: power_control("model_va_", load)}[kind]()
+    name = "model_va" if kind == "dc" else f"model_va_{kind}"
+    return "\n".join([
+        f"{name}: model/agrix.va, fitted here, {about(kind)}",
+        "* Written by bench/model.py: the fixture and sources of the transistors' deck.",
+        f".include {header}",
+        deck_sources(kind),
+        "N1 VCC 0 RSP RSN OUT IBIAS magrix",
+        card,
+        *control,
+        ".end", ""])
 
 
 # --------------------------------------------------------------------- running
@@ -358,10 +581,13 @@ def run_ngspice(folder, name, text, timeout=None):
 DRIFT_MAX = 10e-6                     # V: OUT must be still over a DC point's last 20 us
 
 
+DC_NAMES = ("vsense", "vpins", "vout", "irsp", "isup", "vcc", "vibias", "vrsp", "drift")
+
+
 def dc_points(text):
-    """{name: array over the five points} from the lines that the decks print; fails
-    when OUT was still moving at a point's end."""
-    pts = parse_values(text, ("vsense", "vpins", "vout", "irsp", "isup", "vcc", "vibias", "drift"), len(LOADS))
+    """{name: array over the DC points (POINTS)} from the lines that the decks print;
+    fails when OUT was still moving at a point's end."""
+    pts = parse_values(text, DC_NAMES, len(POINTS))
     if np.max(pts["drift"]) > DRIFT_MAX:
         raise MeasureError(f"OUT still moved {1e6 * np.max(pts['drift']):.3g} uV over a DC point's last "
                            f"20 us (at most {1e6 * DRIFT_MAX:g} uV): not settled")
@@ -373,6 +599,16 @@ def needs_env(name):
     if not value:
         raise MeasureError(f"${name} is not set: the bench runs under signoff (signoff sim ... model)")
     return value
+
+
+def lockout_tables(folder, prefix):
+    """The lockout runs' tables, PREFIX + name.dat, each read by lockout_run."""
+    got = []
+    for run in POWER_RUNS:
+        d = read_table(os.path.join(folder, f"{prefix}{run[0]}.dat"),
+                       ["time", "v(out)", "v(vcc)", "v(rsp)", "i(vpin)"], min_rows=100)
+        got.append(lockout_run(d, run))
+    return got
 
 
 def main():
@@ -387,7 +623,7 @@ def main():
     c_adc, r_ib = fixture_element(fixture, "Cadc"), fixture_element(fixture, "Rib")
 
     # 1. transistors, DC and OUT's admittance
-    text = run_ngspice(folder, "model_dc", transistor_dc_deck(header, netlist))
+    text = run_ngspice(folder, "model_dc", transistor_deck("dc", header, netlist))
     if "Transient op" in text.split("ac run begins")[-1].split("ac run ends")[0]:
         raise MeasureError("the .ac run's operating point fell back on a transient")
     tr = dc_points(text)
@@ -405,25 +641,41 @@ def main():
     cout = c_out - c_adc
     if not cout > 0:
         raise MeasureError(f"OUT's capacitance {c_out:g} F is not above the ADC's {c_adc:g} F")
+    rpath = path_resistance(tr["vrsp"][PATH], tr["vout"][PATH], tr["irsp"][PATH],
+                            gain * (tr["vpins"][PATH] + vos))
+    tau_out = rout * (cout + c_adc)
 
     # 2. transistors, the step; the loop's pole fitted
-    run_ngspice(folder, "model_step", transistor_step_deck(header, netlist))
+    run_ngspice(folder, "model_step", transistor_deck("step", header, netlist))
     d = read_table(os.path.join(folder, "model_step.dat"), ["time", "v(out)", "vpins"], min_rows=100)
     settled_before(d["time"], d["v(out)"], STEP["t1"])
     t, vout = uniform(d["time"], d["v(out)"], STEP["dt"], STEP["t1"] - FIT_FROM, STEP["stop"])
     _, vpins = uniform(d["time"], d["vpins"], STEP["dt"], STEP["t1"] - FIT_FROM, STEP["stop"])
-    fp, rms = fit_pole(t, vpins, vout, gain, vos, rout * (cout + c_adc))
+    fp, rms = fit_pole(t, vpins, vout, gain, vos, tau_out)
 
-    # 3. the model with these parameters, in the same fixture
-    card = model_card(dict(gain=gain, vos=vos, fp=fp, rout=rout, cout=cout, ilim=ILIM, iq=iq, rbias=rbias))
-    mo = dc_points(run_ngspice(folder, "model_va", model_deck(header, card, step=False)))
+    # 3. transistors, the lockouts and the soft start
+    run_ngspice(folder, "model_power", transistor_deck("power", header, netlist))
+    lo16, lo25 = lockout_tables(folder, "model_")
+    sr, vss = soft_start_fit(lo16["rsp"], lo16["delay"], lo25["rsp"], lo25["delay"], tau_out)
+
+    # 4. the model with these parameters, in the same fixture
+    card = model_card(dict(gain=gain, vos=vos, fp=fp, rout=rout, cout=cout, ilim=ILIM, iq=iq, rbias=rbias,
+                           rpath=rpath, vuvlo=lo16["vcc"], vhead=lo25["head"], ibias_on=lo16["ibias"],
+                           sr=sr, vss=vss))
+    mo = dc_points(run_ngspice(folder, "model_va", model_deck("dc", header, card)))
     err = np.abs(mo["vout"] - tr["vout"])
-    run_ngspice(folder, "model_va_step", model_deck(header, card, step=True))
+    run_ngspice(folder, "model_va_step", model_deck("step", header, card))
     m = read_table(os.path.join(folder, "model_va_step.dat"), ["time", "v(out)"], min_rows=100)
     _, vout_model = uniform(m["time"], m["v(out)"], STEP["dt"], STEP["t1"] - FIT_FROM, STEP["stop"])
+    run_ngspice(folder, "model_va_power", model_deck("power", header, card))
+    mo16, mo25 = lockout_tables(folder, "model_va_")
 
     emit("err_mv", 1e3 * err[MID])
-    emit("err_max_mv", 1e3 * err.max())
+    emit("err_max_mv", 1e3 * err[:len(LOADS)].max())
+    emit("clip_err_mv", 1e3 * err[CLIP])
+    emit("lockout_err_mv", 1e3 * err[LOCK])
+    emit("clip_out_v", tr["vout"][CLIP])
+    emit("lockout_out_v", tr["vout"][LOCK])
     emit("gain_vv", gain)
     emit("vos_mv", 1e3 * vos)
     emit("pole_hz", fp)
@@ -431,8 +683,19 @@ def main():
     emit("cout_pf", 1e12 * cout)
     emit("iq_ua", 1e6 * iq)
     emit("rbias_kohm", 1e-3 * rbias)
+    emit("rpath_kohm", 1e-3 * rpath)
+    emit("vuvlo_v", lo16["vcc"])
+    emit("vhead_v", lo25["head"])
+    emit("ibias_on_ua", 1e6 * lo16["ibias"])
+    emit("soft16_us", 1e6 * lo16["delay"])
+    emit("soft25_us", 1e6 * lo25["delay"])
+    emit("sr_v_per_us", 1e-6 * sr)
+    emit("vss_v", vss)
     emit("step_rms_mv", 1e3 * rms)
     emit("model_step_rms_mv", 1e3 * float(np.sqrt(np.mean((vout_model - vout) ** 2))))
+    emit("model_lock_err_mv", 1e3 * worst_gap([mo16, mo25], [lo16, lo25], "vcc"))
+    emit("model_bias_err_na", 1e9 * worst_gap([mo16], [lo16], "ibias"))
+    emit("model_soft_err_us", 1e6 * worst_gap([mo16, mo25], [lo16, lo25], "delay"))
 
 
 if __name__ == "__main__":

@@ -141,21 +141,23 @@ def error_pct(out_lo, out_hi, sense_mv):
 
 
 def model_deck(osdi, ends, sense_mv, vcc=3.3, rail=1.8):
-    """An ngspice deck: four copies of the model, one per (G, Vos) end, on one sense source."""
+    """An ngspice deck: four copies of the model, one per (G, Vos) end, on one sense
+    source, each with its own 1 uA bias source (the model holds OUT at 0 V while its
+    IBIAS current is below about 0.43 uA: four on one source would take 0.25 uA each)."""
     lines = [
         "agrix error budget: the Verilog-A model at the ends of G and Vos",
         f"* written by model/budget.py; model {osdi}",
         f"Vcc VCC 0 {vcc}",
         f"Vrail RSN 0 {rail}",
         f"Vsen RSP RSN {sense_mv[0] / 1000.0}",
-        "Ib VCC IBIAS 1u",
     ]
     k = 0
     for g in (ends["g_lo"], ends["g_hi"]):
         for v in (ends["vos_lo_mv"], ends["vos_hi_mv"]):
             k += 1
             lines.append(f".model agx{k} agrix gain={g:.9g} vos={v / 1000.0:.9g}")
-            lines.append(f"Nagx{k} VCC 0 RSP RSN OUT{k} IBIAS agx{k}")
+            lines.append(f"Ib{k} VCC IBIAS{k} 1u")
+            lines.append(f"Nagx{k} VCC 0 RSP RSN OUT{k} IBIAS{k} agx{k}")
             lines.append(f"Cadc{k} OUT{k} 0 2p")
     lines += [".control", f"pre_osdi {osdi}"]
     for vs in sense_mv:

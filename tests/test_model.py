@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from wrdata import MeasureError
+from wrdata import MeasureError, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -167,43 +167,48 @@ def test_out_capacitance_fails_on_an_inductive_output():
 # ------------------------------------------------------------ reading ngspice
 
 def dc_log(values):
-    """ngspice's print lines for the five points (numdgt 10), between its own chatter."""
+    """ngspice's print lines for the DC points (numdgt 10), between its own chatter."""
     lines = ["Circuit: model_dc", ""]
-    for k in range(5):
+    for k in range(len(model.POINTS)):
         lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "No. of Data Rows : 1"]
         lines += [f"{name} = {values[name][k]:.10e}" for name in values]
     return "\n".join(lines) + "\n"
 
 
-def five_points():
-    vs = np.array([0.005, 0.010, 0.030, 0.045, 0.050])
-    return {"vsense": vs, "vpins": vs - 0.5 * vs / 5e3, "vout": 25 * vs, "irsp": vs / 5e3,
-            "isup": np.full(5, 21.2e-6), "vcc": np.full(5, 3.29998), "vibias": np.full(5, 0.8867),
-            "drift": np.array([0.0, 1e-9, 2e-6, 0.0, 3e-7])}
+def dc_values():
+    """The eight DC points: 5 to 50 mV, 70 mV clipped at 1.4287 V, 30 mV locked out at
+    VCC 2.4 V, 100 mV at rail 1.6 V clipped."""
+    vs = np.array([0.005, 0.010, 0.030, 0.045, 0.050, 0.070, 0.030, 0.100])
+    vout = 25 * vs
+    vout[5:] = [1.4287, 1e-8, 1.4287]
+    return {"vsense": vs, "vpins": vs - 0.5 * vs / 5e3, "vout": vout, "irsp": vout / 125e3,
+            "isup": np.full(8, 21.2e-6), "vcc": np.array([3.29998] * 6 + [2.39998, 3.29998]),
+            "vibias": np.full(8, 0.8867), "vrsp": np.array([1.8] * 7 + [1.6]),
+            "drift": np.array([0.0, 1e-9, 2e-6, 0.0, 3e-7, 0.0, 0.0, 1e-9])}
 
 
 def test_dc_points_are_read():
-    values = five_points()
+    values = dc_values()
     got = model.dc_points(dc_log(values))
     for name in values:
         assert got[name] == pytest.approx(values[name], rel=1e-9)
 
 
 def test_a_point_not_settled_fails():
-    values = five_points()
+    values = dc_values()
     values["drift"][3] = 25e-6
     with pytest.raises(MeasureError, match="25 uV .* not settled"):
         model.dc_points(dc_log(values))
 
 
 def test_a_missing_point_fails():
-    text = dc_log(five_points()).replace("vout = 7.5", "xout = 7.5")
-    with pytest.raises(MeasureError, match="4 lines 'vout = ...' found, 5 expected"):
+    text = dc_log(dc_values()).replace("vout = 7.5", "xout = 7.5")
+    with pytest.raises(MeasureError, match="7 lines 'vout = ...' found, 8 expected"):
         model.dc_points(text)
 
 
 def test_a_missing_name_fails():
-    values = five_points()
+    values = dc_values()
     del values["irsp"]
     with pytest.raises(MeasureError, match="irsp"):
         model.dc_points(dc_log(values))
@@ -255,19 +260,28 @@ def test_script_fails_when_ngspice_fails(tmp_path):
 
 # ------------------------------------------------------- the compiled model itself
 
-def test_model_limits(tmp_path):
-    """model/agrix.va in ngspice (build/model/agrix.osdi, make model): the sense current
-    at 30 mV, none below zero, the current limit at 500 mV, OUT below VCC with no load."""
+def compiled():
     assert os.path.isfile(model.OSDI), "build/model/agrix.osdi is missing: make model"
     assert os.path.getmtime(model.OSDI) >= os.path.getmtime(model.VA), "the model is older than its source: make model"
+
+
+CARD = (".model magrix agrix gain=25 vos=0 rout=125k ilim=16u iq=20u rbias=800k rpath=15k "
+        "vuvlo=2.5 vhead=0.3 ibias_on=0.45u sr=50k vss=1.0")
+
+
+def test_model_limits(tmp_path):
+    """model/agrix.va in ngspice (build/model/agrix.osdi, make model): the sense current
+    at 30 mV, none below zero, the current limit at 500 mV with the rail high, OUT
+    clipped by the path (rpath) with the rail low."""
+    compiled()
     deck = "\n".join([
         "limits of the model",
         "Vcc VCC 0 3.3",
-        "Vrsp RSP 0 1.8",
+        "Vrsp RSP 0 2.5",
         "Vs RSP RSN 0.03",
         "Ib 0 IBIAS 1u",
         "N1 VCC 0 RSP RSN OUT IBIAS magrix",
-        ".model magrix agrix gain=25 vos=0 rout=125k ilim=16u iq=20u rbias=800k",
+        CARD,
         ".control",
         f"pre_osdi {model.OSDI}",
         "set numdgt=10",
@@ -277,17 +291,270 @@ def test_model_limits(tmp_path):
         "  let ivcc = -i(vcc)",
         "  print v(out) ivcc v(ibias)",
         "end",
-        "altermod magrix rout=10meg gain=2000",
+        "alter vrsp 1.6",
+        "foreach vs 0.07 0.5",
+        "  alter vs $vs",
+        "  op",
+        "  print v(out)",
+        "end",
+        "altermod magrix rout=10meg",
+        "altermod magrix gain=2000",
+        "alter vs 0.03",
         "op",
         "print v(out)",
         ".endc",
         ".end", ""])
     text = model.run_ngspice(str(tmp_path), "limits", deck)
-    vout = model.parse_values(text, ("v(out)",), 4)["v(out)"]
+    vout = model.parse_values(text, ("v(out)",), 6)["v(out)"]
     rest = model.parse_values(text, ("ivcc", "v(ibias)"), 3)
     assert vout[0] == pytest.approx(0.75, abs=50e-6)       # 25 x 30 mV
     assert 0 <= vout[1] < 1e-3                              # reversed: no sense current
-    assert vout[2] == pytest.approx(16e-6 * 125e3, rel=2e-3)  # the limit, 2 V
-    assert 3.0 < vout[3] < 3.3                               # 16 uA x 10 MOhm asked, below VCC
+    assert vout[2] == pytest.approx(16e-6 * 125e3, rel=2e-3)  # the limit, 2 V (headroom 0.5 V)
+    clip = 1.6 * 125e3 / (125e3 + 15e3)                     # 1.4286 V: RSP through rpath into rout
+    assert vout[3] == pytest.approx(clip, abs=1e-4)         # 70 mV asks 1.75 V
+    assert vout[4] == pytest.approx(clip, abs=1e-4)         # 500 mV: the path, below the limit
+    assert vout[5] == pytest.approx(1.6 * 10e6 / (10e6 + 15e3), abs=1e-3)  # OUT below RSP
     assert rest["ivcc"] == pytest.approx(np.full(3, 20e-6), rel=1e-6)
     assert rest["v(ibias)"] == pytest.approx(np.full(3, 0.8), rel=1e-6)
+
+
+def test_model_lockouts(tmp_path):
+    """OUT at 30 mV on each side of each lockout (card: vuvlo 2.5 V, vhead 0.3 V,
+    ibias_on 0.45 uA), 50 mV or 0.15 uA away from it."""
+    compiled()
+    cases = [  # VCC, rail, IBIAS source, OUT expected
+        (2.45, 1.6, 1e-6, 0.0), (2.55, 1.6, 1e-6, 0.75),        # absolute
+        (2.75, 2.5, 1e-6, 0.0), (2.85, 2.5, 1e-6, 0.75),        # headroom
+        (3.3, 1.6, 0.3e-6, 0.0), (3.3, 1.6, 0.6e-6, 0.75),      # bias
+        (2.4, 2.5, 1e-6, 0.0), (1.5, 1.6, 1e-6, 0.0)]           # VCC below the rail, VCC 1.5 V
+    lines = ["lockouts of the model", "Vcc VCC 0 3.3", "Vrsp RSP 0 1.6", "Vs RSP RSN 0.03",
+             "Ib 0 IBIAS 1u", "N1 VCC 0 RSP RSN OUT IBIAS magrix", CARD,
+             ".control", f"pre_osdi {model.OSDI}", "set numdgt=10"]
+    for vcc, rail, ib, _ in cases:
+        lines += [f"alter vcc {vcc:g}", f"alter vrsp {rail:g}", f"alter ib {ib:g}", "op", "print v(out)"]
+    text = model.run_ngspice(str(tmp_path), "lockouts", "\n".join(lines + [".endc", ".end", ""]))
+    vout = model.parse_values(text, ("v(out)",), len(cases))["v(out)"]
+    for (vcc, rail, ib, want), got in zip(cases, vout):
+        assert got == pytest.approx(want, abs=1e-4), f"VCC {vcc} V, rail {rail} V, IBIAS {ib} A"
+
+
+@pytest.mark.parametrize("sr", [50e3, 100e3])
+def test_model_soft_start(tmp_path, sr):
+    """VCC from 2.0 to 3.3 V at 5 us, rail 1.6 V: MP0 is let in once SS, climbing at sr
+    from 0 V, reaches 1.6 - 1.0 V: OUT at half its level (cout 0) 0.6 V / sr later;
+    VCC back to 2.0 V at 40 us: OUT falls at once."""
+    compiled()
+    deck = "\n".join([
+        "soft start of the model",
+        "Vcc VCC 0 PWL(0 2.0 5u 2.0 5.001u 3.3 40u 3.3 40.001u 2.0)",
+        "Vrsp RSP 0 1.6",
+        "Vs RSP RSN 0.03",
+        "Ib 0 IBIAS 1u",
+        "N1 VCC 0 RSP RSN OUT IBIAS magrix",
+        CARD.replace("sr=50k", f"sr={sr:g}") + " cout=0",
+        ".control",
+        f"pre_osdi {model.OSDI}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 10n 45u 0 10n",
+        "wrdata soft.dat v(out)",
+        ".endc",
+        ".end", ""])
+    model.run_ngspice(str(tmp_path), "soft", deck)
+    d = read_table(os.path.join(str(tmp_path), "soft.dat"), ["time", "v(out)"], min_rows=100)
+    t, out = d["time"], d["v(out)"]
+    assert np.max(np.abs(out[t < 5e-6])) < 1e-6                   # locked out before
+    t_rise, _ = model.crossing(t, out, 0.375, 5e-6, 39e-6, True, "OUT")
+    assert t_rise - 5e-6 == pytest.approx(0.6 / sr, abs=0.2e-6)  # 12 us, or 6 us at twice sr
+    assert out[np.searchsorted(t, 39.9e-6)] == pytest.approx(0.75, abs=1e-4)
+    t_fall, _ = model.crossing(t, out, 0.375, 39.9e-6, 45e-6, False, "OUT")
+    assert t_fall - 40e-6 < 0.2e-6
+
+
+# --------------------------------------------------- outside the linear range: fits
+
+def test_path_resistance_known_answer():
+    # rail 1.6 V, OUT clipped at 1.4287 V by 11.436 uA: 14.98 kOhm (R1 5k + Rd 10k)
+    assert model.path_resistance(1.6, 1.4287, 11.436e-6, 2.5) == pytest.approx(0.1713 / 11.436e-6, rel=1e-9)
+    # half the current: twice the resistance
+    assert model.path_resistance(1.6, 1.4287, 5.718e-6, 2.5) == pytest.approx(2 * 14979.0, rel=1e-3)
+
+
+def test_path_resistance_fails_unclipped():
+    # OUT where the line puts it: no headroom limit to read
+    with pytest.raises(MeasureError, match="not clipped"):
+        model.path_resistance(2.5, 1.75, 14e-6, 1.751)
+
+
+@pytest.mark.parametrize("vrsp,vout,irsp", [(1.4, 1.6, 11e-6), (1.6, 1.4287, -11e-6), (1.6, 1.4287, 0.0)])
+def test_path_resistance_fails_on_a_garbled_point(vrsp, vout, irsp):
+    # OUT above RSP, the current reversed or missing
+    with pytest.raises(MeasureError, match="the clipped point"):
+        model.path_resistance(vrsp, vout, irsp, 2.5)
+
+
+def test_power_times():
+    t = model.power_times(model.POWER_RUNS[0])
+    assert t["slow"] == pytest.approx(7e-6)
+    assert t["low"] == pytest.approx(7e-6 + 0.8 / 10e3)       # 2.8 to 2.0 V at 10 mV/us
+    assert t["up"] == pytest.approx(t["low"] + 1e-6)
+    assert t["bias_end"] - t["bias"] == pytest.approx(27e-6)  # 2 us step and 25 us ramp
+    t = model.power_times(model.POWER_RUNS[1])
+    assert t["low"] - t["slow"] == pytest.approx(0.38 / 10e3)
+    assert t["bias_end"] == t["bias"] == t["stop"]           # no bias ramp at rail 2.5 V
+
+
+VDD = 3.3
+DT_P = 0.05e-6
+
+
+def pwl(t, points):
+    """A PWL source's value at the times t."""
+    return np.interp(t, [p[0] for p in points], [p[1] for p in points])
+
+
+def edge(t, at, width, rising):
+    """0 -> 1 (or 1 -> 0) linearly over width, centered at at: half way exactly at at."""
+    x = np.clip((t - at) / width + 0.5, 0.0, 1.0)
+    return x if rising else 1.0 - x
+
+
+def power_table(run, v_lock, delay, i_lock=None, level=0.75, vdd=VDD, comes_back=True):
+    """One lockout run written out: VCC as the deck drives it; OUT at level, falling as
+    VCC passes v_lock on its slow ramp, rising delay after VCC's return passes v_lock,
+    falling as the IBIAS pin's current passes i_lock on the bias ramp."""
+    ts = model.power_times(run)
+    _, rail, v_hi, v_lo, _, bias = run
+    t = DT_P * np.arange(int(round(ts["stop"] / DT_P)) + 1)
+    vcc = pwl(t, [(0, vdd), (ts["fall"], vdd), (ts["slow"], v_hi), (ts["low"], v_lo), (ts["up"], vdd),
+                  (1.0, vdd)])
+    # VCC falls through v_lock on the fast drop or the slow ramp, and rises through it
+    if v_lock > v_hi:
+        t_fall = ts["fall"] + (vdd - v_lock) / (vdd - v_hi) * model.POWER_DROP
+    else:
+        t_fall = ts["slow"] + (v_hi - v_lock) / model.POWER_RATE
+    t_back = ts["low"] + (v_lock - v_lo) / (vdd - v_lo) * model.POWER_UP
+    up = edge(t, t_fall, 0.4e-6, False) + (edge(t, t_back + delay, 1e-6, True) if comes_back else 0.0)
+    ipin = np.full_like(t, model.IBIAS)
+    if bias:
+        ipin = pwl(t, [(0, model.IBIAS), (ts["bias"], model.IBIAS), (ts["bias"] + model.BIAS_STEP, model.BIAS_FROM),
+                       (ts["bias_end"], model.BIAS_TO), (1.0, model.BIAS_TO)])
+        t_bias = ts["bias"] + model.BIAS_STEP + (model.BIAS_FROM - i_lock) / (model.BIAS_FROM - model.BIAS_TO) \
+            * model.BIAS_RAMP
+        up = up * edge(t, t_bias, 0.4e-6, False)
+    return {"time": t, "v(out)": level * up, "v(vcc)": vcc, "v(rsp)": np.full_like(t, rail), "i(vpin)": ipin}
+
+
+def test_lockout_run_known_answer_at_rail_16():
+    run = model.POWER_RUNS[0]
+    got = model.lockout_run(power_table(run, 2.483, 8.6e-6, i_lock=0.427e-6), run)
+    assert got["level"] == pytest.approx(0.75)
+    assert got["vcc"] == pytest.approx(2.483, abs=1e-6)
+    assert got["head"] == pytest.approx(2.483 - 1.6, abs=1e-6)
+    assert got["delay"] == pytest.approx(8.6e-6, abs=1e-9)
+    assert got["rsp"] == pytest.approx(1.6)
+    assert got["ibias"] == pytest.approx(0.427e-6, abs=1e-10)
+
+
+@pytest.mark.parametrize("v_lock,delay", [(2.799, 21.6e-6), (2.844, 24.2e-6)])
+def test_lockout_run_known_answer_at_rail_25(v_lock, delay):
+    run = model.POWER_RUNS[1]
+    got = model.lockout_run(power_table(run, v_lock, delay), run)
+    assert got["head"] == pytest.approx(v_lock - 2.5, abs=1e-6)
+    assert got["delay"] == pytest.approx(delay, abs=1e-9)
+    assert "ibias" not in got
+
+
+def test_lockout_above_the_slow_ramp_fails():
+    # OUT falls during the fast drop (lockout at 2.9 V, the slow ramp starts at 2.8 V)
+    run = model.POWER_RUNS[0]
+    with pytest.raises(MeasureError, match="fell before VCC's slow ramp"):
+        model.lockout_run(power_table(run, 2.9, 8.6e-6, i_lock=0.427e-6), run)
+
+
+def test_lockout_below_the_slow_ramp_fails():
+    # the lockout at 1.9 V, below the ramp's end (2.0 V): OUT never falls on it
+    run = model.POWER_RUNS[0]
+    with pytest.raises(MeasureError, match="OUT on VCC's ramp: does not fall below"):
+        model.lockout_run(power_table(run, 1.9, 8.6e-6, i_lock=0.427e-6), run)
+
+
+def test_out_that_does_not_come_back_fails():
+    run = model.POWER_RUNS[1]
+    with pytest.raises(MeasureError, match="OUT after VCC's return: does not rise"):
+        model.lockout_run(power_table(run, 2.8, 20e-6, comes_back=False), run)
+
+
+def test_a_soft_start_longer_than_the_run_fails():
+    # OUT half way up 35.5 us after VCC's return, not back within 1 % by the end of
+    # the 35 us hold
+    run = model.POWER_RUNS[1]
+    with pytest.raises(MeasureError, match="did not return"):
+        model.lockout_run(power_table(run, 2.8, 35.5e-6), run)
+
+
+def test_no_bias_lockout_fails():
+    # the bias lockout below the ramp's end (0.2 uA): OUT stays up
+    run = model.POWER_RUNS[0]
+    with pytest.raises(MeasureError, match="on the bias ramp: does not fall"):
+        model.lockout_run(power_table(run, 2.483, 8.6e-6, i_lock=0.1e-6), run)
+
+
+def test_crossing_interpolates_and_refuses():
+    t = np.linspace(0, 10e-6, 101)
+    y = 3.0 - 0.1e6 * t                     # 3 V falling at 0.1 V/us
+    when, _ = model.crossing(t, y, 2.55, 0, 10e-6, False, "ramp")
+    assert when == pytest.approx(4.5e-6)
+    with pytest.raises(MeasureError, match="already below"):
+        model.crossing(t, y, 2.55, 5e-6, 10e-6, False, "ramp")
+    with pytest.raises(MeasureError, match="already above"):
+        model.crossing(t, y, 2.55, 0, 10e-6, True, "ramp")
+    with pytest.raises(MeasureError, match="does not rise above"):
+        model.crossing(t, y, 3.5, 0, 10e-6, True, "ramp")
+    with pytest.raises(MeasureError, match="does not fall below"):
+        model.crossing(t, y, 1.5, 0, 10e-6, False, "ramp")
+
+
+def test_lockout_table_garbled_fails(tmp_path):
+    # a table whose pin current column is missing (cases/model_power16_nopin.dat)
+    import shutil
+    shutil.copy(os.path.join(CASES, "model_power16_nopin.dat"), tmp_path / "model_power16.dat")
+    with pytest.raises(MeasureError, match="i\\(vpin\\)"):
+        model.lockout_tables(str(tmp_path), "model_")
+
+
+def test_lockout_table_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model.lockout_tables(str(tmp_path), "model_")
+
+
+@pytest.mark.parametrize("tau", [0.0, 0.29e-6])
+def test_soft_start_fit_known_answer(tau):
+    sr, vss = 0.065e6, 1.0                  # 0.065 V/us, MP0 in at SS = V(RSP) - 1 V
+    d16, d25 = (1.6 - vss) / sr + tau, (2.5 - vss) / sr + tau
+    got_sr, got_vss = model.soft_start_fit(1.6, d16, 2.5, d25, tau)
+    assert got_sr == pytest.approx(sr, rel=1e-9)
+    assert got_vss == pytest.approx(vss, rel=1e-9)
+
+
+def test_soft_start_fit_in_the_wrong_order_fails():
+    d16, d25 = 0.6 / 0.065e6, 1.5 / 0.065e6
+    with pytest.raises(MeasureError, match="higher rail must wait longer"):
+        model.soft_start_fit(2.5, d25, 1.6, d16, 0.0)
+    with pytest.raises(MeasureError, match="higher rail must wait longer"):
+        model.soft_start_fit(1.6, d25, 2.5, d16, 0.0)
+
+
+def test_soft_start_fit_out_of_range_fails():
+    # delays that put MP0's release above the rail (vss < 0)
+    with pytest.raises(MeasureError, match="not between 0 V"):
+        model.soft_start_fit(1.6, 30e-6, 2.5, 40e-6, 0.0)
+
+
+def test_worst_gap_in_both_orders():
+    a = [{"vcc": 2.480}, {"vcc": 2.800}]
+    b = [{"vcc": 2.483}, {"vcc": 2.790}]
+    assert model.worst_gap(a, b, "vcc") == pytest.approx(0.010)
+    assert model.worst_gap(a[::-1], b[::-1], "vcc") == pytest.approx(0.010)
+    with pytest.raises(MeasureError, match="runs of the model"):
+        model.worst_gap(a, b[:1], "vcc")

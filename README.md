@@ -129,7 +129,8 @@ writes build/layout/agrix_core.gds and prints the gain straps' resistance.
 
 `make build` also compiles the Verilog-A model, model/agrix.va, with OpenVAF into
 build/model/agrix.osdi (`make model`); the bench "model" (bench/model.py) fits its gain,
-offset, pole and output at each corner and rail and holds it to the transistors.
+offset, pole and output, its clip (the path's headroom), its lockouts and soft start at
+each corner and rail and holds it to the transistors.
 `make budget` prints the error budget from the model with the figures of the last
 sign-off run (CI runs it after the sign-off).
 

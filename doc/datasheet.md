@@ -134,13 +134,34 @@ that calibrates the offset once (at zero or a known sense) is left with the gain
 ## The model
 
 model/agrix.va (OpenVAF, continuous time only), ports as the top level (VCC GND RSP
-RSN OUT IBIAS): Vsense = V(RSP, RSN); the sense current gain / rout x (Vsense + vos),
-held smoothly to 0 .. ilim, passes one pole fp (the loop) and flows from RSP into OUT,
-where rout || cout stand to GND, so Vout = gain (Vsense + vos) at DC; the branch fades
-as OUT nears VCC, so OUT stays between 0 V and VCC. VCC draws iq; IBIAS is a resistor
-rbias to GND; RSN draws nothing. Its parameters are set on a model card, for example
-`.model magrix agrix gain=24.999 vos=32u fp=824k rout=124.9k cout=0.29p`, with an
-instance `N1 VCC 0 RSP RSN OUT IBIAS magrix` after `pre_osdi agrix.osdi`.
+RSN OUT IBIAS). Its equations, as its header gives them (u(x, w) = (1 + tanh(x / w)) / 2;
+the min and the limits are hyperbolas 16 nA wide):
+
+    Vsense = V(RSP, RSN)
+    I_L = gain / rout x (Vsense + vos), held to 0 .. ilim
+    I_X = I_L / (1 + s / (2 pi fp))                    the loop's pole
+    I_H = V(RSP, OUT) / rpath                          the path's headroom: R1, Rd, MP0 on
+    PG  = u(V(VCC) - vuvlo, 10 mV) x u(V(VCC, RSP) - vhead, 10 mV)
+          x u(V(IBIAS) / rbias - ibias_on, 10 nA)      the three lockouts
+    E = PG x V(VCC) - SS,  dSS/dt = E / (tdis K),  K = max(1, E / (sr tdis))
+    EN  = u(SS - V(RSP) + vss, 50 mV)                  the soft start lets MP0 in
+    I_S = PG x EN x min(I_X, I_H), from RSP into OUT; rout || cout from OUT to GND
+
+So Vout = gain (Vsense + vos) at DC in range; V(RSP) rout / (rout + rpath) once the
+path runs out of headroom (OUT clipped); 0 V while VCC is below vuvlo, VCC - V(RSP)
+below vhead or the IBIAS current below ibias_on. When the lockouts let go, SS climbs
+from 0 V at sr and OUT rises once SS is within vss of V(RSP); SS falls within tdis
+(0.1 us) when a lockout holds again, and OUT with PG at once. VCC draws iq; IBIAS is a
+resistor rbias to GND; RSN draws nothing. Its parameters are set on a model card, for
+example `.model magrix agrix gain=24.999 vos=32u fp=824k rout=124.9k cout=0.29p`, with
+an instance `N1 VCC 0 RSP RSN OUT IBIAS magrix` after `pre_osdi agrix.osdi`; each
+instance needs its own bias current. Left out: the current limit's own loop (ilim is
+a hard ceiling, not fitted), the error amplifier's wind-up in the clip (the model
+leaves it at once; the transistors recover in about 3 us), the soft start's hold while
+the error amplifier's first stage starts (about 10 us when the bias comes up late),
+and the headroom lockout's rise at low rails (vhead is read at rail 2.5 V; at rail
+1.6 V the transistors' lies near 0.5 V, below the absolute lockout at tt and
+slow_cold and just below it at fast_hot).
 
 The bench "model" (bench/model.py) fits them to the transistors at each corner and
 rail: gain and vos from DC points at 10 and 45 mV (the pins' own voltage), rout from
@@ -165,6 +186,37 @@ their rise and fall differ). ilim is not fitted (16 uA, the current limit at tt)
 transistors' limit is 14.1 to 18.8 uA over the corners. A planted slip, 24 ROUT units
 instead of 25 (tests/faults/rout_24_units.patch, in the drawing and the schematic),
 gives the model a gain of 24.0 and is caught by the row model_gain.
+
+Outside the linear range the same bench reads rpath = V(RSP, OUT) / I_RSP at 100 mV,
+rail 1.6 V (clipped at every corner), and runs the transistors through the lockouts at
+30 mV (model_power.sp): VCC from its supply down at 10 mV/us to 2.0 V at rail 1.6 V and
+to 2.6 V at rail 2.5 V, then back in 1 us; at rail 1.6 V then the IBIAS source down from
+0.7 uA at 0.02 uA/us. vuvlo is VCC where OUT falls through half its level at rail 1.6 V
+(the absolute lockout lies above the headroom one there), vhead is VCC - V(RSP) where
+it falls at rail 2.5 V, ibias_on is the IBIAS pin's current where it falls on the bias
+ramp, and the delays from VCC's return to OUT's half level at both rails give sr and
+vss (delay = (V(RSP) - vss) / sr + rout (cout + 2 pF)). The model then runs the same
+points and waveforms. From `signoff sim signoff/agrix.toml model --corner C --samples 0`
+(2026-12-23, the circuit of commit 2c2bb18: extracted core, the other blocks'
+schematics); the model's errors are at the row's points, |model OUT - transistors' OUT|:
+
+| corner | rpath (kOhm) | vuvlo (V) | vhead (V) | ibias_on (uA) | delay at 1.6 / 2.5 V (us) | sr (V/us) | vss (V) | 70 mV, rail 1.6 V: OUT, model's error | VCC 2.4 V, 30 mV, rail 1.6 / 2.5 V: OUT, model's error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.98 | 2.483 | 0.299 | 0.427 | 8.58 / 21.65 | 0.0689 | 1.028 | 1.4287 V, 0.07 uV | 0 / 0 V, 0.02 / 0.02 uV |
+| slow_cold | 16.40 | 2.667 | 0.295 | 0.348 | 9.06 / 23.73 | 0.0614 | 1.063 | 1.4287 V, 0.4 uV | 0 / 0 V, below 1 nV |
+| fast_hot | 13.70 | 2.163 | 0.344 | 0.439 | 10.54 / 24.19 | 0.0659 | 0.922 | 1.4286 V, 30 uV | 0.7511 / 0 V, 154 / 13 uV |
+
+Rows model_clip (at most 20 mV) and model_lockout (at most 10 mV, both rails) hold
+these. At fast_hot VCC 2.4 V lies above the absolute lockout (2.16 V), so OUT is up in
+both the transistors and the model. The model's own run of the lockout waveforms falls
+within 2.6 to 3.0 mV of the transistors' VCC (its tanh step and output pole lag the
+ramp), within 4.8 to 5.6 nA of their bias current, and rises within 0.1 us of their
+delays. The thresholds are read on a 10 mV/us ramp: at tt, ramps of 10, 20 and 40 mV/us
+put the absolute one at 2.483, 2.477 and 2.468 V and the headroom one at 0.299, 0.289
+and 0.273 V above the rail (own runs of the transistors, direct ngspice runs of the
+same netlists), so the DC thresholds lie about 5 mV (absolute) and 10 mV (headroom)
+higher in VCC than the fitted ones. The defaults of model/agrix.va are the tt fit
+at rail 1.8 V.
 
 ## Power order
 

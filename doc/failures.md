@@ -296,3 +296,37 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
 - Status: the fault stays in signoff/agrix.toml as it was; its miss is listed in
   signoff/pending. No row was loosened or aimed elsewhere to catch it. The new output
   stage has its own planted fault (Rd bypassed), which the gain-margin row catches.
+
+## F12. The model outside its linear range
+
+- Seen: model/agrix.va against the transistors at tt, rail 1.6 V: the transistors clip
+  OUT at 1.429 V from 60 mV sense up (RSP through R1, Rd and MP0 fully on into ROUT);
+  the model gave 1.50 V at 60 mV and 2.00 V from 80 mV (its current limit, above the
+  rail). At VCC 2.4 V and 1.5 V, 30 mV: the transistors hold OUT at 0 V (the
+  lockouts), the model gave 0.751 V.
+- Cause: the branch RSP -> OUT had no headroom term, and the model no lockout.
+- Fix: I_S is the smooth least of the loop's current and V(RSP, OUT) / rpath; OUT is
+  held at 0 V by the absolute, headroom and bias lockouts, and released by a soft start
+  (model/agrix.va's equations). bench/model.py fits rpath, the three thresholds and
+  the soft start from transistor runs at each corner (doc/datasheet.md, the model).
+- Failures on the way (own runs of the model alone in ngspice, and
+  `signoff sim signoff/agrix.toml model --corner C --samples 0`):
+  1. The soft start first charged at PG x sr and emptied at (1 - PG) / tdis: at VCC
+     17 mV above the lockout (PG 0.97) the emptying won and held SS near 0.2 V, and OUT
+     read 0 V at DC. SS now follows PG x VCC.
+  2. Its climb as sr x tanh(E / 0.1 V): where the tanh saturates the node has no DC
+     conductance; ngspice warned of a singular matrix at it and needed gmin stepping.
+     Now a first-order lag, E / (tdis K), linear in SS at DC.
+  3. That lag written as K x ddt(SS): model_va_step.sp, 35 us, did not finish in six
+     minutes (it takes 0.2 s); the time steps collapsed. dSS/dt is now a node of its
+     own, which K multiplies.
+  4. I_H with a floor at 0 A: from OUT = 0 V Newton's first step overshot above RSP,
+     where I_S had no slope in OUT, and every clipped operating point needed gmin
+     stepping. Without the floor it converges by Newton.
+  5. model/budget.py ran its four copies of the model from one 1 uA bias source: 0.25 uA
+     each, below the bias lockout, so OUT read 0 V and the budget failed (the test
+     test_model_band_matches_equation caught it). Each copy has its own source now.
+  6. The lockout runs with a time step of 0.25 us at most: with the planted 24-unit ROUT
+     fault (tt) ngspice stopped on 'timestep too small' as PGOOD fell at rail 2.5 V, so
+     the bench printed nothing and the fault was caught only by a missing figure. At
+     0.1 us the run goes through and model_gain reads 24.0 V/V.

@@ -36,6 +36,7 @@ the run, and DR6 and R18 to R20 here give its figures.
 | R18 | a slowly rising VCC overshot (the lockout was absolute, the EA needs VCC - A) | bench/powerup.sp case 5: rail first, 10 mV, VCC 0 to vdd in 1 ms, the bias 0.25 to 0.5 ms into it; row power_order_overshoot over all five cases | case 5 before: 420 mV over at rail 2.5 V (tt); all cases after: 1.2 / 29.3 mV | met at the three corners: 40.6 mV worst (fast_hot, 2.5 V, the VCC dip). Third recorded attempt of F5: a headroom lockout from a replica of the pair (PGOOD at VCC - A of about 0.35 V), a soft-start hold while the EA's first stage is dead, a resistor for the absolute lockout's load. Four crossings rerun once (F5): sf, 0 C, VCC 3.0 V still 59.8 mV over (outside CI; the datasheet's known limits) |
 | R19 | the bias tolerance was not stated, and the dc bench lost its operating point at 0.5 and 2 uA | rows function_bias_low and function_bias_high: bench/dc.sp at IBIAS 0.7 and 1.3 uA, every corner and rail; the datasheet states 0.7 to 1.3 uA | 1.02 / 0.95 mV at 0.7 uA, 0.67 / 0.62 mV at 1.3 uA | met: 1.90 mV worst (fast_hot, 0.7 uA, 1.6 V). With the headroom lockout the operating point failed at slow_cold, 2.5 V (err 1125 mV): dc and the model bench now settle each point by a 100 us transient and print nothing unless OUT is still (F5) |
 | R20 | overdrive timed recovery against its own final value, which no row held | overdrive.final_err_mv, \|OUT - 25 x Vsense\| 40 us after the release; row overdrive_final (51.25 mV) | 0.70 / 0.65 mV | met: 1.28 mV worst (fast_hot, 1.6 V) |
+| R25 | the model was right only in its linear range: at rail 1.6 V it gave 1.50 V at 60 mV and 2.00 V from 80 mV where the transistors clip at 1.429 V, and 0.751 V at VCC 2.4 V, 30 mV, where the lockouts hold OUT at 0 V | bench model (bench/model.py): clip_err_mv, \|model - transistors\| at 70 mV, rail 1.6 V; lockout_err_mv at 30 mV, VCC 2.4 V, rails 1.6 and 2.5 V; rows model_clip (20 mV) and model_lockout (10 mV). The model now clips through rpath, holds OUT at 0 V below its absolute, headroom and bias lockouts and releases it through a soft start, each fitted to the transistors at every corner (doc/datasheet.md, the model; doc/failures.md F12) | OUT 1.4287 V, model within 0.07 uV; at VCC 2.4 V OUT 0 V, model within 0.02 uV (rails 1.6 / 2.5 V) | met at the three corners (`signoff sim signoff/agrix.toml model --corner C --samples 0`, 2026-12-23, commit 2c2bb18): clip at most 30 uV (fast_hot), lockout at most 154 uV (fast_hot, rail 1.6 V, where VCC 2.4 V is above the 2.16 V lockout and OUT is 0.751 V); model_agreement and model_agreement_rails at most 9.2 uV, model_gain 24.997 to 25.002 V/V; the 24-unit ROUT fault still reads 24.0 V/V |
 
 R11 and R14 to R17 were designed as one output stage: Rd in MP0's source, the idle
 clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agrix_ea.
