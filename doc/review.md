@@ -38,13 +38,13 @@ the run, and DR6 and R18 to R20 here give its figures.
 | R20 | overdrive timed recovery against its own final value, which no row held | overdrive.final_err_mv, \|OUT - 25 x Vsense\| 40 us after the release; row overdrive_final (51.25 mV) | 0.70 / 0.65 mV | met: 1.28 mV worst (fast_hot, 1.6 V) |
 | R21 | the rail itself carries the logic's ripple (the shunt sits in the accelerator's rail), and it reaches OUT | bench/rail_ripple_100k.sp, rail_ripple_1m.sp, rail_ripple_10m.sp: a 25 mV sine on the rail source at 50 and 5 mV sense, rejection_db the worse point (bench/meas/ripple.py --source rail: the whole disturbance at OUT, as for VCC); rows rail_ripple_100k, rail_ripple_1m, rail_ripple_10m (20 dB), every corner, both rails; bench/railac.sp: the rail's small signal to OUT, 10 kHz to 10 MHz (doc/rail_to_out.png) | 100 kHz 23.5 / 25.1 dB, 1 MHz 3.7 / 4.6 dB, 10 MHz 15.1 / 15.5 dB (the 50 mV point the worse); railac at rail 1.8 V: -24.4, -4.0, -15.3 dB | missed at 1 MHz (2.50 dB worst) and 10 MHz (15.01 dB worst), both fast_hot, 1.6 V: pending, the circuit's repair open; 100 kHz met, 20.8 dB worst (fast_hot, 1.6 V). Circuit of commit 2c2bb18 |
 | R22 | the die's ground bounces against the board's, and OUT is read on the die's ground | bench/ground_bounce_1m.sp, ground_bounce_10m.sp: node 0 is the die's ground (the DUT's GND, the ADC's 2 pF), the rail source, I_LOAD and VCC's source sit on the board's ground, a 25 mV sine between the two; OUT against the die's ground, 50 and 5 mV sense (ripple.py --source ground); rows ground_bounce_1m, ground_bounce_10m (20 dB), every corner, both rails | 1 MHz 3.9 / 4.9 dB, 10 MHz 16.8 / 17.3 dB (the 50 mV point the worse) | missed: 2.84 dB and 16.29 dB worst (fast_hot, 1.6 V): pending, the circuit's repair open. Circuit of commit 2c2bb18 |
+| R23 | OUT is a 125 kOhm source: what a sampling ADC's draw does to it was not stated | bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; no row, the datasheet's): a 1 pF reset to 0 V and put on OUT for 300 ns by two sg13_hv_nmos switches, at 1 MHz and 10 kHz, 50 mV; `signoff sim ... adc_sample --corner C` of 2026-12-23, commit 9146498, extracted core | 1 MHz: -15.06 % (sample 16 of 20); 10 kHz: -14.61 % (sample 3 of 4) | characterised at the three corners: -13.77 to -16.26 % at 1 MHz, -13.37 to -15.66 % at 10 kHz (slow_cold the worst). doc/datasheet.md states OUT's source (ROUT 125 kOhm, 2.29 pF with the ADC's 2 pF), the draw an ADC may make for 0.1 % (f x Cs x ROUT below 0.001: 1 pF at 8 kHz), the track time (2.6 us for 1 pF) and the remedies, a hold capacitor or a buffer (own runs of the deck: 2 nF at 4 kHz -0.06 % at slow_cold) |
+| R24 | noise was not characterised | bench noise (bench/noise.sp, bench/meas/noise.py; no row): .noise at OUT, 10 Hz to 100 MHz, 50 and 5 mV, referred to the input by the closed-loop response \|Vout / Vsense\| of an .ac; R1's share from the run's own contributions; MNSW's share and its copy's noise against 4kT Re(Z); `signoff sim ... noise --corner C` of 2026-12-23, commit 9146498, extracted core | 57.3 nV/rtHz at 1 kHz, 30.5 nV/rtHz at 100 kHz, OUT 0.633 mV rms (10 Hz to 10 MHz) at 50 mV; R1 9.08 nV/rtHz against sqrt(4kT R1) 9.10 | characterised at the three corners: 55.4 to 65.4 nV/rtHz at 1 kHz, 28.3 to 37.2 at 100 kHz, OUT 0.45 to 0.74 mV rms (fast_hot the most); R1's share within 0.3 % of sqrt(4kT R1) at each corner; MNSW's contributions finite and positive (0.03 to 0.2 nV/rtHz), its copy 1.009 to 1.012 x 4kT Re(Z); curve doc/noise.png |
+| R25 | the model was right only in its linear range: at rail 1.6 V it gave 1.50 V at 60 mV and 2.00 V from 80 mV where the transistors clip at 1.429 V, and 0.751 V at VCC 2.4 V, 30 mV, where the lockouts hold OUT at 0 V | bench model (bench/model.py): clip_err_mv, \|model - transistors\| at 70 mV, rail 1.6 V; lockout_err_mv at 30 mV, VCC 2.4 V, rails 1.6 and 2.5 V; rows model_clip (20 mV) and model_lockout (10 mV). The model now clips through rpath, holds OUT at 0 V below its absolute, headroom and bias lockouts and releases it through a soft start, each fitted to the transistors at every corner (doc/datasheet.md, the model; doc/failures.md F13) | OUT 1.4287 V, model within 0.07 uV; at VCC 2.4 V OUT 0 V, model within 0.02 uV (rails 1.6 / 2.5 V) | met at the three corners (`signoff sim signoff/agrix.toml model --corner C --samples 0`, 2026-12-23, commit 2c2bb18): clip at most 30 uV (fast_hot), lockout at most 154 uV (fast_hot, rail 1.6 V, where VCC 2.4 V is above the 2.16 V lockout and OUT is 0.751 V); model_agreement and model_agreement_rails at most 9.2 uV, model_gain 24.997 to 25.002 V/V; the 24-unit ROUT fault still reads 24.0 V/V |
 
 R21 and R22: `signoff sim signoff/agrix.toml BENCH --corner C --samples 0` runs of
 2026-12-23 on the circuit of commit 2c2bb18 (agrix_core extracted, the other blocks
 schematic), before any repair of the rail's path; railac at each corner's own rail.
-
-| R23 | OUT is a 125 kOhm source: what a sampling ADC's draw does to it was not stated | bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; no row, the datasheet's): a 1 pF reset to 0 V and put on OUT for 300 ns by two sg13_hv_nmos switches, at 1 MHz and 10 kHz, 50 mV; `signoff sim ... adc_sample --corner C` of 2026-12-23, commit 9146498, extracted core | 1 MHz: -15.06 % (sample 16 of 20); 10 kHz: -14.61 % (sample 3 of 4) | characterised at the three corners: -13.77 to -16.26 % at 1 MHz, -13.37 to -15.66 % at 10 kHz (slow_cold the worst). doc/datasheet.md states OUT's source (ROUT 125 kOhm, 2.29 pF with the ADC's 2 pF), the draw an ADC may make for 0.1 % (f x Cs x ROUT below 0.001: 1 pF at 8 kHz), the track time (2.6 us for 1 pF) and the remedies, a hold capacitor or a buffer (own runs of the deck: 2 nF at 4 kHz -0.06 % at slow_cold) |
-| R24 | noise was not characterised | bench noise (bench/noise.sp, bench/meas/noise.py; no row): .noise at OUT, 10 Hz to 100 MHz, 50 and 5 mV, referred to the input by the closed-loop response \|Vout / Vsense\| of an .ac; R1's share from the run's own contributions; MNSW's share and its copy's noise against 4kT Re(Z); `signoff sim ... noise --corner C` of 2026-12-23, commit 9146498, extracted core | 57.3 nV/rtHz at 1 kHz, 30.5 nV/rtHz at 100 kHz, OUT 0.633 mV rms (10 Hz to 10 MHz) at 50 mV; R1 9.08 nV/rtHz against sqrt(4kT R1) 9.10 | characterised at the three corners: 55.4 to 65.4 nV/rtHz at 1 kHz, 28.3 to 37.2 at 100 kHz, OUT 0.45 to 0.74 mV rms (fast_hot the most); R1's share within 0.3 % of sqrt(4kT R1) at each corner; MNSW's contributions finite and positive (0.03 to 0.2 nV/rtHz), its copy 1.009 to 1.012 x 4kT Re(Z); curve doc/noise.png |
 
 R11 and R14 to R17 were designed as one output stage: Rd in MP0's source, the idle
 clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agrix_ea.
