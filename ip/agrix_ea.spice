@@ -33,6 +33,8 @@ XMP3a S3 D2 VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u
 XMP3b S3 D2 VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * MP3c: small, so its drain junction at G (in a well that follows VCC) stays a few fF.
 XMP3c G VCP S3 S3 sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MP3c's well on S3: 7.2 x 5.1 um, the n-well's junction to the substrate (doc/wells.md).
+XWS3 S3 S3 VSS isolbox l=5.1u w=7.2u
 
 * Sink: MN4 = 4 mirror units of the bias (1 uA each, L = 8 um), cascode MN4c.
 XMN4c G NBC S4 VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -49,4 +49,9 @@ XMPOFF GM PGOOD A A sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u
 * MP0's current grows under the loop's control and OUT rises without overshoot.
 * W/L 8 like MPOFF; its gate overlap to GM is about 1 fF.
 XMPSS GM PG2 A A sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The wells on A: MP0, MPR, MPOFF and MPSS in one n-well on A, about 27.1 x 12.9 um
+* (350 um2, 80 um of edge: the devices' active areas, 0.62 um of enclosure and a tap
+* ring), the n-well's junction to the substrate (doc/wells.md): 68 fF at 0 V,
+* 42 to 38 fF at 1.6 to 2.5 V (27 C); the kit's MOS models hold no well junction.
+XWA A A VSS isolbox l=12.9u w=27.1u
 .ends agrix_fb

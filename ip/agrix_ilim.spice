@@ -15,6 +15,9 @@
 * on their sources. Tail and follower currents are mirrored from NBL (1 uA).
 XMFA VSS OUT OS OS sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMFB VSS LS LSS LSS sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The followers' wells on their sources OS and LSS: 11.2 x 6.1 um each, the n-well's junction to the substrate (doc/wells.md).
+XWOS OS OS VSS isolbox l=6.1u w=11.2u
+XWLSS LSS LSS VSS isolbox l=6.1u w=11.2u
 XMPFA OS PBL VCC VCC sg13_hv_pmos w=5u l=4u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPFB LSS PBL VCC VCC sg13_hv_pmos w=5u l=4u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPLT T PBL VCC VCC sg13_hv_pmos w=10u l=4u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -23,6 +26,9 @@ XMPCb1 DB LSS T T sg13_hv_pmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u p
 XMPCb2 DB LSS T T sg13_hv_pmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMPCb3 DB LSS T T sg13_hv_pmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMPCb4 DB LSS T T sg13_hv_pmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* The pair's one well on T (five 16 x 1 um devices side by side): 19.2 x 15.2 um,
+* the n-well's junction to the substrate (doc/wells.md).
+XWT T T VSS isolbox l=15.2u w=19.2u
 * Symmetrical OTA output: I(MPCa) up through MNA2/MPD/MPO, I(MPCb) down through MNBO,
 * 1:1 into VJ. VJ integrates the difference on CVJ (0.8 pF: the limit loop's one
 * dominant pole, unity gain near 1 MHz); MNVL (50 nA) keeps VJ at GND when the

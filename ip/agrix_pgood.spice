@@ -44,6 +44,8 @@ XMNOUT OUT PGN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68
 * with the resistor). In operation it draws VD / 2 MOhm, about 0.9 uA at tt.
 XMPD1 VD1 VD1 VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD2 VD VD VD1 VD1 sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MPD2's well on VD1: 8.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
+XWVD1 VD1 VD1 VSS isolbox l=4.2u w=8.1u
 XRD1 VD rd1 VSS rhigh w=0.5u l=185u b=0 m=1
 XRD2 rd1 rd2 VSS rhigh w=0.5u l=185u b=0 m=1
 XRD3 rd2 rd3 VSS rhigh w=0.5u l=185u b=0 m=1
@@ -96,6 +98,8 @@ XMPY HY DR VCC VCC sg13_hv_pmos w=12u l=6u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u 
 * while VCC falls at 0.33 V/us (a larger MPX, W/L 0.01 at 1 x 100 um, held HH
 * up through its channel charge until the EA had lost G).
 XMPX HH TR HY HY sg13_hv_pmos w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MPX's well on HY: 14.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
+XWHY HY HY VSS isolbox l=4.2u w=14.1u
 * MNHS: half a bias unit, 0.5 uA, the threshold current.
 XMNHS HH NBL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
