@@ -18,7 +18,7 @@ xtop VCC VSS RSP RSN OUT IBIAS G G agrix_open
 * leaves the loop whole.
 .subckt agrix_open VCC VSS RSP RSN OUT IBIAS GEA GFB
 xcore  RSP RSN A B TAIL X1 X2 D1 D2 MID OUT VSS agrix_core
-xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B agrix_ea
+xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN agrix_ea
 xfb    VSS A GFB OUT LS PGOOD PG2 agrix_fb
 xilim  VCC VSS GFB OUT LS IBIAS agrix_ilim
 xclamp VCC VSS A GFB D2 IBIAS agrix_clamp

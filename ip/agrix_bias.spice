@@ -51,10 +51,11 @@ XCvc VCAS TAIL cap_cmim w=45u l=45u m=1
 XMPNC NBC PB VCC VCC sg13_hv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNC0 NBC NBC VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* VCP: a load replica at half width (1 uA, the loads' current density) and an
-* MP3c replica at a quarter (1 uA against 4 uA), well on its source like MP3c.
-XMPC1 N1 N1 VCC VCC sg13_hv_pmos w=12u l=6u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMPC2 VCP VCP N1 N1 sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* VCP: a load replica at a third of its W/L (1 uA, the loads' current density at
+* their 3 uA) and an MP3c replica at a sixth (1 uA against 6 uA), well on its
+* source like MP3c.
+XMPC1 N1 N1 VCC VCC sg13_hv_pmos w=8u l=6u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPC2 VCP VCP N1 N1 sg13_hv_pmos w=1u l=1.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MPC2's well on N1: 5.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
 XWN1 N1 N1 VSS isolbox l=4.2u w=5.1u
 XMNVP VCP IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

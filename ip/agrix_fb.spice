@@ -18,9 +18,11 @@
 *   PGOOD  power good, VCC or 0;  PG2  the soft start's ramp, VCC in operation
 .subckt agrix_fb VSS A G OUT LS PGOOD PG2
 
-* Output switch: no DC current, so no drop; gate on a filtered PGOOD. W/L 40 keeps
-* it near 1 kOhm at slow_cold (G 1.7 V, gate 3.0 V), far above the loop's poles.
-XMNSW G SWG GM VSS sg13_hv_nmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* Output switch: no DC current, so no drop; gate on a filtered PGOOD. W/L 10: about
+* 4 kOhm at slow_cold (G 1.7 V, gate 3.0 V), with GM's 0.3 pF a pole above 100 MHz;
+* small, since its channel's 12 fF to its gate is the largest capacitance on G and GM
+* that does not follow the rail (W/L 40 left a rail's 10 MHz ripple 1 dB higher).
+XMNSW G SWG GM VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * MP0 and its replica MPR, equal halves (N = 1): W/L 200 each keeps 5 uA a half in
 * weak to moderate inversion (VSD,sat near 0.12 V). Wells on A; sources on AS.
@@ -49,6 +51,11 @@ XMPOFF GM PGOOD A A sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u
 * MP0's current grows under the loop's control and OUT rises without overshoot.
 * W/L 8 like MPOFF; its gate overlap to GM is about 1 fF.
 XMPSS GM PG2 A A sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Cout: 3 pF (cap_cmim) on OUT beside ROUT and the ADC's 2 pF: a pole at 250 kHz
+* that holds what a rippling rail or ground leaves at OUT near 10 MHz (about 3 dB
+* more rejection there at fast_hot) and narrows OUT's noise; settling to 1 % grows
+* to about 3.8 us at slow_cold (limit 5 us).
+XCout OUT VSS cap_cmim w=44.7u l=44.7u m=1
 * The wells on A: MP0, MPR, MPOFF and MPSS in one n-well on A, about 27.1 x 12.9 um
 * (350 um2, 80 um of edge: the devices' active areas, 0.62 um of enclosure and a tap
 * ring), the n-well's junction to the substrate (doc/wells.md): 68 fF at 0 V,

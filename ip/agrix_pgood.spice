@@ -78,8 +78,8 @@ XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 * at 0.49 to 0.53 V at rail 1.6 V (the replica's body effect, which the EA's need
 * shares in part). At slow_cold, rail 2.5 V, VCC 3.0 V, 5 mV sense with 50 mV of
 * VCC ripple, VCC - A dips to 0.455 V: 0.1 V above the release.
-* MPL: the loads' current density (0.25 uA at W/L 0.5, loads 2 uA at W/L 4).
-XMPL DR DR VCC VCC sg13_hv_pmos w=3u l=6u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* MPL: the loads' current density (0.25 uA at W/L 1/3, loads 3 uA at W/L 4).
+XMPL DR DR VCC VCC sg13_hv_pmos w=2u l=6u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNR: the pair's current density (0.25 uA at W/L 3.75, pair 2 uA at W/L 30), so
 * TR = TAIL; 15 um2 of gate, about 35 fF on A (the pair puts about 1 pF there).
 XMNR DR A TR VSS sg13_hv_nmos w=7.5u l=2u ng=1 m=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
@@ -89,7 +89,7 @@ XMNR DR A TR VSS sg13_hv_nmos w=7.5u l=2u ng=1 m=1 as=2.55p ad=2.55p ps=15.68u p
 XMNS TR NBL VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * MPY: MPL x 4 (1 uA at most), MPX's supply: twice MNHS, so it decides only when
 * the branch starves.
-XMPY HY DR VCC VCC sg13_hv_pmos w=12u l=6u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMPY HY DR VCC VCC sg13_hv_pmos w=8u l=6u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * MPX: W/L 0.1, in strong inversion at 0.5 uA: its VSG exceeds VGS(pair) by H,
 * about 0.35 V (L sets it: L 12 um gave 0.40 V at tt, rail 2.5 V, too near the
 * 0.455 V that slow_cold leaves; L 10 um 0.35 V). Strong inversion keeps
@@ -103,9 +103,10 @@ XWHY HY HY VSS isolbox l=4.2u w=14.1u
 * MNHS: half a bias unit, 0.5 uA, the threshold current.
 XMNHS HH NBL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Soft-start hold. MPZ copies one EA load (gate MID) at a sixth of its W/L (0.33
-* uA of its 2 uA) against an eighth of a bias unit (MNZ): ZA is high while each
-* load carries more than about 0.75 uA, and the inverter gives MPCH's gate
+* Soft-start hold. MPZ copies one EA load (gate MID) at a sixth of its W/L (0.5
+* uA of its 3 uA) against a third of a bias unit (MNZ, 0.33 uA): ZA is high while
+* each load carries more than about 2 uA, above the 1 uA that the EA's compensation
+* buffers draw through the loads with the pair still dead, and the inverter gives MPCH's gate
 * ZAN = 0 then (as before: PG2 charges). While the first stage is dead (MID at
 * VCC: VCAS charges 3 pF from 0.25 uA for about 10 us after the bias comes up)
 * ZAN = VCC: MPCH is off and PG2 stays where it is, so MP0 waits. MID carries
@@ -113,7 +114,7 @@ XMNHS HH NBL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u 
 * does not wait on the loop (the EA pulls G down while MPSS holds MP0 off). In
 * operation MPZ's 24 um2 add about 60 fF to MID (the loads' gates: about 0.7 pF).
 XMPZ ZA MID VCC VCC sg13_hv_pmos w=4u l=6u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNZ ZA NBL VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNZ ZA NBL VSS VSS sg13_hv_nmos w=0.5u l=6u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZI ZAN ZA VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNZI ZAN ZA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends agrix_pgood
