@@ -17,6 +17,9 @@
 *   LS     the replica's drain, Rs to OUT: the current limit's sense
 *   PGOOD  power good, VCC or 0;  PG2  the soft start's ramp, VCC in operation
 .subckt agrix_fb VSS A G OUT LS PGOOD PG2
+* dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
+* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md); local to this block.
+.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
 
 * Output switch: no DC current, so no drop; gate on a filtered PGOOD. W/L 10: about
 * 4 kOhm at slow_cold (G 1.7 V, gate 3.0 V), with GM's 0.3 pF a pole above 100 MHz;
@@ -60,5 +63,5 @@ XCout OUT VSS cap_cmim w=44.7u l=44.7u m=1
 * (350 um2, 80 um of edge: the devices' active areas, 0.62 um of enclosure and a tap
 * ring), the n-well's junction to the substrate (doc/wells.md): 68 fF at 0 V,
 * 42 to 38 fF at 1.6 to 2.5 V (27 C); the kit's MOS models hold no well junction.
-XWA A A VSS isolbox l=12.9u w=27.1u
+DWA VSS A dnwell area=349.6 pj=80
 .ends agrix_fb

@@ -6,6 +6,9 @@
 *   G    the EA's output;  LS  MPR's drain (agrix_fb), I_S / 2 through Rs to OUT
 *   NBL  the bias unit's gate (IBIAS): 1 uA a unit
 .subckt agrix_ilim VCC VSS G OUT LS NBL
+* dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
+* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md); local to this block.
+.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
 
 * Current limit. The comparator reads V(LS) - V(OUT) = I_S / 2 x Rs through two
 * matched PMOS followers (MFA on OUT, MFB on LS; gates only, 0.5 uA each), which lift
@@ -16,8 +19,8 @@
 XMFA VSS OUT OS OS sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMFB VSS LS LSS LSS sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * The followers' wells on their sources OS and LSS: 11.2 x 6.1 um each, the n-well's junction to the substrate (doc/wells.md).
-XWOS OS OS VSS isolbox l=6.1u w=11.2u
-XWLSS LSS LSS VSS isolbox l=6.1u w=11.2u
+DWOS VSS OS dnwell area=68.32 pj=34.6
+DWLSS VSS LSS dnwell area=68.32 pj=34.6
 XMPFA OS PBL VCC VCC sg13_hv_pmos w=5u l=4u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPFB LSS PBL VCC VCC sg13_hv_pmos w=5u l=4u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPLT T PBL VCC VCC sg13_hv_pmos w=10u l=4u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -28,7 +31,7 @@ XMPCb3 DB LSS T T sg13_hv_pmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u p
 XMPCb4 DB LSS T T sg13_hv_pmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * The pair's one well on T (five 16 x 1 um devices side by side): 19.2 x 15.2 um,
 * the n-well's junction to the substrate (doc/wells.md).
-XWT T T VSS isolbox l=15.2u w=19.2u
+DWT VSS T dnwell area=291.8 pj=68.8
 * Symmetrical OTA output: I(MPCa) up through MNA2/MPD/MPO, I(MPCb) down through MNBO,
 * 1:1 into VJ. VJ integrates the difference on CVJ (0.8 pF: the limit loop's one
 * dominant pole, unity gain near 1 MHz); MNVL (50 nA) keeps VJ at GND when the

@@ -13,6 +13,9 @@
 *   A    read by the replica's gate only;  MID  the EA loads' gate, read by a gate
 *   NBL  the bias unit's gate (IBIAS);  PGOOD, PG2  to agrix_fb's switches
 .subckt agrix_pgood VCC VSS A OUT NBL MID PGOOD PG2
+* dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
+* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md); local to this block.
+.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
 
 * PGOOD: high only with the bias present, VCC above about 2.5 V (tt) and the
 * headroom lockout's HH high. PGN is pulled up by a long PMOS (0.45 uA) and down
@@ -45,7 +48,7 @@ XMNOUT OUT PGN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68
 XMPD1 VD1 VD1 VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD2 VD VD VD1 VD1 sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MPD2's well on VD1: 8.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
-XWVD1 VD1 VD1 VSS isolbox l=4.2u w=8.1u
+DWVD1 VSS VD1 dnwell area=34.02 pj=24.6
 XRD1 VD rd1 VSS rhigh w=0.5u l=185u b=0 m=1
 XRD2 rd1 rd2 VSS rhigh w=0.5u l=185u b=0 m=1
 XRD3 rd2 rd3 VSS rhigh w=0.5u l=185u b=0 m=1
@@ -99,7 +102,7 @@ XMPY HY DR VCC VCC sg13_hv_pmos w=8u l=6u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u p
 * up through its channel charge until the EA had lost G).
 XMPX HH TR HY HY sg13_hv_pmos w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MPX's well on HY: 14.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
-XWHY HY HY VSS isolbox l=4.2u w=14.1u
+DWHY VSS HY dnwell area=59.22 pj=36.6
 * MNHS: half a bias unit, 0.5 uA, the threshold current.
 XMNHS HH NBL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
