@@ -17,9 +17,11 @@ its own parameters; nothing is kept between runs.
    current into RSP is I_S).
    At 30 mV: iq, the VCC pin's current (the supply's less what the IBIAS source and
    the fixture's resistor across it take), and rbias = V(IBIAS) / the IBIAS pin's
-   current. Then an .ac run at 30 mV with 1 A (AC) into OUT: the admittance at OUT is
-   1 / rout + j w C (MP0's drain feeds OUT as a current source), and C less the
-   fixture's ADC load is cout.
+   current. Then an .ac run at 30 mV with 1 A (AC) into OUT (model_ac.sp): the
+   admittance at OUT is 1 / rout + j w C (MP0's drain feeds OUT as a current
+   source), and C less the fixture's ADC load is cout. Its operating point is
+   Newton's from node sets at a transient operating point's node voltages
+   (bench/seeded.py's two passes, model_ac_seed.sp then model_ac.sp).
    Three more points outside the linear range: 70 mV at the run's rail (OUT clipped
    at rail 1.6 V: row model_clip), 30 mV with VCC at 2.4 V (row model_lockout), and
    100 mV at rail 1.6 V, where OUT is clipped at every corner:
@@ -82,7 +84,6 @@ lockout or soft start is not found where the runs look for it.
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -91,6 +92,9 @@ from scipy import optimize, signal
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "meas"))
+if HERE not in sys.path:
+    sys.path.append(HERE)
+from seeded import run_ngspice, two_pass  # noqa: E402  (the ngspice runner, the two passes)
 from wrdata import MeasureError, emit, read_table, waveform  # noqa: E402
 
 VA = os.path.join(ROOT, "model", "agrix.va")
@@ -123,9 +127,6 @@ POWER_HOLD, POWER_DROP, POWER_RATE, POWER_UP = 5e-6, 2e-6, 10e3, 1e-6   # s, s, 
 BIAS_FROM, BIAS_TO, BIAS_STEP, BIAS_RAMP = 0.7e-6, 0.2e-6, 2e-6, 25e-6  # A, A, s, s
 FP_RANGE = (1e3, 1e9)                 # Hz, where the fit looks for the pole
 STEP_RMS_MAX = 0.05                   # the fit fails above 5 % of the step, rms
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-    r"no such command|Unable to open|^Undefined parameter|interrupted due to error", re.M)
 
 
 # ----------------------------------------------------------------- measurements
@@ -371,7 +372,8 @@ DECKS = ("dc", "step", "power")
 
 def deck_sources(kind="dc"):
     """The fixture, its sources and the sense load, for one kind of deck: "dc" (the
-    parameters iload, rl and vc: I_LOAD, the rail and VCC), "step" (the sense step at
+    parameters iload, rl and vc: I_LOAD, the rail and VCC), "ac" (the same, I_LOAD at
+    the 30 mV point), "step" (the sense step at
     the run's rail), "power" (the lockout runs: parameters rl, VCC's PWL corners vhi,
     vlo, tl, tu and the IBIAS ramp's start tb; the IBIAS pin's current through Vpin)."""
     s = STEP
@@ -380,9 +382,9 @@ def deck_sources(kind="dc"):
         iload = (f"Iload LOAD 0 PWL(0 {s['lo']} {s['t1']:g} {s['lo']} {s['t1'] + s['edge']:g} {s['hi']} "
                  f"{s['t2']:g} {s['hi']} {s['t2'] + s['edge']:g} {s['lo']} {s['stop']:g} {s['lo']})")
         rail = [f"Vrail RAIL 0 {{vcm+{SHUNT}*{s['lo']}}}", "Vsup VSUP 0 {vdd}"]
-    elif kind == "dc":
+    elif kind in ("dc", "ac"):
         iload = "Iload LOAD 0 {iload}"
-        rail = [f".param iload={LOADS[0]} rl={{vcm}} vc={{vdd}}",
+        rail = [f".param iload={LOADS[MID] if kind == 'ac' else LOADS[0]} rl={{vcm}} vc={{vdd}}",
                 f"Vrail RAIL 0 {{rl+{SHUNT}*iload}}", "Vsup VSUP 0 {vc}"]
     elif kind == "power":
         t = power_times(POWER_RUNS[0])
@@ -406,9 +408,9 @@ def deck_sources(kind="dc"):
         f"xfix RAIL LOAD VSUP VCC RSP RSN OUT {pin} fixture"])
 
 
-def dc_control(ac=False, first=()):
-    """The DC points (POINTS), each settled and printed; then the .ac run at 30 mV.
-    first: control lines that come before."""
+def dc_control(first=()):
+    """The DC points (POINTS), each settled and printed. first: control lines that come
+    before."""
     lines = [
         "* Each point as bench/dc.sp: an operating point continued by a 100 us transient",
         "* with the sources held, read at its end; drift is how far OUT moved over the",
@@ -437,21 +439,16 @@ def dc_control(ac=False, first=()):
             "let tail = time ge 80e-6",
             "let drift = vecmax(tail*abs(v(out) - vout))",
             "print vsense vpins vout irsp isup vcc vibias vrsp drift"]
-    if ac:
-        lines += [
-            f"alterparam iload = {LOADS[MID]:g}",
-            "alterparam rl = {vcm}",
-            "alterparam vc = {vdd}",
-            "reset",
-            "op",
-            "op",
-            'echo "ac run begins"',
-            f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-            'echo "ac run ends"',
-            "let zout_re = real(v(out))",
-            "let zout_im = imag(v(out))",
-            "print zout_re zout_im"]
     return lines + [".endc"]
+
+
+def ac_control():
+    """OUT's admittance at 30 mV: the impedance v(out) / 1 A at AC_HZ, printed."""
+    return [
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "let zout_re = real(v(out))",
+        "let zout_im = imag(v(out))",
+        "print zout_re zout_im"]
 
 
 def step_control(prefix, first=()):
@@ -499,6 +496,7 @@ def about(kind):
     s = STEP
     return {
         "dc": "at 5, 10, 30, 45, 50 and 70 mV sense, 30 mV with VCC at 2.4 V, 100 mV at rail 1.6 V",
+        "ac": f"OUT's admittance at {AC_HZ:g} Hz, 30 mV sense",
         "step": (f"sense {1e3 * SHUNT * s['lo']:g} -> {1e3 * SHUNT * s['hi']:g} mV at {s['t1'] * 1e6:g} us "
                  f"and back at {s['t2'] * 1e6:g} us"),
         "power": ("30 mV sense, VCC ramped down through the lockouts at rail 1.6 and 2.5 V and back, "
@@ -507,10 +505,9 @@ def about(kind):
 
 
 def transistor_deck(kind, header, netlist):
-    """model_dc (with OUT's admittance: Itest injects 1 A, AC only, into OUT), model_step
-    (as bench/settle.sp, shorter) or model_power: Agrix's transistors in the fixture."""
-    extra = {"dc": ["Itest 0 OUT dc 0 ac 1"], "step": [], "power": []}[kind]
-    control = {"dc": lambda: dc_control(ac=True), "step": lambda: step_control("model_"),
+    """model_dc, model_step (as bench/settle.sp, shorter) or model_power: Agrix's
+    transistors in the fixture."""
+    control = {"dc": lambda: dc_control(), "step": lambda: step_control("model_"),
                "power": lambda: power_control("model_")}[kind]()
     return "\n".join([
         f"model_{kind}: Agrix's transistors, {about(kind)}",
@@ -520,9 +517,21 @@ def transistor_deck(kind, header, netlist):
         f".include {TOP}",
         deck_sources(kind),
         "xdut VCC 0 RSP RSN OUT IBIAS agrix",
-        *extra,
         *control,
         ".end", ""])
+
+
+def ac_circuit(header, netlist):
+    """model_ac's circuit (the lines before its control): Agrix's transistors in the
+    fixture at 30 mV, Itest injecting 1 A, AC only, into OUT."""
+    return [
+        "* Written by bench/model.py; bench/seeded.py adds the node sets and the control.",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TOP}",
+        *deck_sources("ac").splitlines(),
+        "xdut VCC 0 RSP RSN OUT IBIAS agrix",
+        "Itest 0 OUT dc 0 ac 1"]
 
 
 CARD = ("gain", "vos", "fp", "rout", "cout", "ilim", "iq", "rbias",
@@ -553,30 +562,6 @@ def model_deck(kind, header, card):
 
 
 # --------------------------------------------------------------------- running
-
-def run_ngspice(folder, name, text, timeout=None):
-    """Write the deck name.sp in folder, run it (log in name.log) and return its output.
-    timeout: seconds, or None to wait (a command bench runs under signoff's own limit)."""
-    deck, log = os.path.join(folder, name + ".sp"), os.path.join(folder, name + ".log")
-    with open(deck, "w") as f:
-        f.write(text)
-    err = os.path.join(folder, name + ".err")
-    # stdout and stderr apart: ngspice's notes (stderr) would otherwise split printed lines
-    with open(log, "w") as f, open(err, "w") as g:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=g, timeout=timeout)
-        except (OSError, subprocess.TimeoutExpired) as exc:
-            raise MeasureError(f"ngspice did not run {name}.sp: {exc}") from None
-    with open(log) as f:
-        out = f.read()
-    with open(err) as g:
-        notes = g.read()
-    bad = [m.group(0).strip() for m in NGSPICE_ERROR.finditer(out + "\n" + notes)]
-    if done.returncode != 0 or bad:
-        why = bad[0] if bad else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed on {name}.sp: {why}; see {log}")
-    return out
-
 
 DRIFT_MAX = 10e-6                     # V: OUT must be still over a DC point's last 20 us
 
@@ -622,11 +607,10 @@ def main():
         fixture = f.read()
     c_adc, r_ib = fixture_element(fixture, "Cadc"), fixture_element(fixture, "Rib")
 
-    # 1. transistors, DC and OUT's admittance
-    text = run_ngspice(folder, "model_dc", transistor_deck("dc", header, netlist))
-    if "Transient op" in text.split("ac run begins")[-1].split("ac run ends")[0]:
-        raise MeasureError("the .ac run's operating point fell back on a transient")
-    tr = dc_points(text)
+    # 1. transistors, DC and OUT's admittance (from Newton's operating point)
+    tr = dc_points(run_ngspice(folder, "model_dc", transistor_deck("dc", header, netlist)))
+    text, _ = two_pass(folder, "model_ac", f"model_ac: Agrix's transistors, {about('ac')}",
+                       ac_circuit(header, netlist), ac_control(), [netlist, TOP, FIXTURE])
     z = parse_values(text, ("zout_re", "zout_im"), 1)
     gain, vos = line_fit(tr["vpins"], tr["vout"])
     rout = (tr["vout"][HI] - tr["vout"][LO]) / (tr["irsp"][HI] - tr["irsp"][LO])

@@ -1,16 +1,15 @@
 noise: OUT's noise and its input-referred density at 50 and 5 mV sense, through the fixture
-* I_LOAD holds 5 A, then 0.5 A (50 and 5 mV across the 10 mOhm shunt); the rail
-* source is vcm + 10 mOhm x I_LOAD, so the shunt's supply side sits at the rail
-* {vcm}. I_LOAD is also the AC input: its ac 1 drives the shunt, so an .ac gives
-* OUT's closed-loop response to the sense voltage, H(f) = v(out) / vsense, which
-* holds the 25 V/V, the loop's response and OUT's pole (ROUT with the 2 pF).
-* At each sense point: an operating point (its figures echoed), .noise at OUT
-* from 10 Hz to 100 MHz (20 points a decade) with every device's contribution,
-* and an .ac over the same points. ngspice's KLU refuses .noise (option sparse
-* here). Each operating point comes from ngspice's DC solver (Newton, with its
-* dynamic gmin stepping where Newton from zero stalls); where that fails ngspice
-* falls back to a transient operating point, and bench/meas/noise.py fails on a
-* run whose log shows one.
+* One sense point a run, .param mv (mV; 50 here): bench/seeded.py runs the deck at
+* 50 and 5 mV, each from an operating point that Newton finds from node sets (pass
+* 1, a transient operating point, gives them; its doc says why). I_LOAD holds
+* mv / 10 A across the 10 mOhm shunt; the rail source is vcm + the shunt's drop, so
+* the shunt's supply side sits at the rail {vcm}. I_LOAD is also the AC input: its
+* ac 1 drives the shunt, so an .ac gives OUT's closed-loop response to the sense
+* voltage, H(f) = v(out) / vsense, which holds the 25 V/V, the loop's response and
+* OUT's pole (ROUT with the 2 pF).
+* At the point: the operating point (its figures echoed), .noise at OUT from 10 Hz
+* to 100 MHz (20 points a decade) with every device's contribution, and an .ac over
+* the same points. ngspice's KLU refuses .noise (option sparse here).
 * Writes noise_<mv>mv.raw (the noise1 plot: onoise_spectrum, inoise_spectrum and
 * each device's contribution at OUT, in V/rtHz; binary rawfile), ac_<mv>mv.dat
 * (frequency, v(out), vsense, complex) and mnsw_copy.dat (below); echoes
@@ -25,16 +24,18 @@ noise: OUT's noise and its input-referred density at 50 and 5 mV sense, through 
 * it checks that all contributions add up to OUT's density.
 * MNSW (ip/agrix_fb.spice) is a fully-on sg13_hv_nmos with no DC current. Its
 * copy here, alone and of its size, has its gate at VCC and its source held at
-* MP0's gate voltage of the 50 mV operating point; Itst drives its drain, so
-* .noise at the drain gives the channel's noise against its own impedance Z:
+* MP0's gate voltage of the 50 mV operating point (run at that point only); Itst
+* drives its drain, so .noise at the drain gives the channel's noise against its
+* own impedance Z:
 * a channel at rest must show 4kT Re(Z) (mnsw_copy.dat: frequency,
 * onoise_spectrum, inoise_spectrum from 100 Hz to 100 kHz).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .option sparse
-.param iload=5
-Vrail RAIL 0 {vcm+0.01*iload}
-Iload LOAD 0 {iload} ac 1
+.param mv=50
+.csparam mv={mv}
+Vrail RAIL 0 {vcm+0.001*mv}
+Iload LOAD 0 {mv/10} ac 1
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
@@ -47,46 +48,30 @@ Itst 0 SWD dc 0 ac 1
 set filetype=binary
 set wr_singlescale
 set wr_vecnames
-* 50 mV: the plots op1, noise1 (spectra), noise2 (totals), ac1
+set lab = $&mv
+* the plots op1, noise1 (spectra), noise2 (totals), ac1
 op
 let vo = v(out)
 let vs = v(xfix.rtop) - v(load)
 let r1 = (v(rsp) - v(xdut.xtop.a)) / i(l.xfix.ltp)
 let vgm = v(xdut.xtop.xfb.gm)
-echo "op_vout_50mv_v = $&vo"
-echo "op_vsense_50mv_v = $&vs"
-echo "op_r1_50mv_ohm = $&r1"
+echo "op_vout_{$lab}mv_v = $&vo"
+echo "op_vsense_{$lab}mv_v = $&vs"
+echo "op_r1_{$lab}mv_ohm = $&r1"
 alter vsws dc = $&vgm
 noise v(out) iload dec 20 10 100meg 1
 setplot noise1
-write noise_50mv.raw
+write noise_{$lab}mv.raw
 setplot noise2
-echo "onoise_total_50mv_v = $&onoise_total"
+echo "onoise_total_{$lab}mv_v = $&onoise_total"
 ac dec 20 10 100meg
 let vsense = v(xfix.rtop) - v(load)
-wrdata ac_50mv.dat v(out) vsense
-* MNSW's copy (its source set to MP0's gate voltage above): noise3, noise4
-noise v(swd) itst dec 10 100 100k
-setplot noise3
-wrdata mnsw_copy.dat onoise_spectrum inoise_spectrum
-* 5 mV: op2, noise5, noise6, ac2
-alter iload dc = 0.5
-let vr = @vrail[dc] - 0.01*4.5
-alter vrail dc = $&vr
-op
-let vo = v(out)
-let vs = v(xfix.rtop) - v(load)
-let r1 = (v(rsp) - v(xdut.xtop.a)) / i(l.xfix.ltp)
-echo "op_vout_5mv_v = $&vo"
-echo "op_vsense_5mv_v = $&vs"
-echo "op_r1_5mv_ohm = $&r1"
-noise v(out) iload dec 20 10 100meg 1
-setplot noise5
-write noise_5mv.raw
-setplot noise6
-echo "onoise_total_5mv_v = $&onoise_total"
-ac dec 20 10 100meg
-let vsense = v(xfix.rtop) - v(load)
-wrdata ac_5mv.dat v(out) vsense
+wrdata ac_{$lab}mv.dat v(out) vsense
+* MNSW's copy at 50 mV (its source set to MP0's gate voltage above): noise3, noise4
+if mv = 50
+  noise v(swd) itst dec 10 100 100k
+  setplot noise3
+  wrdata mnsw_copy.dat onoise_spectrum inoise_spectrum
+end
 .endc
 .end

@@ -4,8 +4,10 @@ railac: rail source to OUT, small signal, 10 kHz to 10 MHz at 50 mV sense, throu
 * the rail {vcm}. Vrail alone carries the AC source (1 V): the shunt, the Kelvin
 * traces, RSP and RSN ride on it; VCC, I_LOAD and IBIAS carry none. OUT is read
 * against ground (node 0, where the ADC's 2 pF returns and the DUT's GND sits).
-* The operating point is solved twice (doc/failures.md F8) and .ac starts from it;
-* OUT's DC value and the shunt's voltage there are written beside the transfer.
+* bench/seeded.py runs the deck from an operating point that Newton finds from node
+* sets (pass 1, a transient operating point, gives them; its doc says why); .ac
+* starts from it, and OUT's DC value and the shunt's voltage there are written
+* beside the transfer.
 * .ac: 10 points a decade, 10 kHz to 10 MHz.
 * Writes railac.dat: frequency, v(out) and v(rail) (complex: real, imaginary),
 * out_dc and vsense_dc (the operating point, repeated on every row);
@@ -23,7 +25,6 @@ xdut VCC 0 RSP RSN OUT IBIAS agrix
 .control
 set wr_singlescale
 set wr_vecnames
-op
 op
 let vs = v(xfix.rtop) - v(load)
 set outdc = "$&v(out)"

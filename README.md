@@ -152,8 +152,10 @@ on signoff/pending, as it is now.
   rail_ripple_100k, rail_ripple_1m, rail_ripple_10m, ground_bounce_1m,
   ground_bounce_10m), their shared
   fixture (bench/fixture.spice), the Python measurements of the post scripts
-  (bench/meas/), the model's command bench (bench/model.py) and the ripple sweep's
-  driver (bench/ripple_sweep.py).
+  (bench/meas/), the model's command bench (bench/model.py), the ripple sweep's
+  driver (bench/ripple_sweep.py) and bench/seeded.py, which runs the small-signal
+  benches (loop, railac, noise, cmrr) from Newton's operating point, seeded by a
+  transient one (doc/failures.md F15).
 - model/: agrix.va, the Verilog-A model; budget.py, the error budget from it.
 - signoff/: agrix.toml (kind models), the locked agrix.limits.toml, core.toml (kind
   analog: the drawn agrix_core's DRC, LVS, extraction and its ROUT/R1 row), pending.

@@ -339,3 +339,31 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
      fault (tt) ngspice stopped on 'timestep too small' as PGOOD fell at rail 2.5 V, so
      the bench printed nothing and the fault was caught only by a missing figure. At
      0.1 us the run goes through and model_gain reads 24.0 V/V.
+
+## F15. Small-signal benches on a transient operating point
+
+- Seen: Newton from zero (gmin and source stepping) failed at some corners, rails and
+  sense points, and a small change of the circuit or of a sense point moved the
+  failure elsewhere; ngspice's transient fallback after a failed Newton stopped on
+  'timestep too small'. A fresh transient operating point (optran 0 0 0 500n 200u 0,
+  the [spice] init) reaches the working state, but an .ac on it read wrong: railac at
+  tt, rail 1.6 V gave -33.8 / -34.9 / -22.8 dB at 100 kHz / 1 MHz / 10 MHz against
+  Newton's -43.3 / -36.4 / -22.6 dB (signoff sim railac, 2026-12-23, commit 0358286).
+- Cause: not traced inside ngspice: the node voltages agree with Newton's where both
+  converge, the small-signal results do not. Newton started from node sets at those
+  voltages converges at once.
+- Fix: bench/seeded.py runs loop, railac, noise and cmrr as command benches, two
+  passes a point: a transient operating point from zero and its node voltages
+  ('print all'), then the deck with a .nodeset on every node of the deck and of the
+  project's subcircuits and Newton first (optran 1 1 1); a run that still falls back
+  on a transient operating point fails. Each deck holds one operating point (.param),
+  the runner lists the points; cmrr's span over the rails is bench/meas/cmrr.py's.
+  bench/model.py's .ac (OUT's admittance) takes the same two passes.
+- After (signoff sim loop railac noise cmrr, tt, slow_cold and fast_hot, rails 1.6 and
+  2.5 V, 2026-12-23, commit 0358286, agrix_core extracted, the other blocks'
+  schematics): Newton converged from the node sets in all 72 runs, without gmin
+  stepping. At tt, rail 1.6 V: railac -43.29 / -36.39 / -22.60 dB; phase margin
+  88.24 deg and gain margin 15.07 dB, and the noise figures, equal to the printed
+  digits to the old loop and noise decks run with Newton (which converged there with
+  gmin stepping); cmrr 104.97 dB as the old deck's; OUT's impedance at 1 MHz (bench model) 6820.9 - j 28515.7 Ohm as Newton's
+  (6815.0 - j 28510.5 Ohm on the transient operating point).
