@@ -367,3 +367,23 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   digits to the old loop and noise decks run with Newton (which converged there with
   gmin stepping); cmrr 104.97 dB as the old deck's; OUT's impedance at 1 MHz (bench model) 6820.9 - j 28515.7 Ohm as Newton's
   (6815.0 - j 28510.5 Ohm on the transient operating point).
+
+## F14. A rippling rail reached OUT; the repair's first forms
+
+- Seen: a 1 MHz ripple on the rail reached OUT 4 dB below it (tt, 50 mV; R21): Cc
+  returned to X2, which follows the rail at about 0.83 (the pair's body effect), and
+  the second stage held G to X2, so MP0's VSG moved with the rail.
+- Tried (schematic, extracted core, tt, small signal): Cc + Rz from G to A: the EA
+  lost its compensation (phase margin 6 deg). The pair and then the cascodes with
+  their bodies on their sources: -6.7 and -8.3 dB at 1 MHz. A common-gate buffer
+  with its body on the substrate: -13.5 dB at 1 MHz, -19.9 dB at 100 kHz.
+- Fix: Cc into a common-gate buffer in an isolated p-well (gate B, body on its
+  source), with a twin into D1; Rz 1 kOhm; Cr/Rr removed; Cout 3 pF; MNSW W/L 10.
+  tt: rail 100 kHz / 1 MHz / 10 MHz 43 / 36 / 22.6 dB, ground 32 / 22.5 dB.
+- Met on the way: the buffers' 4/16 sinks carried about 1 % more than MN4's units
+  (systematic offset -0.30 mV at fast_hot): sinks of the unit's geometry, -0.10 mV.
+  At W/L 20 the buffers left saturation in a VCC dip at rail 2.5 V before the
+  headroom lockout and OUT overshot 162 mV (tt): W/L 2, 43 mV. The isolbox used as
+  a stand-in for plain n-well junctions stalled transients (timestep too small): a
+  junction diode with the kit's ddnwpsub figures instead. Operating points that
+  Newton did not find: optran (200 us) for transients, F15 for small signal.
