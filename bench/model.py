@@ -469,8 +469,8 @@ def step_control(prefix, first=()):
 def power_control(prefix, first=()):
     """The lockout runs of POWER_RUNS, each written to PREFIX + its table's name."""
     lines = [
-        "* A time step of 0.1 us at most: 1 mV of VCC on its 10 mV/us ramp; longer steps",
-        "* lost the run as PGOOD fell (doc/failures.md F13).",
+        "* A time step of 20 ns at most: PGOOD's fall takes OUT to 0 V in about 0.1 us;",
+        "* steps of 0.1 us lost the run there (doc/failures.md F13, F16).",
         ".control",
         *first,
         "set wr_singlescale",
@@ -487,7 +487,7 @@ def power_control(prefix, first=()):
             # a run without the bias ramp starts it after its end
             f"alterparam tb = {t['bias'] if run[5] else 1.0:g}",
             "reset",
-            f"tran 0.1u {t['stop']:g}",
+            f"tran 20n {t['stop']:g}",
             f"wrdata {prefix}{run[0]}.dat v(out) v(vcc) v(rsp) i(vpin)"]
     return lines + [".endc"]
 

@@ -9,9 +9,6 @@
 * NBC: cascode bias of MN4c.
 * Ports: VCC VSS IBIAS TAIL NBC VCAS VCP
 .subckt agrix_bias VCC VSS IBIAS TAIL NBC VCAS VCP
-* dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
-* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md); local to this block.
-.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
 
 * IBIAS diode: the unit for every NMOS mirror (W/L 2/8, about 0.9 V VGS at 1 uA).
 XMNB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -55,11 +52,9 @@ XMPNC NBC PB VCC VCC sg13_hv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u 
 XMNC0 NBC NBC VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VCP: a load replica at a third of its W/L (1 uA, the loads' current density at
-* their 3 uA) and an MP3c replica at a sixth (1 uA against 6 uA), well on its
-* source like MP3c.
+* their 3 uA) and an MP3c replica at a sixth (1 uA against 6 uA), well on VCC
+* like MP3c's, so both see the same body effect (a load's VSG).
 XMPC1 N1 N1 VCC VCC sg13_hv_pmos w=8u l=6u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPC2 VCP VCP N1 N1 sg13_hv_pmos w=1u l=1.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* MPC2's well on N1: 5.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
-DWN1 VSS N1 dnwell area=21.42 pj=18.6
+XMPC2 VCP VCP N1 VCC sg13_hv_pmos w=1u l=1.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNVP VCP IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends agrix_bias

@@ -18,8 +18,10 @@
 *   PGOOD  power good, VCC or 0;  PG2  the soft start's ramp, VCC in operation
 .subckt agrix_fb VSS A G OUT LS PGOOD PG2
 * dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
-* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md); local to this block.
-.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
+* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md), less its recombination
+* term (isr, nr), on which ngspice's transient operating point stalled (doc/failures.md
+* F16): reverse leakage reads low, the capacitance is the kit's. Local to this block.
+.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
 
 * Output switch: no DC current, so no drop; gate on a filtered PGOOD. W/L 10: about
 * 4 kOhm at slow_cold (G 1.7 V, gate 3.0 V), with GM's 0.3 pF a pole above 100 MHz;

@@ -14,8 +14,10 @@
 *   NBL  the bias unit's gate (IBIAS);  PGOOD, PG2  to agrix_fb's switches
 .subckt agrix_pgood VCC VSS A OUT NBL MID PGOOD PG2
 * dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
-* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md); local to this block.
-.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
+* figures of the kit's ddnwpsub (diodes.lib; doc/wells.md), less its recombination
+* term (isr, nr), on which ngspice's transient operating point stalled (doc/failures.md
+* F16): reverse leakage reads low, the capacitance is the kit's. Local to this block.
+.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
 
 * PGOOD: high only with the bias present, VCC above about 2.5 V (tt) and the
 * headroom lockout's HH high. PGN is pulled up by a long PMOS (0.45 uA) and down
