@@ -9,7 +9,7 @@ folder, where every deck, table and log goes).
 
 Why: Newton from zero (with gmin and source stepping) fails now and then on Agrix,
 and a failed attempt leaves ngspice's transient fallback stuck too; a fresh transient
-operating point (optran 0 0 0 500n 200u 20u, the [spice] init of signoff/agrix.toml)
+operating point (optran 0 0 0 500n 200u 0, the [spice] init of signoff/agrix.toml)
 reaches the working state, but an .ac or .noise on it reads wrong (doc/failures.md
 F15). Newton started from node sets at that state converges at once.
 
@@ -17,9 +17,8 @@ Each bench's deck (bench/BENCH.sp) is a plain deck of one operating point, chose
 its .param lines; POINTS below lists the points that the bench runs. At each point:
 
   pass 1  BENCH_<point>_seed.sp: the deck's circuit with the control block
-          optran 0 0 0 500n 200u 20u / op / print all > BENCH_<point>_seed.txt
-          (no Newton: a 200 us transient from zero, the sources ramped up over
-          the first 20 us).
+          optran 0 0 0 500n 200u 0 / op / print all > BENCH_<point>_seed.txt
+          (no Newton: a 200 us transient from zero with the sources held).
   pass 2  BENCH_<point>.sp: the deck itself, with a .nodeset at pass 1's value on
           every node of the deck and of the project's subcircuits (not on the
           kit's devices' inner nodes, nor on the extracted core's own nets net_*),
@@ -66,7 +65,7 @@ POSTS = {
     "cmrr": "python3 bench/meas/cmrr.py",
 }
 
-SEED_OPTRAN = "optran 0 0 0 500n 200u 20u"   # pass 1: no Newton, a 200 us transient from zero
+SEED_OPTRAN = "optran 0 0 0 500n 200u 0"     # pass 1: no Newton, a 200 us transient from zero
 NEWTON_OPTRAN = "optran 1 1 1 100n 200u 0"   # pass 2: Newton, gmin and source stepping
 FALLBACK = re.compile(r"transient op started", re.I)
 NGSPICE_ERROR = re.compile(

@@ -387,3 +387,46 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   a stand-in for plain n-well junctions stalled transients (timestep too small): a
   junction diode with the kit's ddnwpsub figures instead. Operating points that
   Newton did not find: optran (200 us) for transients, F15 for small signal.
+
+## F16. The compensation's inner loop rang; well diodes stalled ngspice
+
+- Seen (signoff sim cmstep, extracted core, commit a9c8c7c): after the 0.9 V rail
+  step, D2 rang at 59 to 64 % over the corners (limit 25 %), G and OUT with it, at
+  about 7 MHz. In the same run of the whole sign-off, 3 of 30 mismatch samples of dc,
+  loop at tt rail 1.6 V and the model bench's lockout runs stopped on 'timestep too
+  small', each naming a well diode: MP3c's n-well on S3 (the kit's ddnwpsub figures),
+  then the isolated p-wells' inner junction (the kit's isolbox and, after it, plain
+  diodes).
+- Cause, ringing: the indirect compensation's own loop, G - Cc - XC - MNCB - D2 -
+  MP3 - G. MNCB at 1 uA and W/L 2 (about 15 uS) puts the pole at XC near Cc's, and
+  D2 is a bare capacitance there: two integrators and a pole, lightly damped. Cc's
+  return to X2 before the repair went through MN2c (about 60 uS).
+- Tried (cmstep deck at slow_cold, D2's overshoot): MNCB W/L 6 / 20: 48 / 42 %;
+  Rz 10 / 30 kOhm: 66 / 81 %; 1 pF from D2 to VCC: 46 %; the buffers at 2 uA (MN4 8
+  units): 30 %; 20 kOhm + 1 pF from D2 to VCC: 26 %; 20 kOhm + 2 pF: 0.3 %; the same
+  on D1 too: 2.8 %, but VCC's 1 MHz ripple reached OUT at 19.3 dB (fast_hot, limit
+  20 dB) against 33.6 dB without it; 20 kOhm + 2 pF from D2 to D1: 13 dB; to MID:
+  24 dB and 12 % ringing.
+- Fix: 20 kOhm (rppd) + 2 pF (cap_cmim) from D2 to VCC, none on D1. cmstep's D2
+  overshoot 3.0 / 3.1 / 2.6 % at fast_hot / tt / slow_cold, VCC ripple 33.6 dB at
+  fast_hot; phase margin 85 to 87 deg and gain margin 17.8 to 21.8 dB (signoff sim
+  cmstep, ripple, loop, 2026-12-23, extracted core, the other blocks' schematics).
+- Cause, stalls: a well diode holds the largest part of its node's capacitance
+  (S3: about 14 fF on a node of a few fF), and the kit's recombination term (isr,
+  nr = 2) on S3, the isolbox's knee (ik 0.1 uA, rs 0.5 MOhm) on XC, each stalled the
+  step control. On RSN the isolated p-wells' 0.34 pF rang with the pin's 1 nH at
+  some GHz when the transient operating point switched the sources on at once (loop
+  at fast_hot, rail 2.5 V, 50 mV): without the 1 nH, or with linear capacitors in the
+  diodes' place, it converged.
+- Fix: MP3c's well on VCC with its replica MPC2's (the same body effect in both,
+  so VCP still holds S3 at a load's VSG: the dc deck's offset at tt, mismatch
+  sample 3, moved by 0.05 uV),
+  which leaves S3 and N1 with no well; the diodes without isr, nr, ik and rs (their
+  reverse leakage reads low in the circuit, bench/wells.sp prints the kit's); the
+  isolated p-wells' n-well tied to RSN through 1 kOhm (RNW), which damps the pin's
+  1 nH. The model bench's lockout runs at 20 ns steps: PGOOD's fall at rail 2.5 V
+  takes OUT to 0 V in 0.1 us, and steps of 0.1 us stalled there.
+- Tried on the way: the transient operating point with its sources ramped over 20 us
+  (optran's last figure). The operating point converged, but the sources stayed at
+  zero through the transient that followed it (the dc deck read OUT 0 V, a gain
+  error of 96 %), and the ramped operating point itself had I_LOAD at zero.
