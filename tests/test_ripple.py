@@ -152,6 +152,25 @@ def test_missing_file_fails(tmp_path):
         ripple.measure(str(tmp_path / "ripple.dat"))
 
 
+@pytest.mark.parametrize("level", [0.0, 1.36, 1.14])
+def test_out_away_from_its_working_point_fails(tmp_path, level):
+    # a dead amplifier (OUT still at 0 V, which would read as a perfect rejection)
+    # and OUT 110 mV above or below 25 x 50 mV: each fails, however small its ripple
+    cols = bench_like(time_grid(), a_out=1e-6)
+    cols["v(out)"] = cols["v(out)"] - 1.25 + level
+    path = write_table(tmp_path / "ripple.dat", cols)
+    with pytest.raises(MeasureError, match="working point"):
+        ripple.measure(path)
+
+
+def test_out_within_its_working_point_passes(tmp_path):
+    # 90 mV off 1.25 V (within 0.1 V) is still read
+    cols = bench_like(time_grid())
+    cols["v(out)"] = cols["v(out)"] + 0.09
+    figs = ripple.measure(write_table(tmp_path / "ripple.dat", cols))
+    assert figs["rejection_fund_db"] == pytest.approx(20 * np.log10(0.05 / 0.002), abs=0.02)
+
+
 def test_missing_column_fails(tmp_path):
     cols = bench_like(time_grid())
     del cols["v(xdut.xtop.a)"]
@@ -234,6 +253,17 @@ def test_sense_out_larger_than_the_tone_reads_negative(tmp_path):
     assert figs["rejection_50mv_db"] == pytest.approx(-6.021, abs=0.01)
     assert figs["rejection_5mv_db"] == pytest.approx(7.959, abs=0.01)
     assert figs["rejection_db"] == pytest.approx(-6.021, abs=0.01)
+
+
+def test_sense_tables_swapped_fail(tmp_path):
+    # the 50 mV table holding the 5 mV point's OUT (0.125 V) and the reverse
+    sense_tables(tmp_path, "rail")
+    a, b = tmp_path / "rail_50mv.dat", tmp_path / "rail_5mv.dat"
+    a.rename(tmp_path / "x.dat")
+    b.rename(a)
+    (tmp_path / "x.dat").rename(b)
+    with pytest.raises(MeasureError, match="working point"):
+        ripple.measure_sense(str(tmp_path), "rail", 1e6, 5, 10)
 
 
 def test_sense_tone_read_from_its_own_column(tmp_path):

@@ -37,6 +37,11 @@ leaves of the tone's column must be small (MAX_TONE_RESIDUAL of the tone's rms),
 or the frequency is not the deck's and the measurement fails; a tone below
 MIN_TONE_V is no test.
 
+OUT must sit at its working point, its mean over the stretch within OUT_TOL_V of
+GAIN x the sense (50 mV for VCC; each table's own for the rail and the ground), or
+the measurement fails: a dead or clipped amplifier holds OUT still and would read
+as a perfect rejection.
+
 The disturbance at OUT: everything at OUT over the stretch that is not its
 mean, the tone, every harmonic, a drift and any other content alike, as the
 amplitude of the sine of the same power: sqrt(2) x rms(OUT - mean(OUT)). A run
@@ -72,6 +77,9 @@ POINTS_PER_PERIOD = 200
 MIN_TONE_V = 1e-3         # a tone below this is no test
 MAX_TONE_RESIDUAL = 0.05  # the tone's column less its fitted tone, rms, against the tone's rms
 FIT_HARMONICS = 5         # the fit's harmonics, so that they do not lean on the fundamental
+GAIN = 25.0
+VCC_SENSE_MV = 50         # the VCC ripple benches' sense point
+OUT_TOL_V = 0.1           # OUT's mean against GAIN x sense: twice the transfer error's 51.25 mV
 
 # --source: the tables of a bench that runs 50 and 5 mV sense, and its tone's column
 SENSE_MV = (50, 5)
@@ -122,11 +130,23 @@ def disturbance(t, y, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD, points
     return float(np.sqrt(2.0 * np.mean((yg - yg.mean()) ** 2)))
 
 
-def rejection(d, tone, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD):
+def working_point(t, out, sense_mv, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD):
+    """Fails unless OUT's mean over the stretch is within OUT_TOL_V of GAIN x sense_mv."""
+    _, yg = resample(t, out, freq, first, last)
+    want = GAIN * sense_mv * 1e-3
+    if abs(yg.mean() - want) > OUT_TOL_V:
+        raise MeasureError(
+            f"ripple: OUT sits at {yg.mean():.4g} V, not near {want:.4g} V ({GAIN:g} x {sense_mv:g} mV): "
+            "the amplifier is not at its working point")
+
+
+def rejection(d, tone, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD, sense_mv=VCC_SENSE_MV):
     """(rejection_db, rejection_fund_db, the tone's amplitude) of a table read into d:
-    the tone fitted on column tone, against all that moves at v(out)."""
+    the tone fitted on column tone, against all that moves at v(out), which must sit
+    at GAIN x sense_mv."""
     t = d["time"]
     span = (freq, first, last)
+    working_point(t, d["v(out)"], sense_mv, *span)
     a_tone, r_tone = fit(t, d[tone], *span)
     if a_tone < MIN_TONE_V:
         raise MeasureError(f"ripple: {tone}'s ripple at {freq:.4g} Hz is {a_tone:.3g} V, no test")
@@ -164,7 +184,7 @@ def measure_sense(folder, source, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PE
     for mv in SENSE_MV:
         path = os.path.join(folder, SOURCES[source]["tables"].format(mv=mv))
         d = read_table(path, ["time", tone, "v(out)"], min_rows=10)
-        each[mv] = rejection(d, tone, freq, first, last)[:2]
+        each[mv] = rejection(d, tone, freq, first, last, sense_mv=mv)[:2]
     figs = {"rejection_db": min(rej for rej, _ in each.values())}
     for mv in SENSE_MV:
         figs[f"rejection_{mv}mv_db"] = each[mv][0]

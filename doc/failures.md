@@ -426,6 +426,12 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   isolated p-wells' n-well tied to RSN through 1 kOhm (RNW), which damps the pin's
   1 nH. The model bench's lockout runs at 20 ns steps: PGOOD's fall at rail 2.5 V
   takes OUT to 0 V in 0.1 us, and steps of 0.1 us stalled there.
+- Then (signoff run, 21e396a): overdrive at fast_hot, VCC 3.0 V, rail 2.5 V stalled
+  on XC 1.1 us into the recovery. G rises 1.5 V from 0 V there and Cc lifts XC 0.28 V
+  over its n-well; at 105 C that is beyond fc x vj of the p-well junction, where
+  ngspice's capacitance law turns linear. Without the p-well diodes it ran through;
+  fc 0.9 stalled on D2; fc 0.3 runs (current_limit_hot_low_supply 19.1 uA, recovery
+  5.55 us). dpwell takes fc = 0.3.
 - Tried on the way: the transient operating point with its sources ramped over 20 us
   (optran's last figure). The operating point converged, but the sources stayed at
   zero through the transient that followed it (the dc deck read OUT 0 V, a gain
