@@ -22,12 +22,14 @@
 * F16): reverse leakage reads low, the capacitance is the kit's. Local to this block.
 .model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
 * dpwell: an isolated p-well's junction to its n-well, per um2 and um of edge, with
-* the figures of the kit's dpwdnw (its capacitance and forward law; its reverse-
-* leakage fits, knee and series resistance left out, as for dnwell). fc = 0.3: its
+* the figures of the kit's dpwdnw (its capacitance, forward law and series
+* resistance, 0.5 MOhm um2, 4.2 kOhm here; its reverse-leakage fits and knee left
+* out). Without rs, 2 of 30 mismatch samples' operating points stalled on XC (F16),
+* which the reverse-biased junction alone ties to nothing at t = 0. fc = 0.3: its
 * capacitance is taken linear from 0.3 x vj forward; at the default 0.5, ngspice's
 * steps stalled as Cc lifted XC 0.28 V over its n-well in an overdrive's recovery
 * (fast_hot, VCC 3.0 V, rail 2.5 V; doc/failures.md F16).
-.model dpwell d (level=1 fc=0.3 is=1.5e-19 jsw=1.113e-19 n=1.02 cj=9.672e-16 mj=0.3436 vj=0.7312 cjsw=4.36e-16 mjsw=0.3234 php=0.7036 xti=1.9 tnom=27)
+.model dpwell d (level=1 fc=0.3 rs=5e5 is=1.5e-19 jsw=1.113e-19 n=1.02 cj=9.672e-16 mj=0.3436 vj=0.7312 cjsw=4.36e-16 mjsw=0.3234 php=0.7036 xti=1.9 tnom=27)
 
 * Pair cascodes: weak inversion at 2 uA (W/L 20) for a small VGS; VCAS sets the
 * pair's VDS at about 0.25 V.

@@ -254,30 +254,29 @@ out of RSP (at most 5e-12 A), MP0's gate at most 72 mV above its source, OUT at 
 OUT is the top of ROUT. The amplifier drives I_S = Vsense / R1 into ROUT through
 MP0, a current source, so OUT's source impedance is ROUT itself: 125 kOhm (25 units
 of R1's kind; 124.9 kOhm at tt, 136.8 kOhm at slow_cold, 114.2 kOhm at fast_hot, the
-model's rout in the sign-off run). In parallel stand Agrix's own 0.28 to 0.31 pF
-(the model's cout: MP0's drain, ROUT's extracted capacitance, the current limit,
-the wire) and the ADC's 2 pF: 2.29 pF in all at tt, a time constant of 0.29 us (a
-pole at 0.56 MHz). Whatever charge a load takes from OUT comes back only through
-ROUT.
+model's rout). In parallel stand Agrix's own 3.30 pF at tt (the model's cout: Cout's
+3 pF, MP0's drain, ROUT's extracted capacitance, the current limit, the wire; `signoff
+sim ... model --corner tt`, commit 21e396a) and the ADC's 2 pF: 5.30 pF in all, a time
+constant of 0.66 us (a pole at 0.24 MHz). Whatever charge a load takes from OUT comes
+back only through ROUT.
 
 A sampling ADC that empties its capacitor Cs and puts it on OUT for a track time
 t takes charge in two ways:
 
-- Each sample: OUT and Cs first share OUT's charge, both at V x 2.29 / (2.29 + Cs)
-  (30 % low for 1 pF), and then recover together with ROUT x (2.29 pF + Cs): 0.41 us
-  for 1 pF at tt (0.42 us fitted to the bench's waveform), 0.45 us at slow_cold,
-  0.38 us at fast_hot. A 300 ns track leaves the sample about 15 % low at any
-  rate. For 0.1 % the track must last ROUT (2.29 pF + Cs) ln(Cs / (2.29 pF + Cs)
-  / 0.001), 2.4 us at tt and 2.6 us at slow_cold for 1 pF: own runs of the bench's
-  deck with those tracks at 10 kHz read -0.03 % (tt) and -0.06 % (slow_cold), OUT's
-  own transfer error (+0.05 % and +0.03 %) included.
+- Each sample: OUT and Cs first share OUT's charge, both at V x 5.30 / (5.30 + Cs)
+  (16 % low for 1 pF), and then recover together with ROUT x (5.30 pF + Cs): 0.79 us
+  for 1 pF at tt. A 300 ns track leaves the sample about 11 % low at any rate (the
+  bench below: 10.8 to 10.9 % at 10 kHz). For 0.1 % the track must last ROUT (5.30 pF
+  + Cs) ln(Cs / (5.30 pF + Cs) / 0.001), 4.0 us at tt for 1 pF (from the formula; the
+  own runs that confirmed it, 2.4 us at tt and 2.6 us at slow_cold, were of the
+  circuit before Cout, commit 9146498).
 - On average: f x Cs x V, against I_S = V / ROUT. Where OUT cannot recover between
   samples, its level falls by f x Cs x ROUT of itself, so for 0.1 % an ADC may
   draw f x Cs x ROUT below 0.001: 1 pF sampled at 8 kHz at most.
 
 Bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; `signoff sim
 signoff/agrix.toml adc_sample --corner C --samples 0`, runs of 2026-12-23 of commit
-9146498, agrix_core extracted from its layout, the other blocks' schematics): 50 mV
+21e396a, agrix_core extracted from its layout, the other blocks' schematics): 50 mV
 sense, OUT with the fixture's 2 pF, a 1 pF Cs reset to 0 V and put on OUT for
 300 ns by two sg13_hv_nmos switches whose gates swing 0 to VCC with 3 ns edges;
 what Cs holds at the end of the 300 ns against 25 x Vsense, the worst of the last
@@ -286,23 +285,24 @@ before that sample:
 
 | corner (rail) | 1 MHz: Cs holds | worst at sample | OUT before it | 10 kHz: Cs holds | worst at sample | OUT before it |
 |---|---|---|---|---|---|---|
-| tt (1.8 V) | -15.06 % | 16 | -1.25 % | -14.61 % | 3 | +0.05 % |
-| slow_cold (2.5 V) | -16.26 % | 14 | -1.68 % | -15.66 % | 2 | +0.03 % |
-| fast_hot (1.6 V) | -13.77 % | 16 | -0.98 % | -13.37 % | 3 | +0.09 % |
+| tt (1.8 V) | -13.58 % | 13 | -4.81 % | -10.88 % | 2 | -0.08 % |
+| slow_cold (2.5 V) | -14.41 % | 19 | -5.82 % | -10.91 % | 2 | -0.04 % |
+| fast_hot (1.6 V) | -12.91 % | 11 | -4.05 % | -10.83 % | 4 | -0.24 % |
 
 The judged samples agree within 0.05 % of each other (the bench's measurement fails
-otherwise). At 10 kHz OUT has recovered fully before each sample; the 300 ns track
-alone costs the 15 %. At 1 MHz OUT has not quite recovered (-1.0 to -1.7 %) and the
-sample reads 0.4 to 0.6 % lower still.
+otherwise). At 10 kHz OUT has recovered before each sample; the 300 ns track alone
+costs the 11 %. At 1 MHz OUT has not recovered (-4.1 to -5.8 %): Cout holds more
+charge against each sample, but takes longer to refill, so the sample reads 12.9 to
+14.4 % low (15.1 to 16.3 % before Cout).
 
 What to do:
 
-- A track time of 2.6 us or more for 1 pF (above), with OUT left to recover
-  between samples (ROUT x 2.29 pF is 0.29 us; the own runs sampled at 10 kHz): Cs
-  then holds OUT within 0.1 %.
+- A track time of 4.4 us or more for 1 pF (the formula above at slow_cold's ROUT),
+  with OUT left to recover between samples: Cs then holds OUT within 0.1 %.
 - A hold capacitor Chold on OUT: each sample takes Cs / (Chold + Cs) of it, and the
   mean draw f x Cs x ROUT stays; OUT's bandwidth falls to 1 / (2 pi ROUT Chold).
-  Own runs of the bench's deck, 300 ns track, after OUT's level has settled: 1 nF
+  Own runs of the bench's deck on the circuit before Cout (commit 9146498; Cout's
+  3 pF is small beside these), 300 ns track, after OUT's level has settled: 1 nF
   at 8 kHz reads -0.11 % (tt) and -0.14 % (slow_cold), the two terms adding; 2 nF
   at 4 kHz reads -0.03 % and -0.06 % (OUT's own error included), with OUT's
   bandwidth at 0.64 kHz.
@@ -312,30 +312,37 @@ What to do:
 ## Noise
 
 Bench noise (bench/noise.sp, bench/meas/noise.py; `signoff sim signoff/agrix.toml
-noise --corner C --samples 0`, runs of 2026-12-23 of commit 9146498, agrix_core
-extracted from its layout, the other blocks' schematics): .noise at OUT from 10 Hz
+noise --corner C --samples 0`, runs of 2026-12-23 of commit 21e396a, agrix_core
+extracted from its layout, the other blocks' schematics; the circuit's later change,
+the p-well junction's fc, acts only in forward bias and leaves the operating point
+and small signal alone): .noise at OUT from 10 Hz
 to 100 MHz with every device's own noise (the MOS models' thermal and 1/f noise,
 the poly resistors' thermal and 1/f noise), at 50 and 5 mV sense, each corner at
 its own rail. Input-referred means OUT's density divided by the gain, here the
 whole closed-loop response |H(f)| = |Vout / Vsense| from an .ac of the same
 operating point: 25 V/V at low frequency, times the loop's response and OUT's pole
-(|H| at 100 kHz: 24.6 V/V at 50 mV and 24.0 V/V at 5 mV, tt). OUT's rms is its
+(|H| at 100 kHz: 23.0 V/V at 50 mV and 22.3 V/V at 5 mV, tt). OUT's rms is its
 density integrated from 10 Hz to 10 MHz (and, for comparison, to 100 MHz).
 
 | corner | sense | 1 kHz (nV/rtHz) | 100 kHz (nV/rtHz) | OUT rms, 10 Hz to 10 MHz | OUT rms, to 100 MHz |
 |---|---|---|---|---|---|
-| tt | 50 mV | 57.3 | 30.5 | 0.633 mV | 0.634 mV |
-| tt | 5 mV | 57.3 | 30.5 | 0.487 mV | 0.487 mV |
-| slow_cold | 50 mV | 55.4 | 28.3 | 0.570 mV | 0.572 mV |
-| slow_cold | 5 mV | 55.4 | 28.3 | 0.453 mV | 0.453 mV |
-| fast_hot | 50 mV | 65.4 | 37.2 | 0.744 mV | 0.745 mV |
-| fast_hot | 5 mV | 65.3 | 37.1 | 0.540 mV | 0.541 mV |
+| tt | 50 mV | 70.2 | 33.1 | 0.493 mV | 0.493 mV |
+| tt | 5 mV | 70.1 | 33.0 | 0.426 mV | 0.426 mV |
+| slow_cold | 50 mV | 67.0 | 30.6 | 0.431 mV | 0.432 mV |
+| slow_cold | 5 mV | 67.0 | 30.5 | 0.384 mV | 0.384 mV |
+| fast_hot | 50 mV | 81.3 | 40.6 | 0.619 mV | 0.619 mV |
+| fast_hot | 5 mV | 81.2 | 40.5 | 0.503 mV | 0.504 mV |
 
 The input-referred density hardly depends on the sense; OUT's rms does, since the
-loop is slower at 5 mV and OUT's noise bandwidth narrower. Who makes it (own
-reading of the tt run's contributions at 50 mV, input-referred): at 100 kHz the
-input pair 22.1 nV/rtHz, the PMOS loads MP1 and MP2 15.7, R1 and R2 9.1 each, R4
-4.9, ROUT 1.8; at 1 kHz the input pair's 1/f noise, 48 nV/rtHz of the 57.3.
+loop is slower at 5 mV and OUT's noise bandwidth narrower. Against the circuit
+before the compensation buffers (commit 9146498: 57.3 and 30.5 nV/rtHz at tt) the
+density rose by about a fifth: the buffers' sinks (one bias unit each) put their
+current noise into D1 and D2 as the pair's tail does, and Cout (3 pF) narrowed OUT's
+bandwidth, which lowered OUT's rms. Who made it in that older circuit (own reading
+of its tt run's contributions at 50 mV, input-referred): at 100 kHz the input pair
+22.1 nV/rtHz, the PMOS loads MP1 and MP2 15.7, R1 and R2 9.1 each, R4 4.9, ROUT 1.8;
+at 1 kHz the input pair's 1/f noise, 48 nV/rtHz of the 57.3; the present circuit's
+contributions were not read one by one.
 
 The poly resistors make their noise: R1's share is read from the same run's
 contributions (its four rppd units, which the extracted core numbers anew, found
@@ -344,9 +351,9 @@ sqrt(4kT R1), with R1 the operating point's (V(RSP) - V(A)) / I_S:
 
 | corner | R1 | sqrt(4kT R1) | R1's share at 100 kHz, 50 / 5 mV | at 1 kHz, 50 / 5 mV |
 |---|---|---|---|---|
-| tt, 27 C | 4997 Ohm | 9.10 nV/rtHz | 9.08 / 9.08 | 9.19 / 9.10 |
-| slow_cold, 0 C | 5471 Ohm | 9.08 nV/rtHz | 9.07 / 9.07 | 9.17 / 9.08 |
-| fast_hot, 105 C | 4569 Ohm | 9.77 nV/rtHz | 9.74 / 9.74 | 9.85 / 9.77 |
+| tt, 27 C | 4997 Ohm | 9.10 nV/rtHz | 9.10 / 9.10 | 9.19 / 9.10 |
+| slow_cold, 0 C | 5471 Ohm | 9.08 nV/rtHz | 9.08 / 9.08 | 9.17 / 9.08 |
+| fast_hot, 105 C | 4569 Ohm | 9.77 nV/rtHz | 9.77 / 9.77 | 9.85 / 9.77 |
 
 At 1 kHz R1 adds its own 1/f noise at 10 uA (50 mV), hardly any at 1 uA.
 
@@ -354,7 +361,7 @@ The power-good switch MNSW (agrix_fb) is a fully-on sg13_hv_nmos with no DC
 current, the kind of device that some kits give negative thermal noise. Here every
 contribution of every device is finite and not negative and they add up to OUT's
 density within 1 % at every frequency (the bench fails otherwise); MNSW's own share
-is 0.03 to 0.2 nV/rtHz at 100 kHz. Its copy alone, gate at VCC and source at MP0's
+is 0.06 to 0.37 nV/rtHz at 100 kHz. Its copy alone, gate at VCC and source at MP0's
 gate voltage, shows 1.009 x 4kT Re(Z) at tt (1.012 at slow_cold, 1.010 at fast_hot;
 Z 117, 499 and 122 Ohm): a channel at rest making its thermal noise.
 
@@ -384,8 +391,8 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
   reaches 90 % in 2.8 to 3.3 us. At zero sense OUT rests at up to about 3 mV at
   fast_hot (MP0's leakage below the idle clamp; own run of the schematic core); the
   function is specified from 5 mV.
-- OUT is a 125 kOhm source: a sampling ADC's 1 pF on OUT for 300 ns holds 13.4 to
-  16.3 % less than 25 x Vsense (bench adc_sample); the ADC needs a track of 2.6 us,
+- OUT is a 125 kOhm source: a sampling ADC's 1 pF on OUT for 300 ns holds 10.8 to
+  14.4 % less than 25 x Vsense (bench adc_sample); the ADC needs a track of 4.4 us,
   a hold capacitor or a buffer (OUT as a source, above).
 - Not characterised: mismatch of the current limit and of the power-order
   thresholds; the blocks other than agrix_core are not drawn.

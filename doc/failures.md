@@ -432,6 +432,16 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   ngspice's capacitance law turns linear. Without the p-well diodes it ran through;
   fc 0.9 stalled on D2; fc 0.3 runs (current_limit_hot_low_supply 19.1 uA, recovery
   5.55 us). dpwell takes fc = 0.3.
+- Then (signoff run, 6e1a2c6): 2 of 30 mismatch samples of dc (14 and 30) stalled at
+  the transient operating point's first step, naming the p-well diode: at t = 0 the
+  reverse-biased junction is XC's only tie besides the buffer and sink, both still
+  off. The kit's series resistance of the junction (rs 0.5 MOhm um2, 4.2 kOhm for
+  the 11.9 x 9.9 um well) lets both samples run, with the same figures to 1 nV of
+  offset; so does 1 GOhm from XC to its well (offset moved 1 uV) or no p-well diode.
+  dpwell keeps rs.
+- And: under the planted loads_on_d1 the ripple row now has no value (OUT not at its
+  working point), which the fault check does not count as a catch; the fault is
+  caught by function_tt.
 - Tried on the way: the transient operating point with its sources ramped over 20 us
   (optran's last figure). The operating point converged, but the sources stayed at
   zero through the transient that followed it (the dc deck read OUT 0 V, a gain

@@ -15,9 +15,11 @@ diode per well, a local `.model` in each block.
   dpwdnw (the inner junction of its isolbox): 0.97 fF/um2 and 0.44 fF/um of edge at
   0 V.
 
-Both leave out the kit's recombination term (isr, nr), its high-injection knee (ik),
-its series resistance (rs) and its reverse-leakage fits: with them ngspice's
-operating point and transients stalled (doc/failures.md F14, F16). The capacitance is
+Both leave out the kit's recombination term (isr, nr), its high-injection knee (ik)
+and its reverse-leakage fits, and dnwell its series resistance too: with them
+ngspice's operating point and transients stalled (doc/failures.md F14, F16). dpwell
+keeps the kit's series resistance (0.5 MOhm um2), without which XC's operating point
+stalled, and takes fc = 0.3 (F16). The capacitance is
 the kit's; the circuit's leakage reads low, so bench/wells.sp prints the leakage with
 the kit's full n-well figures (isr included). The kit's process specification
 (SG13G2 Process Specification, Rev. 1.2, section 2.17, Parasitic Capacitances) lists
