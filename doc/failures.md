@@ -431,14 +431,20 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   over its n-well; at 105 C that is beyond fc x vj of the p-well junction, where
   ngspice's capacitance law turns linear. Without the p-well diodes it ran through;
   fc 0.9 stalled on D2; fc 0.3 runs (current_limit_hot_low_supply 19.1 uA, recovery
-  5.55 us). dpwell takes fc = 0.3.
+  5.55 us). dpwell took fc = 0.3.
 - Then (signoff run, 6e1a2c6): 2 of 30 mismatch samples of dc (14 and 30) stalled at
   the transient operating point's first step, naming the p-well diode: at t = 0 the
   reverse-biased junction is XC's only tie besides the buffer and sink, both still
   off. The kit's series resistance of the junction (rs 0.5 MOhm um2, 4.2 kOhm for
   the 11.9 x 9.9 um well) lets both samples run, with the same figures to 1 nV of
   offset; so does 1 GOhm from XC to its well (offset moved 1 uV) or no p-well diode.
-  dpwell keeps rs.
+  dpwell kept rs; the next whole run stalled in 2 other samples (13 and 24), and
+  with the junction's capacitance as a linear capacitor beside a diode of its forward
+  law, in 1 (14). The p-well's junction sits at MNCB's VGS in every state and never
+  conducts (0.28 V forward at most, in the overdrive's recovery at fast_hot, where the
+  kit's law gives under 1 pA): it is now its capacitance alone, 103 fF at 0.75 V
+  from the kit's dpwdnw law (CPW1, CPW2), and 30 of 30 samples run (offset 1.74 mV
+  worst, sample 11; signoff sim dc --corner tt --samples 30).
 - And: under the planted loads_on_d1 the ripple row now has no value (OUT not at its
   working point), which the fault check does not count as a catch; the fault is
   caught by function_tt.

@@ -5,21 +5,22 @@ supply; where it is on a signal net its junction to the substrate loads that net
 leaks from it. The compensation buffers MNCB and MNCB1 sit in isolated p-wells, whose
 n-well is on RSN. The kit's MOS models hold no well junction, and the kit's Magic
 extraction leaves n-well capacitance out, so the schematics add them: one junction
-diode per well, a local `.model` in each block.
+diode per n-well with a local `.model` in each block, and a capacitor per isolated
+p-well.
 
 - dnwell, an n-well's junction to the p-substrate: the figures of the kit's ddnwpsub
   (libs.tech/ngspice/models/diodes.lib): saturation current 4.05e-18 A/um2 and
   1.73e-17 A/um of edge, capacitance 70 aF/um2 and 0.47 fF/um of edge at 0 V, with
   their voltage and temperature laws.
-- dpwell, an isolated p-well's junction to its n-well: the figures of the kit's
-  dpwdnw (the inner junction of its isolbox): 0.97 fF/um2 and 0.44 fF/um of edge at
-  0 V.
+- an isolated p-well's junction to its n-well: a linear capacitor, 103 fF, the
+  kit's dpwdnw law (the inner junction of its isolbox: 0.97 fF/um2 and 0.44 fF/um of
+  edge at 0 V) at 0.75 V reverse, where MNCB's VGS holds it in every state; it never
+  conducts.
 
-Both leave out the kit's recombination term (isr, nr), its high-injection knee (ik)
-and its reverse-leakage fits, and dnwell its series resistance too: with them
-ngspice's operating point and transients stalled (doc/failures.md F14, F16). dpwell
-keeps the kit's series resistance (0.5 MOhm um2), without which XC's operating point
-stalled, and takes fc = 0.3 (F16). The capacitance is
+dnwell leaves out the kit's recombination term (isr, nr), its high-injection knee
+(ik), its series resistance and its reverse-leakage fits: with them, and with the
+p-well junction as a diode, ngspice's operating point and transients stalled
+(doc/failures.md F14, F16). The capacitance is
 the kit's; the circuit's leakage reads low, so bench/wells.sp prints the leakage with
 the kit's full n-well figures (isr included). The kit's process specification
 (SG13G2 Process Specification, Rev. 1.2, section 2.17, Parasitic Capacitances) lists
@@ -36,7 +37,7 @@ blocks are drawn:
 | T | the limit's pair MPCa, MPCb1 to MPCb4 | 19.2 x 15.2 | agrix_ilim |
 | VD1, HY | MPD2, MPX (the lockouts) | 8.1 x 4.2, 14.1 x 4.2 | agrix_pgood |
 | RSN | the n-wells of MNCB's and MNCB1's isolated p-wells | 14 x 12 each | agrix_ea (DNW1, DNW2) |
-| XC, XC1 | those p-wells (MNCB's, MNCB1's bodies), to the n-well | 11.9 x 9.9 each | agrix_ea (DPW1, DPW2) |
+| XC, XC1 | those p-wells (MNCB's, MNCB1's bodies), to the n-well | 11.9 x 9.9 each | agrix_ea (CPW1, CPW2) |
 
 MP3c (agrix_ea) and its replica MPC2 (agrix_bias) have their wells on VCC.
 
