@@ -109,7 +109,7 @@ ripple-sweep: build
 	$(PYTHON) bench/ripple_sweep.py
 
 # The plan's crossings, outside CI: one `signoff sim` of the benches at each corner of
-# bench/crossings.toml, at most 2 ngspice runs at once; writes doc/crossings.md and
+# bench/crossings.toml, as many ngspice runs at once as nproc gives; writes doc/crossings.md and
 # fails while a row is missed or unread there.
 crossings: build
 	$(PYTHON) bench/crossings.py

@@ -116,8 +116,13 @@ def failed(result):
     return result["status"] != "met" and not (result["status"] == "missed" and result["stretch"])
 
 
+def jobs():
+    """ngspice runs at once: the cores this process may use (nproc), each run one thread."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def command(crossing, at):
-    cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", crossing, "-j", "2",
+    cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", crossing, "-j", str(jobs()),
            "--out", f"{OUT}/{crossing}"]
     return cmd + ["--at", at] * bool(at)
 

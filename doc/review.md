@@ -1,28 +1,31 @@
 # Agrix review table
 
-The design review's findings DR1 to DR10 and the repairs R11 to R20 found in the first
-cut's review, each with the bench or run that shows it in this project, its figure at
+The design review's findings DR1 to DR10 and the repairs R11 to R28 found in the
+reviews, each with the bench or run that shows it in this project, its figure at
 the typical corner and its status. Figures: `signoff sim signoff/agrix.toml BENCH
 --corner C` runs of 2026-12-23 at tt, slow_cold and fast_hot, with agrix_core
 extracted from its drawn layout (capacitance) and the other blocks' transistors
 (schematic, estimated wire loads between blocks); tt at rail 1.6 / 2.5 V unless a cell
 says otherwise. "Own run" marks a direct ngspice run of a bench deck on a copy of the
-circuit. The failures and attempts behind them are in doc/failures.md. Rows DR1 to
-R17 were measured before the headroom lockout (R18) went in; the sign-off run of
-2026-12-23 05:12 UTC (commit 6eb539f), whose table README.md and doc/datasheet.md carry,
-moved, among others, the worst ripple by 0.4 dB (22.6 dB), the least phase margin by
-0.7 deg (68.0 deg) and iq by 1.2 uA (22.4 uA); that table holds every row's figure of
-the run, and DR6 and R18 to R20 here give its figures.
+circuit. The failures and attempts behind them are in doc/failures.md. The rows' cells give
+the figures of the circuit they were measured on: DR1, DR7, R21, R22 and R26 to R28
+those of the sign-off run of 2026-12-23 15:46 UTC (commit dbd60f0, SIGNOFF PASS),
+the other rows those of earlier circuits of the same day (DR6 and R18 to R20 of the
+run of 05:12 UTC, commit 6eb539f; the rest before the headroom lockout). Since then
+the compensation buffer (R21), Cout, the inner loop's damping (DR7) and the well
+junctions (R27) went in: the results table in README.md holds every row's figure in
+the run of dbd60f0 (among others: phase margin 85.2 deg least, VCC ripple 33.4 dB,
+settling 3.76 us and iq 26.6 uA).
 
 | id | finding | shown by | figure at tt | status |
 |---|---|---|---|---|
-| DR1 | Cc to D2 carries VCC ripple into MP0's gate | bench/ripple.sp: rejection_db (the whole disturbance at OUT, harmonics included) at 50 mV, every corner, both rails | 24.0 / 23.6 dB; worst 23.0 dB (fast_hot, 2.5 V) | met (row 20 dB). Cc + Rz go from G to X2. vcc_to_ga_db is now -33 dB: with Rd (R11) G - A no longer maps one to one onto MP0's current, so it is printed but is no proxy for OUT any more |
+| DR1 | Cc to D2 carries VCC ripple into MP0's gate | bench/ripple.sp: rejection_db (the whole disturbance at OUT, harmonics included) at 50 mV, every corner, both rails | 34.9 / 35.7 dB | met (row 20 dB): 33.4 dB worst (fast_hot, 1.6 V), the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0. Cc + Rz now go from G to XC, the source of the common-gate buffer MNCB (R21); vcc_to_ga_db is printed but is no proxy for OUT (with Rd, R11) |
 | DR2 | CMRR is set by the EA's gain | bench/cmrr.sp (cmrr_db), bench/loop.sp (ea_gain_db) | CMRR 112.6 dB | met (row 66 dB: 105.2 dB worst, slow_cold) |
 | DR3 | systematic offset from MP3's VSD | bench/dc.sp without mismatch: offset_systematic (R12); offset row over 30 samples | vos +0.032 / +0.030 mV; worst sample 1.17 mV | met: at most 0.058 mV (fast_hot, 1.6 V) against 0.2 mV, after the tail was matched to MN4 (F9) |
 | DR4 | the second pole from MP3's gate | bench/loop.sp: pm_deg, gm_db, ugf_hz over 5 to 50 mV | phase margin 70.3 / 68.7 deg, gain margin 12.7 / 12.3 dB | met; see R11 |
 | DR5 | the current limit at a low rail, and its bias | bench/overdrive.sp: is_lim_ua with OUT at GND, recover_us on the normal load | 15.8 / 16.2 uA; recovery 3.1 / 3.2 us | met at the three corners (14.1 to 18.8 uA, rows 13 to 20 uA) and at ff, 105 C, VCC 3.0 V, rail 2.5 V (19.1 uA, once 21.3 uA; now the row current_limit_hot_low_supply) |
 | DR6 | nothing held MP0 off without VCC or the bias | bench/powerup.sp: out_max_v, irsp_off_ua, out_over_mv, err_final_mv, five power orders (R18) | OUT 2.4 / 2.9 mV unpowered; RSP 1.8 / 2.3 nA at VCC 0 V; OUT 1.2 / 29.3 mV above 25 x Vsense | met: OUT unpowered at most 3.3 mV (row 0.1 V), overshoot at most 40.6 mV (fast_hot, 2.5 V, VCC dip; row 51.25 mV), after the third attempt of F5 (R18) |
-| DR7 | the MID loop rings | bench/cmstep.sp: overshoot of MID and D2 after a 0.9 V rail step (rail 1.6 V) | MID 9.6 %, D2 15.6 % | met (own rows, 25 %) |
+| DR7 | the MID loop rings | bench/cmstep.sp: overshoot of MID and D2 after a 0.9 V rail step (rail 1.6 V) | MID 0 %, D2 0.9 % | met (own rows, 25 %): D2 3.1 % worst (fast_hot), the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0. With the compensation buffer D2 rang at 59 to 64 % (the inner loop G - Cc - XC - MNCB - D2 - MP3, doc/failures.md F16) until 20 kOhm + 2 pF from D2 to VCC damped it |
 | DR8 | an ideal break at G reads the margin high | bench/loop.sp: Tian's double injection between the EA's output and the feedback block's input, loop whole (agrix_open) | as DR4 | done |
 | DR9 | the corners miss the fastest and slowest loop and the least headroom | doc/crossings.md (`make crossings`, commit 1df2b14): dc, cmrr, loop, settle, ripple, overdrive and powerup at ten crossings, 30 mismatch samples each | phase margin at the fastest loop (ff, 0 C, res/cap bcs) 65.3 deg (row 60 deg) | every row met at every crossing but power_order_overshoot (pending, up to 973 mV) and the stretch offset_3sigma. The crossing ff, 105 C, VCC 3.0 V, rail 2.5 V, once missed (offset -0.46 mV, limit 21.3 uA), is now two rows at fast_hot with vdd 3.0 V |
 | DR10 | stage-1 gain and the pair's headroom | bench/dc.sp and bench/loop.sp at slow_cold; crossings fs, sf | slow_cold: err 0.57 / 0.37 mV, phase margin 71.6 / 70.1 deg; the cascodes keep 0.37 V of VDS and the pair 0.27 V at rail 2.5 V (own operating point) | met at slow_cold; fs and sf in doc/crossings.md |
@@ -36,15 +39,18 @@ the run, and DR6 and R18 to R20 here give its figures.
 | R18 | a slowly rising VCC overshot (the lockout was absolute, the EA needs VCC - A) | bench/powerup.sp case 5: rail first, 10 mV, VCC 0 to vdd in 1 ms, the bias 0.25 to 0.5 ms into it; row power_order_overshoot over all five cases | case 5 before: 420 mV over at rail 2.5 V (tt); all cases after: 1.2 / 29.3 mV | met at the three corners: 40.6 mV worst (fast_hot, 2.5 V, the VCC dip). Third recorded attempt of F5: a headroom lockout from a replica of the pair (PGOOD at VCC - A of about 0.35 V), a soft-start hold while the EA's first stage is dead, a resistor for the absolute lockout's load. Four crossings rerun once (F5): sf, 0 C, VCC 3.0 V still 59.8 mV over (outside CI; the datasheet's known limits) |
 | R19 | the bias tolerance was not stated, and the dc bench lost its operating point at 0.5 and 2 uA | rows function_bias_low and function_bias_high: bench/dc.sp at IBIAS 0.7 and 1.3 uA, every corner and rail; the datasheet states 0.7 to 1.3 uA | 1.02 / 0.95 mV at 0.7 uA, 0.67 / 0.62 mV at 1.3 uA | met: 1.90 mV worst (fast_hot, 0.7 uA, 1.6 V). With the headroom lockout the operating point failed at slow_cold, 2.5 V (err 1125 mV): dc and the model bench now settle each point by a 100 us transient and print nothing unless OUT is still (F5) |
 | R20 | overdrive timed recovery against its own final value, which no row held | overdrive.final_err_mv, \|OUT - 25 x Vsense\| 40 us after the release; row overdrive_final (51.25 mV) | 0.70 / 0.65 mV | met: 1.28 mV worst (fast_hot, 1.6 V) |
-| R21 | the rail itself carries the logic's ripple (the shunt sits in the accelerator's rail), and it reaches OUT | bench/rail_ripple_100k.sp, rail_ripple_1m.sp, rail_ripple_10m.sp: a 25 mV sine on the rail source at 50 and 5 mV sense, rejection_db the worse point (bench/meas/ripple.py --source rail: the whole disturbance at OUT, as for VCC); rows rail_ripple_100k, rail_ripple_1m, rail_ripple_10m (20 dB), every corner, both rails; bench/railac.sp: the rail's small signal to OUT, 10 kHz to 10 MHz (doc/rail_to_out.png) | 100 kHz 23.5 / 25.1 dB, 1 MHz 3.7 / 4.6 dB, 10 MHz 15.1 / 15.5 dB (the 50 mV point the worse); railac at rail 1.8 V: -24.4, -4.0, -15.3 dB | missed at 1 MHz (2.50 dB worst) and 10 MHz (15.01 dB worst), both fast_hot, 1.6 V: pending, the circuit's repair open; 100 kHz met, 20.8 dB worst (fast_hot, 1.6 V). Circuit of commit 2c2bb18 |
-| R22 | the die's ground bounces against the board's, and OUT is read on the die's ground | bench/ground_bounce_1m.sp, ground_bounce_10m.sp: node 0 is the die's ground (the DUT's GND, the ADC's 2 pF), the rail source, I_LOAD and VCC's source sit on the board's ground, a 25 mV sine between the two; OUT against the die's ground, 50 and 5 mV sense (ripple.py --source ground); rows ground_bounce_1m, ground_bounce_10m (20 dB), every corner, both rails | 1 MHz 3.9 / 4.9 dB, 10 MHz 16.8 / 17.3 dB (the 50 mV point the worse) | missed: 2.84 dB and 16.29 dB worst (fast_hot, 1.6 V): pending, the circuit's repair open. Circuit of commit 2c2bb18 |
+| R21 | the rail itself carries the logic's ripple (the shunt sits in the accelerator's rail), and it reaches OUT | bench/rail_ripple_100k.sp, rail_ripple_1m.sp, rail_ripple_10m.sp: a 25 mV sine on the rail source at 50 and 5 mV sense, rejection_db the worse point (bench/meas/ripple.py --source rail: the whole disturbance at OUT, as for VCC, OUT checked at its working point); rows rail_ripple_100k, rail_ripple_1m, rail_ripple_10m (20 dB), every corner, both rails; bench/railac.sp: the rail's small signal to OUT, 10 kHz to 10 MHz (doc/rail_to_out.png) | 100 kHz 42.0 / 46.5 dB, 1 MHz 29.1 / 30.2 dB, 10 MHz 24.1 / 24.4 dB | met: 35.8, 25.5 and 23.7 dB worst (fast_hot, 1.6 V), the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0. Before the repair (commit 2c2bb18): 2.50 dB at 1 MHz, 15.01 dB at 10 MHz. Repair: Cc returns into a common-gate buffer in an isolated p-well that follows the rail (doc/failures.md F14, F16) |
+| R22 | the die's ground bounces against the board's, and OUT is read on the die's ground | bench/ground_bounce_1m.sp, ground_bounce_10m.sp: node 0 is the die's ground (the DUT's GND, the ADC's 2 pF), the rail source, I_LOAD and VCC's source sit on the board's ground, a 25 mV sine between the two; OUT against the die's ground, 50 and 5 mV sense (ripple.py --source ground); rows ground_bounce_1m, ground_bounce_10m (20 dB), every corner, both rails | 1 MHz 29.9 / 32.3 dB, 10 MHz 25.3 / 25.7 dB | met: 26.8 and 24.7 dB worst (fast_hot, 1.6 V), the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0. Before the repair (commit 2c2bb18): 2.84 and 16.29 dB |
 | R23 | OUT is a 125 kOhm source: what a sampling ADC's draw does to it was not stated | bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; no row, the datasheet's): a 1 pF reset to 0 V and put on OUT for 300 ns by two sg13_hv_nmos switches, at 1 MHz and 10 kHz, 50 mV; `signoff sim ... adc_sample --corner C` of 2026-12-23, commit 9146498, extracted core | 1 MHz: -15.06 % (sample 16 of 20); 10 kHz: -14.61 % (sample 3 of 4) | characterised at the three corners: -13.77 to -16.26 % at 1 MHz, -13.37 to -15.66 % at 10 kHz (slow_cold the worst). doc/datasheet.md states OUT's source (ROUT 125 kOhm, 2.29 pF with the ADC's 2 pF), the draw an ADC may make for 0.1 % (f x Cs x ROUT below 0.001: 1 pF at 8 kHz), the track time (2.6 us for 1 pF) and the remedies, a hold capacitor or a buffer (own runs of the deck: 2 nF at 4 kHz -0.06 % at slow_cold) |
 | R24 | noise was not characterised | bench noise (bench/noise.sp, bench/meas/noise.py; no row): .noise at OUT, 10 Hz to 100 MHz, 50 and 5 mV, referred to the input by the closed-loop response \|Vout / Vsense\| of an .ac; R1's share from the run's own contributions; MNSW's share and its copy's noise against 4kT Re(Z); `signoff sim ... noise --corner C` of 2026-12-23, commit 9146498, extracted core | 57.3 nV/rtHz at 1 kHz, 30.5 nV/rtHz at 100 kHz, OUT 0.633 mV rms (10 Hz to 10 MHz) at 50 mV; R1 9.08 nV/rtHz against sqrt(4kT R1) 9.10 | characterised at the three corners: 55.4 to 65.4 nV/rtHz at 1 kHz, 28.3 to 37.2 at 100 kHz, OUT 0.45 to 0.74 mV rms (fast_hot the most); R1's share within 0.3 % of sqrt(4kT R1) at each corner; MNSW's contributions finite and positive (0.03 to 0.2 nV/rtHz), its copy 1.009 to 1.012 x 4kT Re(Z); curve doc/noise.png |
 | R25 | the model was right only in its linear range: at rail 1.6 V it gave 1.50 V at 60 mV and 2.00 V from 80 mV where the transistors clip at 1.429 V, and 0.751 V at VCC 2.4 V, 30 mV, where the lockouts hold OUT at 0 V | bench model (bench/model.py): clip_err_mv, \|model - transistors\| at 70 mV, rail 1.6 V; lockout_err_mv at 30 mV, VCC 2.4 V, rails 1.6 and 2.5 V; rows model_clip (20 mV) and model_lockout (10 mV). The model now clips through rpath, holds OUT at 0 V below its absolute, headroom and bias lockouts and releases it through a soft start, each fitted to the transistors at every corner (doc/datasheet.md, the model; doc/failures.md F13) | OUT 1.4287 V, model within 0.07 uV; at VCC 2.4 V OUT 0 V, model within 0.02 uV (rails 1.6 / 2.5 V) | met at the three corners (`signoff sim signoff/agrix.toml model --corner C --samples 0`, 2026-12-23, commit 2c2bb18): clip at most 30 uV (fast_hot), lockout at most 154 uV (fast_hot, rail 1.6 V, where VCC 2.4 V is above the 2.16 V lockout and OUT is 0.751 V); model_agreement and model_agreement_rails at most 9.2 uV, model_gain 24.997 to 25.002 V/V; the 24-unit ROUT fault still reads 24.0 V/V |
+| R26 | the crossings record was stale (commit 1df2b14) | `make crossings` (bench/crossings.py, bench/crossings.toml), outside CI: dc, cmrr, loop, settle, ripple, rail_ripple_1m, cmstep, overdrive and powerup at the ten crossings | CROSSINGS_TT | CROSSINGS_STATUS |
+| R27 | the wells on signal nets (MP0's and MPR's n-well on A, and others) were in no simulation | a junction element per well in the schematics: n-wells as diodes with the kit's ddnwpsub figures, the isolated p-wells' junctions as their capacitance (doc/wells.md); bench/wells.sp prints the well on A and every well's leakage with the kit's full figures | A's well 37.7 fF at the rail; 1.8 pA from A, 18 pA all wells | done: at 105 C (fast_hot) 36.9 fF, 32 pA from A (0.003 % of I_S at 5 mV), 146 pA all (`signoff sim ... wells --corner C`, commit dbd60f0). The kit's process specification gives no well figure; the diode library is the source |
+| R28 | a planted patch claimed a catch that no longer happened | tests/faults/loads_on_d1.patch: with the compensation buffers the loop does not come up under it (OUT 1.4 uV); the ripple bench read that still OUT as 75 to 84 dB | the ripple measurement now fails a run whose OUT is not at 25 x the sense (tests/test_ripple.py), and the fault's catch is function_tt; its header says so | caught: 4 of 4 faults pass in the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0; no longer listed in signoff/pending |
 
-R21 and R22: `signoff sim signoff/agrix.toml BENCH --corner C --samples 0` runs of
-2026-12-23 on the circuit of commit 2c2bb18 (agrix_core extracted, the other blocks
-schematic), before any repair of the rail's path; railac at each corner's own rail.
+R21 and R22: the figures before the repair are `signoff sim signoff/agrix.toml BENCH
+--corner C --samples 0` runs of 2026-12-23 on the circuit of commit 2c2bb18; after it,
+the sign-off run of commit dbd60f0 (agrix_core extracted, the other blocks schematic).
 
 R11 and R14 to R17 were designed as one output stage: Rd in MP0's source, the idle
 clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agrix_ea.

@@ -43,8 +43,8 @@ MP3c (agrix_ea) and its replica MPC2 (agrix_bias) have their wells on VCC.
 
 The well on A, and what the wells leak, from bench/wells.sp (each well alone, A and
 RSN at the rail, the p-wells 0.7 V below it, the other wells at VCC - 1 V as a bound;
-`signoff sim signoff/agrix.toml wells --corner C --samples 0`, 2026-12-23, the
-circuit of commit 251f30c):
+`signoff sim signoff/agrix.toml wells --corner C --samples 0`, 2026-12-23, commit
+dbd60f0):
 
 | corner | well on A at the rail, 1 MHz | its leakage | every well's leakage |
 |---|---|---|---|
