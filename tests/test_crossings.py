@@ -147,4 +147,4 @@ def test_record_names_its_generator_and_each_result(monkeypatch, tmp_path):
     assert "| 960.119 mV | ff_hot_vcc3 vcm=2.5 | at most 51.25 | missed on the schematic; pending |" in text
     assert "| -1.828397 mV | ff_hot_vcc3, 3sigma of 30 samples | at least -1, at most 1 | " \
            "missed on the schematic (stretch) |" in text
-    assert "--corner ff_hot_vcc3 -j 2" in text
+    assert f"--corner ff_hot_vcc3 -j {crossings.jobs()}" in text
