@@ -119,8 +119,8 @@ The drawn core alone (`signoff run signoff/core.toml`): zero DRC errors, LVS mat
 the gain straps, from their drawn size (layout/core.py): 0.61 Ohm in R1's path, 6.0 Ohm
 in ROUT's, a wiring gain error of -0.007 % against its 0.1 % budget. The crossings of
 process, supply and temperature beyond the three corners are in doc/crossings.md
-(`make crossings`, outside CI). That record is of commit 1df2b14, an older circuit (before
-the compensation buffer and the well junctions); it has not been regenerated. Open items, each with its reason and best figure, are
+(`make crossings`, outside CI), of commit c054500 (the circuit of the sign-off run); 12
+items are open there, listed in signoff/pending. Open items, each with its reason and best figure, are
 in signoff/pending, which CI prints. The datasheet with its curves is doc/datasheet.md;
 the review table is doc/review.md; design failures and their fixes are in
 doc/failures.md.

@@ -388,12 +388,11 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
   stretch goal of 1.0 mV is missed. The drawn pair alone has about 0.45 mV of sigma;
   the compensation buffers' sinks, one bias unit each into D1 and D2, add theirs (the
   worst sample was 1.17 mV before them).
-- Power order beyond the corners: after the headroom lockout only four of the ten
-  crossings were run again (one `signoff sim` each of bench/crossings.toml's dc and
-  powerup, schematic blocks, extracted core; doc/failures.md F5): at sf, 0 C, VCC
-  3.0 V OUT still overshoots 25 x Vsense by 59.8 mV at the end of the soft start
-  (limit 51.25 mV); ff 105 C, fs 0 C and fs 105 C at VCC 3.0 V meet it (at most
-  15.1 mV). doc/crossings.md holds the crossings of the circuit before that change.
+- Beyond the three corners (doc/crossings.md, `make crossings` of commit c054500, the
+  sign-off run's circuit): at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA the
+  dc bench left OUT at 0 V (function_bias_high 1250 mV); at sf, 105 C D2 overshoots
+  29.7 % after a rail step (cm_step_d2, own limit 25 %); at three cold crossings 2 to
+  5 of 30 mismatch samples stalled in ngspice. Open, in signoff/pending.
 - VCC ripple: the rows hold 20 dB at 100 kHz, 1 MHz and 10 MHz (33.4 dB worst at
   1 MHz in the sign-off run). Between them, doc/ripple_sweep.md gives 21.0 dB at 2 MHz
   (fast_hot, rail 2.5 V) as the least, but it is of an older circuit (before the
@@ -417,8 +416,11 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
 
 Drawn by doc/plots.py from `make plots` (signoff sim of the dc, loop and settle
 benches at tt, slow_cold and fast_hot, and of dc with 30 mismatch samples at tt) and
-`make ripple-sweep` (doc/ripple_sweep.md), 2026-12-23, on the circuit of the sign-off
-run: agrix_core extracted, the other blocks schematic. Each picture's caption names
+`make ripple-sweep` (doc/ripple_sweep.md), 2026-12-23, on older circuits than the
+sign-off run's: none was drawn again after the compensation buffer, Cout and the inner
+loop's damping went in (`make plots` on commit dbd60f0 ran its benches, but doc/plots.py
+could not read railac's run folder, now a command bench's, and wrote no PNG). The
+sign-off run's figures stand in the table above. Each picture's caption names
 its bench and netlists.
 
 Transfer error Vout - 25 x Vsense against the sense, three corners, both rails:

@@ -44,7 +44,7 @@ settling 3.76 us and iq 26.6 uA).
 | R23 | OUT is a 125 kOhm source: what a sampling ADC's draw does to it was not stated | bench adc_sample (bench/adc_sample.sp, bench/meas/adc_sample.py; no row, the datasheet's): a 1 pF reset to 0 V and put on OUT for 300 ns by two sg13_hv_nmos switches, at 1 MHz and 10 kHz, 50 mV; `signoff sim ... adc_sample --corner C` of 2026-12-23, commit 9146498, extracted core | 1 MHz: -15.06 % (sample 16 of 20); 10 kHz: -14.61 % (sample 3 of 4) | characterised at the three corners: -13.77 to -16.26 % at 1 MHz, -13.37 to -15.66 % at 10 kHz (slow_cold the worst). doc/datasheet.md states OUT's source (ROUT 125 kOhm, 2.29 pF with the ADC's 2 pF), the draw an ADC may make for 0.1 % (f x Cs x ROUT below 0.001: 1 pF at 8 kHz), the track time (2.6 us for 1 pF) and the remedies, a hold capacitor or a buffer (own runs of the deck: 2 nF at 4 kHz -0.06 % at slow_cold) |
 | R24 | noise was not characterised | bench noise (bench/noise.sp, bench/meas/noise.py; no row): .noise at OUT, 10 Hz to 100 MHz, 50 and 5 mV, referred to the input by the closed-loop response \|Vout / Vsense\| of an .ac; R1's share from the run's own contributions; MNSW's share and its copy's noise against 4kT Re(Z); `signoff sim ... noise --corner C` of 2026-12-23, commit 9146498, extracted core | 57.3 nV/rtHz at 1 kHz, 30.5 nV/rtHz at 100 kHz, OUT 0.633 mV rms (10 Hz to 10 MHz) at 50 mV; R1 9.08 nV/rtHz against sqrt(4kT R1) 9.10 | characterised at the three corners: 55.4 to 65.4 nV/rtHz at 1 kHz, 28.3 to 37.2 at 100 kHz, OUT 0.45 to 0.74 mV rms (fast_hot the most); R1's share within 0.3 % of sqrt(4kT R1) at each corner; MNSW's contributions finite and positive (0.03 to 0.2 nV/rtHz), its copy 1.009 to 1.012 x 4kT Re(Z); curve doc/noise.png |
 | R25 | the model was right only in its linear range: at rail 1.6 V it gave 1.50 V at 60 mV and 2.00 V from 80 mV where the transistors clip at 1.429 V, and 0.751 V at VCC 2.4 V, 30 mV, where the lockouts hold OUT at 0 V | bench model (bench/model.py): clip_err_mv, \|model - transistors\| at 70 mV, rail 1.6 V; lockout_err_mv at 30 mV, VCC 2.4 V, rails 1.6 and 2.5 V; rows model_clip (20 mV) and model_lockout (10 mV). The model now clips through rpath, holds OUT at 0 V below its absolute, headroom and bias lockouts and releases it through a soft start, each fitted to the transistors at every corner (doc/datasheet.md, the model; doc/failures.md F13) | OUT 1.4287 V, model within 0.07 uV; at VCC 2.4 V OUT 0 V, model within 0.02 uV (rails 1.6 / 2.5 V) | met at the three corners (`signoff sim signoff/agrix.toml model --corner C --samples 0`, 2026-12-23, commit 2c2bb18): clip at most 30 uV (fast_hot), lockout at most 154 uV (fast_hot, rail 1.6 V, where VCC 2.4 V is above the 2.16 V lockout and OUT is 0.751 V); model_agreement and model_agreement_rails at most 9.2 uV, model_gain 24.997 to 25.002 V/V; the 24-unit ROUT fault still reads 24.0 V/V |
-| R26 | the crossings record was stale (commit 1df2b14) | `make crossings` (bench/crossings.py, bench/crossings.toml), outside CI: dc, cmrr, loop, settle, ripple, rail_ripple_1m, cmstep, overdrive and powerup at the ten crossings | CROSSINGS_TT | CROSSINGS_STATUS |
+| R26 | the crossings record was stale (commit 1df2b14) | `make crossings` (bench/crossings.py, bench/crossings.toml), outside CI: dc, cmrr, loop, settle, ripple, rail_ripple_1m, cmstep, overdrive and powerup at the ten crossings | 10 crossings in 16.9 min; at least 23 rows met at each | open, listed in signoff/pending (crossings): function_bias_high misses at fs_hot_vcc3 and ss_hot_wcs (OUT left at 0 V, IBIAS 1.3 uA, rail 2.5 V, VCC 3.0 V, 105 C), cm_step_d2 29.7 % at sf_hot_vcc3, 2 to 5 of 30 mismatch samples stalled at three cold corners. Record of commit c054500 (circuit of dbd60f0) |
 | R27 | the wells on signal nets (MP0's and MPR's n-well on A, and others) were in no simulation | a junction element per well in the schematics: n-wells as diodes with the kit's ddnwpsub figures, the isolated p-wells' junctions as their capacitance (doc/wells.md); bench/wells.sp prints the well on A and every well's leakage with the kit's full figures | A's well 37.7 fF at the rail; 1.8 pA from A, 18 pA all wells | done: at 105 C (fast_hot) 36.9 fF, 32 pA from A (0.003 % of I_S at 5 mV), 146 pA all (`signoff sim ... wells --corner C`, commit dbd60f0). The kit's process specification gives no well figure; the diode library is the source |
 | R28 | a planted patch claimed a catch that no longer happened | tests/faults/loads_on_d1.patch: with the compensation buffers the loop does not come up under it (OUT 1.4 uV); the ripple bench read that still OUT as 75 to 84 dB | the ripple measurement now fails a run whose OUT is not at 25 x the sense (tests/test_ripple.py), and the fault's catch is function_tt; its header says so | caught: 4 of 4 faults pass in the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0; no longer listed in signoff/pending |
 
