@@ -11,7 +11,7 @@ wells: the well junctions that the schematics add, alone: capacitance and leakag
 * Prints, at the corner's temperature: cw_a_ff (the well on A at the rail, 1 MHz),
 * ileak_a_pa (its leakage) and ileak_all_pa (every well together).
 .model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
-.model dpwell d (level=1 fc=0.3 rs=5e5 is=1.5e-19 jsw=1.113e-19 n=1.02 cj=9.672e-16 mj=0.3436 vj=0.7312 cjsw=4.36e-16 mjsw=0.3234 php=0.7036 xti=1.9 tnom=27)
+.model dpwell d (level=1 rs=5e5 is=1.5e-19 jsw=1.113e-19 n=1.02 cj=9.672e-16 mj=0.3436 vj=0.7312 cjsw=4.36e-16 mjsw=0.3234 php=0.7036 xti=1.9 tnom=27)
 Va A 0 dc {vcm} ac 1
 DWA 0 A dnwell area=349.6 pj=80
 Vr R 0 dc {vcm}

@@ -13,7 +13,6 @@ from wrdata import MeasureError
 from tables import write_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "bench", "meas", "noise.py")
 
 K = 1.380649e-23
@@ -393,9 +392,40 @@ def test_truncated_binary_rawfile_fails(tmp_path):
         noise.measure(str(tmp_path), T27)
 
 
-def test_garbled_rawfile_fails():
+# An ASCII raw file of three points whose second point holds a garbled number
+# (2.2748481294519e-0.7), written by the test itself.
+GARBLED_RAW = """Title: garbled noise table
+Date: Wed Dec 23 00:00:00  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tcurrent-density
+\t2\tonoise_n.xdut.xtop.xcore.x5.nr1_body thermal noise\tvoltage-density
+\t3\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.000000000000000e+01
+\t5.408985203317428e-05
+\t2.274848129451932e-07
+\t1.428596620013622e-06
+ 1\t1.122018454301963e+01
+\t5.398145101946427e-05
+\t2.2748481294519e-0.7
+\t1.425733975396551e-06
+ 2\t1.258925411794167e+01
+\t5.389468203145628e-05
+\t2.274848129451932e-07
+\t1.423442350811214e-06
+"""
+
+
+def test_garbled_rawfile_fails(tmp_path):
+    path = tmp_path / "noise_garbled.raw"
+    path.write_text(GARBLED_RAW)
     with pytest.raises(MeasureError, match="not a number"):
-        noise.read_raw(os.path.join(CASES, "noise_garbled.raw"))
+        noise.read_raw(str(path))
 
 
 def test_missing_files_fail(tmp_path):
