@@ -1,12 +1,14 @@
 * agrix_core: the matched heart of Agrix, drawn as one common-centroid core.
 * Input pair MN1/MN2 (gates on the sense nodes A and B), the gain resistors
-* R1 (RSP to A), R2 (RSN to B), ROUT (OUT to GND), and the averaging pair R3/R4
-* that joins the pair's drains D1/D2 at MID (the load gates). All resistors are
-* built from one rppd unit (Ru = 5 kOhm, w = 2 um) or one rhigh unit, one
-* orientation, so heads and temperature coefficients scale together:
-* gain = ROUT / R1 = 25 Ru / Ru = 25.
-* Ports: RSP RSN A B TAIL X1 X2 D1 D2 MID OUT VSS
-.subckt agrix_core RSP RSN A B TAIL X1 X2 D1 D2 MID OUT VSS
+* R1 (RSP to its taps), R2 (RSN to its taps), ROUT (OUT to GND), and the averaging
+* pair R3/R4 that joins the pair's drains D1/D2 at MID (the load gates). All
+* resistors are built from one rppd unit (Ru = 5 kOhm, w = 2 um) or one rhigh unit,
+* one orientation, so heads and temperature coefficients scale together:
+* gain = ROUT / R1 = 25 Ru / (Ru, Ru/2, Ru/4) = 25, 50, 100.
+* Ports: RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS
+*   TA4 TA2 TA1  R1's taps at Ru/4, Ru/2, Ru (gain 100, 50, 25); TB4 TB2 TB1, R2's
+*   A B          the pair's gates, which agrix_gsel's sense switches put on the taps
+.subckt agrix_core RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS
 
 * Input pair: 2 halves each (2 x 2 quad, common centroid). W L = 480 um2 per side
 * for sigma(VT) = 7 mV um / sqrt(480 um2) = 0.32 mV; W/L = 30 keeps 2 uA a side
@@ -16,16 +18,36 @@ XMN1b X1 A TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u
 XMN2a X2 B TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u pd=61.52u
 XMN2b X2 B TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u pd=61.52u
 
-* R1 = 2 series x 2 parallel units = 1 Ru (5 kOhm): I_S = Vsense / R1, 1 to 10 uA.
-XR1a RSP r1m1 VSS rppd w=2u l=38.4u b=0 m=1
-XR1b r1m1 A VSS rppd w=2u l=38.4u b=0 m=1
-XR1c RSP r1m2 VSS rppd w=2u l=38.4u b=0 m=1
-XR1d r1m2 A VSS rppd w=2u l=38.4u b=0 m=1
-* R2 = R1, in the RS- input: carries gate current only, kept for symmetry.
-XR2a RSN r2m1 VSS rppd w=2u l=38.4u b=0 m=1
-XR2b r2m1 B VSS rppd w=2u l=38.4u b=0 m=1
-XR2c RSN r2m2 VSS rppd w=2u l=38.4u b=0 m=1
-XR2d r2m2 B VSS rppd w=2u l=38.4u b=0 m=1
+* R1: a string of rppd units tapped at Ru/4, Ru/2 and Ru, one tap for each gain
+* (ROUT / R1 = 100, 50, 25). RSP - [4 units in parallel] - TA4 - [4 in parallel] -
+* TA2 - [2 in parallel] - TA1: every segment is whole units, so each tap's ratio to
+* ROUT holds as the units match. I_S = Vsense / R1 flows from RSP to the selected
+* tap and leaves the core there (agrix_gsel's force switch); the part of the string
+* beyond the tap carries no current. 10 units: R1's mismatch at gain 25 averages
+* over more units than the 4 it had.
+XR1a RSP TA4 VSS rppd w=2u l=38.4u b=0 m=1
+XR1b RSP TA4 VSS rppd w=2u l=38.4u b=0 m=1
+XR1c RSP TA4 VSS rppd w=2u l=38.4u b=0 m=1
+XR1d RSP TA4 VSS rppd w=2u l=38.4u b=0 m=1
+XR1e TA4 TA2 VSS rppd w=2u l=38.4u b=0 m=1
+XR1f TA4 TA2 VSS rppd w=2u l=38.4u b=0 m=1
+XR1g TA4 TA2 VSS rppd w=2u l=38.4u b=0 m=1
+XR1h TA4 TA2 VSS rppd w=2u l=38.4u b=0 m=1
+XR1i TA2 TA1 VSS rppd w=2u l=38.4u b=0 m=1
+XR1j TA2 TA1 VSS rppd w=2u l=38.4u b=0 m=1
+* R2 = R1, the same string in the RS- input (RSN to TB4, TB2, TB1): it carries gate
+* current only; agrix_gsel puts the selected tap on B, so A and B see equal source
+* resistance at every gain.
+XR2a RSN TB4 VSS rppd w=2u l=38.4u b=0 m=1
+XR2b RSN TB4 VSS rppd w=2u l=38.4u b=0 m=1
+XR2c RSN TB4 VSS rppd w=2u l=38.4u b=0 m=1
+XR2d RSN TB4 VSS rppd w=2u l=38.4u b=0 m=1
+XR2e TB4 TB2 VSS rppd w=2u l=38.4u b=0 m=1
+XR2f TB4 TB2 VSS rppd w=2u l=38.4u b=0 m=1
+XR2g TB4 TB2 VSS rppd w=2u l=38.4u b=0 m=1
+XR2h TB4 TB2 VSS rppd w=2u l=38.4u b=0 m=1
+XR2i TB2 TB1 VSS rppd w=2u l=38.4u b=0 m=1
+XR2j TB2 TB1 VSS rppd w=2u l=38.4u b=0 m=1
 
 * ROUT = 25 Ru in series = 125 kOhm: Vout = 25 x Vsense.
 XRO01 OUT ro01 VSS rppd w=2u l=38.4u b=0 m=1
