@@ -114,10 +114,12 @@ From `signoff run signoff/agrix.toml`, the run of 2026-12-23 15:46 UTC on the ci
 | ground_bounce_10m: A 10 MHz, 50 mV pp bounce of the die's ground against the board's, against everything it moves at OUT (read against the die's ground), the worse of 50 and 5 mV sense | at least 20 dB | 25.3 / 25.7 dB | 24.7 dB | 26.5 dB | fast_hot, rail 1.6 V | met on the schematic |
 <!-- end of results -->
 
-The drawn core alone (`signoff run signoff/core.toml`): zero DRC errors, LVS match,
-197.1 x 72.6 um, ROUT / R1 within 0.0007 % of 25 on the extraction at every corner;
-the gain straps, from their drawn size (layout/core.py): 0.61 Ohm in R1's path, 6.0 Ohm
-in ROUT's, a wiring gain error of -0.007 % against its 0.1 % budget. The crossings of
+The drawn core alone (`signoff run signoff/core.toml` on commit 1e71d03, SIGNOFF PASS):
+zero DRC errors, LVS match, 213.1 x 91.1 um, ROUT / R1 within 0.0007 % of the gain at
+each of R1's taps (TA1, TA2, TA4: 25, 50, 100) on the extraction at every corner; the
+gain straps, from their drawn size (layout/core.py): 0.12, 0.38 and 0.69 Ohm in R1's
+path at gain 100, 50 and 25 (0.010, 0.015 and 0.014 % of the gain), 8.7 Ohm in ROUT's
+(0.007 %), wiring gain errors of -0.003, -0.008 and -0.007 % against their 0.1 % budget. The crossings of
 process, supply and temperature beyond the three corners are in doc/crossings.md
 (`make crossings`, outside CI), of commit c054500 (the circuit of the sign-off run); 12
 items are open there, listed in signoff/pending. Open items, each with its reason and best figure, are
