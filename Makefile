@@ -9,6 +9,10 @@
 #                `make signoff` (build/signoff/agrix/spec/values.csv)
 #   make results RUN="..."  the results table of README.md and doc/datasheet.md, from
 #                the last `make signoff` (build/signoff/agrix/spec), naming RUN
+#   make ctrl    the control logic's bench (bench/ctrl.py: bench/ctrl/tb_agrix_ctrl.sv on
+#                rtl/agrix_ctrl.sv in Icarus), in build/ctrl
+#   make flow    agrix_ctrl through the stock OpenROAD flow, ihp-sg13g2 (flow/run.py,
+#                flow/config.mk), in build/flow; prints slack, violations and cells
 #   make crossings  outside CI: the plan's crossings (bench/crossings.toml), each
 #                block's benches once there, recorded in doc/crossings.md
 #   make plots   the datasheet's curves (doc/*.png) from the dc, loop, settle and
@@ -16,7 +20,7 @@
 #                (outside CI)
 #   make ripple-sweep  outside CI: VCC ripple rejection 100 kHz to 10 MHz,
 #                recorded in doc/ripple_sweep.md
-# Needs on PATH: ngspice, signoff, and a python3 with numpy, scipy, pytest
+# Needs on PATH: ngspice, signoff, iverilog and vvp, make and the flow's tools ($FLOW_HOME), and a python3 with numpy, scipy, pytest
 # (.ci/run makes that environment); PYTHON_EXE, a python with KLayout's module;
 # OPENVAF, OpenVAF's compiler.
 
@@ -26,7 +30,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= /usr/local/bin/openvaf
 
-.PHONY: all build layout model bench test signoff pending budget results pytest plots ripple-sweep crossings clean
+.PHONY: all build layout model bench ctrl flow test signoff pending budget results pytest plots ripple-sweep crossings clean
 
 all: test
 
@@ -52,6 +56,15 @@ build/model/agrix.osdi: model/agrix.va
 
 bench: build
 	signoff sim signoff/agrix.toml dc --corner tt
+
+# The control logic's bench: two runs (the product's counts, short counts), about 3 s.
+ctrl:
+	$(PYTHON) bench/ctrl.py
+
+# The control logic's flow, RTL to routed GDS. On this machine (8 cores) it took 1 min
+# 20 s alone and 2 min 30 s beside other jobs (load average 24).
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: build
 	@mkdir -p build

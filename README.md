@@ -151,6 +151,12 @@ curves, `make ripple-sweep` the ripple table behind one of them, `make results
 RUN="..."` the results table of this README and the datasheet, `make crossings` the
 crossings.
 
+The modes' control logic, agrix_ctrl (rtl/, SystemVerilog): `make ctrl` runs its
+self-checking bench in Icarus and prints `failures` and `cases`; `make flow` takes it
+through the stock OpenROAD flow for ihp-sg13g2 ($FLOW_HOME) and prints the setup and
+hold slack (slow and fast corners, 5 % derate), the router's DRC and antenna violations
+and the cell count. The sign-off runs both as the benches ctrl and flow.
+
 `signoff run signoff/agrix.toml` is the sign-off. Its last line is the verdict, and only
 a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is
 on signoff/pending, as it is now.
@@ -167,6 +173,10 @@ on signoff/pending, as it is now.
   driver (bench/ripple_sweep.py) and bench/seeded.py, which runs the small-signal
   benches (loop, railac, noise, cmrr) from Newton's operating point, seeded by a
   transient one (doc/failures.md F15).
+- rtl/: agrix_ctrl.sv, the modes' control logic (EN, GAIN[1:0] to EN_A, SEL25, SEL50,
+  SEL100 and READY), and agrix_sync.sv, its two-flip-flop synchroniser. bench/ctrl/
+  holds its bench (tb_agrix_ctrl.sv), bench/ctrl.py runs it; flow/ holds its OpenROAD
+  flow's configuration (config.mk, constraint.sdc) and flow/run.py.
 - model/: agrix.va, the Verilog-A model; budget.py, the error budget from it.
 - signoff/: agrix.toml (kind models), the locked agrix.limits.toml, core.toml (kind
   analog: the drawn agrix_core's DRC, LVS, extraction and its ROUT/R1 row), pending.
