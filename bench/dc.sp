@@ -1,25 +1,19 @@
-dc: transfer at 10, 20, 60, 90 and 100 % of full scale, through the fixture
-* Full scale is 50 mV at {gain} = 25 (the points 5, 10, 30, 45 and 50 mV), 25 mV at
-* 50 and 12.5 mV at 100: I_LOAD is the gain-25 point's current times 25 / gain, so
-* OUT sits at the same 0.125 to 1.25 V at every gain.
+dc: transfer at 5, 10, 30, 45 and 50 mV sense, through the fixture
 * Vsense is the shunt's own voltage. The rail source is set to vcm + 10 mOhm x I_LOAD,
 * so the shunt's supply side sits at the rail {vcm} at every point. The bias source
 * is {ibias} (1 uA; the bias-range rows run it at 0.7 and 1.3 uA).
-* Prints err_mv (worst |Vout - gain x Vsense|), gain_error_pct (|slope / gain - 1|
-* between 20 and 90 % of full scale, a magnitude) with its sign in
-* gain_error_signed_pct, vos_mv (input offset from the same two points) and
-* vos_abs_mv, and vout at each point (named by the gain-25 point's mV).
+* Prints err_mv (worst |Vout - 25 Vsense|), gain_error_pct (|slope - 25| / 25 from
+* 10 to 45 mV, a magnitude) with its sign in gain_error_signed_pct, vos_mv (input
+* offset from the same two points) and vos_abs_mv, and vout at each point.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
-.param gain=25
 .param iload=0.5 ibias=1u
-Vrail RAIL 0 {vcm+0.01*iload*25/gain}
-Iload LOAD 0 {iload*25/gain}
+Vrail RAIL 0 {vcm+0.01*iload}
+Iload LOAD 0 {iload}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS {ibias}
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xmode VDD EN SEL25 SEL50 SEL100 modes
-xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
+xdut VCC 0 RSP RSN OUT IBIAS agrix
 * Each point is a DC operating point continued by a 100 us transient with the
 * sources held, and is read at the transient's end. Where Newton from zero fails,
 * ngspice falls back to a short transient of its own that can leave the power-up
@@ -27,7 +21,6 @@ xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 * the 100 us let it finish, as on the die, while after a good operating point the
 * circuit stays where it is. OUT must be still over the last 20 us (within 10 uV),
 * or no figure is printed.
-.csparam gain={gain}
 .control
 save v(out) v(xfix.rtop) v(load)
 let vsv = vector(5)
@@ -48,10 +41,10 @@ foreach il 0.5 1.0 3.0 4.5 5.0
   end
   let k = k + 1
 end
-let errv = abs(vov - gain*vsv)
+let errv = abs(vov - 25*vsv)
 let err_mv = 1000*vecmax(errv)
 let slope = (vov[3] - vov[1]) / (vsv[3] - vsv[1])
-let ge_signed = 100*(slope/gain - 1)
+let ge_signed = 100*(slope/25 - 1)
 let ge_abs = abs(ge_signed)
 let vos = 1000*(vov[1]/slope - vsv[1])
 let vos_abs = abs(vos)

@@ -253,13 +253,10 @@ def run_bench(bench):
     with open(os.path.join(HERE, bench + ".sp")) as f:
         title, circuit, control = split_deck(f.read())
     circuit = [f".include {header}", f".include {netlist}", *circuit]
-    # The deck's own '.param gain=25' follows the header's line, so a gain that the row
-    # sets (signoff's SIGNOFF_GAIN) is written into the deck's line itself.
-    gain = {"gain": os.environ["SIGNOFF_GAIN"]} if os.environ.get("SIGNOFF_GAIN") else {}
     logs = []
     for label, params in POINTS[bench]:
         name = f"{bench}_{label}"
-        out, notes = two_pass(folder, name, title, set_params(circuit, {**params, **gain}), control, [netlist])
+        out, notes = two_pass(folder, name, title, set_params(circuit, params), control, [netlist])
         logs.append(f"* {name}.sp\n{out}\n{notes}")
         if len(logs) == 1:
             with open(os.path.join(folder, name + ".sp")) as f, open(os.path.join(folder, "run.sp"), "w") as g:
