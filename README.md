@@ -121,7 +121,7 @@ gain straps, from their drawn size (layout/core.py): 0.12, 0.38 and 0.69 Ohm in 
 path at gain 100, 50 and 25 (0.010, 0.015 and 0.014 % of the gain), 8.7 Ohm in ROUT's
 (0.007 %), wiring gain errors of -0.003, -0.008 and -0.007 % against their 0.1 % budget. The crossings of
 process, supply and temperature beyond the three corners are in doc/crossings.md
-(`make crossings`, outside CI), of commit c054500 (the circuit of the sign-off run); 12
+(`make crossings`, outside CI), of commit c054500, an older circuit (before R1 became a tapped string and cshunt was set); 12
 items are open there, listed in signoff/pending. Open items, each with its reason and best figure, are
 in signoff/pending, which CI prints. The datasheet with its curves is doc/datasheet.md;
 the review table is doc/review.md; design failures and their fixes are in

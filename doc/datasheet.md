@@ -388,8 +388,8 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
   stretch goal of 1.0 mV is missed. The drawn pair alone has about 0.45 mV of sigma;
   the compensation buffers' sinks, one bias unit each into D1 and D2, add theirs (the
   worst sample was 1.17 mV before them).
-- Beyond the three corners (doc/crossings.md, `make crossings` of commit c054500, the
-  sign-off run's circuit): at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA the
+- Beyond the three corners (doc/crossings.md, `make crossings` of commit c054500, a
+  circuit older than the tapped R1 of this datasheet's core): at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA the
   dc bench left OUT at 0 V (function_bias_high 1250 mV); at sf, 105 C D2 overshoots
   29.7 % after a rail step (cm_step_d2, own limit 25 %); at three cold crossings 2 to
   5 of 30 mismatch samples stalled in ngspice. Open, in signoff/pending.

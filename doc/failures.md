@@ -452,3 +452,48 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   (optran's last figure). The operating point converged, but the sources stayed at
   zero through the transient that followed it (the dc deck read OUT 0 V, a gain
   error of 96 %), and the ramped operating point itself had I_LOAD at zero.
+
+## F17. The modes' switches stalled the transient operating point
+
+- Seen: with the gain's tap switches (agrix_gsel, PMOS, gates from VDD-to-VCC level
+  shifters) and the shutdown (agrix_en, which takes the bias source's current away)
+  in the top level, `signoff sim signoff/agrix.toml dc --corner tt --at
+  gain=25,50,100` (schematic core, then the extracted tapped core) stopped in 11 of
+  24 runs with 'Transient op failed, timestep too small', ngspice naming the n-well
+  diode DNW2 of agrix_ea; the node voltages at the failure were all NaN. The old top
+  level ran 38 of 38 of the same runs.
+- What it is not: replacing every rppd, rhigh and rsil by an ideal resistor, the
+  well diodes by capacitors, changing gmin (1e-11 to 1e-9), itl4 (50, 200), optran's
+  step (100 ns to 2 us) or a 10 us supply ramp left 5 to 24 of 24 stalled; the
+  number moved by chance with any small change (a 10 fF wire load removed cleared one
+  run). A plain transient from zero (`tran ... uic`, no optran) of a failing deck ran
+  through and powered up to the right OUT: the stall is in optran's start from its
+  junction guesses, not a state of the circuit.
+- What helped: the level shifters without a latch and without the kit's low-voltage
+  devices (a PMOS mirror, thick-oxide inverter on VDD), and 1 fF from every node to
+  ground (cshunt): 0 of 24 on the dc runs at tt. The whole sign-off with the modes
+  in still stalled in 29 runs (19 of 62 of dc; every deck at tt, rail 2.5 V).
+- Decision for now: the top level keeps R1's and R2's gain-25 taps wired to the
+  pair's gates (ip/agrix.spice); the switches, level shifters, shutdown, their
+  benches (bench/shutdown.sp) and the gain rows are kept on branch modes-analog, with
+  their first figures (tt, schematic, from those runs): gain 100 transfer error 2.6
+  to 5.9 mV (limit 212.5 mV), gain error 0.05 to 0.10 %; shut down, VCC current 1.14
+  uA beside the bias source (limit 1 uA: the selected level shifter's mirror draws
+  0.5 uA of it), RSP 5 to 8 pA, OUT a few nV; wake 18.8 us at gain 25 and 33.5 us at
+  gain 100 (limit 20 us). cshunt (1 fF) stays in [spice]: the tapped core alone
+  stalled 1 of 44 runs at tt without it (dc mismatch sample 12), 0 of 44 with it.
+- Open: the operating point with the switches in, by a power-up transient that does
+  not start from junction guesses, or by node sets as bench/seeded.py gives the
+  small-signal benches (F15).
+
+## F18. The tapped strings' first straps took a quarter of the wiring budget
+
+- Seen: layout/core.py's first drawing of the tapped R1 stacked every track above or
+  below the units' heads; the risers of TA2 and TA1 ran 6.5 um of Metal1 under RSP's
+  and TA4's tracks before their first via, about 0.5 Ohm each: 1.23 Ohm in the gain-25
+  path (24.5 % of its 5 Ohm budget, 0.1 % of 5 kOhm) and 20 % in the gain-50 path.
+- Fix: R1's outer net on each side is split in halves over the heads and joined by a
+  bridge past the inner net's track, and the inner tracks widened to 8 um: 0.69 Ohm
+  (gain 25), 0.38 Ohm (gain 50), 0.12 Ohm (gain 100). Via arrays larger than 3 x 3
+  are drawn by the script with rows 0.29 um apart (rule V1.b1), since the kit's
+  via_stack PCell's 0.22 um breaks it there.

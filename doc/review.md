@@ -58,24 +58,24 @@ clamp (MNF, MNQ, MPQ1/MPQ2 into D2) in agrix_fb, and Cc with its twin Cr in agri
 ## The drawn core and its straps
 
 agrix_core is drawn by layout/core.py with the kit's PCells (doc/core_layout.png, made
-by that script) and signed off alone by `signoff run signoff/core.toml`: zero DRC
-errors, LVS match, and the row core_ratio, ROUT / R1 against 25 on the extraction
-(0.0004 to 0.0007 % over the three corners; a planted slip,
-tests/faults/out_skips_unit.patch, gives 8.0 % and is caught). The extraction carries
-capacitance only, so the layout keeps series resistance out of the gain: MN1's gate
-taps A at R1's own heads, and MP0's current leaves by its own strap; the straps in the
-gain path are wide, with via arrays where they change layer. layout/core.py prints
-their resistance from the drawn size and the kit's sheet and via resistances
+by that script) and signed off alone by `signoff run signoff/core.toml` (commit 1e71d03,
+SIGNOFF PASS): zero DRC errors, LVS match, and the row core_ratio, ROUT / R1 against
+the gain at each of R1's taps TA1, TA2, TA4 (25, 50, 100) on the extraction (0.0004 to
+0.0007 % over the three corners and taps; a planted slip,
+tests/faults/out_skips_unit.patch, gives 8.0 % at every tap and is caught). The
+extraction carries capacitance only, so the layout keeps series resistance out of the
+gain: R1's nets run on wide Metal2 tracks straight over the units' heads, each unit
+reaches them through its own Via1 field, and the pair's gates A and B are pins of their
+own, joined to the selected tap outside the core. layout/core.py prints the straps'
+resistance from the drawn size and the kit's sheet and via resistances
 (sg13g2_typ.itf: Metal1 0.110 Ohm/sq, Metal2 0.088 Ohm/sq, Via1 9 Ohm):
 
-| strap | resistance |
-|---|---|
-| RSP port to R1's heads | 0.360 Ohm |
-| R1's inner links (effective) | 0.251 Ohm |
-| R1's A heads to the A port (outside the gain: Kelvin tap) | 0.461 Ohm |
-| OUT port to the first ROUT unit | 0.563 Ohm |
-| the 24 ROUT links | 4.801 Ohm |
-| the last ROUT unit to GND | 0.621 Ohm |
+| path | straps | resistance | share of the gain |
+|---|---|---|---|
+| R1 at gain 100 (TA4) | RSP, TA4 | 0.124 Ohm | 0.010 % of 1.25 kOhm |
+| R1 at gain 50 (TA2) | RSP, TA4 link, TA2 | 0.380 Ohm | 0.015 % of 2.5 kOhm |
+| R1 at gain 25 (TA1) | RSP, TA4 link, TA2 link, TA1 | 0.694 Ohm | 0.014 % of 5 kOhm |
+| ROUT | OUT 0.482, 24 links 7.754, GND 0.419 | 8.655 Ohm | 0.007 % of 125 kOhm |
 
-In R1's path 0.61 Ohm (0.012 % of 5 kOhm), in ROUT's 5.99 Ohm (0.005 % of 125 kOhm):
-a wiring gain error of -0.007 % against the 0.1 % that the budget gives wiring.
+Wiring gain errors of -0.003, -0.008 and -0.007 % at gain 100, 50 and 25, against the
+0.1 % that the budget gives wiring.
