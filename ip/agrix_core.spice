@@ -7,7 +7,7 @@
 * gain = ROUT / R1 = 25 Ru / (Ru, Ru/2, Ru/4) = 25, 50, 100.
 * Ports: RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS
 *   TA4 TA2 TA1  R1's taps at Ru/4, Ru/2, Ru (gain 100, 50, 25); TB4 TB2 TB1, R2's
-*   A B          the pair's gates, which agrix_gsel's sense switches put on the taps
+*   A B          the pair's gates, joined to a tap outside the core (the top level)
 .subckt agrix_core RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS
 
 * Input pair: 2 halves each (2 x 2 quad, common centroid). W L = 480 um2 per side
@@ -22,9 +22,9 @@ XMN2b X2 B TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u
 * (ROUT / R1 = 100, 50, 25). RSP - [4 units in parallel] - TA4 - [4 in parallel] -
 * TA2 - [2 in parallel] - TA1: every segment is whole units, so each tap's ratio to
 * ROUT holds as the units match. I_S = Vsense / R1 flows from RSP to the selected
-* tap and leaves the core there (agrix_gsel's force switch); the part of the string
-* beyond the tap carries no current. 10 units: R1's mismatch at gain 25 averages
-* over more units than the 4 it had.
+* tap and leaves the core there, into the feedback path; the part of the string
+* beyond the tap carries no current. At gain 25 R1's mismatch averages over all 10
+* units.
 XR1a RSP TA4 VSS rppd w=2u l=38.4u b=0 m=1
 XR1b RSP TA4 VSS rppd w=2u l=38.4u b=0 m=1
 XR1c RSP TA4 VSS rppd w=2u l=38.4u b=0 m=1
@@ -36,8 +36,8 @@ XR1h TA4 TA2 VSS rppd w=2u l=38.4u b=0 m=1
 XR1i TA2 TA1 VSS rppd w=2u l=38.4u b=0 m=1
 XR1j TA2 TA1 VSS rppd w=2u l=38.4u b=0 m=1
 * R2 = R1, the same string in the RS- input (RSN to TB4, TB2, TB1): it carries gate
-* current only; agrix_gsel puts the selected tap on B, so A and B see equal source
-* resistance at every gain.
+* current only; the selected tap goes to B as R1's to A, so A and B see equal
+* source resistance at every gain.
 XR2a RSN TB4 VSS rppd w=2u l=38.4u b=0 m=1
 XR2b RSN TB4 VSS rppd w=2u l=38.4u b=0 m=1
 XR2c RSN TB4 VSS rppd w=2u l=38.4u b=0 m=1
