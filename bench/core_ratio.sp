@@ -5,8 +5,8 @@ core_ratio: ROUT / R1 of agrix_core alone at one tap of R1, each unit as in the 
 * (no element on them), so I_S flows from RSP to the selected tap only.
 * ROUT carries the matching output: OUT at 25 x 30 mV = 0.75 V, so every ROUT unit
 * has 30 mV across it. R2 (RSN to TB4, TB2, TB1) sits at the rail with its taps
-* open; the pair's gates A and B sit at the selected tap's voltage, as the tap
-* switches put them in use; the pair gets its 4 uA tail sink and its drains at VCC;
+* open; the pair's gates A and B sit at the selected tap's voltage, as in the
+* amplifier; the pair gets its 4 uA tail sink and its drains at VCC;
 * D1 and D2 (R3, R4) sit at VCC - 0.8 V.
 * R_1 = (0.03 x 25 / gain) / I(RSP), R_OUT = 0.75 V / I(OUT): each source feeds one
 * resistor path only.

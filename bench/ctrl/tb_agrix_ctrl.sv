@@ -172,6 +172,16 @@ module tb_agrix_ctrl;
     // A gain change from a settled state: the old select falls within LAT_GAIN edges
     // of the pin, the new one rises BBM_CLKS later, and READY (with EN on) is back
     // SETTLE_CLKS after that.
+    // A code that keeps the selects where they are (the reserved 11, or the gain
+    // already held): put it on the pins, wait past a settle count, and expect the
+    // selects still at sel_want with EN_A and READY high.
+    task automatic hold_code(input logic [1:0] code, input logic [2:0] sel_want, input string what);
+        after_edge(5.0);
+        GAIN = code;
+        clocks(SETTLE_CLKS + 20);
+        expect_outputs(sel_want, 1'b1, 1'b1, what);
+    endtask
+
     task automatic gain_change(input logic [1:0] to, input bit en_on);
         logic [2:0] sel_before;
         int         k, fell, rose;
@@ -313,25 +323,16 @@ module tb_agrix_ctrl;
         start_case("gain 50 -> 25");   gain_change(2'b00, 1); end_case();
 
         start_case("reserved code keeps gain 25");
-        after_edge(5.0);
-        GAIN = 2'b11;
-        clocks(SETTLE_CLKS + 20);
-        expect_outputs(3'b001, 1'b1, 1'b1, "GAIN 11");
+        hold_code(2'b11, 3'b001, "GAIN 11");
         end_case();
 
         start_case("reserved code, back to the same gain");
-        after_edge(5.0);
-        GAIN = 2'b00;
-        clocks(SETTLE_CLKS + 20);
-        expect_outputs(3'b001, 1'b1, 1'b1, "GAIN 11 -> 00");
+        hold_code(2'b00, 3'b001, "GAIN 11 -> 00");
         end_case();
 
         start_case("reserved code after gain 50");
         gain_change(2'b01, 1);
-        after_edge(5.0);
-        GAIN = 2'b11;
-        clocks(SETTLE_CLKS + 20);
-        expect_outputs(3'b010, 1'b1, 1'b1, "GAIN 01 -> 11");
+        hold_code(2'b11, 3'b010, "GAIN 01 -> 11");
         gain_change(2'b10, 1);
         end_case();
 
