@@ -24,13 +24,15 @@ adc_sample: a sampling ADC's 1 pF on OUT, 300 ns a sample, at 1 MHz and 10 kHz, 
 * just before that sample.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=5 per=1u
 Vrail RAIL 0 {vcm+0.01*iload}
 Iload LOAD 0 {iload}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 * The ADC (not part of Agrix). MSMP, W/L 8: 0.88 kOhm at ss, 0 C with its gate at
 * 3.0 V and 1.25 V on OUT (own operating point), so Cs meets OUT within a few ns.
 * MRST, W/L 2: 1.7 kOhm there, 50 ns is 30 time constants of Cs; the smaller

@@ -13,6 +13,7 @@ cmrr: input-referred DC error at 30 mV sense, at one rail, through the fixture
 * (cmrr_err_vcm_uv, cmrr_err_1v6_uv, cmrr_err_2v5_uv).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param rail={vcm}
 .csparam rail_v={rail}
 Vrail RAIL 0 {rail+0.03}
@@ -20,7 +21,8 @@ Iload LOAD 0 3
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set numdgt=10
 op

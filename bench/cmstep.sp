@@ -12,13 +12,15 @@ cmstep: a 0.9 V step of the rail at 30 mV sense; ringing of MID and D2
 * 5 MHz ring; 10 us after the edge, far past the 1 us that MID and D2 take.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=3 tstep=2u tedge=100n
 Vrail RAIL 0 PWL(0 {vcm+0.01*iload} {tstep} {vcm+0.01*iload} {tstep+tedge} {vcm+0.9+0.01*iload})
 Iload LOAD 0 {iload}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,26 +1,35 @@
-dc: transfer at 5, 10, 30, 45 and 50 mV sense, through the fixture
+dc: transfer at 10, 20, 60, 90 and 100 % of full scale, through the fixture
+* Full scale is 50 mV at {gain} = 25 (the points 5, 10, 30, 45 and 50 mV), 25 mV at
+* 50 and 12.5 mV at 100: I_LOAD is the gain-25 point's current times 25 / gain, so
+* OUT sits at the same 0.125 to 1.25 V at every gain.
 * Vsense is the shunt's own voltage. The rail source is set to vcm + 10 mOhm x I_LOAD,
 * so the shunt's supply side sits at the rail {vcm} at every point. The bias source
 * is {ibias} (1 uA; the bias-range rows run it at 0.7 and 1.3 uA).
-* Prints err_mv (worst |Vout - 25 Vsense|), gain_error_pct (|slope - 25| / 25 from
-* 10 to 45 mV, a magnitude) with its sign in gain_error_signed_pct, vos_mv (input
-* offset from the same two points) and vos_abs_mv, and vout at each point.
+* Prints err_mv (worst |Vout - gain x Vsense|), gain_error_pct (|slope / gain - 1|
+* between 20 and 90 % of full scale, a magnitude) with its sign in
+* gain_error_signed_pct, vos_mv (input offset from the same two points) and
+* vos_abs_mv, and vout at each point (named by the gain-25 point's mV).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=0.5 ibias=1u
-Vrail RAIL 0 {vcm+0.01*iload}
-Iload LOAD 0 {iload}
+Vrail RAIL 0 {vcm+0.01*iload*25/gain}
+Iload LOAD 0 {iload*25/gain}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS {ibias}
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
-* Each point is a DC operating point continued by a 100 us transient with the
-* sources held, and is read at the transient's end. Where Newton from zero fails,
-* ngspice falls back to a short transient of its own that can leave the power-up
-* sequence unfinished (soft start half charged, OUT near 0 V, doc/failures.md F8);
-* the 100 us let it finish, as on the die, while after a good operating point the
-* circuit stays where it is. OUT must be still over the last 20 us (within 10 uV),
-* or no figure is printed.
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
+* Each point is a power-up from zero: a 300 us transient with every node and state
+* at 0 V at its start ('uic') and the sources held at their values, read at its end.
+* 'optran 1 0 0 0 1u 0' after each reset (which reloads [spice] init's optran) lets
+* 'uic' skip the operating point altogether: ngspice's transient operating point
+* starts from junction guesses and stalls on the modes' switches (doc/failures.md
+* F17), while a transient from zero runs through. Its first step is 1 ns (the
+* print step 10 ns sets it): from 5 ns (a 0.5 us print step) the first time point
+* failed to converge in 3 of 24 runs at tt. OUT must be still over the last 20 us
+* (within 10 uV), or no figure is printed.
+.csparam gain={gain}
 .control
 save v(out) v(xfix.rtop) v(load)
 let vsv = vector(5)
@@ -30,21 +39,22 @@ let dmax = 0
 foreach il 0.5 1.0 3.0 4.5 5.0
   alterparam iload = $il
   reset
-  tran 0.5u 100u
+  optran 1 0 0 0 1u 0
+  tran 10n 300u 0 0.5u uic
   let nl = length(time) - 1
   let vsv[k] = v(xfix.rtop)[nl] - v(load)[nl]
   let vov[k] = v(out)[nl]
-  let tail = time ge 80e-6
+  let tail = time ge 280e-6
   let drift = vecmax(tail*abs(v(out) - vov[k]))
   if drift > dmax
     let dmax = drift
   end
   let k = k + 1
 end
-let errv = abs(vov - 25*vsv)
+let errv = abs(vov - gain*vsv)
 let err_mv = 1000*vecmax(errv)
 let slope = (vov[3] - vov[1]) / (vsv[3] - vsv[1])
-let ge_signed = 100*(slope/25 - 1)
+let ge_signed = 100*(slope/gain - 1)
 let ge_abs = abs(ge_signed)
 let vos = 1000*(vov[1]/slope - vsv[1])
 let vos_abs = abs(vos)

@@ -22,6 +22,7 @@ ground_bounce_1m: the die's ground bounces 50 mV pp at 1 MHz against the board's
 * rejection_fund_<mv>mv_db.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=5 fr=1meg ab=25m
 Vrail RAIL BOARD {vcm+0.01*iload}
 Iload LOAD BOARD {iload}
@@ -29,7 +30,8 @@ Vsup VSUP BOARD {vdd}
 Ibias VCC IBIAS 1u
 Vbounce 0 BOARD SIN(0 {ab} {fr} 0 0 0)
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,13 +10,15 @@ iq: VCC quiescent current at 30 mV sense, from a transient, through the fixture
 * ngspice signs it: negative out of the source).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=3
-Vrail RAIL 0 {vcm+0.01*iload}
-Iload LOAD 0 {iload}
+Vrail RAIL 0 {vcm+0.01*iload*25/gain}
+Iload LOAD 0 {iload*25/gain}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 save i(vsup)
 tran 20n 20u 0 20n

@@ -17,16 +17,18 @@ loop: loop gain at G by double injection, at one sense point mv, through the fix
 * first point, is its DC gain, and ends at 1 GHz, far past the unity gain.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 * I_LOAD is mv / 10 A across the 10 mOhm shunt; the rail source is vcm + the
 * shunt's drop, so the shunt's supply side sits at the rail {vcm}.
 .param mv=5
 .csparam mv={mv}
-Vrail RAIL 0 {vcm+0.001*mv}
-Iload LOAD 0 {mv/10}
+Vrail RAIL 0 {vcm+0.001*mv*25/gain}
+Iload LOAD 0 {mv/10*25/gain}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS GEA GFB agrix_open
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB agrix_open
 Vx GFB GEA dc 0 ac 1
 Ix 0 GFB dc 0 ac 0
 .control

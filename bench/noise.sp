@@ -31,6 +31,7 @@ noise: OUT's noise and its input-referred density at 50 and 5 mV sense, through 
 * onoise_spectrum, inoise_spectrum from 100 Hz to 100 kHz).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .option sparse
 .param mv=50
 .csparam mv={mv}
@@ -39,7 +40,8 @@ Iload LOAD 0 {mv/10} ac 1
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 XMSWC SWD SWG SWS 0 sg13_hv_nmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 Vswg SWG 0 {vdd}
 Vsws SWS 0 1

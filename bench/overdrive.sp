@@ -12,13 +12,15 @@ overdrive: current limit and recovery after a 500 mV sense overdrive, through th
 *   timed against OUT's own final value, so this holds that value to the gain.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param il0=3 il1=50 ton=5u toff=1 ted=100n rsh=100
 Vrail RAIL 0 PWL(0 {vcm+0.01*il0} {ton} {vcm+0.01*il0} {ton+ted} {vcm+0.01*il1} {toff} {vcm+0.01*il1} {toff+ted} {vcm+0.01*il0})
 Iload LOAD 0 PWL(0 {il0} {ton} {il0} {ton+ted} {il1} {toff} {il1} {toff+ted} {il0})
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 Rshort OUT 0 {rsh}
 .control
 save v(out) i(l.xfix.ltp) v(xfix.rtop) v(load)

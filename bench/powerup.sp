@@ -32,6 +32,7 @@ powerup: OUT and the rail current in five power orders, through the fixture
 * rail).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param isense=5 tr=10u trail=5u tvcc=40u tbias=40u tdip=1 tw=20u trv=10u trb=10u
 * trv: VCC's rise time; the bias source starts at tbias + trb/2, is up at tbias + trb
 Vrail RAIL 0 PWL(0 0 {trail} 0 {trail+tr} {vcm+0.01*isense})
@@ -39,7 +40,8 @@ Iload LOAD 0 PWL(0 0 {trail} 0 {trail+tr} {isense})
 Vsup VSUP 0 PWL(0 0 {tvcc} 0 {tvcc+trv} {vdd} {tdip} {vdd} {tdip+tr} 0 {tdip+tr+tw} 0 {tdip+2*tr+tw} {vdd})
 Ibias VCC IBIAS PWL(0 0 {tbias+trb/2} 0 {tbias+trb} 1u {tdip} 1u {tdip+tr/2} 0 {tdip+tr+tw+tr/2} 0 {tdip+2*tr+tw} 1u)
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 save v(out) v(xfix.rtop) v(load) v(vcc) i(l.xfix.ltp)
 let out_max = -1

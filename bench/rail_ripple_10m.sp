@@ -16,13 +16,15 @@ rail_ripple_10m: a 10 MHz, 50 mV pp ripple on the rail at 50 and 5 mV sense, thr
 * rejection_fund_<mv>mv_db.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=5 fr=10meg ar=25m
 Vrail RAIL 0 SIN({vcm+0.01*iload} {ar} {fr} 0 0 0)
 Iload LOAD 0 {iload}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames

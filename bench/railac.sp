@@ -15,13 +15,15 @@ railac: rail source to OUT, small signal, 10 kHz to 10 MHz at 50 mV sense, throu
 * rail_to_out_10m_db (20 log10 |v(out) / v(rail)|) and out_dc_v.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=5
 Vrail RAIL 0 DC {vcm+0.01*iload} AC 1
 Iload LOAD 0 {iload}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames

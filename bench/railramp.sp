@@ -17,6 +17,7 @@ railramp: the rail ramps 1.6 to 2.5 V and back at 30 mV sense, through the fixtu
 * (ramp20_up_dev_mv, ramp20_down_dev_mv, ...).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=3 vlo={1.6+0.01*iload} vhi={2.5+0.01*iload}
 Vrail RAIL 0 PWL(0 {vlo} 10u {vlo} 30u {vhi} 50u {vhi} 70u {vlo} 90u {vlo}
 + 91u {vhi} 111u {vhi} 112u {vlo} 132u {vlo}
@@ -25,7 +26,8 @@ Iload LOAD 0 {iload}
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,24 +15,26 @@ reverse: the shunt's current reversed, -5 and -50 mV sense, from power-up, throu
 * gma_v and out_mv, the worst of the two sense points each.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param isense=-0.5 tr=10u ton=5u
 Vrail RAIL 0 PWL(0 0 {ton} 0 {ton+tr} {vcm+0.01*isense})
 Iload LOAD 0 PWL(0 0 {ton} 0 {ton+tr} {isense})
 Vsup VSUP 0 PWL(0 0 {ton} 0 {ton+tr} {vdd})
 Ibias VCC IBIAS PWL(0 0 {ton+tr/2} 0 {ton+tr} 1u)
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.a) i(l.xfix.ltp)
+save v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.af) i(l.xfix.ltp)
 foreach mv 5 50
   destroy all
   let il = -$mv/10
   alterparam isense = $&il
   reset
   tran 20n 200u 0 20n
-  let gma = v(xdut.xtop.xfb.gm) - v(xdut.xtop.a)
+  let gma = v(xdut.xtop.xfb.gm) - v(xdut.xtop.af)
   let irsp = i(l.xfix.ltp)
   wrdata reverse_{$mv}mv.dat v(out) gma irsp
 end

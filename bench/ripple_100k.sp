@@ -8,23 +8,25 @@ ripple_100k: a 100 kHz, 50 mV ripple on VCC at 50 mV sense, through the fixture
 * start, periods 2 to 6 are measured. The time step is capped at 20 ns (500
 * points a period, and 50 over the loop's 1 us settling).
 * Writes ripple.dat: time, v(vcc) (VCC at the DUT's pin), v(out),
-* v(xdut.xtop.xfb.gm) (MP0's gate) and v(xdut.xtop.a) (MP0's source);
+* v(xdut.xtop.xfb.gm) (MP0's gate) and v(xdut.xtop.af) (MP0's source);
 * bench/meas/ripple.py (100e3 2 6) prints rejection_db (VCC's tone against all
 * that moves at OUT), rejection_fund_db and vcc_to_ga_db.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=5 fr=100k ar=50m
 Vrail RAIL 0 {vcm+0.01*iload}
 Iload LOAD 0 {iload}
 Vsup VSUP 0 SIN({vdd} {ar} {fr} 0 0 0)
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.a)
+save v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.af)
 tran 20n 60u 0 20n
-wrdata ripple.dat v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.a)
+wrdata ripple.dat v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.af)
 .endc
 .end

@@ -14,6 +14,7 @@ ripple_sweep: a 50 mV ripple on VCC at 50 mV sense, its frequency a parameter, t
 * bench/meas/ripple.py with fr, p1 and p2 as its arguments.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload=5 ar=50m fr=1meg p1=10 p2=20
 .csparam fr_hz={fr}
 .csparam last_period={p2}
@@ -22,17 +23,18 @@ Iload LOAD 0 {iload}
 Vsup VSUP 0 SIN({vdd} {ar} {fr} 0 0 0)
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.a)
+save v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.af)
 let tstep = 1/(200*fr_hz)
 if tstep > 20n
   let tstep = 20n
 end
 let tstop = last_period/fr_hz
 tran $&tstep $&tstop 0 $&tstep
-wrdata ripple.dat v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.a)
+wrdata ripple.dat v(vcc) v(out) v(xdut.xtop.xfb.gm) v(xdut.xtop.af)
 .endc
 .end

@@ -1,42 +1,56 @@
-"""Small-signal benches from an operating point that Newton finds: two passes a point.
+"""Benches from an operating point that Newton finds: two passes a point.
 
-    python3 bench/seeded.py BENCH        (BENCH: loop, railac, noise or cmrr)
+    python3 bench/seeded.py BENCH        (BENCH: one of BENCHES below)
 
 A command bench (signoff/agrix.toml): signoff runs it once for each corner and
-condition, from the project's root, with $SIGNOFF_HEADER (models, temperature, vdd,
-vcm), $SIGNOFF_NETLIST (the cells, agrix_core extracted) and $SIGNOFF_DIR (this run's
-folder, where every deck, table and log goes).
+condition, from the project's root, with $SIGNOFF_HEADER (models, temperature and
+the row's parameters), $SIGNOFF_NETLIST (the cells, agrix_core extracted) and
+$SIGNOFF_DIR (this run's folder, where every deck, table and log goes).
 
 Why: Newton from zero (with gmin and source stepping) fails now and then on Agrix,
-and a failed attempt leaves ngspice's transient fallback stuck too; a fresh transient
-operating point (optran 0 0 0 500n 200u 0, the [spice] init of signoff/agrix.toml)
-reaches the working state, but an .ac or .noise on it reads wrong (doc/failures.md
-F15). Newton started from node sets at that state converges at once.
+and a failed attempt leaves ngspice's transient fallback stuck too (doc/failures.md
+F15). ngspice's own transient operating point (optran) starts from its junction
+guesses, and with the modes' switches and level shifters in, that start stalls
+('timestep too small', all nodes NaN) on one run in three (F17). A transient from
+zero (uic, every node and state at 0 V) runs through. Newton started from node sets
+at the state it reaches converges at once, and an .ac or .noise on that operating
+point reads right.
 
-Each bench's deck (bench/BENCH.sp) is a plain deck of one operating point, chosen by
-its .param lines; POINTS below lists the points that the bench runs. At each point:
+Each bench's deck (bench/BENCH.sp) is a plain deck; BENCHES below lists the points
+that the bench runs, each a set of the deck's .param values. At each point:
 
-  pass 1  BENCH_<point>_seed.sp: the deck's circuit with the control block
-          optran 0 0 0 500n 200u 0 / op / print all > BENCH_<point>_seed.txt
-          (no Newton: a 200 us transient from zero with the sources held).
+  pass 1  BENCH_<point>_seed.sp: the deck's circuit with every source held at its
+          value at time 0 (PWL, SIN and PULSE), and the control block
+          optran 1 0 0 0 1u 0 / tran 10n 300u 290u 0.5u uic / wrdata: 300 us from
+          zero with the sources held (optran 1 0 0 0 lets 'uic' skip the operating
+          point: no transient operating point, no Newton). The last row of the
+          table, every node's voltage, is written to BENCH_<point>_seed.txt as
+          'name = value' lines. OUT must have moved less than 1 mV over the last
+          10 us.
   pass 2  BENCH_<point>.sp: the deck itself, with a .nodeset at pass 1's value on
           every node of the deck and of the project's subcircuits (not on the
           kit's devices' inner nodes, nor on the extracted core's own nets net_*),
-          and optran 1 1 1 100n 200u 0 first in its control (Newton first). It
+          and optran 1 1 1 100n 200u 0 (Newton first) at the start of its control
+          and after each 'reset' in it (a reset reloads [spice] init's optran). It
           fails if ngspice still fell back on a transient operating point
           ("Transient op started") or printed an error.
+
+The row's parameters ($SIGNOFF_HEADER's .param lines) follow the deck's own lines,
+as in the decks that signoff runs itself, so the row's value wins.
 
 Then, as signoff runs a deck bench's post in the run's folder: run.sp is the first
 point's pass-2 deck (the circuit is the same at every point; the post finds the
 netlist there and in cells.spice), run.log holds every point's pass-2 output in
-point order, and the bench's post script (POSTS) runs from the project's root. Its
-figures are what this command prints.
+point order, and the bench's post script (BENCHES) runs from the project's root. Its
+figures are what this command prints; a bench with no post prints the 'name =
+value' lines of its deck's output.
 
 bench/model.py's .ac run (OUT's admittance) takes its operating point through
 two_pass() as well.
 
-Fails (a message, non-zero exit) when ngspice fails, Newton does not converge from
-the node sets, pass 1's node voltages are missing or garbled, or the post fails.
+Fails (a message, non-zero exit) when ngspice fails, pass 1 does not settle, Newton
+does not converge from the node sets, pass 1's node voltages are missing or garbled,
+or the post fails.
 """
 
 import os
@@ -50,22 +64,42 @@ sys.path.insert(0, os.path.join(HERE, "meas"))
 from noise import hierarchy  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
-# Each bench: its deck, its post script, and its points, each a label (in file names)
-# and the .param values that the deck's own lines take there ({} keeps the deck's).
-POINTS = {
-    "loop": [(f"{mv}mv", {"mv": str(mv)}) for mv in (5, 10, 20, 30, 40, 50)],
-    "railac": [("50mv", {})],
-    "noise": [("50mv", {"mv": "50"}), ("5mv", {"mv": "5"})],
-    "cmrr": [("vcm", {}), ("1v6", {"rail": "1.6"}), ("2v5", {"rail": "2.5"})],
-}
-POSTS = {
-    "loop": "python3 bench/meas/loop.py",
-    "railac": "python3 bench/meas/railac.py",
-    "noise": "python3 bench/meas/noise.py",
-    "cmrr": "python3 bench/meas/cmrr.py",
+# Each bench: its points, each a label (in file names) and the .param values that the
+# deck's own lines take there ({} keeps the deck's), and its post (None: the deck
+# prints its own figures).
+ONE = [("run", {})]
+BENCHES = {
+    "loop": ([(f"{mv}mv", {"mv": str(mv)}) for mv in (5, 10, 20, 30, 40, 50)], "python3 bench/meas/loop.py"),
+    "railac": ([("50mv", {})], "python3 bench/meas/railac.py"),
+    "noise": ([("50mv", {"mv": "50"}), ("5mv", {"mv": "5"})], "python3 bench/meas/noise.py"),
+    "cmrr": ([("vcm", {}), ("1v6", {"rail": "1.6"}), ("2v5", {"rail": "2.5"})], "python3 bench/meas/cmrr.py"),
+    "ripple": (ONE, "python3 bench/meas/ripple.py"),
+    "ripple_100k": (ONE, "python3 bench/meas/ripple.py 100e3 2 6"),
+    "ripple_10m": (ONE, "python3 bench/meas/ripple.py 10e6 50 70"),
+    "ripple_sweep": (ONE, "python3 bench/meas/ripple.py $SIGNOFF_FR $SIGNOFF_P1 $SIGNOFF_P2"),
+    "settle": (ONE, "python3 bench/meas/settle.py"),
+    "iq": (ONE, None),
+    "cmstep": (ONE, "python3 bench/meas/cmstep.py"),
+    "powerup": (ONE, None),
+    "overdrive": (ONE, None),
+    "railramp": (ONE, "python3 bench/meas/railramp.py"),
+    "wake": (ONE, "python3 bench/meas/wake.py"),
+    "reverse": (ONE, "python3 bench/meas/reverse.py"),
+    "rail_ripple_100k": (ONE, "python3 bench/meas/ripple.py --source rail 100e3 2 5"),
+    "rail_ripple_1m": (ONE, "python3 bench/meas/ripple.py --source rail 1e6 5 10"),
+    "rail_ripple_10m": (ONE, "python3 bench/meas/ripple.py --source rail 10e6 20 30"),
+    "ground_bounce_1m": (ONE, "python3 bench/meas/ripple.py --source ground 1e6 5 10"),
+    "ground_bounce_10m": (ONE, "python3 bench/meas/ripple.py --source ground 10e6 20 30"),
+    "adc_sample": (ONE, "python3 bench/meas/adc_sample.py"),
+    "shutdown": (ONE, "python3 bench/meas/shutdown.py"),
 }
 
-SEED_OPTRAN = "optran 0 0 0 500n 200u 0"     # pass 1: no Newton, a 200 us transient from zero
+# pass 1: optran's first figure 1 keeps Newton's first try, which 'uic' turns into one
+# load at 0 V (no iteration), so neither a transient operating point (step 0: none)
+# nor Newton runs; the sources are held at their time-0 values.
+SEED_OPTRAN = "optran 1 0 0 0 1u 0"
+SEED_TRAN = "tran 10n 300u 290u 0.5u uic"
+SEED_SETTLE_V = 1e-3                          # OUT's largest move over pass 1's last 10 us
 NEWTON_OPTRAN = "optran 1 1 1 100n 200u 0"   # pass 2: Newton, gmin and source stepping
 FALLBACK = re.compile(r"transient op started", re.I)
 NGSPICE_ERROR = re.compile(
@@ -176,20 +210,145 @@ def compose(title, circuit, control):
     return "\n".join([title, *circuit, ".control", *control, ".endc", ".end", ""])
 
 
+def logical_lines(circuit):
+    """The circuit's lines with each '+' continuation joined to its line."""
+    out = []
+    for ln in circuit:
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def _arguments(text):
+    """The words of a source function's argument text; a {...} expression is one word
+    whatever its spaces and parentheses."""
+    words, word, depth = [], "", 0
+    for ch in text:
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth < 0:
+                raise MeasureError(f"unbalanced braces in '{text}'")
+        if depth == 0 and (ch.isspace() or ch == ","):
+            if word:
+                words.append(word)
+            word = ""
+        else:
+            word += ch
+    if depth:
+        raise MeasureError(f"unbalanced braces in '{text}'")
+    if word:
+        words.append(word)
+    return words
+
+
+SOURCE_FUNCTION = re.compile(r"\b(pwl|sin|pulse)\s*\(", re.I)
+
+
+def held_line(line):
+    """An independent source's line (V or I) with its PWL, SIN or PULSE replaced by the
+    value at time 0: PWL's first value, SIN's offset (the decks' sines start at phase 0),
+    PULSE's first level. Any other line is returned as it is; so is a source that has
+    none of the three. Fails on a function that it cannot read."""
+    if not line[:1] in "VvIi":
+        return line
+    m = SOURCE_FUNCTION.search(line)
+    if not m:
+        return line
+    depth, end = 1, None
+    for i in range(m.end(), len(line)):
+        if line[i] == "{":
+            depth += 10
+        elif line[i] == "}":
+            depth -= 10
+        elif line[i] == "(" and depth < 10:
+            depth += 1
+        elif line[i] == ")" and depth < 10:
+            depth -= 1
+            if depth == 0:
+                end = i
+                break
+    if end is None:
+        raise MeasureError(f"the source's function in '{line}' has no closing parenthesis")
+    args = _arguments(line[m.end():end])
+    kind = m.group(1).lower()
+    need = {"pwl": 2, "sin": 2, "pulse": 2}[kind]
+    if len(args) < need:
+        raise MeasureError(f"the source's {kind.upper()} in '{line}' has {len(args)} values")
+    if kind == "sin" and len(args) >= 6 and args[5] not in ("0", "0.0"):
+        raise MeasureError(f"the SIN in '{line}' has a phase: its value at time 0 is not its offset")
+    value = args[1] if kind == "pwl" else args[0]
+    return line[:m.start()] + value + line[end + 1:]
+
+
+def hold_sources(circuit):
+    """The circuit with every independent source held at its value at time 0."""
+    return [held_line(ln) for ln in logical_lines(circuit)]
+
+
+def seed_text(path):
+    """'name = value' lines of the last row of pass 1's table (wrdata with wr_vecnames
+    and wr_singlescale: a header of names, then rows), the scale 'time' left out; and
+    OUT's largest move over the table's rows. Fails when the file is missing, has no
+    rows, a row of another length than the header, or a word that is not a number."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (pass 1 wrote no operating point)")
+    with open(path, errors="replace") as f:
+        rows = [ln.split() for ln in f if ln.strip()]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no rows under the header")
+    names = rows[0]
+    values = []
+    for row in rows[1:]:
+        if len(row) != len(names):
+            raise MeasureError(f"{path}: a row of {len(row)} values under {len(names)} names")
+        try:
+            values.append([float(w) for w in row])
+        except ValueError:
+            raise MeasureError(f"{path}: a row that is not all numbers: {' '.join(row)[:80]}") from None
+    last = values[-1]
+    lines = [f"{n} = {w}" for n, w in zip(names, rows[-1]) if n.lower() != "time"]
+    if "out" not in [n.lower() for n in names]:
+        raise MeasureError(f"{path}: OUT is not in the table")
+    k = [n.lower() for n in names].index("out")
+    move = max(abs(v[k] - last[k]) for v in values)
+    return "\n".join(lines) + "\n", move
+
+
+def newton_after_resets(control):
+    """The control lines with NEWTON_OPTRAN after each 'reset'."""
+    out = []
+    for ln in control:
+        out.append(ln)
+        if ln.strip().lower() == "reset":
+            out.append(NEWTON_OPTRAN)
+    return out
+
+
 def two_pass(folder, name, title, circuit, control, netlists):
     """Pass 1 and pass 2 (the module's doc) of one point: circuit, the deck's lines
     between its title and .control; control, the lines of its control block;
     netlists, the files besides the deck that define the project's subcircuits.
     Returns pass 2's output, stdout and ngspice's notes."""
-    seed = name + "_seed.txt"
+    table, seed = name + "_seed.dat", name + "_seed.txt"
     run_ngspice(folder, name + "_seed", compose(
-        f"{title} (pass 1: the operating point by a transient from zero, its node voltages written)",
-        circuit, ["set numdgt=10", SEED_OPTRAN, "op", f"print all > {seed}"]))
+        f"{title} (pass 1: a transient from zero with the sources held, its last node voltages written)",
+        hold_sources(circuit),
+        ["set wr_singlescale", "set wr_vecnames", SEED_OPTRAN, SEED_TRAN, f"wrdata {table} all"]))
+    text, move = seed_text(os.path.join(folder, table))
+    if move > SEED_SETTLE_V:
+        raise MeasureError(f"{name}: OUT moved {1e3 * move:.3g} mV over pass 1's last 10 us "
+                           f"(at most {1e3 * SEED_SETTLE_V:g} mV): not settled")
+    with open(os.path.join(folder, seed), "w") as f:
+        f.write(text)
     instances = project_instances([os.path.join(folder, name + "_seed.sp"), *netlists])
     sets = read_seed(os.path.join(folder, seed), instances)
     out = run_ngspice(folder, name, compose(
         title, [*circuit, f"* {len(sets)} node sets from {seed} (pass 1)", *sets],
-        [NEWTON_OPTRAN, *control]))
+        [NEWTON_OPTRAN, *newton_after_resets(control)]))
     with open(os.path.join(folder, name + ".err"), errors="replace") as g:
         notes = g.read()
     newton_only(out + "\n" + notes, f"{name}.sp")
@@ -245,37 +404,57 @@ def needs_env(name):
     return value
 
 
+def row_params(header):
+    """The '.param' lines of signoff's header (the corner's and the row's parameters)."""
+    if not os.path.isfile(header):
+        raise MeasureError(f"{header}: no such file (signoff's header)")
+    with open(header) as f:
+        return [ln.rstrip() for ln in f if ln.strip().lower().startswith(".param")]
+
+
+PRINTED_FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I | re.M)
+
+
 def run_bench(bench):
-    if bench not in POINTS:
-        raise MeasureError(f"no bench {bench!r}: one of {', '.join(POINTS)}")
+    if bench not in BENCHES:
+        raise MeasureError(f"no bench {bench!r}: one of {', '.join(BENCHES)}")
+    points, post_command = BENCHES[bench]
     folder = needs_env("SIGNOFF_DIR")
     header, netlist = needs_env("SIGNOFF_HEADER"), needs_env("SIGNOFF_NETLIST")
     with open(os.path.join(HERE, bench + ".sp")) as f:
         title, circuit, control = split_deck(f.read())
     circuit = [f".include {header}", f".include {netlist}", *circuit]
-    logs = []
-    for label, params in POINTS[bench]:
+    last = ["* the row's parameters, after the deck's own (the last line wins)", *row_params(header)]
+    logs, outs = [], []
+    for label, params in points:
         name = f"{bench}_{label}"
-        out, notes = two_pass(folder, name, title, set_params(circuit, params), control, [netlist])
+        out, notes = two_pass(folder, name, title, set_params(circuit, params) + last, control, [netlist])
         logs.append(f"* {name}.sp\n{out}\n{notes}")
+        outs.append(out)
         if len(logs) == 1:
             with open(os.path.join(folder, name + ".sp")) as f, open(os.path.join(folder, "run.sp"), "w") as g:
                 g.write(f.read())
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write("\n".join(logs))
-    post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", POSTS[bench]], cwd=ROOT,
+    if post_command is None:
+        figures = [f"{m.group(1)} = {m.group(2)}" for out in outs for m in PRINTED_FIGURE.finditer(out)]
+        if not figures:
+            raise MeasureError(f"{bench}: the deck printed no figure")
+        sys.stdout.write("\n".join(figures) + "\n")
+        return
+    post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post_command], cwd=ROOT,
                           stdout=subprocess.PIPE, text=True)
     with open(os.path.join(folder, "post.log"), "w") as f:
         f.write(post.stdout)
     if post.returncode != 0:
-        raise MeasureError(f"the post '{POSTS[bench]}' failed (exit code {post.returncode})")
+        raise MeasureError(f"the post '{post_command}' failed (exit code {post.returncode})")
     sys.stdout.write(post.stdout)
 
 
 def main(argv):
     try:
         if len(argv) != 2:
-            raise MeasureError(f"usage: python3 bench/seeded.py BENCH (one of {', '.join(POINTS)})")
+            raise MeasureError(f"usage: python3 bench/seeded.py BENCH (one of {', '.join(BENCHES)})")
         run_bench(argv[1])
     except MeasureError as exc:
         sys.exit(f"seeded: {exc}")

@@ -15,13 +15,15 @@ settle: a 10 to 40 mV sense step and back, through I_LOAD, through the fixture
 * overshoot_fall_pct.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param iload0=1 iload1=4
-Vrail RAIL 0 {vcm+0.01*iload0}
-Iload LOAD 0 PWL(0 {iload0} 10u {iload0} 10.1u {iload1} 40u {iload1} 40.1u {iload0} 70u {iload0})
+Vrail RAIL 0 {vcm+0.01*iload0*25/gain}
+Iload LOAD 0 PWL(0 {iload0*25/gain} 10u {iload0*25/gain} 10.1u {iload1*25/gain} 40u {iload1*25/gain} 40.1u {iload0*25/gain} 70u {iload0*25/gain})
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames

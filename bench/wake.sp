@@ -14,13 +14,15 @@ wake: from no load, a 0 to 40 mV and a 0 to 5 mV sense step, through the fixture
 * edge until OUT first reaches 90 % of its step).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
+.param gain=25
 .param istep=4
 Vrail RAIL 0 {vcm}
 Iload LOAD 0 PWL(0 0 10u 0 10.1u {istep} 110u {istep})
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
-xdut VCC 0 RSP RSN OUT IBIAS agrix
+xmode VDD EN SEL25 SEL50 SEL100 modes
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 set wr_singlescale
 set wr_vecnames

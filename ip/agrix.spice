@@ -1,36 +1,47 @@
-* agrix: the top level, high-side current-sense amplifier, gain 25 V/V.
+* agrix: the top level, high-side current-sense amplifier, gain 25, 50 or 100 V/V.
 * Included by the benches; not a signoff cell (its leaves are).
-* Ports: VCC VSS RSP RSN OUT IBIAS
+* Ports: VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100
 *   VCC   3.0 to 3.6 V supply        RSP  shunt's supply side (rail 1.6 to 2.5 V)
 *   VSS   the die's ground           RSN  shunt's load side (RSP - 5 to 50 mV)
-*   OUT   25 x Vsense, into the ADC  IBIAS 1 uA into the pin, from a source on VCC
+*   OUT   gain x Vsense, to the ADC  IBIAS 1 uA into the pin, from a source on VCC
+*   VDD   the control logic's 1.2 V supply (1.08 to 1.32 V)
+*   EN    VDD levels: 1 runs, 0 (or VDD absent) shuts down
+*   SEL25, SEL50, SEL100  VDD levels: the tap of R1 for gain 25, 50, 100 (one at a
+*         time; all 0 is the break between two taps); agrix_ctrl drives them
 * The ground pin is VSS, never GND, in every netlist of the IP: ngspice takes a node
 * named gnd, in a subcircuit too, as its global ground (node 0), which would tie the
 * die's ground to the board's wherever a bench moves one against the other.
-.subckt agrix VCC VSS RSP RSN OUT IBIAS
+.subckt agrix VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100
 * the EA's output and the feedback block's input are one net, G
-xtop VCC VSS RSP RSN OUT IBIAS G G agrix_open
+xtop VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 G G agrix_open
 .ends agrix
 
 * agrix_open: the same wiring with G as two ports, GEA (the EA's output, with Cc)
 * and GFB (the feedback block's input, with the current limit's follower and the
 * idle clamp). agrix joins them; the loop bench puts its probe between them and
 * leaves the loop whole.
-.subckt agrix_open VCC VSS RSP RSN OUT IBIAS GEA GFB
-* R1's and R2's gain-25 taps (TA1, TB1) are wired to the pair's gates A and B: the
-* taps for 50 and 100 V/V (TA2, TA4; TB2, TB4) are left on the strings, carrying no
-* current, until their switches and the modes' logic join the top level.
-xcore  RSP RSN TA4 TA2 A TB4 TB2 B A B TAIL X1 X2 D1 D2 MID OUT VSS agrix_core
+* A is the pair's gate (the sense node), AF the feedback path's end of R1 (Rd, MP0
+* and the wells on it): agrix_gsel joins both to the selected tap of R1.
+.subckt agrix_open VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB
+xcore  RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS agrix_core
+xgsel  VSS RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B AF NG25 NG50 NG100 agrix_gsel
+xls25  VCC VSS VDD SEL25 NG25 agrix_ls
+xls50  VCC VSS VDD SEL50 NG50 agrix_ls
+xls100 VCC VSS VDD SEL100 NG100 agrix_ls
+xen    VCC VSS EN IBIAS RUN agrix_en
 xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN agrix_ea
-xfb    VSS A GFB OUT LS PGOOD PG2 agrix_fb
+xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb
 xilim  VCC VSS GFB OUT LS IBIAS agrix_ilim
-xclamp VCC VSS A GFB D2 IBIAS agrix_clamp
-xpgood VCC VSS A OUT IBIAS MID PGOOD PG2 agrix_pgood
+xclamp VCC VSS AF GFB D2 IBIAS agrix_clamp
+xpgood VCC VSS AF OUT IBIAS MID RUN PGOOD PG2 agrix_pgood
 xbias  VCC VSS IBIAS TAIL NBC VCAS VCP agrix_bias
 * Estimated wire loads between blocks (about 0.1 fF/um of metal over field). The
-* sense lines A and B and the pair's drains X1/X2 run inside agrix_core, whose
-* extraction carries them (A and B about 87 fF each): their estimates are gone.
+* taps run inside agrix_core, whose extraction carries them; A and B run from
+* agrix_gsel to the core's pair (about 100 um each), AF from agrix_gsel to agrix_fb.
 * G, D2, MID and OUT run between blocks, which are not drawn together yet.
+Cw_a   A   VSS 10f
+Cw_b   B   VSS 10f
+Cw_af  AF  VSS 20f
 Cw_g   GEA VSS 30f
 Cw_d2  D2  VSS 20f
 Cw_mid MID VSS 20f

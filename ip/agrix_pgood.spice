@@ -9,10 +9,14 @@
 * waits while the EA's first stage carries no current (MID at VCC: its cascode
 * bias VCAS still charging after the bias comes up), since the EA's sink would
 * meanwhile pull G, and MP0's gate, to GND.
-* Ports: VCC VSS A OUT NBL MID PGOOD PG2
+* Shut down (agrix_en: RUN low, the bias taken away) PGOOD falls as when the bias
+* is late, and MNVD opens the VCC divider, the one branch here that draws from VCC
+* without the bias.
+* Ports: VCC VSS A OUT NBL MID RUN PGOOD PG2
 *   A    read by the replica's gate only;  MID  the EA loads' gate, read by a gate
-*   NBL  the bias unit's gate (IBIAS);  PGOOD, PG2  to agrix_fb's switches
-.subckt agrix_pgood VCC VSS A OUT NBL MID PGOOD PG2
+*   NBL  the bias unit's gate (IBIAS);  RUN  agrix_en's run signal, VCC or 0 V
+*   PGOOD, PG2  to agrix_fb's switches
+.subckt agrix_pgood VCC VSS A OUT NBL MID RUN PGOOD PG2
 * dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
 * figures of the kit's ddnwpsub (diodes.lib; doc/wells.md), less its recombination
 * term (isr, nr), on which ngspice's transient operating point stalled (doc/failures.md
@@ -54,7 +58,11 @@ DWVD1 VSS VD1 dnwell area=34.02 pj=24.6
 XRD1 VD rd1 VSS rhigh w=0.5u l=185u b=0 m=1
 XRD2 rd1 rd2 VSS rhigh w=0.5u l=185u b=0 m=1
 XRD3 rd2 rd3 VSS rhigh w=0.5u l=185u b=0 m=1
-XRD4 rd3 VSS VSS rhigh w=0.5u l=185u b=0 m=1
+XRD4 rd3 rdb VSS rhigh w=0.5u l=185u b=0 m=1
+* MNVD: the divider's foot, closed while running (gate RUN at VCC: tens of ohms
+* against 2 MOhm, so the threshold does not move); open while shut down, so the
+* divider draws nothing.
+XMNVD rdb RUN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Soft start: PG2, the gate of agrix_fb's MPSS, climbs slowly once PGOOD rises
 * (MPCH, W/L 0.5/100, about 0.45 uA, into CPG2: 0.06 V/us), so OUT rises without
 * overshoot 15 to 30 us after PGOOD, also with the bias at half its value. MNDIS

@@ -37,7 +37,7 @@ def bench_like(t, a_vcc=0.05, a_out=0.002, a_gm=1.0e-3, a_a=0.8e-3):
         "v(vcc)": 3.3 + a_vcc * np.sin(W * t),
         "v(out)": 1.25 + a_out * np.sin(W * t + 1.0) + 1e-3 * np.sin(2 * W * t),
         "v(xdut.xtop.xfb.gm)": 1.17 + a_gm * np.sin(W * t + 0.3) + 2e-4 * np.cos(3 * W * t),
-        "v(xdut.xtop.a)": 1.75 - 1e-3 * t / 20e-6 + a_a * np.sin(W * t + 0.1),
+        "v(xdut.xtop.af)": 1.75 - 1e-3 * t / 20e-6 + a_a * np.sin(W * t + 0.1),
     }
 
 
@@ -100,7 +100,7 @@ def test_other_frequency_and_stretch(tmp_path):
     w = 2 * np.pi * f
     cols = {"time": t, "v(vcc)": 3.3 + 0.05 * np.sin(w * t),
             "v(out)": 1.25 + 2e-3 * np.sin(w * t + 0.5) + 2e-3 * np.sin(3 * w * t),
-            "v(xdut.xtop.xfb.gm)": 1.17 + 1e-3 * np.sin(w * t), "v(xdut.xtop.a)": np.full_like(t, 1.75)}
+            "v(xdut.xtop.xfb.gm)": 1.17 + 1e-3 * np.sin(w * t), "v(xdut.xtop.af)": np.full_like(t, 1.75)}
     path = write_table(tmp_path / "ripple.dat", cols)
     figs = ripple.measure(path, f, 2, 6)
     assert figs["rejection_db"] == pytest.approx(20 * np.log10(0.05 / np.hypot(2e-3, 2e-3)), abs=0.02)
@@ -173,9 +173,9 @@ def test_out_within_its_working_point_passes(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     cols = bench_like(time_grid())
-    del cols["v(xdut.xtop.a)"]
+    del cols["v(xdut.xtop.af)"]
     path = write_table(tmp_path / "ripple.dat", cols)
-    with pytest.raises(MeasureError, match="xdut.xtop.a"):
+    with pytest.raises(MeasureError, match="xdut.xtop.af"):
         ripple.measure(path)
 
 

@@ -6,7 +6,7 @@ the tone's column and v(out) (OUT against the DUT's ground), among others.
 
 VCC (the default): the ripple benches, at 50 mV sense, write ripple.dat with
 the columns time, v(vcc) (VCC at the DUT's pin), v(out), v(xdut.xtop.xfb.gm)
-(MP0's gate) and v(xdut.xtop.a) (MP0's source):
+(MP0's gate) and v(xdut.xtop.af) (MP0's source):
 
     bench/ripple.sp        1 MHz, periods 10 to 20 (the defaults)
     bench/ripple_100k.sp   100 kHz:  python3 bench/meas/ripple.py 100e3 2 6
@@ -163,11 +163,11 @@ def rejection(d, tone, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD, sense
 
 def measure(path, freq=FREQ_HZ, first=FIRST_PERIOD, last=LAST_PERIOD):
     """Return {'rejection_db', 'rejection_fund_db', 'vcc_to_ga_db'} from a VCC ripple table."""
-    d = read_table(path, ["time", "v(vcc)", "v(out)", "v(xdut.xtop.xfb.gm)", "v(xdut.xtop.a)"],
+    d = read_table(path, ["time", "v(vcc)", "v(out)", "v(xdut.xtop.xfb.gm)", "v(xdut.xtop.af)"],
                    min_rows=10)
     span = (freq, first, last)
     rej, rej_fund, a_vcc = rejection(d, "v(vcc)", *span)
-    a_ga = amplitude(d["time"], d["v(xdut.xtop.xfb.gm)"] - d["v(xdut.xtop.a)"], *span)
+    a_ga = amplitude(d["time"], d["v(xdut.xtop.xfb.gm)"] - d["v(xdut.xtop.af)"], *span)
     if a_ga <= 0:
         raise MeasureError("ripple: GM - A does not move at all")
     return {"rejection_db": rej, "rejection_fund_db": rej_fund,

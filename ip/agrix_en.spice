@@ -1,0 +1,29 @@
+* agrix_en: the shutdown. EN (VDD levels) high runs Agrix; EN low, or VDD absent,
+* shuts it down.
+* MNE, gate on EN, pulls NX low against a long PMOS (MPW, about 0.2 uA): NX low is
+* RUN high. No latch: NX is low only while EN is actively high, so with VDD absent
+* or dipping (EN then at 0 V, whatever the logic's state) NX rises to VCC and Agrix
+* shuts down; only while running does MPW draw its 0.2 uA.
+* Shut down (SD high), MNSD takes the bias source's current to VSS: IBIAS, the gate
+* of every NMOS mirror, falls to 0 V and every current of the IP with it; PGOOD
+* falls as when the bias is late, so agrix_fb holds MP0 off and agrix_pgood OUT at
+* 0 V, and RUN low opens agrix_pgood's VCC divider. EN high wakes Agrix through
+* the same power-order path: the bias returns, PGOOD rises and the soft start lets
+* MP0 in.
+* Ports: VCC VSS EN IBIAS RUN
+*   EN  VDD levels;  IBIAS  the bias pin;  RUN  VCC or 0 V, high while running
+.subckt agrix_en VCC VSS EN IBIAS RUN
+* MNE: W/L 2 passes about 20 uA at EN = 1.08 V (ss, 0 C), a hundred times MPW.
+XMNE NX EN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MPW: W/L 0.5/200 (two 100 um halves in series), about 0.2 uA at VCC 3.3 V.
+XMPWa NX VSS NXW VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPWb NXW VSS VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Two inverters on VCC: RUN = not NX, SD = not RUN.
+XMPR1 RUN NX VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR1 RUN NX VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPS1 SD RUN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS1 SD RUN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MNSD: the bias source's 1 uA to VSS at a few mV while shut down (W/L 1);
+* L 2 um keeps its leakage, stolen from the bias while running, to pA.
+XMNSD IBIAS SD VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends agrix_en

@@ -1,0 +1,34 @@
+* agrix_ls: a level shifter from the logic's VDD (1.08 to 1.32 V) to VCC (3.0 to
+* 3.6 V), one for each of the tap selects SEL25, SEL50, SEL100.
+* IN high: MN1 pulls about 0.5 uA through the PMOS diode MP1, which MP2 mirrors into
+* LH (high); IN low: the inverter on VDD turns MN2 on, which
+* holds LH at 0 V, and MP1 and MP2 carry nothing. No latch: each state has one
+* solution, and only the selected tap's shifter draws its 0.5 uA from VCC.
+* The edges are unequal on purpose: LH falls through MN2 in a few ns (the tap opens
+* at once) and rises through MP2's 0.5 uA in some tens of ns (the tap closes
+* slowly), so the logic's break before make (one clock, 20 ns at 50 MHz) only grows
+* on its way to the switches.
+* With VDD absent IN and its complement sit at 0 V and LH is held by nothing:
+* the taps may then be in any state, and agrix_en holds Agrix shut down.
+* Ports: VCC VSS VDD IN NG
+*   IN  the select at VDD levels;  NG  the switches' gate, 0 V while IN is high
+.subckt agrix_ls VCC VSS VDD IN NG
+* VDD inverter: INB = not IN, thick-oxide devices like the rest of the IP (W/L 2
+* and 8: at VDD 1.08 V, ss, 0 C, still some uA into MN2's small gate, tens of ns).
+* The kit's low-voltage devices, tried first, put the transient operating point of
+* some benches into ngspice's 'timestep too small' (doc/failures.md F17).
+XMNI INB IN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPI INB IN VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MN1: W/L 4, about 20 uA at a gate of 1.08 V (ss, 0 C): the diode MP1, not MN1,
+* sets the branch's current at every corner.
+XMN1 LB IN VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MP1, MP2: W/L 0.5/40, about 0.5 uA with MP1's drain near 0 V (VSG up to VCC).
+XMP1 LB LB VCC VCC sg13_hv_pmos w=0.5u l=40u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP2 LH LB VCC VCC sg13_hv_pmos w=0.5u l=40u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* MN2: W/L 4, holds LH at 0 V against nothing while IN is low.
+XMN2 LH INB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Output inverter on VCC: NG = not LH, W/L 4 and 2 to drive the switches' gates
+* (about 0.1 pF) in a few ns.
+XMPO NG LH VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNO NG LH VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends agrix_ls
