@@ -124,10 +124,99 @@ def test_set_params():
 
 
 def test_points_have_distinct_labels():
-    for bench, points in seeded.POINTS.items():
+    for bench, (points, post) in seeded.BENCHES.items():
         labels = [label for label, _ in points]
         assert len(set(labels)) == len(labels), bench
-        assert bench in seeded.POSTS
+        assert os.path.isfile(os.path.join(ROOT, "bench", bench + ".sp")), bench
+        assert post is None or post.startswith("python3 bench/meas/"), bench
+
+
+# ------------------------------------------------------- pass 1's held sources
+
+@pytest.mark.parametrize("line, held", [
+    ("Vrail RAIL 0 PWL(0 {vcm+0.01*iload} 10u {vcm} 10.1u 2.5)", "Vrail RAIL 0 {vcm+0.01*iload}"),
+    ("Iload LOAD 0 pwl(0 0 10u 0 10.1u {istep} 110u {istep})", "Iload LOAD 0 0"),
+    ("Vsup VSUP 0 SIN({vdd} {ar} {fr} 0 0 0)", "Vsup VSUP 0 {vdd}"),
+    ("Vb 0 BOARD SIN(0.5 {ab} {fr})", "Vb 0 BOARD 0.5"),
+    ("Vsg SG 0 PULSE(0 {vdd} 100n 3n 3n 297n {per})", "Vsg SG 0 0"),
+    ("V25 S 0 PWL(0 {gain == 25 ? vddl : 0} 1u 0)", "V25 S 0 {gain == 25 ? vddl : 0}"),
+    ("Vx A 0 PWL(0 {max(1, (2))} 1u 0) ac 1", "Vx A 0 {max(1, (2))} ac 1"),
+    ("Vrail RAIL 0 {vcm}", "Vrail RAIL 0 {vcm}"),                 # no function
+    ("R1 A B PWL(1)", "R1 A B PWL(1)"),                          # not a source
+])
+def test_held_line(line, held):
+    assert seeded.held_line(line) == held
+
+
+@pytest.mark.parametrize("line, why", [
+    ("Vrail RAIL 0 PWL(0 1 10u 2", "no closing parenthesis"),
+    ("Vrail RAIL 0 PWL(0)", "has 1 values"),
+    ("Vsup VSUP 0 SIN(3.3 0.1 1meg 0 0 90)", "has a phase"),
+    ("Vrail RAIL 0 PWL(0 {vcm 1u 2)", "no closing parenthesis"),
+])
+def test_held_line_refuses(line, why):
+    with pytest.raises(MeasureError, match=why):
+        seeded.held_line(line)
+
+
+def test_hold_sources_joins_continuations():
+    circuit = ["Vrail RAIL 0 PWL(0 {vlo} 10u {vlo}", "+ 30u {vhi} 50u {vhi})", "Rl RAIL 0 1k"]
+    assert seeded.hold_sources(circuit) == ["Vrail RAIL 0 {vlo}", "Rl RAIL 0 1k"]
+
+
+# ------------------------------------------------------------ pass 1's table
+
+def seed_table(tmp_path, rows, names="time out a time v1#branch"):
+    path = tmp_path / "x_seed.dat"
+    path.write_text(" " + names + "\n" + "".join(" " + " ".join(r) + "\n" for r in rows))
+    return str(path)
+
+
+def test_seed_text_takes_the_last_row(tmp_path):
+    path = seed_table(tmp_path, [["2.9e-04", "1.2490e+00", "3.0", "2.9e-04", "-1e-6"],
+                                 ["3.0e-04", "1.2495e+00", "3.1", "3.0e-04", "-2e-6"]])
+    text, move = seeded.seed_text(path)
+    assert text == "out = 1.2495e+00\na = 3.1\nv1#branch = -2e-6\n"
+    assert move == pytest.approx(0.5e-3)
+
+
+def test_seed_text_move_in_both_orders(tmp_path):
+    # the largest move from the last row, below it first and then above it, and the other way
+    a = seed_table(tmp_path, [["0", "1.1", "0", "0", "0"], ["1", "1.25", "0", "1", "0"], ["2", "1.2", "0", "2", "0"]])
+    assert seeded.seed_text(a)[1] == pytest.approx(0.1)
+    b = seed_table(tmp_path, [["0", "1.25", "0", "0", "0"], ["1", "1.1", "0", "1", "0"], ["2", "1.2", "0", "2", "0"]])
+    assert seeded.seed_text(b)[1] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("rows, names, why", [
+    ([], "time out a", "no rows"),
+    ([["0", "1.0"]], "time out a", "a row of 2 values under 3 names"),
+    ([["0", "1.x", "2"]], "time out a", "not all numbers"),
+    ([["0", "1.0", "2"]], "time in a", "OUT is not in the table"),
+])
+def test_seed_text_refuses(tmp_path, rows, names, why):
+    with pytest.raises(MeasureError, match=why):
+        seeded.seed_text(seed_table(tmp_path, rows, names))
+
+
+def test_seed_text_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        seeded.seed_text(str(tmp_path / "none_seed.dat"))
+
+
+def test_newton_after_each_reset():
+    control = ["alterparam a = 1", "reset", "tran 1n 1u", "  reset  ", "tran 1n 1u"]
+    out = seeded.newton_after_resets(control)
+    assert out == ["alterparam a = 1", "reset", seeded.NEWTON_OPTRAN, "tran 1n 1u", "  reset  ",
+                   seeded.NEWTON_OPTRAN, "tran 1n 1u"]
+
+
+def test_row_params(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* run at tt\n.lib x.lib mos_tt\n.temp 27\n.param vdd=3.3\n.PARAM gain=50.0\n")
+    assert seeded.row_params(str(header)) == [".param vdd=3.3", ".PARAM gain=50.0"]
+    with pytest.raises(MeasureError, match="no such file"):
+        seeded.row_params(str(tmp_path / "none.sp"))
 
 
 def test_two_passes_on_a_small_circuit(tmp_path):
@@ -136,12 +225,25 @@ def test_two_passes_on_a_small_circuit(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt half IN MID\nR1 IN MID 1k\nR2 MID 0 3k\n.ends half\n")
     out, _ = seeded.two_pass(str(tmp_path), "div", "div: a divider", [
-        f".include {netlist}", "V1 IN 0 1", "xh IN MID half"], ["op", "print v(mid)"], [str(netlist)])
+        f".include {netlist}", "V1 IN 0 PWL(0 1 1u 2)", "xh IN OUT half"], ["op", "print v(out)"],
+        [str(netlist)])
+    seed = (tmp_path / "div_seed.sp").read_text()
+    assert "V1 IN 0 1\n" in seed and "uic" in seed          # pass 1: the source held at 1 V
     deck = (tmp_path / "div.sp").read_text()
-    assert ".nodeset v(mid)=7.5000000000e-01" in deck
-    assert ".nodeset v(in)=1.0000000000e+00" in deck
+    assert ".nodeset v(out)=7.50000000e-01" in deck
+    assert ".nodeset v(in)=1.00000000e+00" in deck
     assert "optran 1 1 1 100n 200u 0" in deck
-    assert "v(mid) = 7.5" in out
+    assert "v(out) = 7.5" in out
+
+
+def test_two_passes_fail_when_pass_one_has_not_settled(tmp_path):
+    """OUT through 1k onto 1 uF (1 ms) from zero: still rising by about 7 mV over the
+    last 10 us of pass 1's 300 us."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    with pytest.raises(MeasureError, match="not settled"):
+        seeded.two_pass(str(tmp_path), "rc", "rc: a slow RC", ["V1 IN 0 1", "R1 IN OUT 1k", "C1 OUT 0 1u"],
+                        ["op"], [str(netlist)])
 
 
 def test_script_fails_outside_signoff():
@@ -152,8 +254,8 @@ def test_script_fails_outside_signoff():
 
 def test_script_refuses_an_unknown_bench(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n")
-    r = subprocess.run([sys.executable, SCRIPT, "ripple"], cwd=ROOT, env=env, capture_output=True, text=True)
-    assert r.returncode != 0 and "no bench 'ripple'" in r.stderr
+    r = subprocess.run([sys.executable, SCRIPT, "nokit"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert r.returncode != 0 and "no bench 'nokit'" in r.stderr
 
 
 # --------------------------------------------------------------------- cmrr
