@@ -9,47 +9,51 @@ dc: transfer at 10, 20, 60, 90 and 100 % of full scale, through the fixture
 * between 20 and 90 % of full scale, a magnitude) with its sign in
 * gain_error_signed_pct, vos_mv (input offset from the same two points) and
 * vos_abs_mv, and vout at each point (named by the gain-25 point's mV).
+* One run: a power-up from zero ('uic': every node and state at 0 V at its start)
+* with the first point's load, then the points one after another, I_LOAD and the
+* rail source stepping together (100 ns edges) at 120, 160, 200 and 240 us. Each
+* point is read as OUT's and Vsense's mean over the last 20 us of its segment
+* (100-120, 140-160, ... 260-280 us), where OUT must be still within 10 uV, or no
+* figure is printed. 'optran 1 0 0 0 1u 0' lets 'uic' skip the operating point:
+* ngspice's transient operating point starts from junction guesses and stalls on
+* the modes' switches (doc/failures.md F17), while a transient from zero runs
+* through. Its first step is 1 ns (the print step 10 ns sets it): from 5 ns (a
+* 0.5 us print step) the first time point failed to converge in 3 of 24 runs at tt.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25
-.param iload=0.5 ibias=1u
-Vrail RAIL 0 {vcm+0.01*iload*25/gain}
-Iload LOAD 0 {iload*25/gain}
+.param ibias=1u
+* the points' I_LOAD at gain 25 (A), each scaled by 25 / gain
+.param i1=0.5 i2=1.0 i3=3.0 i4=4.5 i5=5.0
+Vrail RAIL 0 PWL(0 {vcm+0.01*i1*25/gain} 120u {vcm+0.01*i1*25/gain} 120.1u {vcm+0.01*i2*25/gain}
++ 160u {vcm+0.01*i2*25/gain} 160.1u {vcm+0.01*i3*25/gain} 200u {vcm+0.01*i3*25/gain} 200.1u {vcm+0.01*i4*25/gain}
++ 240u {vcm+0.01*i4*25/gain} 240.1u {vcm+0.01*i5*25/gain})
+Iload LOAD 0 PWL(0 {i1*25/gain} 120u {i1*25/gain} 120.1u {i2*25/gain} 160u {i2*25/gain} 160.1u {i3*25/gain}
++ 200u {i3*25/gain} 200.1u {i4*25/gain} 240u {i4*25/gain} 240.1u {i5*25/gain})
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS {ibias}
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xmode VDD EN SEL25 SEL50 SEL100 modes
 xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
-* Each point is a power-up from zero: a 300 us transient with every node and state
-* at 0 V at its start ('uic') and the sources held at their values, read at its end.
-* 'optran 1 0 0 0 1u 0' after each reset (which reloads [spice] init's optran) lets
-* 'uic' skip the operating point altogether: ngspice's transient operating point
-* starts from junction guesses and stalls on the modes' switches (doc/failures.md
-* F17), while a transient from zero runs through. Its first step is 1 ns (the
-* print step 10 ns sets it): from 5 ns (a 0.5 us print step) the first time point
-* failed to converge in 3 of 24 runs at tt. OUT must be still over the last 20 us
-* (within 10 uV), or no figure is printed.
 .csparam gain={gain}
 .control
 save v(out) v(xfix.rtop) v(load)
+optran 1 0 0 0 1u 0
+tran 10n 280u 0 0.5u uic
+let vsense = v(xfix.rtop) - v(load)
 let vsv = vector(5)
 let vov = vector(5)
-let k = 0
 let dmax = 0
-foreach il 0.5 1.0 3.0 4.5 5.0
-  alterparam iload = $il
-  reset
-  optran 1 0 0 0 1u 0
-  tran 10n 300u 0 0.5u uic
-  let nl = length(time) - 1
-  let vsv[k] = v(xfix.rtop)[nl] - v(load)[nl]
-  let vov[k] = v(out)[nl]
-  let tail = time ge 280e-6
-  let drift = vecmax(tail*abs(v(out) - vov[k]))
-  if drift > dmax
-    let dmax = drift
+foreach j 0 1 2 3 4
+  let te = 120e-6 + 40e-6*$j
+  let w = (time ge te - 20e-6) * (time le te)
+  let vov[$j] = mean(w*v(out))/mean(w)
+  let vsv[$j] = mean(w*vsense)/mean(w)
+  let hi = vecmax(w*v(out) - (1 - w)*10)
+  let lo = -vecmax(-w*v(out) - (1 - w)*10)
+  if hi - lo > dmax
+    let dmax = hi - lo
   end
-  let k = k + 1
 end
 let errv = abs(vov - gain*vsv)
 let err_mv = 1000*vecmax(errv)

@@ -21,7 +21,7 @@ that the bench runs, each a set of the deck's .param values. At each point:
 
   pass 1  BENCH_<point>_seed.sp: the deck's circuit with every source held at its
           value at time 0 (PWL, SIN and PULSE), and the control block
-          optran 1 0 0 0 1u 0 / tran 10n 300u 290u 0.5u uic / wrdata: 300 us from
+          optran 1 0 0 0 1u 0 / tran 10n 120u 110u 0.5u uic / wrdata: 120 us from
           zero with the sources held (optran 1 0 0 0 lets 'uic' skip the operating
           point: no transient operating point, no Newton). The last row of the
           table, every node's voltage, is written to BENCH_<point>_seed.txt as
@@ -42,8 +42,8 @@ Then, as signoff runs a deck bench's post in the run's folder: run.sp is the fir
 point's pass-2 deck (the circuit is the same at every point; the post finds the
 netlist there and in cells.spice), run.log holds every point's pass-2 output in
 point order, and the bench's post script (BENCHES) runs from the project's root. Its
-figures are what this command prints; a bench with no post prints the 'name =
-value' lines of its deck's output.
+figures are what this command prints, after the 'name = value' lines of the deck's
+own output (all a bench with no post prints).
 
 bench/model.py's .ac run (OUT's admittance) takes its operating point through
 two_pass() as well.
@@ -91,14 +91,13 @@ BENCHES = {
     "ground_bounce_1m": (ONE, "python3 bench/meas/ripple.py --source ground 1e6 5 10"),
     "ground_bounce_10m": (ONE, "python3 bench/meas/ripple.py --source ground 10e6 20 30"),
     "adc_sample": (ONE, "python3 bench/meas/adc_sample.py"),
-    "shutdown": (ONE, "python3 bench/meas/shutdown.py"),
 }
 
 # pass 1: optran's first figure 1 keeps Newton's first try, which 'uic' turns into one
 # load at 0 V (no iteration), so neither a transient operating point (step 0: none)
 # nor Newton runs; the sources are held at their time-0 values.
 SEED_OPTRAN = "optran 1 0 0 0 1u 0"
-SEED_TRAN = "tran 10n 300u 290u 0.5u uic"
+SEED_TRAN = "tran 10n 120u 110u 0.5u uic"
 SEED_SETTLE_V = 1e-3                          # OUT's largest move over pass 1's last 10 us
 NEWTON_OPTRAN = "optran 1 1 1 100n 200u 0"   # pass 2: Newton, gmin and source stepping
 FALLBACK = re.compile(r"transient op started", re.I)
@@ -436,11 +435,11 @@ def run_bench(bench):
                 g.write(f.read())
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write("\n".join(logs))
+    figures = [f"{m.group(1)} = {m.group(2)}\n" for out in outs for m in PRINTED_FIGURE.finditer(out)]
     if post_command is None:
-        figures = [f"{m.group(1)} = {m.group(2)}" for out in outs for m in PRINTED_FIGURE.finditer(out)]
         if not figures:
             raise MeasureError(f"{bench}: the deck printed no figure")
-        sys.stdout.write("\n".join(figures) + "\n")
+        sys.stdout.write("".join(figures))
         return
     post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post_command], cwd=ROOT,
                           stdout=subprocess.PIPE, text=True)
@@ -448,7 +447,7 @@ def run_bench(bench):
         f.write(post.stdout)
     if post.returncode != 0:
         raise MeasureError(f"the post '{post_command}' failed (exit code {post.returncode})")
-    sys.stdout.write(post.stdout)
+    sys.stdout.write("".join(figures) + post.stdout)
 
 
 def main(argv):

@@ -25,16 +25,16 @@ xtop VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 G G agrix_open
 .subckt agrix_open VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB
 xcore  RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS agrix_core
 xgsel  VSS RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B AF NG25 NG50 NG100 agrix_gsel
-xls25  VCC VSS VDD SEL25 NG25 agrix_ls
-xls50  VCC VSS VDD SEL50 NG50 agrix_ls
-xls100 VCC VSS VDD SEL100 NG100 agrix_ls
-xen    VCC VSS EN IBIAS RUN agrix_en
+xls25  VCC VSS VDD SEL25 RUN NG25 agrix_ls
+xls50  VCC VSS VDD SEL50 RUN NG50 agrix_ls
+xls100 VCC VSS VDD SEL100 RUN NG100 agrix_ls
+xen    VCC VSS EN IBIAS RUN SD agrix_en
 xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN agrix_ea
 xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb
 xilim  VCC VSS GFB OUT LS IBIAS agrix_ilim
 xclamp VCC VSS AF GFB D2 IBIAS agrix_clamp
-xpgood VCC VSS AF OUT IBIAS MID RUN PGOOD PG2 agrix_pgood
-xbias  VCC VSS IBIAS TAIL NBC VCAS VCP agrix_bias
+xpgood VCC VSS AF OUT IBIAS MID RUN SD PGOOD PG2 ZA agrix_pgood
+xbias  VCC VSS IBIAS TAIL NBC VCAS VCP ZA agrix_bias
 * Estimated wire loads between blocks (about 0.1 fF/um of metal over field). The
 * taps run inside agrix_core, whose extraction carries them; A and B run from
 * agrix_gsel to the core's pair (about 100 um each), AF from agrix_gsel to agrix_fb.

@@ -7,8 +7,9 @@
 * VCAS: a diode stack riding on TAIL, so the pair's VDS holds at every rail.
 * VCP: VCC minus a load replica minus an MP3c replica, so MP3's VSD = the loads' VSD.
 * NBC: cascode bias of MN4c.
-* Ports: VCC VSS IBIAS TAIL NBC VCAS VCP
-.subckt agrix_bias VCC VSS IBIAS TAIL NBC VCAS VCP
+* ZA: agrix_pgood's soft-start hold, low while the EA's first stage is dead.
+* Ports: VCC VSS IBIAS TAIL NBC VCAS VCP ZA
+.subckt agrix_bias VCC VSS IBIAS TAIL NBC VCAS VCP ZA
 
 * IBIAS diode: the unit for every NMOS mirror (W/L 2/8, about 0.9 V VGS at 1 uA).
 XMNB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -46,6 +47,14 @@ XMNCD VCAS VCAS TAIL VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=
 * cascodes' gate-drain capacitance to D1/D2 (which follow VCC) put VCC ripple on
 * it at -33 dB, which X2 carries through Cc to G. 3 pF (cap_cmim) holds it.
 XCvc VCAS TAIL cap_cmim w=45u l=45u m=1
+* VCAS boost: MPVC's 0.25 uA takes about 14 us to lift Cvc's 3 pF by 1.2 V after the
+* bias comes up (at power-up and at each wake from EN), while the EA's first stage
+* stays dead and the soft start waits (agrix_pgood's ZA low). MPVB, four MPVCs (1
+* uA), adds its current through MPZB while ZA is low: VCAS charges about five times
+* faster; ZA high (the loads carry their current) opens MPZB. Shut down, PB sits at
+* VCC and MPVB carries nothing.
+XMPVB VB PB VCC VCC sg13_hv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPZB VCAS ZA VB VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NBC: 1 uA into a long diode: VGS(MN4c) plus about 0.25 V for MN4.
 XMPNC NBC PB VCC VCC sg13_hv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -10,9 +10,12 @@
 * 0 V, and RUN low opens agrix_pgood's VCC divider. EN high wakes Agrix through
 * the same power-order path: the bias returns, PGOOD rises and the soft start lets
 * MP0 in.
-* Ports: VCC VSS EN IBIAS RUN
-*   EN  VDD levels;  IBIAS  the bias pin;  RUN  VCC or 0 V, high while running
-.subckt agrix_en VCC VSS EN IBIAS RUN
+* RUN also puts the level shifters (agrix_ls) to sleep, every tap closed; SD holds
+* agrix_pgood's soft-start hold at its reset level.
+* Ports: VCC VSS EN IBIAS RUN SD
+*   EN  VDD levels;  IBIAS  the bias pin;  RUN  VCC or 0 V, high while running;
+*   SD  not RUN
+.subckt agrix_en VCC VSS EN IBIAS RUN SD
 * MNE: W/L 2 passes about 20 uA at EN = 1.08 V (ss, 0 C), a hundred times MPW.
 XMNE NX EN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MPW: W/L 0.5/200 (two 100 um halves in series), about 0.2 uA at VCC 3.3 V.

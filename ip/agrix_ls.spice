@@ -8,11 +8,14 @@
 * at once) and rises through MP2's 0.5 uA in some tens of ns (the tap closes
 * slowly), so the logic's break before make (one clock, 20 ns at 50 MHz) only grows
 * on its way to the switches.
-* With VDD absent IN and its complement sit at 0 V and LH is held by nothing:
-* the taps may then be in any state, and agrix_en holds Agrix shut down.
-* Ports: VCC VSS VDD IN NG
-*   IN  the select at VDD levels;  NG  the switches' gate, 0 V while IN is high
-.subckt agrix_ls VCC VSS VDD IN NG
+* Shut down (agrix_en's RUN low, also with VDD absent) MNG opens both NMOS branches
+* and MPH holds LH at VCC: the shifter draws nothing from VCC, and every tap's
+* switches are closed. No current flows in R1 or R2 then (MP0 is off), so the taps,
+* A and AF all sit at RSP (B and BF at RSN): no node of the string floats.
+* Ports: VCC VSS VDD IN RUN NG
+*   IN  the select at VDD levels;  RUN  agrix_en's run signal, VCC or 0 V
+*   NG  the switches' gate: 0 V while IN is high, or while shut down
+.subckt agrix_ls VCC VSS VDD IN RUN NG
 * VDD inverter: INB = not IN, thick-oxide devices like the rest of the IP (W/L 2
 * and 8: at VDD 1.08 V, ss, 0 C, still some uA into MN2's small gate, tens of ns).
 * The kit's low-voltage devices, tried first, put the transient operating point of
@@ -21,12 +24,18 @@ XMNI INB IN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u
 XMPI INB IN VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * MN1: W/L 4, about 20 uA at a gate of 1.08 V (ss, 0 C): the diode MP1, not MN1,
 * sets the branch's current at every corner.
-XMN1 LB IN VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1 LB IN LG VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MNG: W/L 8, the common foot of MN1 and MN2, gate RUN (VCC while running: a few mV
+* at 0.5 uA, and LH falls through it and MN2 in a few ns as before); open while
+* shut down.
+XMNG LG RUN VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * MP1, MP2: W/L 0.5/40, about 0.5 uA with MP1's drain near 0 V (VSG up to VCC).
 XMP1 LB LB VCC VCC sg13_hv_pmos w=0.5u l=40u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 LH LB VCC VCC sg13_hv_pmos w=0.5u l=40u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * MN2: W/L 4, holds LH at 0 V against nothing while IN is low.
-XMN2 LH INB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2 LH INB LG VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MPH: W/L 2, gate RUN: LH at VCC while shut down, against nothing (MNG is open).
+XMPH LH RUN VCC VCC sg13_hv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Output inverter on VCC: NG = not LH, W/L 4 and 2 to drive the switches' gates
 * (about 0.1 pF) in a few ns.
 XMPO NG LH VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -12,11 +12,13 @@
 * Shut down (agrix_en: RUN low, the bias taken away) PGOOD falls as when the bias
 * is late, and MNVD opens the VCC divider, the one branch here that draws from VCC
 * without the bias.
-* Ports: VCC VSS A OUT NBL MID RUN PGOOD PG2
+* Ports: VCC VSS A OUT NBL MID RUN SD PGOOD PG2 ZA
 *   A    read by the replica's gate only;  MID  the EA loads' gate, read by a gate
-*   NBL  the bias unit's gate (IBIAS);  RUN  agrix_en's run signal, VCC or 0 V
+*   NBL  the bias unit's gate (IBIAS);  RUN  agrix_en's run signal, VCC or 0 V;
+*   SD   its complement;  ZA  the soft-start hold, low while the EA's first stage
+*        is dead (agrix_bias's VCAS boost reads it)
 *   PGOOD, PG2  to agrix_fb's switches
-.subckt agrix_pgood VCC VSS A OUT NBL MID RUN PGOOD PG2
+.subckt agrix_pgood VCC VSS A OUT NBL MID RUN SD PGOOD PG2 ZA
 * dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
 * figures of the kit's ddnwpsub (diodes.lib; doc/wells.md), less its recombination
 * term (isr, nr), on which ngspice's transient operating point stalled (doc/failures.md
@@ -64,17 +66,30 @@ XRD4 rd3 rdb VSS rhigh w=0.5u l=185u b=0 m=1
 * divider draws nothing.
 XMNVD rdb RUN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Soft start: PG2, the gate of agrix_fb's MPSS, climbs slowly once PGOOD rises
-* (MPCH, W/L 0.5/100, about 0.45 uA, into CPG2: 0.06 V/us), so OUT rises without
-* overshoot 15 to 30 us after PGOOD, also with the bias at half its value. MNDIS
+* (MPCH, W/L 0.5/50, about 0.9 uA, into CPG2: 0.12 V/us), so OUT rises without
+* overshoot. W/L 0.5/100 (0.06 V/us) with PG2 from 0 V woke Agrix from EN in 33 us
+* at tt, rail 2.5 V (limit 20 us); with the precharge below and 0.12 V/us, 7.7 to
+* 14.5 us and at most 0.18 % of full scale over (tt, slow_cold, fast_hot; gains 25,
+* 100; rails 1.6, 2.5 V; doc/failures.md F19). MNDIS
 * (W/L 1, tens of uA) empties PG2 within 0.3 us when PGN rises. CPG2: a PMOS gate
 * over an n-well on GND (accumulation, about 7.6 pF for PG2 above 0.2 V, so the
 * ramp is even where MPSS fades). MPCH no weaker: the operating point must find
 * PG2 at VCC by Newton alone. In operation PG2 sits at VCC through MPCH's triode
-* (about 2 MOhm) on 7.6 pF, so VCC ripple at 1 MHz reaches MPSS's gate about 40 dB
+* (about 1 MOhm) on 7.6 pF, so VCC ripple at 1 MHz reaches MPSS's gate about 34 dB
 * down.
-XMPCH PG2 ZAN VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPCH PG2 ZAN VCC VCC sg13_hv_pmos w=0.5u l=50u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNDIS PG2 PGN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.7u pd=84.7u
+* Precharge: MPSS lets MP0 in only once PG2 is within about |VTP| of A, so the ramp
+* from 0 V spent 15 us (rail 1.6 V) to 30 us (rail 2.5 V) doing nothing (wake from
+* EN: 33 us at tt, rail 2.5 V; doc/failures.md F19). Once PGOOD is high (MPEN on)
+* the follower MNFL, gate on A (no current from A), lifts PG2 to about A less its
+* VGS, a threshold and some 0.2 V of overdrive at MPCH's 0.45 uA, where MPSS still
+* holds GM at A; MPCH's slow ramp does the rest. W/L 0.05: a few uA at first (7.6 pF
+* in a few us), and little VGS left to the corner where NMOS is fast and PMOS slow.
+* PGOOD low (PGN high): MPEN open, so MNDIS empties PG2 against nothing.
+XMPEN FLD PGN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNFL FLD A PG2 VSS sg13_hv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Headroom lockout. The EA holds G only with VCC - A above its own headroom (the
 * pair's drains, cascodes and loads between A - VGS(pair) and VCC - VSG(load)):
 * about 0.1 to 0.35 V in DC (schematic, VCC swept down with PGOOD held high, 10
@@ -130,4 +145,9 @@ XMPZ ZA MID VCC VCC sg13_hv_pmos w=4u l=6u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u p
 XMNZ ZA NBL VSS VSS sg13_hv_nmos w=0.5u l=6u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZI ZAN ZA VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNZI ZAN ZA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MNZS: ZA at 0 V while shut down (gate SD). Shut down, MNZ (bias gone) and MPZ
+* (MID near VCC) are both off and ZA floated to 1.8 V at fast_hot: the inverter
+* MPZI/MNZI drew 20 uA through it (bench/shutdown.sp, doc/failures.md F19). W/L 1:
+* its leakage while running is pA against MNZ's 0.33 uA.
+XMNZS ZA SD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends agrix_pgood
