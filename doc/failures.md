@@ -482,9 +482,24 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   0.5 uA of it), RSP 5 to 8 pA, OUT a few nV; wake 18.8 us at gain 25 and 33.5 us at
   gain 100 (limit 20 us). cshunt (1 fF) stays in [spice]: the tapped core alone
   stalled 1 of 44 runs at tt without it (dc mismatch sample 12), 0 of 44 with it.
-- Open: the operating point with the switches in, by a power-up transient that does
-  not start from junction guesses, or by node sets as bench/seeded.py gives the
-  small-signal benches (F15).
+- Fix (2026-12-24, commit 03f4046): no deck of the sign-off takes ngspice's transient
+  operating point any more. A transient from zero ('uic': every node and every
+  state at 0 V) with 'optran 1 0 0 0 1u 0' (Newton's first try kept, which 'uic'
+  turns into one load at 0 V, and no transient operating point) runs through:
+  - bench/seeded.py runs every transient deck in two passes: pass 1, the deck's
+    circuit with its sources held at their time-0 values, 120 us from zero; pass 2,
+    the deck with a node set at pass 1's end on every node and Newton first. dc and
+    shutdown power up from zero in the deck itself (F19 says why for shutdown).
+  - The first time step matters: with a 0.5 us print step (first step 5 ns) the
+    first time point failed to converge in 3 of 24 dc runs at tt ('initial
+    timepoint: trouble with ... dnw2'), the same 3 with or without a reset before;
+    with a 10 ns print step (first step 1 ns) 24 of 24 ran.
+  - After: `signoff sim signoff/agrix.toml dc settle ripple --corner tt --at
+    gain=25,50,100 --at vcm=1.6,2.5` ran 24 of 24 dc and 12 of 12 settle and ripple
+    runs; the whole sign-off of commit c9afba9 gave a value in every run but the
+    model's (its decks still took the old operating point) and shutdown's (F19).
+    The dc figures equal the old ones where both ran (gain 100, rail 1.6 V, tt:
+    err 4.1094 mV both ways).
 
 ## F18. The tapped strings' first straps took a quarter of the wiring budget
 
@@ -497,3 +512,39 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   (gain 25), 0.38 Ohm (gain 50), 0.12 Ohm (gain 100). Via arrays larger than 3 x 3
   are drawn by the script with rows 0.29 um apart (rule V1.b1), since the kit's
   via_stack PCell's 0.22 um breaks it there.
+
+## F19. Shut down, floating nodes drew current and stalled Newton; the wake took 33 us
+
+- Seen (shutdown bench, gains 25 and 100, tt, slow_cold, fast_hot, rails 1.6 and
+  2.5 V, commit c9afba9 and its successors in the lead's tree):
+  - iq_off 1.14 uA at tt (limit 1 uA): 0.5 uA of it the selected level shifter's
+    mirror, the rest the soft-start hold's inverter (MPZI, MNZI): shut down, ZA has
+    neither MNZ (the bias is gone) nor MPZ (MID near VCC) and floated to 1.8 V at
+    fast_hot, where the inverter drew 20 uA through it (iq_off 23.3 uA).
+  - Newton from node sets at the shut-down state failed at tt and fast_hot (gmin
+    and source stepping too): the EA's first stage (TAIL, X1, X2, D1, D2, MID) and
+    VCAS hang on leakage alone a few mV above VSS, and their iterations moved by
+    2 uV against a 1.9 uV tolerance. rshunt 1e13 in place of 1e14 let tt and
+    slow_cold converge, not fast_hot.
+  - wake (EN high to OUT within 1 %): 33 us at tt, rail 2.5 V (limit 20 us). From
+    EN: bias 0.6 us, PGOOD 1.75 us, the soft-start hold released (ZA) at 7.7 us
+    while VCAS charged 3 pF from 0.25 uA, then PG2's ramp from 0 V at 0.06 V/us:
+    MPSS lets MP0 in only with PG2 within about 0.8 V of A, so at rail 2.5 V the
+    ramp spent some 25 us below that.
+- Fix:
+  - agrix_ls: RUN gates both NMOS branches (MNG) and MPH holds LH at VCC while
+    shut down: no shifter draws from VCC, and every tap is closed, so no node of
+    the strings floats (no current flows in them with MP0 off). agrix_pgood: MNZS
+    holds ZA at 0 V while shut down (SD from agrix_en). iq_off 0.3 nA at tt, 3 nA
+    at fast_hot.
+  - bench/shutdown.sp powers up from zero in the deck (uic) with EN low, so no
+    operating point is taken in the shut-down state; EN rises at 100 us.
+  - Wake: agrix_bias adds 1 uA into VCAS while ZA is low (MPVB through MPZB); in
+    agrix_pgood the follower MNFL (gate on A, drain from VCC through MPEN while
+    PGOOD is high) lifts PG2 to about A less an NMOS VGS before MPCH's ramp, and the
+    ramp is 0.12 V/us (MPCH W/L 0.5/50). Wake 7.7 to 14.5 us, overshoot at most
+    0.18 % of full scale (schematic; tt, slow_cold, fast_hot; gains 25 and 100;
+    rails 1.6 and 2.5 V; `signoff sim signoff/agrix.toml shutdown`).
+- Tried on the way: the level shifters gated off with every tap open (MN3 holding
+  LH at 0 V): A, AF and BF then floated, and Newton failed there as well.
+
