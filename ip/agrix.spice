@@ -24,10 +24,10 @@ xtop VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 G G agrix_open
 * and the wells on it): agrix_gsel joins both to the selected tap of R1.
 .subckt agrix_open VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB
 xcore  RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS agrix_core
-xgsel  VSS RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B AF NG25 NG50 NG100 agrix_gsel
-xls25  VCC VSS VDD SEL25 RUN NG25 agrix_ls
-xls50  VCC VSS VDD SEL50 RUN NG50 agrix_ls
-xls100 VCC VSS VDD SEL100 RUN NG100 agrix_ls
+xgsel  VSS RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B AF NG25 NG50 NG100 NGF25 NGF50 NGF100 LH25 LH50 LH100 agrix_gsel
+xls25  VCC VSS VDD SEL25 RUN NG25 NGF25 LH25 agrix_ls
+xls50  VCC VSS VDD SEL50 RUN NG50 NGF50 LH50 agrix_ls
+xls100 VCC VSS VDD SEL100 RUN NG100 NGF100 LH100 agrix_ls
 xen    VCC VSS EN IBIAS RUN SD agrix_en
 xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN agrix_ea
 xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb
