@@ -66,30 +66,43 @@ XRD4 rd3 rdb VSS rhigh w=0.5u l=185u b=0 m=1
 * divider draws nothing.
 XMNVD rdb RUN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Soft start: PG2, the gate of agrix_fb's MPSS, climbs slowly once PGOOD rises
-* (MPCH, W/L 0.5/50, about 0.9 uA, into CPG2: 0.12 V/us), so OUT rises without
-* overshoot. W/L 0.5/100 (0.06 V/us) with PG2 from 0 V woke Agrix from EN in 33 us
-* at tt, rail 2.5 V (limit 20 us); with the precharge below and 0.12 V/us, 7.7 to
-* 14.5 us and at most 0.18 % of full scale over (tt, slow_cold, fast_hot; gains 25,
-* 100; rails 1.6, 2.5 V; doc/failures.md F19). MNDIS
-* (W/L 1, tens of uA) empties PG2 within 0.3 us when PGN rises. CPG2: a PMOS gate
-* over an n-well on GND (accumulation, about 7.6 pF for PG2 above 0.2 V, so the
-* ramp is even where MPSS fades). MPCH no weaker: the operating point must find
-* PG2 at VCC by Newton alone. In operation PG2 sits at VCC through MPCH's triode
-* (about 1 MOhm) on 7.6 pF, so VCC ripple at 1 MHz reaches MPSS's gate about 34 dB
-* down.
-XMPCH PG2 ZAN VCC VCC sg13_hv_pmos w=0.5u l=50u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNDIS PG2 PGN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* (MPCH, W/L 0.5/70, about 0.65 uA, into CPG2: 0.086 V/us), so OUT rises without
+* overshoot some 10 to 25 us after PGOOD at power-up, also with the bias at half
+* its value. 0.12 V/us let OUT overshoot by 76 mV at power-up (rail after VCC,
+* slow_cold, rail 2.5 V; limit 51.25 mV), 0.086 V/us by 19 mV at most; the wake
+* (below) is 8.8 to 17.5 us with it (doc/failures.md F20). MNDIS (W/L 1, tens of uA) empties PG2 within 0.3 us when PGN rises, once
+* MNDE lets it (below). CPG2: a PMOS gate over an n-well on GND (accumulation,
+* about 7.6 pF for PG2 above 0.2 V, so the ramp is even where MPSS fades). MPCH no
+* weaker: the operating point must find PG2 at VCC by Newton alone. In operation
+* PG2 sits at VCC through MPCH's triode (about 1.4 MOhm) on 7.6 pF, so VCC ripple
+* at 1 MHz reaches MPSS's gate about 37 dB down.
+XMPCH PG2 ZAN VCC VCC sg13_hv_pmos w=0.5u l=70u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNDIS PG2 PGN DIS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNDE DIS RUND VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.7u pd=84.7u
-* Precharge: MPSS lets MP0 in only once PG2 is within about |VTP| of A, so the ramp
-* from 0 V spent 15 us (rail 1.6 V) to 30 us (rail 2.5 V) doing nothing (wake from
-* EN: 33 us at tt, rail 2.5 V; doc/failures.md F19). Once PGOOD is high (MPEN on)
-* the follower MNFL, gate on A (no current from A), lifts PG2 to about A less its
-* VGS, a threshold and some 0.2 V of overdrive at MPCH's 0.45 uA, where MPSS still
-* holds GM at A; MPCH's slow ramp does the rest. W/L 0.05: a few uA at first (7.6 pF
-* in a few us), and little VGS left to the corner where NMOS is fast and PMOS slow.
-* PGOOD low (PGN high): MPEN open, so MNDIS empties PG2 against nothing.
-XMPEN FLD PGN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNFL FLD A PG2 VSS sg13_hv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The wake's head start. From PG2 at 0 V the ramp spends 15 us (rail 1.6 V) to
+* 30 us (rail 2.5 V) below the level where MPSS starts to let MP0 in (PG2 about
+* |VTP| below A): a wake from EN took 33 us at tt, rail 2.5 V (limit 20 us;
+* doc/failures.md F20). So while shut down (RUN low, MPEN on) the follower MNFL,
+* gate on A (no current from A), and the diode MNFD hold PG2 at about A less two
+* NMOS thresholds (0 V at rail 1.6 V, about 0.9 V at 2.5 V), where MPSS still
+* holds GM at A firmly; one threshold (PG2 about 0.8 V at rail 1.6 V) left MPSS too
+* weak, and OUT overshot by 34 % of full scale on the wake. After EN rises MNDIS
+* may not empty PG2
+* until RUND rises: MPRD (W/L 0.5/100, about 0.5 uA) charges CRD (2 pF) past
+* MNDE's threshold some 4 us after RUN, when PGOOD is up (1 to 2 us) and PGN
+* low. The ramp then starts from the follower's level. At power-up RUN is high
+* from the start, MPEN is off and the ramp starts from 0 V as before: a precharge
+* that also ran at power-up (MPEN on with PGOOD) let MP0 in while a late rail still
+* rose and OUT overshot by 164 mV (powerup case 2, slow_cold, rail 2.5 V). In a VCC
+* dip RUND holds on CRD, so MNDIS empties PG2 as before. W/L 0.05: a few uA at
+* first; shut down, it settles to leakage.
+XMPEN FLD RUN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNFL FLD A FLS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNFD FLS FLS PG2 VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPRD RUND SD VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRD RUND SD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRD RUND VSS cap_cmim w=36u l=36u m=1
 * Headroom lockout. The EA holds G only with VCC - A above its own headroom (the
 * pair's drains, cascodes and loads between A - VGS(pair) and VCC - VSG(load)):
 * about 0.1 to 0.35 V in DC (schematic, VCC swept down with PGOOD held high, 10
