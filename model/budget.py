@@ -150,6 +150,9 @@ def model_deck(osdi, ends, sense_mv, vcc=3.3, rail=1.8):
         f"Vcc VCC 0 {vcc}",
         f"Vrail RSN 0 {rail}",
         f"Vsen RSP RSN {sense_mv[0] / 1000.0}",
+        "* the control logic's side at gain 25: VDD 1.2 V, EN and SEL25 high",
+        "Vddl VDD 0 1.2",
+        "Vlow SLOW 0 0",
     ]
     k = 0
     for g in (ends["g_lo"], ends["g_hi"]):
@@ -157,7 +160,7 @@ def model_deck(osdi, ends, sense_mv, vcc=3.3, rail=1.8):
             k += 1
             lines.append(f".model agx{k} agrix gain={g:.9g} vos={v / 1000.0:.9g}")
             lines.append(f"Ib{k} VCC IBIAS{k} 1u")
-            lines.append(f"Nagx{k} VCC 0 RSP RSN OUT{k} IBIAS{k} agx{k}")
+            lines.append(f"Nagx{k} VCC 0 VDD RSP RSN OUT{k} IBIAS{k} VDD VDD SLOW SLOW agx{k}")
             lines.append(f"Cadc{k} OUT{k} 0 2p")
     lines += [".control", f"pre_osdi {osdi}"]
     for vs in sense_mv:

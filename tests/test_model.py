@@ -176,15 +176,18 @@ def dc_log(values):
 
 
 def dc_values():
-    """The eight DC points: 5 to 50 mV, 70 mV clipped at 1.4287 V, 30 mV locked out at
-    VCC 2.4 V, 100 mV at rail 1.6 V clipped."""
-    vs = np.array([0.005, 0.010, 0.030, 0.045, 0.050, 0.070, 0.030, 0.100])
+    """The eleven DC points: 5 to 50 mV, 70 mV clipped at 1.4287 V, 30 mV locked out at
+    VCC 2.4 V, 100 mV at rail 1.6 V clipped; 30 mV shut down, at the break and with VDD
+    absent (OUT at 0 V; VCC 1.55, 25.6 and 278 uA beside the bias source's 1 uA)."""
+    vs = np.array([0.005, 0.010, 0.030, 0.045, 0.050, 0.070, 0.030, 0.100, 0.030, 0.030, 0.030])
     vout = 25 * vs
-    vout[5:] = [1.4287, 1e-8, 1.4287]
+    vout[5:] = [1.4287, 1e-8, 1.4287, 2e-8, 1e-9, 2e-8]
     return {"vsense": vs, "vpins": vs - 0.5 * vs / 5e3, "vout": vout, "irsp": vout / 125e3,
-            "isup": np.full(8, 21.2e-6), "vcc": np.array([3.29998] * 6 + [2.39998, 3.29998]),
-            "vibias": np.full(8, 0.8867), "vrsp": np.array([1.8] * 7 + [1.6]),
-            "drift": np.array([0.0, 1e-9, 2e-6, 0.0, 3e-7, 0.0, 0.0, 1e-9])}
+            "isup": np.array([27.9e-6] * 8 + [2.55e-6, 26.6e-6, 279e-6]),
+            "vcc": np.array([3.29998] * 6 + [2.39998] + [3.29998] * 4),
+            "vibias": np.array([0.8867] * 8 + [0.0034, 0.8867, 0.0034]),
+            "vrsp": np.array([1.8] * 7 + [1.6] + [1.8] * 3),
+            "drift": np.array([0.0, 1e-9, 2e-6, 0.0, 3e-7, 0.0, 0.0, 1e-9, 0.0, 0.0, 1e-12])}
 
 
 def test_dc_points_are_read():
@@ -203,7 +206,7 @@ def test_a_point_not_settled_fails():
 
 def test_a_missing_point_fails():
     text = dc_log(dc_values()).replace("vout = 7.5", "xout = 7.5")
-    with pytest.raises(MeasureError, match="7 lines 'vout = ...' found, 8 expected"):
+    with pytest.raises(MeasureError, match="10 lines 'vout = ...' found, 11 expected"):
         model.dc_points(text)
 
 
@@ -248,13 +251,26 @@ def test_script_fails_outside_signoff(tmp_path):
 
 
 def test_script_fails_when_ngspice_fails(tmp_path):
-    # a header that does not exist: ngspice can't read the deck, and no figure is printed
+    # a header whose models do not exist (a made-up kit) and no cells: ngspice can't read
+    # the deck, and no figure is printed
     osdi_ok = os.path.isfile(model.OSDI) and os.path.getmtime(model.OSDI) >= os.path.getmtime(model.VA)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "nokit.spice"),
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /nokit/models/corners.lib mos_tt\n.temp 27\n.param vdd=3.3\n.param gain=50\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
     r = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode != 0
     assert ("ngspice failed on model_dc.sp" if osdi_ok else "make model") in r.stderr
+    assert r.stdout == ""
+
+
+def test_script_fails_without_its_header(tmp_path):
+    osdi_ok = os.path.isfile(model.OSDI) and os.path.getmtime(model.OSDI) >= os.path.getmtime(model.VA)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    r = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert ("no such file (signoff's header)" if osdi_ok else "make model") in r.stderr
     assert r.stdout == ""
 
 
@@ -266,7 +282,10 @@ def compiled():
 
 
 CARD = (".model magrix agrix gain=25 vos=0 rout=125k ilim=16u iq=20u rbias=800k rpath=15k "
-        "vuvlo=2.5 vhead=0.3 ibias_on=0.45u sr=50k vss=1.0")
+        "vuvlo=2.5 vhead=0.3 ibias_on=0.45u sr=50k vlet=1.0 iq_off=1.5u iq_novdd=280u rbias_off=3.3k")
+# The logic's side at gain 25: VDD 1.2 V, EN and SEL25 on it, SEL50 and SEL100 low.
+LOGIC = ["Vdd VDD 0 1.2", "Ven EN 0 1.2", "V25 SEL25 0 1.2", "V50 SEL50 0 0", "V100 SEL100 0 0"]
+INST = "N1 VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 magrix"
 
 
 def test_model_limits(tmp_path):
@@ -280,7 +299,8 @@ def test_model_limits(tmp_path):
         "Vrsp RSP 0 2.5",
         "Vs RSP RSN 0.03",
         "Ib 0 IBIAS 1u",
-        "N1 VCC 0 RSP RSN OUT IBIAS magrix",
+        *LOGIC,
+        INST,
         CARD,
         ".control",
         f"pre_osdi {model.OSDI}",
@@ -328,7 +348,7 @@ def test_model_lockouts(tmp_path):
         (3.3, 1.6, 0.3e-6, 0.0), (3.3, 1.6, 0.6e-6, 0.75),      # bias
         (2.4, 2.5, 1e-6, 0.0), (1.5, 1.6, 1e-6, 0.0)]           # VCC below the rail, VCC 1.5 V
     lines = ["lockouts of the model", "Vcc VCC 0 3.3", "Vrsp RSP 0 1.6", "Vs RSP RSN 0.03",
-             "Ib 0 IBIAS 1u", "N1 VCC 0 RSP RSN OUT IBIAS magrix", CARD,
+             "Ib 0 IBIAS 1u", *LOGIC, INST, CARD,
              ".control", f"pre_osdi {model.OSDI}", "set numdgt=10"]
     for vcc, rail, ib, _ in cases:
         lines += [f"alter vcc {vcc:g}", f"alter vrsp {rail:g}", f"alter ib {ib:g}", "op", "print v(out)"]
@@ -350,7 +370,8 @@ def test_model_soft_start(tmp_path, sr):
         "Vrsp RSP 0 1.6",
         "Vs RSP RSN 0.03",
         "Ib 0 IBIAS 1u",
-        "N1 VCC 0 RSP RSN OUT IBIAS magrix",
+        *LOGIC,
+        INST,
         CARD.replace("sr=50k", f"sr={sr:g}") + " cout=0",
         ".control",
         f"pre_osdi {model.OSDI}",
@@ -530,11 +551,11 @@ def test_lockout_table_missing_fails(tmp_path):
 
 @pytest.mark.parametrize("tau", [0.0, 0.29e-6])
 def test_soft_start_fit_known_answer(tau):
-    sr, vss = 0.065e6, 1.0                  # 0.065 V/us, MP0 in at SS = V(RSP) - 1 V
-    d16, d25 = (1.6 - vss) / sr + tau, (2.5 - vss) / sr + tau
-    got_sr, got_vss = model.soft_start_fit(1.6, d16, 2.5, d25, tau)
+    sr, vlet = 0.065e6, 1.0                  # 0.065 V/us, MP0 in at SS = V(RSP) - 1 V
+    d16, d25 = (1.6 - vlet) / sr + tau, (2.5 - vlet) / sr + tau
+    got_sr, got_vlet = model.soft_start_fit(1.6, d16, 2.5, d25, tau)
     assert got_sr == pytest.approx(sr, rel=1e-9)
-    assert got_vss == pytest.approx(vss, rel=1e-9)
+    assert got_vlet == pytest.approx(vlet, rel=1e-9)
 
 
 def test_soft_start_fit_in_the_wrong_order_fails():
@@ -546,7 +567,7 @@ def test_soft_start_fit_in_the_wrong_order_fails():
 
 
 def test_soft_start_fit_out_of_range_fails():
-    # delays that put MP0's release above the rail (vss < 0)
+    # delays that put MP0's release above the rail (vlet < 0)
     with pytest.raises(MeasureError, match="not between 0 V"):
         model.soft_start_fit(1.6, 30e-6, 2.5, 40e-6, 0.0)
 
@@ -558,3 +579,212 @@ def test_worst_gap_in_both_orders():
     assert model.worst_gap(a[::-1], b[::-1], "vcc") == pytest.approx(0.010)
     with pytest.raises(MeasureError, match="runs of the model"):
         model.worst_gap(a, b[:1], "vcc")
+
+
+# ------------------------------------------------------------------------ the modes
+
+def test_row_gain_known_answers():
+    assert model.row_gain([]) == 25.0                                  # the decks' own
+    assert model.row_gain([".param vdd=3.3", ".param gain=50.0"]) == 50.0
+    assert model.row_gain([".param vcm=1.6 gain=100"]) == 100.0
+    assert model.row_gain([".param again=4"]) == 25.0                  # another name
+    # the last line wins, in either order
+    assert model.row_gain([".param gain=25", ".param gain=100.0"]) == 100.0
+    assert model.row_gain([".param gain=100.0", ".param gain=25"]) == 25.0
+
+
+@pytest.mark.parametrize("line,why", [(".param gain=fifty", "not a number"),
+                                      (".param gain=75", "one of 25, 50 and 100"),
+                                      (".param gain=0", "one of 25, 50 and 100")])
+def test_row_gain_refuses(line, why):
+    with pytest.raises(MeasureError, match=why):
+        model.row_gain([".param vdd=3.3", line])
+
+
+@pytest.mark.parametrize("row,tap", [(25.0, 1.0), (50.0, 2.0), (100.0, 4.0)])
+def test_at_gain25_known_answer(row, tap):
+    # the transistors at the row's tap: G = 24.99 x tap, the path 15 kOhm less R1's part
+    # below the tap, r1 (1 - 1 / tap) with r1 = 125 kOhm / 24.99, the pole 870 kHz / tap
+    r1 = 125e3 / 24.99
+    g, rpath, fp = model.at_gain25(row, 24.99 * tap, 125e3, 15e3 - r1 * (1 - 1 / tap), 870e3 / tap)
+    assert g == pytest.approx(24.99, rel=1e-12)
+    assert rpath == pytest.approx(15e3, rel=1e-12)
+    assert fp == pytest.approx(870e3, rel=1e-12)
+
+
+def test_at_gain25_at_gain_100_by_hand():
+    # 100 V/V, 11.25 kOhm and 220 kHz at the Ru/4 tap: 25 V/V, R1 (5 kOhm) x 3/4 more
+    # path, a pole four times higher
+    g, rpath, fp = model.at_gain25(100.0, 100.0, 125e3, 11.25e3, 220e3)
+    assert g == pytest.approx(25.0)
+    assert rpath == pytest.approx(15e3)
+    assert fp == pytest.approx(880e3)
+
+
+@pytest.mark.parametrize("args,why", [((75.0, 75.0, 125e3, 15e3, 1e6), "one of 25, 50 and 100"),
+                                      ((50.0, -50.0, 125e3, 15e3, 1e6), "must be positive"),
+                                      ((50.0, 50.0, 125e3, 0.0, 1e6), "must be positive"),
+                                      ((50.0, 50.0, 125e3, 15e3, float("nan")), "must be positive")])
+def test_at_gain25_refuses(args, why):
+    with pytest.raises(MeasureError, match=why):
+        model.at_gain25(*args)
+
+
+def test_off_figures_known_answer():
+    # with the fixture's resistor across the bias source taken away (r_ib huge), the
+    # IBIAS pin takes the source's 1 uA: VCC's pin 2.55 - 1 uA shut down and 279 - 1 uA
+    # with VDD absent; the IBIAS pin at 3.4 mV, rbias_off beside rbias = 99 x 3.4 kOhm
+    pts = dc_values()
+    iq_off, rbias_off, iq_novdd = model.off_figures(pts, 99 * 3400.0, 1e30)
+    assert iq_off == pytest.approx(1.55e-6, rel=1e-9)
+    assert rbias_off == pytest.approx(3400.0 * 99 / 98, rel=1e-9)
+    assert iq_novdd == pytest.approx(278e-6, rel=1e-9)
+    # with the fixture's 100 MOhm: (3.29998 - 0.0034) V / 100 MOhm = 33 nA more into IBIAS
+    iq_off, _, _ = model.off_figures(pts, 866e3, 1e8)
+    assert iq_off == pytest.approx(2.55e-6 - 1e-6 - (3.29998 - 0.0034) / 1e8, rel=1e-9)
+
+
+@pytest.mark.parametrize("name,k,value,why", [
+    ("vout", model.OFF, 0.5, "0.5 V shut down: not held at 0 V"),
+    ("vout", model.NOVDD, -0.01, "with VDD absent: not held at 0 V"),
+    ("isup", model.OFF, 0.5e-6, "must be positive"),      # less than the bias source's
+    ("isup", model.NOVDD, 0.9e-6, "must be positive"),
+    ("vibias", model.OFF, 0.0, "must be positive"),
+    ("vibias", model.OFF, 0.9, "must be positive")])       # not shunted: rbias_off below 0
+def test_off_figures_refuse(name, k, value, why):
+    pts = dc_values()
+    pts[name][k] = value
+    with pytest.raises(MeasureError, match=why):
+        model.off_figures(pts, 866e3, 1e30)
+
+
+def test_worst_in_both_orders():
+    assert model.worst([0.1, -0.3, 0.2], (0, 1, 2)) == pytest.approx(0.3)
+    assert model.worst([0.2, -0.3, 0.1], (2, 1, 0)) == pytest.approx(0.3)
+    assert model.worst([0.2, 0.3, -0.1], (0, 1, 2)) == pytest.approx(0.3)
+    assert model.worst([5.0, -0.3, 0.2], (1, 2)) == pytest.approx(0.3)    # only the points listed
+    with pytest.raises(MeasureError, match="no point"):
+        model.worst([0.1], ())
+
+
+def test_dc_deck_powers_each_point_up_from_zero_at_the_rows_gain():
+    lines = model.transistor_dc_deck("/h.spice", "/c.spice", [".param vcm=1.6", ".param gain=100.0"]).splitlines()
+    resets = [k for k, ln in enumerate(lines) if ln == "reset"]
+    assert len(resets) == len(model.POINTS)
+    for k in resets:
+        assert lines[k + 1] == "optran 1 0 0 0 1u 0"
+        assert lines[k + 2] == "tran 10n 300u 0 0.5u uic"
+    # the row's gain after the deck's own; the load and the rail's drop scaled by 25 / gain
+    assert lines.index(".param gain=25") < lines.index(".param gain=100.0") < lines.index(".control")
+    assert "Iload LOAD 0 {iload*25/gain}" in lines
+    assert "Vrail RAIL 0 {rl+0.01*iload*25/gain}" in lines
+    assert model.DUT in lines
+
+
+@pytest.mark.parametrize("kind", ["ac", "step", "power"])
+def test_seeded_circuits_scale_the_load(kind):
+    lines = model.transistor_circuit(kind, "/h.spice", "/c.spice", [".param gain=50.0"])
+    iload = [ln for ln in lines if ln.startswith("Iload")]
+    assert len(iload) == 1 and "*25/gain}" in iload[0]
+    assert "xmode VDD EN SEL25 SEL50 SEL100 modes" in lines
+    assert lines[-1] == ".param gain=50.0" and lines.index(".param gain=25") < len(lines) - 1
+
+
+def test_model_modes(tmp_path):
+    """OUT at 10 mV (x 25, 50, 100 per select; rail 2.5 V) and VCC's current in each mode."""
+    compiled()
+    iq, iq_off, iq_novdd = 20e-6, 1.5e-6, 280e-6
+    cases = [  # rail, VDD, EN, SEL25, SEL50, SEL100, sense, OUT, I(VCC)
+        (2.5, 1.2, 1.2, 1.2, 0, 0, 0.010, 0.25, iq),
+        (2.5, 1.2, 1.2, 0, 1.2, 0, 0.010, 0.50, iq),
+        (2.5, 1.2, 1.2, 0, 0, 1.2, 0.010, 1.00, iq),
+        (2.5, 1.2, 1.2, 0, 0, 0, 0.010, 0.0, iq),               # the break: no tap
+        (2.5, 1.2, 1.2, 0, 1.2, 1.2, 0.010, 1.00, iq),          # two: the higher gain's
+        (2.5, 1.2, 0.7, 0.7, 0, 0, 0.010, 0.25, iq),            # 0.1 V above vlogic: high
+        (2.5, 1.2, 0.5, 1.2, 0, 0, 0.010, 0.0, iq_off),         # 0.1 V below: shut down
+        (2.5, 1.2, 1.2, 0.5, 0, 0, 0.010, 0.0, iq),             # and no tap
+        (2.5, 0, 0, 0, 0, 0, 0.010, 0.0, iq_novdd),             # VDD absent
+        # rail 1.6 V, 25 mV at gain 100 asks 2.5 V: clipped through rpath less R1's part
+        # below the Ru/4 tap, 15 - 5 x 3/4 = 11.25 kOhm
+        (1.6, 1.2, 1.2, 0, 0, 1.2, 0.025, 1.6 * 125 / (125 + 11.25), iq)]
+    lines = ["modes of the model", "Vcc VCC 0 3.3", "Vrsp RSP 0 2.5", "Vs RSP RSN 0.01", "Ib 0 IBIAS 1u",
+             *LOGIC, INST, CARD, ".control", f"pre_osdi {model.OSDI}", "set numdgt=10"]
+    for rail, vdd, en, s25, s50, s100, vs, _, _ in cases:
+        lines += [f"alter vrsp {rail:g}", f"alter vdd {vdd:g}", f"alter ven {en:g}", f"alter v25 {s25:g}",
+                  f"alter v50 {s50:g}", f"alter v100 {s100:g}", f"alter vs {vs:g}", "op",
+                  "let ivcc = -i(vcc)", "print v(out) ivcc v(ibias)"]
+    text = model.run_ngspice(str(tmp_path), "modes", "\n".join(lines + [".endc", ".end", ""]))
+    got = model.parse_values(text, ("v(out)", "ivcc", "v(ibias)"), len(cases))
+    for k, case in enumerate(cases):
+        assert got["v(out)"][k] == pytest.approx(case[7], abs=1e-4), f"case {case}"
+        assert got["ivcc"][k] == pytest.approx(case[8], rel=1e-3), f"case {case}"
+    # the IBIAS pin: 1 uA into rbias, shut down into rbias_off beside it
+    assert got["v(ibias)"][0] == pytest.approx(1e-6 * 800e3, rel=1e-6)
+    assert got["v(ibias)"][6] == pytest.approx(1e-6 / (1 / 800e3 + 1 / 3.3e3), rel=1e-3)
+
+
+@pytest.mark.parametrize("sr", [50e3, 100e3])
+def test_model_wakes_through_the_soft_start(tmp_path, sr):
+    """EN high at 5 us, rail 1.6 V: OUT at half its level (cout 0) 0.6 V / sr later, as
+    at power-up; EN low at 40 us: OUT falls at once."""
+    compiled()
+    deck = "\n".join([
+        "EN of the model",
+        "Vcc VCC 0 3.3",
+        "Vrsp RSP 0 1.6",
+        "Vs RSP RSN 0.03",
+        "Ib 0 IBIAS 1u",
+        *[ln for ln in LOGIC if not ln.startswith("Ven")],
+        "Ven EN 0 PWL(0 0 5u 0 5.01u 1.2 40u 1.2 40.01u 0)",
+        INST,
+        CARD.replace("sr=50k", f"sr={sr:g}") + " cout=0",
+        ".control",
+        f"pre_osdi {model.OSDI}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 10n 45u 0 10n",
+        "wrdata wake.dat v(out)",
+        ".endc",
+        ".end", ""])
+    model.run_ngspice(str(tmp_path), "wake", deck)
+    d = read_table(os.path.join(str(tmp_path), "wake.dat"), ["time", "v(out)"], min_rows=100)
+    t, out = d["time"], d["v(out)"]
+    assert np.max(np.abs(out[t < 5e-6])) < 1e-6                   # shut down before
+    t_rise, _ = model.crossing(t, out, 0.375, 5e-6, 39e-6, True, "OUT")
+    assert t_rise - 5e-6 == pytest.approx(0.6 / sr, abs=0.2e-6)  # 12 us, or 6 us at twice sr
+    t_fall, _ = model.crossing(t, out, 0.375, 39.9e-6, 45e-6, False, "OUT")
+    assert t_fall - 40e-6 < 0.2e-6
+
+
+@pytest.mark.parametrize("sel,tap", [("v25", 1.0), ("v50", 2.0), ("v100", 4.0)])
+def test_model_pole_falls_with_the_gain(tmp_path, sel, tap):
+    """A 2 to 4 mV sense step at 1 us (cout 0, so OUT is the loop's pole alone): OUT
+    reaches 63 % of its step 1 / (2 pi fp / T) later, T the tap's ratio; fp 800 kHz."""
+    compiled()
+    logic = [ln.replace(" 1.2", " 0") if ln.split()[0].lower() in ("v25", "v50", "v100") else ln for ln in LOGIC]
+    logic = [(ln.rsplit(" ", 1)[0] + " 1.2") if ln.split()[0].lower() == sel else ln for ln in logic]
+    deck = "\n".join([
+        "the model's pole at each tap",
+        "Vcc VCC 0 3.3",
+        "Vrsp RSP 0 2.5",
+        "Vs RSP RSN PWL(0 2m 1u 2m 1.001u 4m)",
+        "Ib 0 IBIAS 1u",
+        *logic,
+        INST,
+        CARD + " fp=800k cout=0",
+        ".control",
+        f"pre_osdi {model.OSDI}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 2n 6u 0 2n",
+        "wrdata pole.dat v(out)",
+        ".endc",
+        ".end", ""])
+    model.run_ngspice(str(tmp_path), "pole", deck)
+    d = read_table(os.path.join(str(tmp_path), "pole.dat"), ["time", "v(out)"], min_rows=100)
+    g = 25 * tap
+    lo, hi = g * 2e-3, g * 4e-3
+    assert d["v(out)"][0] == pytest.approx(lo, abs=1e-4)   # the 0 A floor's corner: 20 uV at 2 mV
+    assert d["v(out)"][-1] == pytest.approx(hi, rel=1e-3)
+    t63, _ = model.crossing(d["time"], d["v(out)"], lo + 0.632 * (hi - lo), 1e-6, 6e-6, True, "OUT")
+    assert t63 - 1.0005e-6 == pytest.approx(tap / (2 * np.pi * 800e3), rel=0.02)
