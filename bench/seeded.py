@@ -83,7 +83,6 @@ BENCHES = {
     "powerup": (ONE, None),
     "overdrive": (ONE, None),
     "railramp": (ONE, "python3 bench/meas/railramp.py"),
-    "wake": (ONE, "python3 bench/meas/wake.py"),
     "reverse": (ONE, "python3 bench/meas/reverse.py"),
     "rail_ripple_100k": (ONE, "python3 bench/meas/ripple.py --source rail 100e3 2 5"),
     "rail_ripple_1m": (ONE, "python3 bench/meas/ripple.py --source rail 1e6 5 10"),

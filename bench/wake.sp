@@ -1,12 +1,17 @@
 wake: from no load, a 0 to 40 mV and a 0 to 5 mV sense step, through the fixture
 * I_LOAD holds 0 A (no current in the shunt), so the loop rests with MP0 off, and
-* steps at 10 us with a 100 ns edge to 4 A (40 mV) in the first transient and to
+* steps at 100 us with a 100 ns edge to 4 A (40 mV) in the first transient and to
 * 0.5 A (5 mV) in the second. The rail source is {vcm}: the shunt's supply side
 * sits at the rail before the step and dips by the source's own drop after it.
-* Each transient starts from the operating point at 0 A; 10 us of flat run show
-* that it rests there. Each step is followed for 100 us (the 5 mV step wakes
-* slowly), the last 5 us of which give OUT's final value. The time step is
-* capped at 10 ns (10 steps on the edge, 100 a microsecond).
+* Each transient starts from zero ('uic': every node and state at 0 V) and powers
+* Agrix up at 0 A for 100 us, so it rests there before the step; no operating
+* point is taken. Newton from node sets at that resting state (bench/seeded.py)
+* failed in 2 of 6 runs at tt, rail 1.6 V: MP0 off and the EA at its rail leave
+* nodes on leakage alone, as shut down (doc/failures.md F19). 'optran 1 0 0 0 1u
+* 0' after each reset lets 'uic' skip the operating point. Each step is followed
+* for 100 us (the 5 mV step wakes slowly), the last 5 us of which give OUT's final
+* value. The time step is capped at 20 ns (5 steps on the edge, 50 a
+* microsecond); the first is 1 ns (the print step 10 ns).
 * Writes wake40.dat and wake5.dat: time, v(out) and vsense (the shunt's own
 * voltage, v(xfix.rtop) - v(load)); bench/meas/wake.py prints wake_us (from the
 * start of the 40 mV edge until OUT last leaves +-1 % of its step around its
@@ -17,7 +22,7 @@ wake: from no load, a 0 to 40 mV and a 0 to 5 mV sense step, through the fixture
 .param gain=25
 .param istep=4
 Vrail RAIL 0 {vcm}
-Iload LOAD 0 PWL(0 0 10u 0 10.1u {istep} 110u {istep})
+Iload LOAD 0 PWL(0 0 100u 0 100.1u {istep} 200u {istep})
 Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
@@ -29,13 +34,15 @@ set wr_vecnames
 save v(out) v(xfix.rtop) v(load)
 * each plot is destroyed before the next run, so a run that fails leaves no
 * table of the other behind under its name
-tran 10n 110u 0 10n
+optran 1 0 0 0 1u 0
+tran 10n 200u 0 20n uic
 let vsense = v(xfix.rtop) - v(load)
 wrdata wake40.dat v(out) vsense
 destroy all
 alterparam istep = 0.5
 reset
-tran 10n 110u 0 10n
+optran 1 0 0 0 1u 0
+tran 10n 200u 0 20n uic
 let vsense = v(xfix.rtop) - v(load)
 wrdata wake5.dat v(out) vsense
 .endc
