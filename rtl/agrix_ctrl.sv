@@ -29,15 +29,17 @@
 //     switches are harmless in shutdown); READY stays low.
 //   - Reset: EN_A = 0, SEL25 = 1 (gain 25 V/V), SEL50 = SEL100 = 0, READY = 0.
 module agrix_ctrl #(
-    // Clocks that every tap is open between the old select's fall and the new one's
-    // rise: 2 = 40 ns at 50 MHz, time for the level shifters' and switches' own
-    // delays, which differ between taps, to pass. At least 1 (one full clock).
+    // Clocks that every tap's sense switches are open between the old select's fall
+    // and the new one's rise: 2 = 40 ns at 50 MHz, time for the level shifters' and
+    // switches' own delays, which differ between taps, to pass. At least 1 (one full
+    // clock). The analog side keeps the force path closed through it (agrix_ls).
     parameter int BBM_CLKS    = 2,
-    // At least the slowest 1 % settling that the rows measure (to be set from the
-    // analog runs), with margin. 400 = 8 us at 50 MHz.
+    // At least the slowest 1 % settling after a gain change, with margin: 5.04 us
+    // (252 clocks at 50 MHz; bench gain_change, slow_cold, rail 2.5 V, the new
+    // select's rise to OUT within 1 % of its final reading); 400 = 8 us, 1.6 times.
     parameter int SETTLE_CLKS = 400,
-    // At least the slowest 1 % settling that the rows measure (to be set from the
-    // analog runs), with margin. 1500 = 30 us at 50 MHz, for a wake from shutdown.
+    // At least the slowest 1 % wake after EN rises, with margin: 17.5 us (875 clocks;
+    // bench shutdown, slow_cold, rail 2.5 V, gain 25); 1500 = 30 us, 1.7 times.
     parameter int WAKE_CLKS   = 1500
 ) (
     input  logic       CLK,
