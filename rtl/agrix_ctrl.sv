@@ -3,7 +3,9 @@
 //
 // Drives, at VDD (1.2 V) logic levels, the analog side's run control EN_A and the
 // one-hot selects of R1's three taps (SEL25, SEL50, SEL100; 1 = that tap's sense
-// and force switches closed, all 0 = every tap open). Level shifters to VCC follow.
+// and force switches closed, all 0 = every tap's sense switches open; the analog
+// side keeps the old tap's force switches closed until the new tap's are, so the
+// current path never opens). Level shifters to VCC follow.
 //
 // Inputs (EN, GAIN and RST_N may change at any time, asynchronously to CLK):
 //   CLK        at most 50 MHz (the counts below are in its periods)

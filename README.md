@@ -3,13 +3,19 @@
 Agrix is a high-side current-sense amplifier IP in IHP SG13G2 for an accelerator's
 power telemetry. It reads 5 to 50 mV across an external shunt on a 1.6 to 2.5 V rail
 and hands the on-die ADC a ground-referred 0.125 to 1.25 V at 25 V/V, from a VCC of
-3.0 to 3.6 V, 0 to 105 C, into 2 pF, untrimmed. An error amplifier drives a feedback
-PMOS (MP0) that pulls I_S = Vsense / R1 through the input resistor R1 until both sense
-nodes are equal; I_S flows into ROUT, so the gain is ROUT / R1 = 25 unit resistors over
-one. The error amplifier's first stage is an NMOS pair whose drains are joined by a
-resistor pair; the midpoint drives the gates of the PMOS loads, which holds both drains
-equal and keeps the second stage (MP3, a scaled copy of the loads) at the loads' own
-operating point.
+3.0 to 3.6 V, 0 to 105 C, into 2 pF, untrimmed; it also reads 2.5 to 25 mV at 50 V/V
+and 1.25 to 12.5 mV at 100 V/V (a rail drawing a tenth of its current), and shuts
+down to nA. An error amplifier drives a feedback PMOS (MP0) that pulls I_S =
+Vsense / R1 through the input resistor R1 until both sense nodes are equal; I_S flows
+into ROUT, so the gain is ROUT / R1 = 25 unit resistors over one, two or four in
+parallel: R1 is a string of units tapped at Ru, Ru/2 and Ru/4, each tap with a sense
+switch (to the pair's gate, carrying no current) and a force switch (carrying I_S),
+so neither switch's resistance enters the gain. The error amplifier's first stage is
+an NMOS pair whose drains are joined by a resistor pair; the midpoint drives the gates
+of the PMOS loads, which holds both drains equal and keeps the second stage (MP3, a
+scaled copy of the loads) at the loads' own operating point. A small logic block,
+agrix_ctrl (1.2 V, up to 50 MHz), synchronises EN and GAIN[1:0], switches the taps
+break before make, and raises READY once OUT is valid.
 
 ## Block diagram
 
@@ -17,8 +23,10 @@ operating point.
  rail -- source -- RSENSE (shunt) -- load            VCC 3.0..3.6 V    IBIAS 1 uA
           |             |                                              |
         trace         trace                                      agrix_bias
-         RSP           RSN                   tail (cascoded), VCAS (rides on TAIL), VCP, NBC
-  agrix_core: R1 5k    R2 5k  (strings tapped at Ru/4, Ru/2, Ru; TA1/TB1) |
+         RSP           RSN                   tail (cascoded), VCAS (rides on TAIL, boosted
+  agrix_core: R1       R2   strings of units tapped at   while the EA starts), VCP, NBC
+   TA4 TA2 TA1 (Ru/4, Ru/2, Ru)    TB4 TB2 TB1                         |
+  agrix_gsel: per tap a sense switch (-> A, or B) and a force switch (-> AF)
           A             B                                              |
           |   MN1(A)  MN2(B)  --TAIL--  tail sink  <--------------------
           |     X1      X2      (MN1c/MN2c cascodes, gates on VCAS)
@@ -28,31 +36,35 @@ operating point.
           |     Cc + Rz from G to XC, the source of MNCB (common gate, gate B, in an
           |     isolated p-well on RSN) whose drain is D2 (indirect Miller); its twin
           |     MNCB1 into D1; 20 kOhm + 2 pF from D2 to VCC damp the inner loop
-  agrix_fb|  MNSW (power-good switch) -> GM;  MPOFF, MPSS (soft start) hold GM at A
-          Rd 10k
-         MP0 (gate GM, source on AS, well on A) + replica MPR -> Rs ->+
+  agrix_fb|  MNSW (power-good switch) -> GM;  MPOFF, MPSS (soft start) hold GM at AF
+          AF -- Rd 10k
+         MP0 (gate GM, source on AS, well on AF) + replica MPR -> Rs ->+
           |                                                   |
          OUT -----------------------------------------------<-+-- Cout 3 pF
           |   agrix_ilim: current limit (followers, pair, OTA onto VJ, MNJ lifts G)
           |   agrix_clamp: idle clamp, MNF/MNQ (G just below A) -> D2
-        ROUT = 25 x 5k --- GND          ADC: 2 pF
+        ROUT = 25 units --- VSS         ADC: 2 pF
           agrix_pgood: PGOOD (bias, VCC over the lockout, VCC - A over the EA's headroom
-          by a replica of the pair), soft start's ramp PG2 (held while the EA is dead), MNOUT
+          by a replica of the pair), soft start's ramp PG2 (held while the EA is dead,
+          started ahead after a shutdown), MNOUT
+
+ VDD 1.2 V   CLK  RST_N  EN  GAIN[1:0]
+     agrix_ctrl (rtl/): synchronisers, break before make, READY after a settle or wake count
+       EN_A --------> agrix_en: RUN / SD (the bias taken to VSS, OUT held at 0 V, every
+                      block's VCC branch off); VDD absent reads as shut down
+       SEL25, SEL50, SEL100 --> agrix_ls x 3 (VDD -> VCC): NG (sense switches),
+                      NGF (force switches: close at once, open 0.2 us late), LH (dummies)
+       READY
 ```
 
-R1 and R2 are strings of unit resistors tapped at Ru/4, Ru/2 and Ru, for the gains of
-100, 50 and 25 V/V that the modes will select; at this commit the top level wires the
-gain-25 taps (TA1, TB1) to the pair's gates, so Agrix has one gain. The modes' control
-logic, agrix_ctrl (rtl/), is built with its bench and flow; the tap switches, their
-level shifters and the shutdown are not in the top level yet (signoff/pending,
-doc/failures.md F17).
-
-One block a file in ip/: agrix_core (pair, R1, R2, R3/R4, ROUT units), agrix_ea,
-agrix_fb (MP0, its replica, Rd, Rs and the power order's switches), agrix_ilim (the
-current limit), agrix_clamp (the idle clamp), agrix_pgood (the lockouts and the soft
-start), agrix_bias, and the top level ip/agrix.spice (ports VCC GND RSP RSN OUT
-IBIAS), which the benches include. agrix_core is drawn by layout/core.py
-(doc/core_layout.png).
+One block a file in ip/: agrix_core (pair, R1, R2 with their taps, R3/R4, ROUT
+units), agrix_gsel (the tap switches), agrix_ls (a level shifter), agrix_en (the
+shutdown), agrix_ea, agrix_fb (MP0, its replica, Rd, Rs and the power order's
+switches), agrix_ilim (the current limit), agrix_clamp (the idle clamp), agrix_pgood
+(the lockouts and the soft start), agrix_bias, and the top level ip/agrix.spice
+(ports VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100), which the benches
+include; agrix_ctrl in rtl/ drives EN and the selects. agrix_core is drawn by
+layout/core.py (doc/core_layout.png).
 
 ## Results
 
@@ -183,16 +195,20 @@ project's own rows (keys with no colon), which CI prints.
 - bench/: the ngspice decks (dc, cmrr, ripple, ripple_100k, ripple_10m, settle, loop,
   iq, cmstep, powerup, overdrive, railramp, wake, reverse, ripple_sweep, railac,
   rail_ripple_100k, rail_ripple_1m, rail_ripple_10m, ground_bounce_1m,
-  ground_bounce_10m), their shared
-  fixture (bench/fixture.spice), the Python measurements of the post scripts
-  (bench/meas/), the model's command bench (bench/model.py), the ripple sweep's
-  driver (bench/ripple_sweep.py) and bench/seeded.py, which runs the small-signal
-  benches (loop, railac, noise, cmrr) from Newton's operating point, seeded by a
-  transient one (doc/failures.md F15).
+  ground_bounce_10m, shutdown, gain_change), their shared fixture
+  (bench/fixture.spice, with the subcircuit modes: VDD, EN and the deck's gain
+  select), the Python measurements of the post scripts (bench/meas/), the model's
+  command bench (bench/model.py), the ripple sweep's driver (bench/ripple_sweep.py),
+  bench/seeded.py, which runs the transient and small-signal decks in two passes (a
+  transient from zero, then Newton from node sets at its end; doc/failures.md F15,
+  F17), and bench/cosim.py, which compiles agrix_ctrl for Icarus and runs the
+  gain_change deck (agrix_ctrl inside ngspice through d_cosim). Every deck takes
+  .param gain (25, 50 or 100); the sense points scale with the full scale.
 - rtl/: agrix_ctrl.sv, the modes' control logic (EN, GAIN[1:0] to EN_A, SEL25, SEL50,
   SEL100 and READY), and agrix_sync.sv, its two-flip-flop synchroniser. bench/ctrl/
-  holds its bench (tb_agrix_ctrl.sv), bench/ctrl.py runs it; flow/ holds its OpenROAD
-  flow's configuration (config.mk, constraint.sdc) and flow/run.py.
+  holds its bench (tb_agrix_ctrl.sv) and the d_cosim wrapper (agrix_ctrl_cosim.sv),
+  bench/ctrl.py runs the bench; flow/ holds its OpenROAD flow's configuration
+  (config.mk, constraint.sdc) and flow/run.py.
 - model/: agrix.va, the Verilog-A model; budget.py, the error budget from it.
 - signoff/: agrix.toml (kind models), the locked agrix.limits.toml, core.toml (kind
   analog: the drawn agrix_core's DRC, LVS, extraction and its ROUT/R1 row), pending.

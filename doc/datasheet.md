@@ -1,7 +1,8 @@
 # Agrix datasheet
 
-High-side current-sense amplifier IP, IHP SG13G2, gain 25 V/V, ground-referred output
-for an on-die ADC.
+High-side current-sense amplifier IP, IHP SG13G2, gain 25, 50 or 100 V/V and a
+shutdown, ground-referred output for an on-die ADC, with its control logic
+(agrix_ctrl).
 
 Where the figures come from: every figure names its run and says whether it is the
 model's, the schematic's or the extracted layout's. "The sign-off run" is the run of 2026-12-23, 15:46 UTC, on the circuit of commit dbd60f0 (SIGNOFF PASS):
@@ -35,39 +36,104 @@ diagram is in README.md.
 
 | pin | direction | range | note |
 |---|---|---|---|
-| VCC | supply | 3.0 to 3.6 V | 22.4 uA at tt, the 1 uA bias source included (iq row, the sign-off run) |
-| GND | supply | 0 V | one ground |
-| RSP | input | rail, 1.6 to 2.5 V | the shunt's supply side; sinks I_S = Vsense / 5 kOhm (1 to 10 uA), limited to 13 to 20 uA; sources nothing with the sense reversed |
-| RSN | input | RSP - 5 to 50 mV | the shunt's load side; gate leakage only |
-| OUT | output | 0 to 1.25 V | 25 x Vsense into up to 2 pF (the ADC) |
-| IBIAS | input | 0.7 to 1.3 uA into the pin | from a current source fed by VCC (1 uA nominal); the pin sits near 0.9 V |
+| VCC | supply | 3.0 to 3.6 V | the iq rows give its current at each gain (the results table); shut down, nA |
+| VSS | supply | 0 V | one ground (the die's) |
+| VDD | supply | 1.08 to 1.32 V | the logic's supply; absent, Agrix reads EN low and shuts down |
+| RSP | input | rail, 1.6 to 2.5 V | the shunt's supply side; sinks I_S = Vsense x gain / ROUT (1 to 10 uA over each gain's range), limited to 13 to 20 uA; sources nothing with the sense reversed; shut down, pA to nA |
+| RSN | input | RSP - 0 to 50 mV | the shunt's load side; gate leakage only |
+| OUT | output | 0 to 1.25 V | gain x Vsense into up to 2 pF (the ADC); 0 V shut down |
+| IBIAS | input | 0.7 to 1.3 uA into the pin | from a current source fed by VCC (1 uA nominal); the pin sits near 0.9 V; shut down, agrix_en takes it to VSS |
+| EN | input | VDD levels | 1 runs, 0 shuts down (agrix_ctrl's EN_A) |
+| SEL25, SEL50, SEL100 | input | VDD levels | the tap of the gain 25, 50, 100 V/V, one at a time, all 0 in a break (agrix_ctrl's outputs) |
+
+agrix_ctrl (rtl/agrix_ctrl.sv), beside it on VDD:
+
+| pin | direction | note |
+|---|---|---|
+| CLK | input | at most 50 MHz; the counts below are in its periods |
+| RST_N | input | asynchronous reset, low active; gain 25, EN_A low, READY low |
+| EN | input | 1 runs, 0 shuts down; synchronised (two flip-flops) |
+| GAIN[1:0] | input | 00: 25, 01: 50, 10: 100 V/V; 11 keeps the last gain; synchronised, taken once held for two clocks |
+| EN_A, SEL25, SEL50, SEL100 | output | to Agrix's EN and selects |
+| READY | output | high while OUT is valid: low from a gain change or EN's rise until the count runs out |
 
 Route RSP and RSN as a Kelvin pair from the shunt's pads; the benches put 0.5 Ohm and
 1 nH in each trace.
 
-## Modes (in progress)
+## Modes
 
-The modes (gains of 25, 50 and 100 V/V, a shutdown, and their logic on a 1.2 V VDD:
-CLK, RST_N, EN, GAIN[1:0], READY) are not in the top level at this commit, which has
-the gain of 25 alone. Built so far:
+**Gain.** R1 and R2 are strings of ten rppd units tapped at Ru/4, Ru/2 and Ru
+(agrix_core, drawn); ROUT is 25 units, so the taps give 100, 50 and 25 V/V. Each tap of
+R1 has a sense switch to A, the pair's gate, which carries no current, and a force
+switch to AF, the feedback path (Rd and MP0), which carries I_S: the loop holds the
+tap, not AF, at B, so neither switch's resistance enters the gain. R2's taps have
+the same switches onto B and onto a dummy node, so A and B see the same source.
+The switches are PMOS with their wells on RSP (RSN), the string's highest node; each
+tap's pair is driven by a level shifter from VDD to VCC (agrix_ls). Full scale is 50,
+25 and 12.5 mV, so OUT spans 0.125 to 1.25 V and I_S 1 to 10 uA at every gain.
 
-- agrix_core's R1 and R2 are strings tapped at Ru/4, Ru/2 and Ru, drawn: ROUT / R1
-  within 0.0007 % of 100, 50 and 25 at each tap and corner on the extraction, the
-  straps 0.010 to 0.015 % of the gain (`signoff run signoff/core.toml`, commit
-  1e71d03; doc/review.md).
-- agrix_ctrl (rtl/agrix_ctrl.sv): EN and GAIN synchronised to CLK, GAIN 11 keeps the
-  last gain, break before make of BBM_CLKS = 2 clocks between the old tap's select
-  and the new one's, READY low for SETTLE_CLKS = 400 clocks after a change and
-  WAKE_CLKS = 1500 after EN rises (8 and 30 us at 50 MHz; to be set from the analog
-  settling figures, not measured yet). Its bench: 0 failures in 4436 cases; its flow:
-  253 cells, setup slack 14.2 ns and hold slack 0.091 ns at 50 MHz over the slow and
-  fast corners with a 5 % derate, no DRC or antenna violations (the results table's
-  run).
-- The tap switches, level shifters and shutdown have a first cut (branch
-  modes-analog): at tt, schematic, gain 100's transfer error 2.6 to 5.9 mV (limit
-  212.5 mV), VCC current shut down 1.14 uA (limit 1 uA), wake 18.8 us at gain 25 and
-  33.5 us at gain 100 (limit 20 us); they stall ngspice's transient operating point
-  in many benches (doc/failures.md F17), so they wait.
+**Gain change.** agrix_ctrl drops the old select on the 4th clock after GAIN changes
+and raises the new one BBM_CLKS = 2 clocks later; the sense switches follow (break
+before make). The force switches close as fast as the sense switches but open some
+0.2 us late (agrix_ls's NGF output), so the path of I_S never opens: with it open
+through the break OUT sagged by 3.3 to 5.6 % of full scale (doc/failures.md F20).
+READY falls with the old select and rises SETTLE_CLKS = 400 clocks (8 us at 50 MHz)
+after the new one: the slowest change settles to 1 % in 5.04 us (252 clocks).
+
+**Shutdown.** EN low (or VDD absent: EN then reads low) turns agrix_en's RUN low: the
+bias source's current goes to VSS, and every NMOS mirror and every current with it;
+PGOOD falls, so MP0 is held off and OUT at 0 V; the level shifters draw nothing and
+close every tap's switches (no node of the strings floats; no current flows in
+them). EN high wakes Agrix through the power-up path: the bias returns, VCAS is
+boosted while the error amplifier's first stage starts, PGOOD rises and the soft
+start lets MP0 in, from a head start that the shutdown keeps on PG2. READY rises
+WAKE_CLKS = 1500 clocks (30 us at 50 MHz) after EN_A: the slowest wake is 17.5 us
+(875 clocks).
+
+Timing of READY (agrix_ctrl at 50 MHz; counts of rising edges of CLK):
+
+```
+GAIN      00 (25 V/V) X 10 (100 V/V) ..............................................
+SEL25     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________________________
+SEL100    __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+READY     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________________/‾‾‾‾‾‾‾‾
+                      |<4 clocks>|<-2->|<------- SETTLE_CLKS = 400 -------->|
+OUT       0.25 V ___________________________/‾‾‾ 1.0 V (within 1 % by 5.04 us at worst)
+
+EN        ‾‾‾‾‾‾‾‾‾\____ shut down ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+EN_A      ‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+READY     ‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________________/‾‾‾‾‾
+                                       |<-------- WAKE_CLKS = 1500 -------->|
+OUT       level ‾‾‾‾‾‾\__ 0 V __________________/‾‾‾ level (within 1 % by 17.5 us)
+```
+
+EN reaches EN_A on the 3rd rising edge after it; a change of GAIN or EN during a count
+restarts it.
+
+The figures of the modes, each from a named run (schematic of every block but
+agrix_core, which is extracted from its drawing; tt, slow_cold and fast_hot, rails
+1.6 and 2.5 V unless said):
+
+- Transfer error, gain error, margins, settling, ripple rejection and VCC current
+  at gains 50 and 100: the rows *_g50 and *_g100 of the results table.
+- Shut down (bench shutdown, gains 25 and 100; `signoff sim signoff/agrix.toml
+  shutdown`, commit 6f80110): VCC current beside the bias source 2.1 to 8.4 nA (limit
+  1 uA), current into RSP 0.03 to 5.3 nA (limit 0.1 uA), OUT under 10 uV (limit 0.1 V).
+- Wake (EN high to OUT within 1 %, the same runs): 8.8 to 17.5 us (limit 20 us), the
+  slowest at rail 2.5 V; OUT over its final value at most 0.04 % of full scale.
+- Gain change (bench gain_change: agrix_ctrl in Icarus through d_cosim, the level
+  shifters and switches on transistors; 25 -> 100 and 100 -> 25 V/V at 10 mV, 25 ->
+  50 and 50 -> 25 V/V at 20 mV; `signoff sim signoff/agrix.toml gain_change`, commit
+  6f80110): OUT beyond both its levels 0.04 to 0.13 % of full scale (limit 1 %);
+  |OUT - final| when READY rises at most 0.02 % of the reading (limit 1 %); 1 %
+  settling after the new select 5.04 us at most; on the wake in the same deck, OUT
+  within 1 % 6.6 to 9.7 us after EN rises.
+- agrix_ctrl: its bench (bench/ctrl.py) 0 failures in 4436 cases; its flow (flow/,
+  the stock OpenROAD flow for ihp-sg13g2, slow and fast corners with a 5 % derate):
+  the rows ctrl_failures and flow_* of the results table.
+- The falling step at gain 100 (80 to 20 % of full scale; no row, the settling rows
+  take the rising one) settles in 5.35 us at tt (bench settle, `signoff sim`, commit
+  03f4046).
 
 ## Operating range
 

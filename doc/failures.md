@@ -539,12 +539,56 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
     at fast_hot.
   - bench/shutdown.sp powers up from zero in the deck (uic) with EN low, so no
     operating point is taken in the shut-down state; EN rises at 100 us.
-  - Wake: agrix_bias adds 1 uA into VCAS while ZA is low (MPVB through MPZB); in
-    agrix_pgood the follower MNFL (gate on A, drain from VCC through MPEN while
-    PGOOD is high) lifts PG2 to about A less an NMOS VGS before MPCH's ramp, and the
-    ramp is 0.12 V/us (MPCH W/L 0.5/50). Wake 7.7 to 14.5 us, overshoot at most
-    0.18 % of full scale (schematic; tt, slow_cold, fast_hot; gains 25 and 100;
-    rails 1.6 and 2.5 V; `signoff sim signoff/agrix.toml shutdown`).
+  - Wake: agrix_bias adds 1 uA into VCAS while ZA is low (MPVB through MPZB), and
+    the soft start gets a head start from shutdown (F20).
 - Tried on the way: the level shifters gated off with every tap open (MN3 holding
   LH at 0 V): A, AF and BF then floated, and Newton failed there as well.
+
+## F20. The soft start's head start, and the gain change's glitch
+
+- Wake, seen: from PG2 at 0 V the soft start's ramp (0.06 V/us) spent 15 to 30 us
+  below the level where MPSS starts to let MP0 in (about |VTP| below A): wake 33 us
+  at tt, rail 2.5 V (limit 20 us). Four attempts, each on benches shutdown and
+  powerup at tt, slow_cold and fast_hot, rails 1.6 and 2.5 V (schematic, agrix_core
+  extracted), rows wake (at most 20 us) and power_order_overshoot (at most 51.25
+  mV) side by side:
+  1. A follower (gate on A) lifting PG2 to A less one NMOS VGS whenever PGOOD is
+     high, ramp 0.12 V/us: wake 7.7 to 14.5 us, but at power-up with the rail after
+     VCC (powerup case 2) MP0 came in while the rail still rose: 164 mV over 25 x
+     Vsense at slow_cold, rail 2.5 V.
+  2. No follower, ramp 0.24 V/us: wake 6.6 to 11.7 us, overshoot 425 mV. Two NMOS
+     VGS whenever PGOOD is high, 0.12 V/us: wake 9 to 16 us, overshoot 65 mV (PGOOD
+     rose with A near 1 V, where MPSS barely holds GM at slow_cold; a four times
+     wider MPSS made it 102 mV).
+  3. The follower only while shut down (MPEN's gate on RUN), holding PG2 at A less
+     one VGS, and MNDIS kept from emptying PG2 for some 4 us after EN rises (MNDE,
+     gate RUND, MPRD charging 2 pF): power-up as before (19 mV at most), but at
+     rail 1.6 V the head start left MPSS with 0.8 V of VSG and OUT overshot by 34 %
+     of full scale on the wake.
+  4. As 3 with two VGS (PG2 0 V at rail 1.6 V, about 0.9 V at 2.5 V): ramp 0.06
+     V/us, wake 11 to 23.3 us (missed at rail 2.5 V); 0.12 V/us, wake 7.3 to 14.2
+     us but 76 mV at power-up; 0.086 V/us (MPCH W/L 0.5/70), kept: wake 8.8 to 17.5
+     us with at most 0.04 % of full scale over, power-up at most 19 mV over.
+- Gain change, seen (bench gain_change, tt, commit a1b6bc5): OUT sagged below its
+  old level by 3.3 to 5.6 % of full scale on every gain increase (limit 1 %). The
+  sense and force switches of a tap shared one gate, so through the logic's break
+  (two clocks) and the level shifter's rise the force path was open: I_S stopped,
+  TA1 and TA2 rose to RSP, and OUT decayed on ROUT (Cout + 2 pF), 625 ns. Within
+  1 % the force path may stop for some 15 ns at most, less than one clock.
+- Fix: agrix_ls drives the force switches from a second output, NGF, that closes
+  as fast as NG but opens through a starved pull-up (MPOS, W/L 0.5/100) some 0.2 us
+  later: the new tap's force switches close before the old tap's open, so I_S never
+  stops; the sense switches still break before they make. On a gain increase the
+  new sense tap reads the drop of all of I_S above it while both force switches
+  are closed, so the gain is right at once; on a decrease it reads a drop between
+  the two gains until the old switch opens. Half-width dummies on A and B (gates on
+  LH, NG's complement) take up the opening sense switch's charge, and MP1 and MP2
+  carry 1 uA (LH's rise tens of ns). Glitch 0.04 to 0.13 %, |OUT - final| at
+  READY 0.02 % at most, slowest change 5.04 us to 1 % (tt, slow_cold, fast_hot,
+  rails 1.6 and 2.5 V).
+- Tried on the way: the starved device between VCC and MPOF: its channel's charge
+  at VCC jumped onto NGF as MPOF closed (1.8 V at once), which opened the force
+  switch at rail 1.6 V (glitch still 3.1 %); a 0.5/100 PMOS as NGF's own pull-up
+  loaded LH with its gate (LH's rise 0.4 us). With the dummies alone the glitch
+  was 3.4 to 4.5 %.
 
