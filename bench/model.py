@@ -17,9 +17,9 @@ fp at the gain-25 tap from it (at_gain25: G = gain x T, R_P = rpath - r1 + r1 / 
 a pole at fp / T in the model, T = 1, 2, 4 the tap's ratio).
 
 How each transistor run starts: the DC points each power up from zero in the deck
-(as bench/dc.sp: 'optran 1 0 0 0 1u 0' after each reset, 'tran 10n 300u 0 0.5u uic',
-the sources held); the .ac, the step and each lockout run take bench/seeded.py's two
-passes (a 300 us power-up from zero with the sources held, then Newton from node sets
+('optran 1 0 0 0 1u 0' after each reset, 'tran 10n 150u 0 0.5u uic', the sources
+held); the .ac, the step and each lockout run take bench/seeded.py's two passes (a
+120 us power-up from zero with the sources held, then Newton from node sets
 at its end). ngspice's own transient operating point (the [spice] init's optran)
 stalls with the modes' switches in (doc/failures.md F17).
 
@@ -553,7 +553,7 @@ def dc_control():
             f"alterparam selon = {selon}",
             "reset",
             "optran 1 0 0 0 1u 0",
-            "tran 10n 300u 0 0.5u uic",
+            "tran 10n 150u 0 0.5u uic",
             "let nl = length(time) - 1",
             "let vsense = v(xfix.rtop)[nl] - v(load)[nl]",
             "let vpins = v(rsp)[nl] - v(rsn)[nl]",
@@ -563,14 +563,14 @@ def dc_control():
             "let vcc = v(vcc)[nl]",
             "let vibias = v(ibias)[nl]",
             "let vrsp = v(rsp)[nl]",
-            "let tail = time ge 280e-6",
+            "let tail = time ge 130e-6",
             "let drift = vecmax(tail*abs(v(out) - vout))",
             "print vsense vpins vout irsp isup vcc vibias vrsp drift"]
     return lines
 
 
 DC_NOTE = [
-    "* Each point as bench/dc.sp: a power-up from zero, 300 us with every node and state",
+    "* Each point a power-up from zero, 150 us with every node and state",
     "* at 0 V at its start ('uic') and the sources held, read at its end; 'optran 1 0 0",
     "* 0 1u 0' after each reset (which reloads [spice] init's optran) lets 'uic' skip",
     "* the operating point, whose transient start stalls on the modes' switches",
