@@ -5,8 +5,8 @@
 #   make bench   the main bench (dc) at the typical corner, through signoff
 #   make test    what CI runs: build, the whole sign-off on each configuration,
 #                the pending list, the error budget, then the measurement tests
-#   make budget  the error budget from the model, with the figures of the last
-#                `make signoff` (build/signoff/agrix/spec/values.csv)
+#   make budget  the error budget from the model at gains 25, 50 and 100, with the
+#                figures of the last `make signoff` (build/signoff/agrix/spec/values.csv)
 #   make results RUN="..."  the results table of README.md and doc/datasheet.md, from
 #                the last `make signoff` (build/signoff/agrix/spec), naming RUN
 #   make ctrl    the control logic's bench (bench/ctrl.py: bench/ctrl/tb_agrix_ctrl.sv on
