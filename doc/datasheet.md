@@ -214,8 +214,22 @@ From `signoff run signoff/agrix.toml`, the run of 2026-12-23 22:38 UTC on the ci
 What the ADC reads: Vout = (G +- GE) x Vsense +- G x Vos, from the Verilog-A model
 (model/agrix.va with build/model/agrix.osdi) run in ngspice over the sense points at
 the four combinations of the ends of G and Vos; `make budget` (model/budget.py) prints
-it, here from the sign-off run's figures (build/signoff/agrix/spec/values.csv). Its
-inputs, each a row of that run:
+it at each gain, 25, 50 and 100 V/V, from a sign-off run's figures
+(build/signoff/agrix/spec/values.csv). At gain N, G's ends come from that gain's row
+(model_gain, model_gain_g50, model_gain_g100), the sense points are 5, 10, 30 and 50 mV
+times 25 / N (OUT 0.125 to 1.25 V at each gain), the reading is compared with
+N x Vsense, and the model runs with that gain's select high (SEL25, SEL50 or SEL100).
+Vos is input-referred: the same ends at every gain. GE is the spread of the mismatch
+samples, which are taken at gain 25 only; gains 50 and 100 take the same spread, an
+assumption and not a measurement (R1's part down to their taps has fewer units, so
+their spread may be wider). Where G (Vsense + Vos) falls below zero, OUT rests at 0 V,
+in the model and in the equation beside it.
+
+The figures below are the model's at gain 25, from the sign-off run (dbd60f0). Gains
+50 and 100 have no figures yet: the sign-off run of 2026-12-24 on commit e15bef8
+(SIGNOFF FAIL) gave no value in any model row (its model bench stopped on an
+agrix.osdi older than model/agrix.va), so `make budget` fails on its table ("the
+table has no row 'model_gain'"). The inputs at gain 25, each a row of the sign-off run:
 
 - G least 24.994 V/V (model_gain, fast_hot vcm=1.6)
 - G most 25.001 V/V (model_gain, slow_cold vcm=2.5)
@@ -242,6 +256,13 @@ end (61.8 mV below 125 mV): the band is the samples' 3-sigma spread, wider than 
 30 samples themselves, each of which is within 2 mV (the offset row, met). The model
 and G (Vsense + Vos) agree within 0.016 mV. A system
 that calibrates the offset once (at zero or a known sense) is left with the gain terms.
+
+With the gain, the offset's share of a reading grows at the same OUT: full scale
+shrinks to 25 and 12.5 mV at gains 50 and 100, so the same input offset is 2 and 4
+times the fraction of each reading that it is at gain 25, while the gain terms stay a
+fraction of the reading. At gain 100 the lowest point, 1.25 mV, is smaller than the
+offset band's low end above (-2.462 mV, the sign-off run's): G (Vsense + Vos) is below
+zero there, and the band's low end is OUT at 0 V.
 
 ## The model
 
