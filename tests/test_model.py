@@ -673,7 +673,7 @@ def test_dc_deck_powers_each_point_up_from_zero_at_the_rows_gain():
     assert len(resets) == len(model.POINTS)
     for k in resets:
         assert lines[k + 1] == "optran 1 0 0 0 1u 0"
-        assert lines[k + 2] == "tran 10n 300u 0 0.5u uic"
+        assert lines[k + 2] == "tran 10n 150u 0 0.5u uic"
     # the row's gain after the deck's own; the load and the rail's drop scaled by 25 / gain
     assert lines.index(".param gain=25") < lines.index(".param gain=100.0") < lines.index(".control")
     assert "Iload LOAD 0 {iload*25/gain}" in lines

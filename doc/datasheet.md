@@ -266,35 +266,37 @@ zero there, and the band's low end is OUT at 0 V.
 
 ## The model
 
-model/agrix.va (OpenVAF, continuous time only), ports as the top level (VCC GND RSP
-RSN OUT IBIAS). Its equations, as its header gives them (u(x, w) = (1 + tanh(x / w)) / 2;
-the min and the limits are hyperbolas 16 nA wide):
+model/agrix.va (OpenVAF, continuous time only) stands in for the top level: the same
+ports (VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100). agrix_ctrl's EN and
+GAIN[1:0] reach it as EN and the one-hot selects, each read against VSS through a
+smooth threshold at vlogic (0.6 V). Its equations, as its header gives them (u(x, w) =
+(1 + tanh(x / w)) / 2; the min and the limits are hyperbolas 16 nA wide):
 
-    Vsense = V(RSP, RSN)
-    I_L = gain / rout x (Vsense + vos), held to 0 .. ilim
-    I_X = I_L / (1 + s / (2 pi fp))                    the loop's pole
-    I_H = V(RSP, OUT) / rpath                          the path's headroom: R1, Rd, MP0 on
-    PG  = u(V(VCC) - vuvlo, 10 mV) x u(V(VCC, RSP) - vhead, 10 mV)
-          x u(V(IBIAS) / rbias - ibias_on, 10 nA)      the three lockouts
+    wN  = u(V(SELN) - vlogic, wlogic),  run = u(V(EN) - vlogic, wlogic)
+    T   = the selected tap's ratio: 1, 2, 4 at SEL25, SEL50, SEL100; 0 with no select
+    G   = gain x T;  I_L = G / rout x (Vsense + vos), held to 0 .. ilim
+    I_X = I_L / (1 + s T / (2 pi fp))                  the loop's pole, fp / T
+    I_H = V(RSP, OUT) / (rpath - r1 + r1 / T)          the path's headroom at the tap
+    PG  = run x u(V(VCC) - vuvlo, 10 mV) x u(V(VCC, RSP) - vhead, 10 mV)
+          x u(V(IBIAS) / rbias - ibias_on, 10 nA)      EN and the three lockouts
     E = PG x V(VCC) - SS,  dSS/dt = E / (tdis K),  K = max(1, E / (sr tdis))
-    EN  = u(SS - V(RSP) + vss, 50 mV)                  the soft start lets MP0 in
-    I_S = PG x EN x min(I_X, I_H), from RSP into OUT; rout || cout from OUT to GND
+    EN_SS = u(SS - V(RSP) + vlet, 50 mV)               the soft start lets MP0 in
+    I_S = PG x EN_SS x min(I_X, I_H), from RSP into OUT; rout || cout from OUT to VSS
 
-So Vout = gain (Vsense + vos) at DC in range; V(RSP) rout / (rout + rpath) once the
-path runs out of headroom (OUT clipped); 0 V while VCC is below vuvlo, VCC - V(RSP)
-below vhead or the IBIAS current below ibias_on. When the lockouts let go, SS climbs
-from 0 V at sr and OUT rises once SS is within vss of V(RSP); SS falls within tdis
-(0.1 us) when a lockout holds again, and OUT with PG at once. VCC draws iq; IBIAS is a
-resistor rbias to GND; RSN draws nothing. Its parameters are set on a model card, for
-example `.model magrix agrix gain=24.999 vos=32u fp=824k rout=124.9k cout=0.29p`, with
-an instance `N1 VCC 0 RSP RSN OUT IBIAS magrix` after `pre_osdi agrix.osdi`; each
-instance needs its own bias current. Left out: the current limit's own loop (ilim is
-a hard ceiling, not fitted), the error amplifier's wind-up in the clip (the model
-leaves it at once; the transistors recover in about 3 us), the soft start's hold while
-the error amplifier's first stage starts (about 10 us when the bias comes up late),
-and the headroom lockout's rise at low rails (vhead is read at rail 2.5 V; at rail
-1.6 V the transistors' lies near 0.5 V, below the absolute lockout at tt and
-slow_cold and just below it at fast_hot).
+So Vout = G (Vsense + vos) at DC in range; V(RSP) rout / (rout + the path) once it runs
+out of headroom (OUT clipped); 0 V while shut down, with no tap selected, with VCC
+below vuvlo, VCC - V(RSP) below vhead or the IBIAS current below ibias_on. When they
+let go, SS climbs from 0 V at sr and OUT rises once SS is within vlet of V(RSP). VCC
+draws iq running and iq_off shut down; IBIAS is a resistor rbias to VSS (shut down, a
+few kOhm more); RSN, EN and the selects draw nothing. Its parameters are set on a
+model card, for example `.model magrix agrix gain=24.998 vos=-30u fp=876k
+rout=124.9k cout=3.32p`, with an instance `N1 VCC 0 VDD RSP RSN OUT IBIAS EN SEL25
+SEL50 SEL100 magrix` after `pre_osdi agrix.osdi`. Left out: the current limit's own
+loop (ilim is a hard ceiling, not fitted), the error amplifier's wind-up in the clip
+and at the break between two taps, the soft start's hold while the error amplifier's
+first stage starts, the head start that a shutdown gives the soft start (the model
+wakes from EN as from a power-up: slower than the transistors), and the headroom
+lockout's rise at low rails (vhead is read at rail 2.5 V).
 
 The bench "model" (bench/model.py) fits them to the transistors at each corner and
 rail: gain and vos from DC points at 10 and 45 mV (the pins' own voltage), rout from
