@@ -34,7 +34,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "meas"))
 sys.path.insert(0, HERE)
-from seeded import NGSPICE_ERROR, compose, needs_env, row_params, split_deck  # noqa: E402
+from seeded import NGSPICE_ERROR, compose, needs_env, row_params, run_post, split_deck  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 SOURCES = [os.path.join(ROOT, "rtl", "agrix_sync.sv"), os.path.join(ROOT, "rtl", "agrix_ctrl.sv"),
@@ -150,13 +150,7 @@ def run_bench(bench):
     circuit = [f".include {header}", f".include {netlist}", *circuit,
                "* the row's parameters, after the deck's own (the last line wins)", *row_params(header)]
     _, backs = run_ngspice(folder, "run", compose(title, circuit, control))
-    post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", BENCHES[bench]], cwd=ROOT,
-                          stdout=subprocess.PIPE, text=True)
-    with open(os.path.join(folder, "post.log"), "w") as f:
-        f.write(post.stdout)
-    if post.returncode != 0:
-        raise MeasureError(f"the post '{BENCHES[bench]}' failed (exit code {post.returncode})")
-    sys.stdout.write(post.stdout)
+    sys.stdout.write(run_post(folder, BENCHES[bench]))
     print(f"cosim_reversals = {len(backs)}")
     print(f"cosim_reversal_max_ns = {1e9 * max(backs, default=0.0):.4g}")
 

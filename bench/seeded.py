@@ -440,13 +440,19 @@ def run_bench(bench):
             raise MeasureError(f"{bench}: the deck printed no figure")
         sys.stdout.write("".join(figures))
         return
-    post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post_command], cwd=ROOT,
+    sys.stdout.write("".join(figures) + run_post(folder, post_command))
+
+
+def run_post(folder, command):
+    """Run a bench's post script from the project's root (its output also in the run's
+    post.log) and return what it printed; fails when it fails."""
+    post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT,
                           stdout=subprocess.PIPE, text=True)
     with open(os.path.join(folder, "post.log"), "w") as f:
         f.write(post.stdout)
     if post.returncode != 0:
-        raise MeasureError(f"the post '{post_command}' failed (exit code {post.returncode})")
-    sys.stdout.write("".join(figures) + post.stdout)
+        raise MeasureError(f"the post '{command}' failed (exit code {post.returncode})")
+    return post.stdout
 
 
 def main(argv):
