@@ -16,10 +16,16 @@ gain-25 values. The fit is the selected gain's; the model card takes gain, rpath
 fp at the gain-25 tap from it (at_gain25: G = gain x T, R_P = rpath - r1 + r1 / T and
 a pole at fp / T in the model, T = 1, 2, 4 the tap's ratio).
 
+At gains 50 and 100 the bench fits the gain alone (what the rows model_gain_g50 and
+model_gain_g100 judge): the DC points of the linear range (LOADS), no .ac, step or
+lockout run and no run of the model, whose other parameters are the gain-25 fit's
+(the tap's ratio scales gain, rpath and fp). It prints gain_vv and vos_mv there. A whole
+fit at each gain took some 130 s a run (a quarter of the sign-off's simulation time).
+
 How each transistor run starts: the DC points each power up from zero in the deck
 ('optran 1 0 0 0 1u 0' after each reset, 'tran 10n 150u 0 0.5u uic', the sources
 held); the .ac, the step and each lockout run take bench/seeded.py's two passes (a
-120 us power-up from zero with the sources held, then Newton from node sets
+80 us power-up from zero with the sources held, then Newton from node sets
 at its end). ngspice's own transient operating point (the [spice] init's optran)
 stalls with the modes' switches in (doc/failures.md F17).
 
@@ -536,13 +542,13 @@ def deck_sources(kind="dc", run=POWER_RUNS[0]):
         *modes])
 
 
-def dc_control():
-    """The DC points (POINTS), each powered up from zero and printed: the lines of the
-    control block."""
+def dc_control(points=POINTS):
+    """The DC points (POINTS, or the first of them), each powered up from zero and
+    printed: the lines of the control block."""
     lines = [
         "set numdgt=10",
         "save v(xfix.rtop) v(load) v(rsp) v(rsn) v(out) i(l.xfix.ltp) i(vsup) v(vcc) v(ibias)"]
-    for il, rail, vcc, mode in POINTS:
+    for il, rail, vcc, mode in points:
         vdon, enon, selon = MODES[mode]
         lines += [
             f"alterparam iload = {il:g}",
@@ -666,12 +672,12 @@ def transistor_circuit(kind, header, netlist, params, run=POWER_RUNS[0], extra=(
         *params]
 
 
-def transistor_dc_deck(header, netlist, params):
+def transistor_dc_deck(header, netlist, params, points=POINTS):
     """model_dc: Agrix's transistors at the DC points, each powered up from zero in the
-    deck (as bench/dc.sp)."""
+    deck."""
     return "\n".join([f"model_dc: Agrix's transistors, {about('dc')}",
                       *transistor_circuit("dc", header, netlist, params),
-                      ".control", *dc_control(), ".endc", ".end", ""])
+                      ".control", *dc_control(points), ".endc", ".end", ""])
 
 
 def ac_circuit(header, netlist, params):
@@ -723,10 +729,10 @@ DRIFT_MAX = 10e-6                     # V: OUT must be still over a DC point's l
 DC_NAMES = ("vsense", "vpins", "vout", "irsp", "isup", "vcc", "vibias", "vrsp", "drift")
 
 
-def dc_points(text):
-    """{name: array over the DC points (POINTS)} from the lines that the decks print;
-    fails when OUT was still moving at a point's end."""
-    pts = parse_values(text, DC_NAMES, len(POINTS))
+def dc_points(text, count=len(POINTS)):
+    """{name: array over the DC points (POINTS, or the first count of them)} from the
+    lines that the decks print; fails when OUT was still moving at a point's end."""
+    pts = parse_values(text, DC_NAMES, count)
     if np.max(pts["drift"]) > DRIFT_MAX:
         raise MeasureError(f"OUT still moved {1e6 * np.max(pts['drift']):.3g} uV over a DC point's last "
                            f"20 us (at most {1e6 * DRIFT_MAX:g} uV): not settled")
@@ -763,6 +769,16 @@ def main():
     params = row_params(header)
     gain_row = row_gain(params)
     netlists = [netlist, TOP, FIXTURE]
+
+    if gain_row != 25.0:
+        # gains 50 and 100: the gain alone, from the linear range's points
+        lin = POINTS[:len(LOADS)]
+        tr = dc_points(run_ngspice(folder, "model_dc", transistor_dc_deck(header, netlist, params, lin)),
+                       len(lin))
+        gain, vos = line_fit(tr["vpins"], tr["vout"])
+        emit("gain_vv", gain)
+        emit("vos_mv", 1e3 * vos)
+        return
 
     # 1. transistors, DC (each point powered up from zero) and OUT's admittance (from
     # Newton's operating point, seeded by a power-up from zero: bench/seeded.py)

@@ -21,7 +21,7 @@ that the bench runs, each a set of the deck's .param values. At each point:
 
   pass 1  BENCH_<point>_seed.sp: the deck's circuit with every source held at its
           value at time 0 (PWL, SIN and PULSE), and the control block
-          optran 1 0 0 0 1u 0 / tran 10n 120u 110u 0.5u uic / wrdata: 120 us from
+          optran 1 0 0 0 1u 0 / tran 10n 80u 70u 0.5u uic / wrdata: 80 us from
           zero with the sources held (optran 1 0 0 0 lets 'uic' skip the operating
           point: no transient operating point, no Newton). The last row of the
           table, every node's voltage, is written to BENCH_<point>_seed.txt as
@@ -96,7 +96,7 @@ BENCHES = {
 # load at 0 V (no iteration), so neither a transient operating point (step 0: none)
 # nor Newton runs; the sources are held at their time-0 values.
 SEED_OPTRAN = "optran 1 0 0 0 1u 0"
-SEED_TRAN = "tran 10n 120u 110u 0.5u uic"
+SEED_TRAN = "tran 10n 80u 70u 0.5u uic"
 SEED_SETTLE_V = 1e-3                          # OUT's largest move over pass 1's last 10 us
 NEWTON_OPTRAN = "optran 1 1 1 100n 200u 0"   # pass 2: Newton, gmin and source stepping
 FALLBACK = re.compile(r"transient op started", re.I)

@@ -6,8 +6,10 @@ settle: a 10 to 40 mV sense step and back, through I_LOAD, through the fixture
 * 10 mOhm / 10 mOhm) at 40 mV, as on the board.
 * The transient starts from the operating point; 10 us of flat run before the
 * first edge show that it is settled. Each edge is followed for 30 us, the last
-* 5 us of which give OUT's final value. The time step is capped at 5 ns (200
-* points a microsecond), so the result does not hang on ngspice's own step choice.
+* 5 us of which give OUT's final value. The time step is capped at 10 ns (100
+* points a microsecond), so the result does not hang on ngspice's own step choice:
+* a 5 ns cap gave the same settling times within 1 ns (tt, gains 25 and 100, rail
+* 1.6 V) at twice the run time.
 * Writes settle.dat: time, v(out) and vsense (the shunt's own voltage,
 * v(xfix.rtop) - v(load)); bench/meas/settle.py finds the two edges in vsense and
 * prints settle_us and settle_fall_us (from the start of each load edge until
@@ -28,7 +30,7 @@ xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xfix.rtop) v(load)
-tran 5n 70u 0 5n
+tran 5n 70u 0 10n
 let vsense = v(xfix.rtop) - v(load)
 wrdata settle.dat v(out) vsense
 .endc

@@ -46,8 +46,8 @@
 //            RSP * rout / (rout + R_P) once clipped; 0 V below a lockout, shut down or
 //            at the break (no tap: I_S 0)
 //   I(VCC) = (wdd (run iq + (1 - run) iq_off) + (1 - wdd) iq_novdd) * tanh(V(VCC) / 0.1 V)
-//            iq running, iq_off shut down, iq_novdd with VDD absent (agrix_ls's
-//            outputs then float between the rails and their inverters on VCC conduct)
+//            iq running, iq_off shut down, iq_novdd with VDD absent (EN then reads low
+//            and Agrix is shut down, level shifters asleep: the same nA as iq_off)
 //   I(IBIAS) = V(IBIAS) / rbias + (1 - run) V(IBIAS) / rbias_off
 //            the transistors' bias input takes its 1 uA at about 0.89 V; shut down,
 //            agrix_en's MNSD takes the bias source's current to VSS at a few mV
@@ -73,8 +73,9 @@
 //
 // The defaults are bench/model.py's fit to the transistors (extracted agrix_core,
 // schematics of the other blocks) at tt, rail 1.8 V, gain 25, from
-// `signoff sim signoff/agrix.toml model --corner tt --samples 0 --at gain=25,50,100`
-// (2026-12-23). The same run fitted the pole at 874, 441 and 220 kHz at gains 25, 50
+// `signoff sim signoff/agrix.toml model --corner tt --samples 0` (2026-12-24, the
+// circuit of commit 6c881a6; iq, iq_off, iq_novdd, sr and vlet from it), and
+// `... --at gain=25,50,100` (2026-12-23) for the rest. That run fitted the pole at 874, 441 and 220 kHz at gains 25, 50
 // and 100 (fp / T, within 1 %). tap50 and tap100 are the drawn core's ratios
 // (signoff/core.toml's core_ratio: within 0.0007 % of 2 and 4). vlogic is where the
 // transistors switched in a run at tt, gain 25, rail 1.8 V, VDD 1.2 V (EN and SEL25
@@ -114,17 +115,17 @@ module agrix(VCC, VSS, VDD, RSP, RSN, OUT, IBIAS, EN, SEL25, SEL50, SEL100);
     parameter real rout  = 124.93e3 from (0:inf);  // [Ohm] the IP's output resistor ROUT, OUT to VSS
     parameter real cout  = 3.317e-12 from [0:inf); // [F] the IP's own capacitance at OUT to VSS
     parameter real ilim  = 16e-6    from (0:inf);  // [A] the current limit of I_S
-    parameter real iq    = 26.91e-6 from [0:inf);  // [A] quiescent current, VCC to VSS, running
-    parameter real iq_off = 1.517e-6 from [0:inf); // [A] VCC to VSS, shut down (EN low)
-    parameter real iq_novdd = 278.2e-6 from [0:inf); // [A] VCC to VSS, VDD absent (EN low with it)
+    parameter real iq    = 28.06e-6 from [0:inf);  // [A] quiescent current, VCC to VSS, running
+    parameter real iq_off = 1.704e-9 from [0:inf); // [A] VCC to VSS, shut down (EN low)
+    parameter real iq_novdd = 1.702e-9 from [0:inf); // [A] VCC to VSS, VDD absent (EN low with it)
     parameter real rbias = 865.8e3  from (0:inf);  // [Ohm] the IBIAS input, as a resistor to VSS
     parameter real rbias_off = 3.273e3 from (0:inf); // [Ohm] the IBIAS input shut down, beside rbias
     parameter real rpath = 15.620e3 from (0:inf);  // [Ohm] RSP to OUT with MP0 fully on (clipped), SEL25
     parameter real vuvlo = 2.4814   from (0:inf);  // [V] VCC below it: OUT held at 0 V
     parameter real vhead = 0.3044;                 // [V] VCC - V(RSP) below it: OUT held at 0 V
     parameter real ibias_on = 0.4235e-6 from (0:inf); // [A] IBIAS current below it: OUT held at 0 V
-    parameter real sr    = 69.1e3   from (0:inf);  // [V/s] the soft start's climb
-    parameter real vlet  = 1.055;                  // [V] MP0 let in at SS = V(RSP) - vlet
+    parameter real sr    = 97.6e3   from (0:inf);  // [V/s] the soft start's climb
+    parameter real vlet  = 1.058;                  // [V] MP0 let in at SS = V(RSP) - vlet
     parameter real vlogic = 0.6     from (0:inf);  // [V] threshold of EN, the selects and VDD
     parameter real wlogic = 20e-3   from (0:inf);  // [V] width of the logic pins' steps
     parameter real rlogic = 1e12    from (0:inf);  // [Ohm] each logic pin (VDD, EN, SELn) to VSS

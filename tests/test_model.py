@@ -358,19 +358,18 @@ def test_model_lockouts(tmp_path):
         assert got == pytest.approx(want, abs=1e-4), f"VCC {vcc} V, rail {rail} V, IBIAS {ib} A"
 
 
-@pytest.mark.parametrize("sr", [50e3, 100e3])
-def test_model_soft_start(tmp_path, sr):
-    """VCC from 2.0 to 3.3 V at 5 us, rail 1.6 V: MP0 is let in once SS, climbing at sr
-    from 0 V, reaches 1.6 - 1.0 V: OUT at half its level (cout 0) 0.6 V / sr later;
-    VCC back to 2.0 V at 40 us: OUT falls at once."""
+def soft_start_run(tmp_path, name, title, sources, logic, sr):
+    """OUT of the model (cout 0) at 30 mV, rail 1.6 V, over 45 us with the sources
+    given (VCC's and, in logic, VDD, EN and the selects) and the soft start's rate sr:
+    (t, out)."""
     compiled()
     deck = "\n".join([
-        "soft start of the model",
-        "Vcc VCC 0 PWL(0 2.0 5u 2.0 5.001u 3.3 40u 3.3 40.001u 2.0)",
+        title,
+        *sources,
         "Vrsp RSP 0 1.6",
         "Vs RSP RSN 0.03",
         "Ib 0 IBIAS 1u",
-        *LOGIC,
+        *logic,
         INST,
         CARD.replace("sr=50k", f"sr={sr:g}") + " cout=0",
         ".control",
@@ -378,18 +377,33 @@ def test_model_soft_start(tmp_path, sr):
         "set wr_singlescale",
         "set wr_vecnames",
         "tran 10n 45u 0 10n",
-        "wrdata soft.dat v(out)",
+        f"wrdata {name}.dat v(out)",
         ".endc",
         ".end", ""])
-    model.run_ngspice(str(tmp_path), "soft", deck)
-    d = read_table(os.path.join(str(tmp_path), "soft.dat"), ["time", "v(out)"], min_rows=100)
-    t, out = d["time"], d["v(out)"]
-    assert np.max(np.abs(out[t < 5e-6])) < 1e-6                   # locked out before
+    model.run_ngspice(str(tmp_path), name, deck)
+    d = read_table(os.path.join(str(tmp_path), name + ".dat"), ["time", "v(out)"], min_rows=100)
+    return d["time"], d["v(out)"]
+
+
+def rises_after_and_falls_at_once(t, out, sr):
+    """OUT is 0 before 5 us, reaches half its level (0.375 V) 0.6 V / sr after 5 us
+    and falls through it within 0.2 us of 40 us."""
+    assert np.max(np.abs(out[t < 5e-6])) < 1e-6
     t_rise, _ = model.crossing(t, out, 0.375, 5e-6, 39e-6, True, "OUT")
     assert t_rise - 5e-6 == pytest.approx(0.6 / sr, abs=0.2e-6)  # 12 us, or 6 us at twice sr
-    assert out[np.searchsorted(t, 39.9e-6)] == pytest.approx(0.75, abs=1e-4)
     t_fall, _ = model.crossing(t, out, 0.375, 39.9e-6, 45e-6, False, "OUT")
     assert t_fall - 40e-6 < 0.2e-6
+
+
+@pytest.mark.parametrize("sr", [50e3, 100e3])
+def test_model_soft_start(tmp_path, sr):
+    """VCC from 2.0 to 3.3 V at 5 us, rail 1.6 V: MP0 is let in once SS, climbing at sr
+    from 0 V, reaches 1.6 - 1.0 V: OUT at half its level (cout 0) 0.6 V / sr later;
+    VCC back to 2.0 V at 40 us: OUT falls at once."""
+    t, out = soft_start_run(tmp_path, "soft", "soft start of the model",
+                            ["Vcc VCC 0 PWL(0 2.0 5u 2.0 5.001u 3.3 40u 3.3 40.001u 2.0)"], LOGIC, sr)
+    rises_after_and_falls_at_once(t, out, sr)
+    assert out[np.searchsorted(t, 39.9e-6)] == pytest.approx(0.75, abs=1e-4)
 
 
 # --------------------------------------------------- outside the linear range: fits
@@ -727,33 +741,9 @@ def test_model_modes(tmp_path):
 def test_model_wakes_through_the_soft_start(tmp_path, sr):
     """EN high at 5 us, rail 1.6 V: OUT at half its level (cout 0) 0.6 V / sr later, as
     at power-up; EN low at 40 us: OUT falls at once."""
-    compiled()
-    deck = "\n".join([
-        "EN of the model",
-        "Vcc VCC 0 3.3",
-        "Vrsp RSP 0 1.6",
-        "Vs RSP RSN 0.03",
-        "Ib 0 IBIAS 1u",
-        *[ln for ln in LOGIC if not ln.startswith("Ven")],
-        "Ven EN 0 PWL(0 0 5u 0 5.01u 1.2 40u 1.2 40.01u 0)",
-        INST,
-        CARD.replace("sr=50k", f"sr={sr:g}") + " cout=0",
-        ".control",
-        f"pre_osdi {model.OSDI}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "tran 10n 45u 0 10n",
-        "wrdata wake.dat v(out)",
-        ".endc",
-        ".end", ""])
-    model.run_ngspice(str(tmp_path), "wake", deck)
-    d = read_table(os.path.join(str(tmp_path), "wake.dat"), ["time", "v(out)"], min_rows=100)
-    t, out = d["time"], d["v(out)"]
-    assert np.max(np.abs(out[t < 5e-6])) < 1e-6                   # shut down before
-    t_rise, _ = model.crossing(t, out, 0.375, 5e-6, 39e-6, True, "OUT")
-    assert t_rise - 5e-6 == pytest.approx(0.6 / sr, abs=0.2e-6)  # 12 us, or 6 us at twice sr
-    t_fall, _ = model.crossing(t, out, 0.375, 39.9e-6, 45e-6, False, "OUT")
-    assert t_fall - 40e-6 < 0.2e-6
+    logic = [*[ln for ln in LOGIC if not ln.startswith("Ven")], "Ven EN 0 PWL(0 0 5u 0 5.01u 1.2 40u 1.2 40.01u 0)"]
+    t, out = soft_start_run(tmp_path, "wake", "EN of the model", ["Vcc VCC 0 3.3"], logic, sr)
+    rises_after_and_falls_at_once(t, out, sr)
 
 
 @pytest.mark.parametrize("sel,tap", [("v25", 1.0), ("v50", 2.0), ("v100", 4.0)])

@@ -487,8 +487,11 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   state at 0 V) with 'optran 1 0 0 0 1u 0' (Newton's first try kept, which 'uic'
   turns into one load at 0 V, and no transient operating point) runs through:
   - bench/seeded.py runs every transient deck in two passes: pass 1, the deck's
-    circuit with its sources held at their time-0 values, 120 us from zero; pass 2,
-    the deck with a node set at pass 1's end on every node and Newton first. dc and
+    circuit with its sources held at their time-0 values, 80 us from zero (120 us
+    at first; at 80 us pass 1 settled in every run of benches loop and railramp at
+    tt, slow_cold and fast_hot, gains 25 and 100, both rails, and the margins read
+    the same to their printed digits); pass 2, the deck with a node set at pass
+    1's end on every node and Newton first. dc and
     shutdown power up from zero in the deck itself (F19 says why for shutdown).
   - The first time step matters: with a 0.5 us print step (first step 5 ns) the
     first time point failed to converge in 3 of 24 dc runs at tt ('initial
