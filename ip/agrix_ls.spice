@@ -4,10 +4,10 @@
 * LH (high); IN low: the inverter on VDD turns MN2 on, which
 * holds LH at 0 V, and MP1 and MP2 carry nothing. No latch: each state has one
 * solution, and only the selected tap's shifter draws its 1 uA from VCC.
-* The edges are unequal on purpose: LH falls through MN2 in a few ns (the tap opens
-* at once) and rises through MP2's 1 uA in some tens of ns (the tap closes
-* slowly), so the logic's break before make (one clock, 20 ns at 50 MHz) only grows
-* on its way to the switches.
+* The edges are unequal on purpose: LH falls through MN2 in a few ns (the sense
+* switches open at once) and rises through MP2's 1 uA in some tens of ns (they
+* close slowly), so the logic's break before make (BBM_CLKS = 2 clocks, 40 ns at
+* 50 MHz) only grows on its way to the sense switches.
 * Shut down (agrix_en's RUN low, also with VDD absent) MNG opens both NMOS branches
 * and MPH holds LH at VCC: the shifter draws nothing from VCC, and every tap's
 * switches are closed. No current flows in R1 or R2 then (MP0 is off), so the taps,
@@ -17,7 +17,7 @@
 * pull-up, some 0.2 us), so on a gain change the new tap's force switches close
 * before the old tap's open and I_S never stops; the sense switches keep the logic's
 * break before make. With the force path open through the break, I_S stopped, and
-* OUT sagged on ROUT (Cout + the ADC's 2 pF, 625 ns) by 3.6 to 5.6 % of full scale
+* OUT sagged on ROUT (Cout + the ADC's 2 pF, 625 ns) by 3.3 to 5.6 % of full scale
 * on a gain increase (gain_change_glitch, limit 1 %; doc/failures.md F20): within
 * 1 % the force path may stop for some 15 ns at most, less than one clock.
 * While both taps' force switches are closed, the sense tap still reads the drop
