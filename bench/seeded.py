@@ -256,25 +256,20 @@ def held_line(line):
     m = SOURCE_FUNCTION.search(line)
     if not m:
         return line
-    depth, end = 1, None
+    parens, braces, end = 1, 0, None   # parentheses inside {...} are the expression's
     for i in range(m.end(), len(line)):
-        if line[i] == "{":
-            depth += 10
-        elif line[i] == "}":
-            depth -= 10
-        elif line[i] == "(" and depth < 10:
-            depth += 1
-        elif line[i] == ")" and depth < 10:
-            depth -= 1
-            if depth == 0:
+        ch = line[i]
+        braces += (ch == "{") - (ch == "}")
+        if braces == 0:
+            parens += (ch == "(") - (ch == ")")
+            if parens == 0:
                 end = i
                 break
     if end is None:
         raise MeasureError(f"the source's function in '{line}' has no closing parenthesis")
     args = _arguments(line[m.end():end])
     kind = m.group(1).lower()
-    need = {"pwl": 2, "sin": 2, "pulse": 2}[kind]
-    if len(args) < need:
+    if len(args) < 2:
         raise MeasureError(f"the source's {kind.upper()} in '{line}' has {len(args)} values")
     if kind == "sin" and len(args) >= 6 and args[5] not in ("0", "0.0"):
         raise MeasureError(f"the SIN in '{line}' has a phase: its value at time 0 is not its offset")
@@ -307,12 +302,12 @@ def seed_text(path):
             values.append([float(w) for w in row])
         except ValueError:
             raise MeasureError(f"{path}: a row that is not all numbers: {' '.join(row)[:80]}") from None
-    last = values[-1]
-    lines = [f"{n} = {w}" for n, w in zip(names, rows[-1]) if n.lower() != "time"]
-    if "out" not in [n.lower() for n in names]:
+    lower = [n.lower() for n in names]
+    lines = [f"{n} = {w}" for n, low, w in zip(names, lower, rows[-1]) if low != "time"]
+    if "out" not in lower:
         raise MeasureError(f"{path}: OUT is not in the table")
-    k = [n.lower() for n in names].index("out")
-    move = max(abs(v[k] - last[k]) for v in values)
+    k = lower.index("out")
+    move = max(abs(v[k] - values[-1][k]) for v in values)
     return "\n".join(lines) + "\n", move
 
 
