@@ -30,6 +30,10 @@ powerup: OUT and the rail current in five power orders, through the fixture
 * the largest excess of OUT over 25 x Vsense at any time in any case: OUT may
 * follow the sense while VCC sags or rises, but never rise above it (toward the
 * rail).
+* And well_fwd_v, the largest forward bias of any well junction over the five cases:
+* the isolated p-wells of MNCB and MNCB1 (XC, XC1) over their n-well NW, NW under
+* the substrate, and the n-wells on signal nets (A, OS, LSS, T, VD1, HY) under the
+* substrate (doc/wells.md); each case echoes its own worst and which junction.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25
@@ -44,6 +48,10 @@ xmode VDD EN SEL25 SEL50 SEL100 modes
 xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 save v(out) v(xfix.rtop) v(load) v(vcc) i(l.xfix.ltp)
+save v(xdut.xtop.xc) v(xdut.xtop.xc1) v(xdut.xtop.nw) v(xdut.xtop.af)
+save v(xdut.xtop.xilim.os) v(xdut.xtop.xilim.lss) v(xdut.xtop.xilim.t)
+save v(xdut.xtop.xpgood.vd1) v(xdut.xtop.xpgood.hy)
+let well_fwd = -1e9
 let out_max = -1
 let out_peak = -1
 let err_final = -1
@@ -148,6 +156,30 @@ foreach c 1 2 3 4 5
   let ef = 1000*abs(v(out)[nl] - 25*(v(xfix.rtop)[nl] - v(load)[nl]))
   let iw = (t ge ti0) & (t le ti1)
   let io = 1e6*vecmax(iw*abs(i(l.xfix.ltp)))
+  let wpc = vecmax(v(xdut.xtop.xc) - v(xdut.xtop.nw))
+  let wpc1 = vecmax(v(xdut.xtop.xc1) - v(xdut.xtop.nw))
+  let wnw = vecmax(-v(xdut.xtop.nw))
+  let wsig = vecmax(-v(xdut.xtop.af))
+  foreach n xilim.os xilim.lss xilim.t xpgood.vd1 xpgood.hy
+    let wn = vecmax(-v(xdut.xtop.$n))
+    if wn > wsig
+      let wsig = wn
+    end
+  end
+  let wf = wpc
+  if wpc1 > wf
+    let wf = wpc1
+  end
+  if wnw > wf
+    let wf = wnw
+  end
+  if wsig > wf
+    let wf = wsig
+  end
+  echo "case $c: wells forward at most: XC over NW $&wpc V, XC1 over NW $&wpc1 V, NW under the substrate $&wnw V, signal n-wells under the substrate $&wsig V"
+  if wf > well_fwd
+    let well_fwd = wf
+  end
   echo "case $c: OUT at most $&om V not fully powered, $&op V at any time, $&ov mV over the sense; final error $&ef mV; RSP current $&io uA with VCC at 0"
   if om > out_max
     let out_max = om
@@ -172,6 +204,7 @@ if ncase = 5
   echo "irsp_off_ua = $&irsp_off"
   echo "out_peak_v = $&out_peak"
   echo "out_over_mv = $&out_over"
+  echo "well_fwd_v = $&well_fwd"
 end
 .endc
 .end

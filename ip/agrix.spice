@@ -29,7 +29,13 @@ xls25  VCC VSS VDD SEL25 RUN NG25 NGF25 LH25 agrix_ls
 xls50  VCC VSS VDD SEL50 RUN NG50 NGF50 LH50 agrix_ls
 xls100 VCC VSS VDD SEL100 RUN NG100 NGF100 LH100 agrix_ls
 xen    VCC VSS EN IBIAS RUN SD agrix_en
-xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN agrix_ea
+xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN XC XC1 NW agrix_ea
+* The junctions of MNCB's and MNCB1's isolated p-wells (agrix_ea), the kit's isolbox
+* (diodes.lib: dpwdnw from the p-well XC to the n-well NW, ddnwpsub from NW to the
+* substrate, each with its voltage-dependent capacitance and leakage), 14 x 12 um of
+* nBuLay each as drawn in agrix_ea. Here, since no extraction carries a well junction.
+xwj    XC  NW VSS isolbox w=14u l=12u
+xwj1   XC1 NW VSS isolbox w=14u l=12u
 xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb
 xilim  VCC VSS GFB OUT LS IBIAS agrix_ilim
 xclamp VCC VSS AF GFB D2 IBIAS agrix_clamp

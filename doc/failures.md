@@ -595,3 +595,24 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   loaded LH with its gate (LH's rise 0.4 us). With the dummies alone the glitch
   was 3.4 to 4.5 %.
 
+
+## F24: the isolated p-well forward at power-up, once it was the kit's junction
+
+Cause: agrix_ea stood an ideal 103 fF capacitor and a hand-written diode for the
+junctions of MNCB's isolated p-well. With the kit's isolbox in their place (the
+top level, on the new ports XC, XC1 and NW), powerup at fast_hot (rail first, VCC
+and the bias at 40 us) lifted XC 0.526 V over its n-well at rail 1.6 V (0.313 V at
+2.5 V): at PGOOD's rise agrix_fb's MNSW joins G (about 0.1 V, the EA's output with
+the loop open) to MP0's gate, held at A (1.55 V); the 1.45 V step crosses Cc into
+XC, whose only other load is the junction and the 1 uA sink. The forward junction
+also made that run crawl: more than 16 min of ngspice without a result (the
+kit's dpwdnw holds diodes with n = 100 and xti = 2200 for its reverse leakage),
+against 84 s before.
+Fix: MPXC, a PMOS from XC to VSS with its gate on XC1 (the twin buffer's source,
+which no capacitor moves) and its well on NW: it conducts once XC is a VSG over
+XC1, about NW - 0.2 V at 105 C, and is off in operation where XC = XC1. Powerup
+at fast_hot: at most 0.296 V (rail 1.6 V, bias late) and 0.241 V (rail 2.5 V), in
+115 s for both rails (`signoff sim signoff/agrix.toml powerup --corner fast_hot
+--samples 0 --at vcm=1.6,2.5`, schematic). The row well_junction_forward (0.4 V)
+holds it; offset_systematic, ripple_10m and rail_ripple_10m at fast_hot moved by
+less than 0.001 mV and 0.2 dB.
