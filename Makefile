@@ -1,5 +1,6 @@
 # Agrix: build, benches and tests.
-#   make layout  agrix_core's GDS (build/layout/agrix_core.gds) from layout/core.py
+#   make layout  the drawn blocks' GDS (build/layout/agrix_core.gds, agrix_ea.gds) from
+#                layout/core.py and layout/ea.py
 #   make model   the Verilog-A model model/agrix.va compiled by OpenVAF into
 #                build/model/agrix.osdi (the bench "model" fits and checks it)
 #   make bench   the main bench (dc) at the typical corner, through signoff
@@ -40,10 +41,12 @@ build: layout model
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
-# agrix_core drawn with the kit's PCells; also redraws doc/core_layout.png.
+# agrix_core and agrix_ea drawn with the kit's PCells; also redraws doc/core_layout.png
+# and doc/ea_layout.png.
 layout:
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/ea.py
 
 # The model, compiled again whenever its source is newer; for any CPU (generic),
 # never for this machine's alone (OpenVAF's default is native).

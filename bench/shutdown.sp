@@ -25,7 +25,8 @@ shutdown: Agrix held shut down by EN low, then woken, at 80 % of full scale, thr
 .param iload=4 ten=100u
 Vrail RAIL 0 {vcm+0.01*iload*25/gain}
 Iload LOAD 0 {iload*25/gain}
-Vsup VSUP 0 {vdd}
+* VCC rises over 1 us (a step stalled the first time point with the drawn agrix_ea, F25)
+Vsup VSUP 0 PWL(0 0 1u {vdd})
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 Vivcc VCC VCCD 0

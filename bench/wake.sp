@@ -23,7 +23,8 @@ wake: from no load, a 0 to 40 mV and a 0 to 5 mV sense step, through the fixture
 .param istep=4
 Vrail RAIL 0 {vcm}
 Iload LOAD 0 PWL(0 0 100u 0 100.1u {istep} 200u {istep})
-Vsup VSUP 0 {vdd}
+* VCC rises over 1 us (a step stalled the first time point with the drawn agrix_ea, F25)
+Vsup VSUP 0 PWL(0 0 1u {vdd})
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xmode VDD EN SEL25 SEL50 SEL100 modes

@@ -616,3 +616,16 @@ at fast_hot: at most 0.296 V (rail 1.6 V, bias late) and 0.241 V (rail 2.5 V), i
 --samples 0 --at vcm=1.6,2.5`, schematic). The row well_junction_forward (0.4 V)
 holds it; offset_systematic, ripple_10m and rail_ripple_10m at fast_hot moved by
 less than 0.001 mV and 0.2 dB.
+
+## F25: the first time point of a power-up from zero, with the drawn agrix_ea
+
+Cause: with agrix_ea's extraction in place of its schematic (243 wiring capacitors,
+each finger a device of its own), the dc deck's run from zero stopped at its first
+time point ('Timestep too small; time = 5e-18') in every run of rail 1.6 V at VCC
+3.3 V, tt (12 of 24 dc runs); rail 2.5 V and VCC 3.0 V ran. VCC's source stepped to
+3.3 V at t = 0 through its 1 Ohm. Dropping the wiring capacitors let it run; no
+single capacitor, nor any half of them, did (a bisection stopped at two halves of
+60 that each ran alone): the step itself, not a node of the drawing.
+Fix: VCC's source rises over 1 us in the decks that start from zero (dc, shutdown,
+wake), as a supply does. The dc run at tt, rail 1.6 V, gives the same figures as the
+schematic (err_mv 1.04368, vos_mv -0.03128).
