@@ -7,19 +7,17 @@ wells: the well junctions that the schematics add, alone: capacitance and leakag
 * between 0.5 and 2.6 V).
 * The n-well junctions carry the kit's full figures (ddnwpsub in diodes.lib),
 * the recombination term isr included, which the circuit's own diodes leave out
-* (doc/wells.md): the leakage printed here is the kit's, the higher.
+* (doc/wells.md): the leakage printed here is the kit's, the higher. The isolated
+* p-wells are the kit's isolbox, as in ip/agrix.spice.
 * Prints, at the corner's temperature: cw_a_ff (the well on A at the rail, 1 MHz),
 * ileak_a_pa (its leakage) and ileak_all_pa (every well together).
 .model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 isr=8.6e-17 nr=2 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
-.model dpwell d (level=1 rs=5e5 is=1.5e-19 jsw=1.113e-19 n=1.02 cj=9.672e-16 mj=0.3436 vj=0.7312 cjsw=4.36e-16 mjsw=0.3234 php=0.7036 xti=1.9 tnom=27)
 Va A 0 dc {vcm} ac 1
 DWA 0 A dnwell area=349.6 pj=80
 Vr R 0 dc {vcm}
-DNW2 0 R dnwell area=168 pj=52
-DNW1 0 R dnwell area=168 pj=52
 Vx X 0 dc {vcm-0.7}
-DPW2 X R dpwell area=117.81 pj=40.6
-DPW1 X R dpwell area=117.81 pj=40.6
+Xwj X R 0 isolbox w=14u l=12u
+Xwj1 X R 0 isolbox w=14u l=12u
 Vo W 0 dc {vdd-1}
 DWOS 0 W dnwell area=68.32 pj=34.6
 DWLSS 0 W dnwell area=68.32 pj=34.6

@@ -8,10 +8,12 @@ Every device's size is read from the schematic, so the drawing follows ip/agrix_
 a device that the floor plan below does not place stops the script.
 
 Floor plan (x right, y up; um), rows from the bottom:
-  1  the bias units: MN4's six and the buffer sinks MNBS and MNBT interleaved about the
-     row's centre (one sink each side of it, MN4's units shared out three a side), a
-     dummy unit at each end
-  2  the cascodes: MNBSc and MNBTc beside their sinks' centre, MN4c, then MN1c / MN2c
+  1  the bias units (gate NB2), as chains in series from a cascode's source to VSS,
+     each chain's units side by side and every other one flipped: the buffer sinks'
+     chains (MNBS's S, MNBT's T) two of each to a row, S T T S then T S S T, so both
+     sinks share the array's centroid; then MN4's chains, its single units at the
+     rows' ends; a dummy unit at each end of every row
+  2  the cascodes: MNBSc and MNBTc beside their sinks, MN4c, then MN1c / MN2c
   3  MNCB and MNCB1, each in an isolated p-well (the kit's isolbox: nBuLay under an
      n-well ring on NW, a p+ tap inside on the buffer's source), and MPXC in an n-well
      of its own on NW
@@ -22,7 +24,7 @@ Floor plan (x right, y up; um), rows from the bottom:
   Each row has a channel below and one above: a device's sources (its even strips) run
   down in Metal1 to their net's Metal2 track in the lower one, its drains (odd strips)
   and its gate (a poly bar over the fingers, contacted right of them) up to the upper
-  one. A net found in more than one channel, and every port, has a Metal3 trunk in the
+  one; nets whose tracks don't meet share a track's height (left-edge order). A net found in more than one channel, and every port, has a Metal3 trunk in the
   column between the capacitors and the rows, joined to each of its tracks by a via;
   the capacitors reach their trunks on Metal4.
   Between rows lie substrate ties on VSS (full-width p+ strips, Metal1 to the VSS
@@ -126,9 +128,11 @@ STEP = 0.6                         # clearance between elements' outlines
 GAP_G = 0.75                       # gate contact's centre right of the active's edge
 
 
-def mos(name, x, y0, kind=None, nets=None, w=None, l_=None, ng=None):
+def mos(name, x, y0, kind=None, nets=None, w=None, l_=None, ng=None, flip=False):
     """A MOS from the schematic (or a dummy: kind, nets given). Strips even: the
-    source side (down), odd: the drain side (up); gate bar above the fingers."""
+    source side (down), odd: the drain side (up), or the other way when flipped (a
+    unit in series, whose drain meets the unit before it below); gate bar above the
+    fingers."""
     if name:
         d = dev(name)
         kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[d["model"]]
@@ -141,7 +145,9 @@ def mos(name, x, y0, kind=None, nets=None, w=None, l_=None, ng=None):
     pins = []
     for s in range(ng + 1):
         xs = x + 0.15 + s * pitch
-        pins.append((source, xs, "b", y0) if s % 2 == 0 else (drain, xs, "t", y0 + wf))
+        down = (s % 2 == 0) != flip
+        net = source if s % 2 == 0 else drain
+        pins.append((net, xs, "b", y0) if down else (net, xs, "t", y0 + wf))
     # gate bar just above the fingers' ends, contacted right of the active
     yb = y0 + wf + 0.18
     xg = xa + GAP_G
@@ -260,43 +266,66 @@ def ntie():
     return lambda x, y: tap("ntap1", "VCC", x, y, h)
 
 
-def bias_units():
-    """The bias units (gate NB2), each filed under the cascode's source that its chain
-    of units in series reaches: S4 (MN4), XCS (MNBS), XCT (MNBT)."""
+def bias_chains():
+    """The bias units (gate NB2) as chains in series, each from the unit on a cascode's
+    source down to the one on VSS, filed under that source: S4 (MN4), XCS (MNBS),
+    XCT (MNBT)."""
     casc_src = {d["nodes"][2] for d in DEVS.values() if d["nodes"][1:2] == ["NBC"]}
     units = {n: d for n, d in DEVS.items() if d["nodes"][1:2] == ["NB2"]}
-    by_src = {}
+    by_drain = {}
     for n, d in units.items():
-        by_src.setdefault(d["nodes"][2], []).append(n)
-    group = {}
-    for n, d in units.items():
-        net, seen = d["nodes"][0], 0
-        while net not in casc_src:
-            nxt = by_src.get(net)
-            seen += 1
-            if not nxt or seen > 50:
-                raise SystemExit("layout/ea.py: bias unit %s reaches no cascode" % n)
-            net = units[nxt[0]]["nodes"][0]
-        group.setdefault(net, []).append(n)
-    return {k: sorted(v) for k, v in group.items()}
+        by_drain.setdefault(d["nodes"][0], []).append(n)
+    chains = {}
+    for top_net in sorted(casc_src):
+        for n in sorted(by_drain.get(top_net, [])):
+            chain = [n]
+            while units[chain[-1]]["nodes"][2] != "VSS":
+                nxt = by_drain.get(units[chain[-1]]["nodes"][2], [])
+                if len(nxt) != 1 or len(chain) > 50:
+                    raise SystemExit("layout/ea.py: bias unit %s: no single chain to VSS" % n)
+                chain.append(nxt[0])
+            chains.setdefault(top_net, []).append(chain)
+    placed = sum(len(c) for cs in chains.values() for c in cs)
+    if placed != len(units):
+        raise SystemExit("layout/ea.py: %d bias units in no chain" % (len(units) - placed))
+    return chains
 
 
-def sink_row():
-    g = bias_units()
-    mn4, bs, bt = g["S4"], g["XCS"], g["XCT"]
-    # MN4's units half each side; the two sinks' units alternate A B B A about the centre
-    mid = []
-    for k in range(max(len(bs), len(bt))):
-        pair = [bs[k], bt[k]] if k % 2 == 0 else [bt[k], bs[k]]
-        mid += pair
-    h = len(mn4) // 2
-    order = mn4[:h] + mid + mn4[h:]
-    return ([dummy("nmosHV", "VSS", mn4[0])] + [unit(n) for n in order]
-            + [dummy("nmosHV", "VSS", mn4[0])])
+def chain_elems(chain):
+    """A chain's units side by side, every other one flipped, so each net between
+    two units stays in one channel."""
+    return [(lambda n, f: lambda x, y: mos(n, x, y, flip=f))(n, k % 2 == 1)
+            for k, n in enumerate(chain)]
 
 
-ROWS = [
-    ("n", sink_row()),
+def sink_rows():
+    """The bias units in rows, a dummy unit at each end of each. The buffer sinks'
+    chains (XCS's S, XCT's T) in rows of two of each, S T T S then T S S T, so each
+    sink's centroid is the array's; then MN4's chains of more than one unit, four to
+    a row, its single units shared out to those rows' ends."""
+    ch = bias_chains()
+    ref = ch["S4"][0][0]
+    dm = dummy("nmosHV", "VSS", ref)
+    rows = []
+    s, t = ch.get("XCS", []), ch.get("XCT", [])
+    if len(s) != len(t):
+        raise SystemExit("layout/ea.py: the buffer sinks have %d and %d chains" % (len(s), len(t)))
+    for k in range(0, len(s), 2):
+        a, b = (s, t) if (k // 2) % 2 == 0 else (t, s)
+        order = [a[k], b[k]] + ([b[k + 1], a[k + 1]] if k + 1 < len(s) else [])
+        rows.append([dm] + [e for c in order for e in chain_elems(c)] + [dm])
+    long_ = [c for c in ch["S4"] if len(c) > 1]
+    single = [c for c in ch["S4"] if len(c) == 1]
+    groups = [long_[k:k + 4] for k in range(0, len(long_), 4)] or [[]]
+    for k, g in enumerate(groups):
+        mine = single[k::len(groups)]
+        h = len(mine) // 2
+        order = mine[:h] + g + mine[h:]
+        rows.append([dm] + [e for c in order for e in chain_elems(c)] + [dm])
+    return rows
+
+
+ROWS = [("n", r) for r in sink_rows()] + [
     ("n", [unit("MNBSc"), unit("MNBTc"), unit("MN4c"), unit("MN1c"), unit("MN2c")]),
     ("iso", [lambda x, y: iso("MNCB", x, y), lambda x, y: iso("MNCB1", x, y),
              lambda x, y: pwell_own("MPXC", "NW", x + 2.0, y + 4.0)]),
@@ -328,12 +357,39 @@ USED.clear()
 ISOBOXES.clear()
 
 
-def nets_of(pins, side):
-    out = []
-    for net, _, s, _ in pins:
-        if s == side and net not in out:
-            out.append(net)
-    return out
+# Which nets need a trunk: every port, the capacitors' nets, and every net found in
+# more than one channel. Trunks left of the rows, VSS's the nearest.
+CAPS = ["Cc", "Cdd2", "Cb3", "Cb4"]
+cap_nets = [n for c in CAPS for n in DEVS[c]["nodes"][:2]]
+chans = {}
+for r, (_, _, pins) in enumerate(rows_pins):
+    for net, _, side, _ in pins:
+        chans.setdefault(net, set()).add((r, side))
+trunk_nets = ["VSS"] + [n for n in PORTS if n != "VSS"] + sorted(
+    {n for n, c in chans.items() if len(c) > 1 or n in cap_nets} - set(PORTS))
+XT = {n: X0 - 1.5 - 1.2 * k for k, n in enumerate(trunk_nets)}
+
+
+def levels(pins, side):
+    """Each net of a channel onto a track level (left-edge order): a net's track spans
+    its pins, and its trunk if it has one; nets whose spans don't meet share a level."""
+    span = {}
+    for net, px, s_, _ in pins:
+        if s_ != side:
+            continue
+        a, b = span.get(net, (px, px))
+        span[net] = (min(a, px, XT.get(net, px)), max(b, px))
+    level, ends = {}, []
+    for net in sorted(span, key=lambda n: span[n][0]):
+        a, b = span[net]
+        for k, e in enumerate(ends):
+            if a > e + 1.2:
+                level[net], ends[k] = k, b
+                break
+        else:
+            level[net] = len(ends)
+            ends.append(b)
+    return level, span, len(ends)
 
 
 # Stack: guard strip, channel below, row, channel above, ...
@@ -344,58 +400,41 @@ x_right = max(p[0] for p in rows_pins) + 2.0
 guards = []
 for r, (kind, elems) in enumerate(ROWS):
     xend, h, pins = rows_pins[r]
-    nb, nt = nets_of(pins, "b"), nets_of(pins, "t")
+    lb, sb, nb = levels(pins, "b")
+    lt, st, nt = levels(pins, "t")
     guards.append(y)
     y += GUARD + 1.5
-    yb_tracks = {n: y + 0.5 + k * PITCH_T for k, n in enumerate(nb)}
-    y += len(nb) * PITCH_T + 1.5
+    yb_tracks = {n: y + 0.5 + k * PITCH_T for n, k in lb.items()}
+    y += nb * PITCH_T + 1.5
     y_row = y + 0.6
     y = y_row + h + 1.2
-    yt_tracks = {n: y + 0.5 + k * PITCH_T for k, n in enumerate(nt)}
-    y += len(nt) * PITCH_T + 1.5
-    layout_rows.append((kind, elems, y_row, h, yb_tracks, yt_tracks, guards[-1], y))
+    yt_tracks = {n: y + 0.5 + k * PITCH_T for n, k in lt.items()}
+    y += nt * PITCH_T + 1.5
+    layout_rows.append((kind, elems, y_row, h, yb_tracks, yt_tracks, guards[-1], y, sb, st))
 guards.append(y)
 Y_TOP = y + GUARD
 
 # ============================== draw the rows ======================================
 tracks = []                         # (net, y, x1, x2)
-for kind, elems, y_row, h, ybt, ytt, yg0, yg1 in layout_rows:
+for kind, elems, y_row, h, ybt, ytt, yg0, yg1, sb, st in layout_rows:
     x, pins = X0 + 2.0, []
     for e in elems:
         w, hh, p = e(x, y_row)
         pins += p
         x += w + STEP + 1.0
     xr_end = x
-    span = {}
     for net, px, side, yf in pins:
         yt = (ybt if side == "b" else ytt)[net]
         box("M1", px - 0.08, min(yf, yt), px + 0.08, max(yf, yt))
         via("Metal1", "Metal2", px, yt)
-        key = (net, side)
-        span.setdefault(key, [px, px])
-        span[key][0] = min(span[key][0], px)
-        span[key][1] = max(span[key][1], px)
-    for (net, side), (a, b) in span.items():
-        yt = (ybt if side == "b" else ytt)[net]
-        tracks.append((net, yt, a, b))
+    for tr, sp in ((ybt, sb), (ytt, st)):
+        for net, (a, b) in sp.items():
+            tracks.append((net, tr[net], a, b))
     if kind == "p":                 # the loads' n-well, between the substrate ties
         box("NWell", X0 + 0.5, yg0 + GUARD + 1.0, xr_end + 1.0, yg1 - 1.0)
 
-# which nets need a trunk: those in more than one channel, and every port
-count = {}
-for net, yt, a, b in tracks:
-    count[net] = count.get(net, 0) + 1
-CAPS = [n for n in ("Cc", "Cdd2", "Cb3", "Cb4")]
-cap_nets = []
-for c in CAPS:
-    cap_nets += dev(c)["nodes"][:2]
-trunk_nets = [n for n in PORTS if n != "VSS"] + sorted(
-    {n for n, k in count.items() if k > 1 or n in cap_nets} - set(PORTS))
-trunk_nets = ["VSS"] + trunk_nets
-XT = {n: X0 - 1.5 - 1.2 * k for k, n in enumerate(trunk_nets)}
 for net, yt, a, b in tracks:
     if net in XT:
-        a, b = min(a, XT[net]), max(b, XT[net])
         via("Metal2", "Metal3", XT[net], yt)
     box("M2", a - 0.25, yt - 0.25, b + 0.25, yt + 0.25)
 
