@@ -20,7 +20,8 @@ Each bench's deck (bench/BENCH.sp) is a plain deck; BENCHES below lists the poin
 that the bench runs, each a set of the deck's .param values. At each point:
 
   pass 1  BENCH_<point>_seed.sp: the deck's circuit with every source held at its
-          value at time 0 (PWL, SIN and PULSE), and the control block
+          value at time 0 (PWL, SIN and PULSE), VCC's (Vsup) rising to it over 1 us,
+          and the control block
           optran 1 0 0 0 1u 0 / tran 10n 80u 70u 0.5u uic / wrdata: 80 us from
           zero with the sources held (optran 1 0 0 0 lets 'uic' skip the operating
           point: no transient operating point, no Newton). The last row of the
@@ -277,9 +278,24 @@ def held_line(line):
     return line[:m.start()] + value + line[end + 1:]
 
 
+SUPPLY_RISE = "1u"
+
+
+def rise_supply(line):
+    """VCC's source (Vsup, the fixture's VSUP) as a rise from 0 V to its value over
+    SUPPLY_RISE: a step at time 0 stalled the first time point with the drawn agrix_ea
+    (doc/failures.md F25). Any other line, or a Vsup line that is not one value, is
+    returned as it is."""
+    m = re.fullmatch(r"(vsup\s+\S+\s+\S+)\s+(?:dc\s+)?(\S+)\s*", line, re.I)
+    if not m:
+        return line
+    return f"{m.group(1)} PWL(0 0 {SUPPLY_RISE} {m.group(2)})"
+
+
 def hold_sources(circuit):
-    """The circuit with every independent source held at its value at time 0."""
-    return [held_line(ln) for ln in logical_lines(circuit)]
+    """The circuit with every independent source held at its value at time 0, and
+    VCC's source rising to it over SUPPLY_RISE."""
+    return [rise_supply(held_line(ln)) for ln in logical_lines(circuit)]
 
 
 def seed_text(path):

@@ -326,18 +326,19 @@ def sink_rows():
 
 
 ROWS = [("n", r) for r in sink_rows()] + [
-    ("n", [unit("MNBSc"), unit("MNBTc"), unit("MN4c"), unit("MN1c"), unit("MN2c")]),
+    ("n", [unit("MN4c"), unit("MN2c"), unit("MN1c"), unit("MNBSc"), unit("MNBTc")]),
     ("iso", [lambda x, y: iso("MNCB", x, y), lambda x, y: iso("MNCB1", x, y),
              lambda x, y: pwell_own("MPXC", "NW", x + 2.0, y + 4.0)]),
-    ("p", [ntie(), dummy("pmosHV", "VCC", "MP1"), unit("MP3a"), ntie(), half("MP1"),
-           half("MP2"), ntie(), half("MP2"), half("MP1"), ntie(), unit("MP3b"),
-           dummy("pmosHV", "VCC", "MP1"), ntie(), unit("MP3c"), ntie()]),
-    ("r", [lambda x, y: res("Rz", x, y), lambda x, y: res("RNW", x, y),
-           lambda x, y: res_h("Rdd2", x, y)]),
+    ("r", [lambda x, y: res_h("Rdd2", x, y), lambda x, y: res("Rz", x, y),
+           lambda x, y: res("RNW", x, y)]),
+    ("p", [ntie(), unit("MP3c"), ntie(), dummy("pmosHV", "VCC", "MP1"), unit("MP3a"),
+           ntie(), half("MP1"), half("MP2"), ntie(), half("MP2"), half("MP1"), ntie(),
+           unit("MP3b"), dummy("pmosHV", "VCC", "MP1"), ntie()]),
 ]
 
 X0 = 60.0                           # the rows' left edge; trunks and capacitors left of it
-PITCH_T = 1.0                       # Metal2 track pitch (0.5 wide)
+PITCH_T = 2.0                       # Metal2 track pitch (0.5 wide, 1.5 um apart: about a
+                                    # third of the side coupling at 0.5 um)
 # Dry run: each element's pins on a scratch cell, to size the channels
 real_top = top
 scratch = ly.create_cell("scratch")
@@ -359,15 +360,25 @@ ISOBOXES.clear()
 
 # Which nets need a trunk: every port, the capacitors' nets, and every net found in
 # more than one channel. Trunks left of the rows, VSS's the nearest.
-CAPS = ["Cc", "Cdd2", "Cb3", "Cb4"]
+CAPS = ["Cb3", "Cb4", "Cdd2", "Cc"]     # from the bottom: Cc beside Rz and the buffers
+# Cc's bottom plate (GZ, Metal5) over the substrate drew rail ripple into the
+# compensation (GZ, G and XC follow the rail; 22 fF of GZ to VSS cost about 1.3 dB of
+# rail ripple rejection at 1 MHz, gain 100, fast_hot): a Metal4 plate under it on NW
+# (the isolated wells' n-well, tied to RSN) turns that into capacitance to the rail.
+SHIELD = {"Cc": "NW"}
 cap_nets = [n for c in CAPS for n in DEVS[c]["nodes"][:2]]
 chans = {}
 for r, (_, _, pins) in enumerate(rows_pins):
     for net, _, side, _ in pins:
         chans.setdefault(net, set()).add((r, side))
-trunk_nets = ["VSS"] + [n for n in PORTS if n != "VSS"] + sorted(
-    {n for n, c in chans.items() if len(c) > 1 or n in cap_nets} - set(PORTS))
-XT = {n: X0 - 1.5 - 1.2 * k for k, n in enumerate(trunk_nets)}
+# Their order keeps G among the nets that follow the rail (its own Rz node, XC, B),
+# away from every net that follows VCC (VCC, VCP, MID, the loads' drains) and from VSS:
+# no capacitance from G may return to a node that does not follow the rail.
+ORDER = ["VSS", "NB2", "NBC", "VCAS", "X1", "X2", "RSN", "NW", "XC1", "XC", "GZ", "XCZ", "G",
+         "B", "D1", "D2", "DD2", "MID", "S3", "VCP", "VCC"]
+need = set(PORTS) | {n for n, c in chans.items() if len(c) > 1 or n in cap_nets}
+trunk_nets = [n for n in ORDER if n in need] + sorted(need - set(ORDER))
+XT = {n: X0 - 1.5 - 2.5 * k for k, n in enumerate(trunk_nets)}   # 2 um apart
 
 
 def levels(pins, side):
@@ -430,8 +441,9 @@ for kind, elems, y_row, h, ybt, ytt, yg0, yg1, sb, st in layout_rows:
     for tr, sp in ((ybt, sb), (ytt, st)):
         for net, (a, b) in sp.items():
             tracks.append((net, tr[net], a, b))
-    if kind == "p":                 # the loads' n-well, between the substrate ties
-        box("NWell", X0 + 0.5, yg0 + GUARD + 1.0, xr_end + 1.0, yg1 - 1.0)
+    if kind == "p":                 # the loads' n-well, round the devices only: a track
+        # over it couples to VCC (Metal2 to n-well, 18 aF/um2 and 35 aF/um of edge)
+        box("NWell", X0 + 0.5, y_row - 1.2, xr_end + 1.0, y_row + h + 0.9)
 
 for net, yt, a, b in tracks:
     if net in XT:
@@ -472,17 +484,42 @@ for c in CAPS:
         box("M4", x1, yy - 0.3, XT[net], yy + 0.3)
         via("Metal3", "Metal4", XT[net], yy, 2, 2)
         trunk_y[net].append(yy)
+    if c in SHIELD:                 # a Metal4 plate under it, on a net that follows the rail
+        net = SHIELD[c]
+        # a comb: fingers 10 um wide, 0.6 um apart, joined along its top and right side
+        # (no Metal4 wider than 30 um without slits, Slt.c.M4)
+        xs = x - 1.2
+        while xs < XC0 - 0.2:
+            box("M4", xs, yc - 1.2, min(xs + 10.0, XC0 + 0.8), yc + l_ + 1.2)
+            xs += 10.6
+        box("M4", x - 1.2, yc + l_ + 1.2, XC0 + 0.8, yc + l_ + 3.0)
+        box("M4", XC0 - 1.2, yc - 1.2, XC0 + 0.8, yc + l_ + 3.0)
+        box("M4", XC0 + 0.8, yc + l_ / 2 - 0.3, XT[net], yc + l_ / 2 + 0.3)
+        via("Metal3", "Metal4", XT[net], yc + l_ / 2, 2, 2)
+        trunk_y[net].append(yc + l_ / 2)
     yc += l_ + 4.0
 Y_TOP = max(Y_TOP, yc)
 
-# trunks (Metal3) and the ports' pins at their tops
+# trunks (Metal3), each only as far as its own tracks (every um of wire on G, D1, D2
+# and MID loads them, about 35 aF/um of edge to the substrate); a port's pin at its
+# trunk's top
 for net, x in XT.items():
     ys = trunk_y[net] or [Y_TOP]
-    y2 = Y_TOP
+    y2 = max(ys) + 0.4
     box("M3", x - 0.25, min(ys) - 0.4, x + 0.25, y2)
-    box("M3.pin", x - 0.25, y2 - 0.5, x + 0.25, y2)
     if net in PORTS:
+        box("M3.pin", x - 0.25, y2 - 0.5, x + 0.25, y2)
         top.shapes(L["M3.pin"]).insert(db.DText(net, db.DTrans(grid(x), grid(y2 - 0.25))))
+
+# Under the compensation's trunks (G, Cc's and Rz's node, XC, XC1) a Metal1 plate on
+# NW, whose trunk stands among them: their capacitance returns to the rail's side and
+# not to the substrate, as Cc's does through its shield.
+group = [n for n in ("NW", "XC1", "XC", "GZ", "XCZ", "G") if n in XT]
+if "NW" in group and len(group) > 1:
+    ys = [y for n in group for y in trunk_y[n]]
+    xa, xb = min(XT[n] for n in group) - 1.0, max(XT[n] for n in group) + 1.0
+    box("M1", xa, min(ys) - 1.0, xb, max(ys) + 1.0)
+    via("Metal1", "Metal2", XT["NW"], min(trunk_y["NW"]))
 
 # one thick-oxide area over every device row, less the isolated p-wells' rings (an
 # n+ tie under thick oxide needs 0.62 um of n-well round it, NW.e1, which the kit's

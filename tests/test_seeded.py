@@ -308,3 +308,18 @@ def test_cmrr_script(tmp_path):
     r = subprocess.run([sys.executable, CMRR], cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode == 0
     assert r.stdout.splitlines()[0] == "cmrr_db = 100"
+
+
+@pytest.mark.parametrize("line, out", [
+    ("Vsup VSUP 0 {vdd}", "Vsup VSUP 0 PWL(0 0 1u {vdd})"),
+    ("Vsup VSUP BOARD dc 3.3", "Vsup VSUP BOARD PWL(0 0 1u 3.3)"),
+    ("Vrail RAIL 0 {vcm}", "Vrail RAIL 0 {vcm}"),
+    ("Vsup VSUP 0 {vdd} ac 1", "Vsup VSUP 0 {vdd} ac 1"),
+])
+def test_rise_supply(line, out):
+    assert seeded.rise_supply(line) == out
+
+
+def test_hold_sources_raises_vcc_only():
+    circuit = ["Vsup VSUP 0 PWL(0 0 10u {vdd})", "Vrail RAIL 0 PWL(0 1.6 5u 2.5)"]
+    assert seeded.hold_sources(circuit) == ["Vsup VSUP 0 PWL(0 0 1u 0)", "Vrail RAIL 0 1.6"]
