@@ -326,11 +326,11 @@ def sink_rows():
 
 
 ROWS = [("n", r) for r in sink_rows()] + [
-    ("n", [unit("MN4c"), unit("MN2c"), unit("MN1c"), unit("MNBSc"), unit("MNBTc")]),
+    ("n", [unit("MN4c"), unit("MNBSc"), unit("MNBTc"), unit("MN2c"), unit("MN1c")]),
     ("iso", [lambda x, y: iso("MNCB", x, y), lambda x, y: iso("MNCB1", x, y),
              lambda x, y: pwell_own("MPXC", "NW", x + 2.0, y + 4.0)]),
-    ("r", [lambda x, y: res_h("Rdd2", x, y), lambda x, y: res("Rz", x, y),
-           lambda x, y: res("RNW", x, y)]),
+    ("r", [lambda x, y: res("Rz", x, y), lambda x, y: res("RNW", x, y),
+           lambda x, y: res_h("Rdd2", x, y)]),
     ("p", [ntie(), unit("MP3c"), ntie(), dummy("pmosHV", "VCC", "MP1"), unit("MP3a"),
            ntie(), half("MP1"), half("MP2"), ntie(), half("MP2"), half("MP1"), ntie(),
            unit("MP3b"), dummy("pmosHV", "VCC", "MP1"), ntie()]),
@@ -371,11 +371,14 @@ chans = {}
 for r, (_, _, pins) in enumerate(rows_pins):
     for net, _, side, _ in pins:
         chans.setdefault(net, set()).add((r, side))
-# Their order keeps G among the nets that follow the rail (its own Rz node, XC, B),
-# away from every net that follows VCC (VCC, VCP, MID, the loads' drains) and from VSS:
-# no capacitance from G may return to a node that does not follow the rail.
-ORDER = ["VSS", "NB2", "NBC", "VCAS", "X1", "X2", "RSN", "NW", "XC1", "XC", "GZ", "XCZ", "G",
-         "B", "D1", "D2", "DD2", "MID", "S3", "VCP", "VCC"]
+# Their order puts the compensation's nets (G, Cc's and Rz's node, XC, XC1) nearest
+# the rows, so that their tracks are short, over a plate on NW (below), away from
+# every net that follows VCC (VCC, VCP, MID, the loads' drains): no capacitance from G
+# may return to a node that does not follow the rail. (G's 12 fF to VSS, its tracks
+# over the substrate, cost 0.6 dB of rail ripple rejection at 1 MHz, gain 100,
+# fast_hot, rail 1.6 V; XC's 12 fF 0.4 dB.)
+ORDER = ["VSS", "G", "XCZ", "GZ", "XC", "XC1", "NW", "B", "RSN", "X1", "X2", "VCAS", "NB2",
+         "NBC", "D1", "D2", "DD2", "MID", "S3", "VCP", "VCC"]
 need = set(PORTS) | {n for n, c in chans.items() if len(c) > 1 or n in cap_nets}
 trunk_nets = [n for n in ORDER if n in need] + sorted(need - set(ORDER))
 XT = {n: X0 - 1.5 - 2.5 * k for k, n in enumerate(trunk_nets)}   # 2 um apart
