@@ -28,7 +28,7 @@ Vsup VSUP 0 {vdd}
 Ibias VCC IBIAS 1u
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xmode VDD EN SEL25 SEL50 SEL100 modes
-xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB agrix_open
+xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB XC XC agrix_open
 Vx GFB GEA dc 0 ac 1
 Ix 0 GFB dc 0 ac 0
 .control

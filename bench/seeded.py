@@ -70,6 +70,7 @@ from wrdata import MeasureError  # noqa: E402
 ONE = [("run", {})]
 BENCHES = {
     "loop": ([(f"{mv}mv", {"mv": str(mv)}) for mv in (5, 10, 20, 30, 40, 50)], "python3 bench/meas/loop.py"),
+    "inner": ([(f"{mv}mv", {"mv": str(mv)}) for mv in (5, 10, 20, 30, 40, 50)], "python3 bench/meas/inner.py"),
     "railac": ([("50mv", {})], "python3 bench/meas/railac.py"),
     "noise": ([("50mv", {"mv": "50"}), ("5mv", {"mv": "5"})], "python3 bench/meas/noise.py"),
     "cmrr": ([("vcm", {}), ("1v6", {"rail": "1.6"}), ("2v5", {"rail": "2.5"})], "python3 bench/meas/cmrr.py"),

@@ -12,24 +12,27 @@
 * named gnd, in a subcircuit too, as its global ground (node 0), which would tie the
 * die's ground to the board's wherever a bench moves one against the other.
 .subckt agrix VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100
-* the EA's output and the feedback block's input are one net, G
-xtop VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 G G agrix_open
+* the EA's output and the feedback block's input are one net, G; Rz's end and
+* MNCB's source are one net, XC
+xtop VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 G G XC XC agrix_open
 .ends agrix
 
 * agrix_open: the same wiring with G as two ports, GEA (the EA's output, with Cc)
 * and GFB (the feedback block's input, with the current limit's follower and the
 * idle clamp). agrix joins them; the loop bench puts its probe between them and
-* leaves the loop whole.
+* leaves the loop whole. Likewise agrix_ea's XC, the compensation's inner loop, as
+* two ports: XCZ (Cc + Rz's end) and XC (MNCB's source); agrix joins them, the
+* inner bench (bench/inner.sp) probes between them.
 * A is the pair's gate (the sense node), AF the feedback path's end of R1 (Rd, MP0
 * and the wells on it): agrix_gsel joins both to the selected tap of R1.
-.subckt agrix_open VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB
+.subckt agrix_open VCC VSS VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 GEA GFB XCZ XC
 xcore  RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS agrix_core
 xgsel  VSS RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B AF NG25 NG50 NG100 NGF25 NGF50 NGF100 LH25 LH50 LH100 agrix_gsel
 xls25  VCC VSS VDD SEL25 RUN NG25 NGF25 LH25 agrix_ls
 xls50  VCC VSS VDD SEL50 RUN NG50 NGF50 LH50 agrix_ls
 xls100 VCC VSS VDD SEL100 RUN NG100 NGF100 LH100 agrix_ls
 xen    VCC VSS EN IBIAS RUN SD agrix_en
-xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN agrix_ea
+xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN XCZ XC agrix_ea
 xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb
 xilim  VCC VSS GFB OUT LS IBIAS agrix_ilim
 xclamp VCC VSS AF GFB D2 IBIAS agrix_clamp

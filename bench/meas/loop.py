@@ -74,10 +74,16 @@ def tian_loop_gain(v1, i1, v2, i2):
     return d / (1.0 - d)
 
 
-def margin(f, t):
+def margin(f, t, bandpass=False):
     """Return (ugf_hz, pm_deg, crossings) of a loop gain t sampled at f.
 
     f must rise strictly; |t| must start above 1 and end below 1.
+    bandpass: a loop closed through a capacitor, whose T vanishes at DC (the
+    compensation's inner loop, bench/inner.sp): |t| must start and end below 1
+    and rise above 1 between. Its phase is read against its value at the peak of
+    |T| (whole turns taken off), which must lie within 90 deg of 0: negative
+    feedback where the loop has its gain. The margin at a crossing is then
+    180 deg less |phase|: a lead of the rising side counts as a lag does.
     """
     f = np.asarray(f, dtype=float)
     t = np.asarray(t, dtype=complex)
@@ -88,12 +94,25 @@ def margin(f, t):
     if not np.all(np.isfinite(t)) or np.any(t == 0):
         raise MeasureError("loop gain: a value that is zero or not finite")
     mag = np.log10(np.abs(t))
-    if mag[0] <= 0:
+    if bandpass:
+        if mag[0] >= 0:
+            raise MeasureError(f"loop gain: |T| = {10**mag[0]:.3g} at {f[0]:.3g} Hz, not below 1 "
+                               "(a loop closed through a capacitor)")
+        if mag.max() <= 0:
+            raise MeasureError("loop gain: |T| never rises above 1")
+    elif mag[0] <= 0:
         raise MeasureError(f"loop gain: |T| = {10**mag[0]:.3g} at {f[0]:.3g} Hz, not above 1")
     if mag[-1] >= 0:
         raise MeasureError(f"loop gain: |T| = {10**mag[-1]:.3g} at {f[-1]:.3g} Hz, not below 1")
     phase = np.degrees(np.unwrap(np.angle(t)))
-    if abs(phase[0]) >= 90.0:
+    if bandpass:
+        k = int(np.argmax(mag))
+        phase = phase - 360.0 * np.round(phase[k] / 360.0)
+        if abs(phase[k]) >= 90.0:
+            raise MeasureError(
+                f"loop gain: phase {phase[k]:.1f} deg at |T|'s peak ({f[k]:.3g} Hz); "
+                "a negative-feedback loop is near 0 deg there")
+    elif abs(phase[0]) >= 90.0:
         raise MeasureError(
             f"loop gain: phase {phase[0]:.1f} deg at {f[0]:.3g} Hz; "
             "a negative-feedback loop starts near 0 deg")
@@ -105,18 +124,20 @@ def margin(f, t):
         w = (0.0 - mag[k]) / (mag[k + 1] - mag[k])
         xc = x[k] + w * (x[k + 1] - x[k])
         ugfs.append(10.0 ** xc)
-        pms.append(180.0 + phase[k] + w * (phase[k + 1] - phase[k]))
+        pc = phase[k] + w * (phase[k + 1] - phase[k])
+        pms.append(180.0 - abs(pc) if bandpass else 180.0 + pc)
     return ugfs[-1], min(pms), len(idx)
 
 
-def gain_margin(f, t):
+def gain_margin(f, t, bandpass=False):
     """Return (gm_db, crossings, conditional) of a loop gain t sampled at f.
 
     crossings: the phase crossings with |T| below 1 (0 when the margin is read at
     the sweep's top); conditional: those with |T| of 1 or more, which give no margin.
-    Checks f and t as margin() does.
+    Checks f and t as margin() does (bandpass as there; the levels -180 deg and
+    whole turns from it are the same whichever turn the phase is read in).
     """
-    margin(f, t)
+    margin(f, t, bandpass)
     f = np.asarray(f, dtype=float)
     t = np.asarray(t, dtype=complex)
     mag = np.log10(np.abs(t))
@@ -153,14 +174,24 @@ def gain_margin(f, t):
     return -top_db, 0, conditional
 
 
-def read_point(folder, mv):
-    """Read the two tables of one sense point; return f, T and the EA gain."""
-    tv = read_table(os.path.join(folder, f"loop_{mv}mv_v.dat"), ["frequency"], VECS, min_rows=3)
-    ti = read_table(os.path.join(folder, f"loop_{mv}mv_i.dat"), ["frequency"], VECS, min_rows=3)
+def read_runs(folder, name, vecs, node, label):
+    """The two runs of one break: name_v.dat (voltage injection) and name_i.dat
+    (current injection) in folder, each with frequency and vecs, among them node (the
+    injection node, + of the probe's source) and i(vx) (the probe's current).
+    Returns f, T and both tables; label names the point in messages."""
+    if node not in vecs or "i(vx)" not in vecs:
+        raise MeasureError(f"{label}: the tables need {node} and i(vx)")
+    tv = read_table(os.path.join(folder, f"{name}_v.dat"), ["frequency"], vecs, min_rows=3)
+    ti = read_table(os.path.join(folder, f"{name}_i.dat"), ["frequency"], vecs, min_rows=3)
     f = tv["frequency"]
     if f.size != ti["frequency"].size or not np.allclose(f, ti["frequency"], rtol=1e-6, atol=0):
-        raise MeasureError(f"loop at {mv} mV: the two runs have different frequencies")
-    t = tian_loop_gain(tv["v(gfb)"], tv["i(vx)"], ti["v(gfb)"], ti["i(vx)"])
+        raise MeasureError(f"{label}: the two runs have different frequencies")
+    return f, tian_loop_gain(tv[node], tv["i(vx)"], ti[node], ti["i(vx)"]), tv, ti
+
+
+def read_point(folder, mv):
+    """Read the two tables of one sense point; return f, T and the EA gain."""
+    f, t, tv, _ = read_runs(folder, f"loop_{mv}mv", VECS, "v(gfb)", f"loop at {mv} mV")
     vin = tv["v(xdut.a)"][0] - tv["v(xdut.b)"][0]
     if vin == 0:
         raise MeasureError(f"loop at {mv} mV: no signal across the EA's input")
