@@ -26,7 +26,7 @@ CONFIG = "bench/crossings.toml"
 DOC = "doc/crossings.md"
 PENDING = "signoff/pending"
 OUT = "build/crossings"
-BENCHES = ("dc", "cmrr", "loop", "settle", "ripple", "rail_ripple_1m", "cmstep", "overdrive", "powerup")
+BENCHES = ("dc", "cmrr", "loop", "inner", "settle", "ripple", "rail_ripple_1m", "cmstep", "overdrive", "powerup")
 
 # (corner, the --at of its run, what it crosses). A rail of its own is pinned with
 # --at; elsewhere the rows sweep the rails 1.6 and 2.5 V that they name.

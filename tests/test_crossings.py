@@ -40,6 +40,17 @@ def test_rows_expected_at_a_crossing():
         {"phase_margin", "loop_gain_margin", "phase_margin_fastest_loop"}
 
 
+def test_the_record_carries_the_inner_loop():
+    # the project's configuration through bench/crossings.toml: the inner loop's rows
+    # (bench/inner.sp) are judged at every crossing, all gains
+    _, rows = crossings.load(crossings.CONFIG)
+    at = crossings.expected(rows, "sf_hot_vcc3")
+    assert {"inner_phase_margin", "inner_gain_margin", "inner_phase_margin_g50",
+            "inner_phase_margin_g100"} <= set(at)
+    assert {"inner_phase_margin", "inner_gain_margin"}.isdisjoint(
+        crossings.expected(rows, "sf_hot_vcc3", tuple(b for b in crossings.BENCHES if b != "inner")))
+
+
 def test_every_crossing_is_a_corner():
     assert {c[0] for c in crossings.CROSSINGS} <= set(CORNERS)
 
