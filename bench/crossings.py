@@ -1,8 +1,9 @@
 """Run the plan's crossings through signoff and write doc/crossings.md.
 
 Each crossing is a corner of bench/crossings.toml (slow_cold is the locked corner).
-One `signoff sim` a crossing runs the benches there, judges every row of theirs and
-prints a line for each row. This script keeps those lines, checks that each row it
+One `signoff sim` a crossing runs the benches there (two where the crossing pins the
+rail: OWN_RAIL's benches apart, at their rows' own rail), judges every row of theirs
+and prints a line for each row. This script keeps those lines, checks that each row it
 expects printed one that it can read, and writes the record. It judges nothing:
 met, missed or not measured is signoff's word.
 
@@ -27,6 +28,11 @@ DOC = "doc/crossings.md"
 PENDING = "signoff/pending"
 OUT = "build/crossings"
 BENCHES = ("dc", "cmrr", "loop", "inner", "settle", "ripple", "rail_ripple_1m", "cmstep", "overdrive", "powerup")
+# Benches whose rows set their own rail and take none from a crossing's --at: cmstep's
+# rows step the rail 0.9 V up from vcm = 1.6 V, across the whole rail to 2.5 V; from a
+# pinned 2.5 V the step would end at 3.4 V, beyond the rail's range and above VCC
+# 3.0 V, where the headroom lockout holds OUT at 0 V (doc/failures.md F23).
+OWN_RAIL = ("cmstep",)
 
 # (corner, the --at of its run, what it crosses). A rail of its own is pinned with
 # --at; elsewhere the rows sweep the rails 1.6 and 2.5 V that they name.
@@ -121,30 +127,42 @@ def jobs():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def command(crossing, at):
-    cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", crossing, "-j", str(jobs()),
-           "--out", f"{OUT}/{crossing}"]
+def groups(at):
+    """The runs of a crossing: (benches, --at) each. With a rail pinned by --at, the
+    benches of OWN_RAIL run apart, at their rows' own rails."""
+    if not at:
+        return [(BENCHES, "")]
+    return [(tuple(b for b in BENCHES if b not in OWN_RAIL), at), (OWN_RAIL, "")]
+
+
+def command(crossing, at, benches=BENCHES):
+    out = f"{OUT}/{crossing}" + "_own_rail" * (benches == OWN_RAIL)
+    cmd = ["signoff", "sim", CONFIG, *benches, "--corner", crossing, "-j", str(jobs()), "--out", out]
     return cmd + ["--at", at] * bool(at)
 
 
 def run(crossing, at, rows):
     """Run one crossing; its results, and signoff's word on the netlists."""
-    cmd = command(crossing, at)
-    print("==", shlex.join(cmd), flush=True)
-    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    results, netlists, logs = [], None, []
+    for benches, run_at in groups(at):
+        cmd = command(crossing, run_at, benches)
+        print("==", shlex.join(cmd), flush=True)
+        done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        logs.append("== " + shlex.join(cmd) + "\n" + done.stdout + done.stderr)
+        print(done.stdout + done.stderr, end="", flush=True)
+        said = re.search(r"^Not a sign-off\. ([^;]+);", done.stdout, re.M)
+        netlists = netlists or (said and said.group(1))
+        try:
+            if done.returncode not in (0, 1):
+                raise CrossingError(f"signoff exited {done.returncode}: {done.stderr.strip()[-300:]}")
+            results += parse(done.stdout, expected(rows, crossing, benches))
+        except CrossingError as exc:
+            results.append(dict(row="", figure="", value="", unit="", limit="", where=str(exc),
+                                status="not read", netlist="", stretch=False))
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
     with open(os.path.join(ROOT, OUT, crossing + ".log"), "w") as f:
-        f.write(done.stdout + done.stderr)
-    print(done.stdout + done.stderr, end="", flush=True)
-    netlists = re.search(r"^Not a sign-off\. ([^;]+);", done.stdout, re.M)
-    try:
-        if done.returncode not in (0, 1):
-            raise CrossingError(f"signoff exited {done.returncode}: {done.stderr.strip()[-300:]}")
-        results = parse(done.stdout, expected(rows, crossing))
-    except CrossingError as exc:
-        results = [dict(row="", figure="", value="", unit="", limit="", where=str(exc),
-                        status="not read", netlist="", stretch=False)]
-    return results, netlists.group(1) if netlists else "not printed"
+        f.write("\n".join(logs))
+    return results, netlists or "not printed"
 
 
 def describe(corner, at):
@@ -176,8 +194,9 @@ def write_doc(records, corners, stamp, open_rows):
         "",
         f"Runs of commit {stamp['commit']}, {stamp['date']}, {stamp['minutes']:.1f} min, {jobs()} ngspice runs at once; "
         f"signoff's netlists: {'; '.join(sorted({r[4] for r in records}))}, the other cells extracted "
-        "from their layout as signoff/agrix.toml says. Each crossing is one `signoff sim` of the benches "
-        f"{', '.join(BENCHES)} at a corner of bench/crossings.toml (slow_cold is the locked corner); "
+        "from their layout as signoff/agrix.toml says. Each crossing is a `signoff sim` of the benches "
+        f"{', '.join(BENCHES)} at a corner of bench/crossings.toml (slow_cold is the locked corner; where "
+        f"a crossing pins the rail, {', '.join(OWN_RAIL)} runs apart at its rows' own rail); "
         "the rows on mismatch take their 30 fixed-seed samples there. signoff judges each row "
         "against its limit: the locked rows (signoff/agrix.limits.toml), the project's rows "
         "(signoff/agrix.toml) and phase_margin_fastest_loop (bench/crossings.toml, at ff_cold_bcs "
@@ -195,7 +214,7 @@ def write_doc(records, corners, stamp, open_rows):
     for crossing, at, purpose, results, netlists in records:
         lines += ["", f"## {crossing}: {purpose}", "",
                   f"{describe(corners[crossing], at)}. Netlists: {netlists}.", "",
-                  f"    {shlex.join(command(crossing, at))}", "",
+                  *[f"    {shlex.join(command(crossing, run_at, benches))}" for benches, run_at in groups(at)], "",
                   "| bench | row | figure | worst | at | limit | result |",
                   "|---|---|---|---|---|---|---|"]
         for r in results:

@@ -134,6 +134,25 @@ def test_a_run_that_cannot_be_read_fails(monkeypatch, tmp_path, code, stdout):
     assert [r["status"] for r in results] == ["not read"] and crossings.failed(results[0])
 
 
+def test_a_pinned_rail_runs_cmstep_apart_at_its_own_rail(monkeypatch, tmp_path):
+    # sf_hot_vcc3 pins vcm=2.5; cmstep's rows keep their own rail (no --at) in a run of
+    # their own, and every row is read once from the two runs
+    cmds = []
+
+    def fake(cmd, **kw):
+        cmds.append(cmd)
+        return subprocess.CompletedProcess(cmd, 1, case("crossings_ff_hot_vcc3.log"), "")
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    monkeypatch.setattr(crossings.subprocess, "run", fake)
+    results, _ = crossings.run("ff_hot_vcc3", "vcm=2.5", CASE_ROWS)
+    assert len(cmds) == 2
+    assert "--at" in cmds[0] and "cmstep" not in cmds[0] and "loop" in cmds[0]
+    assert "--at" not in cmds[1] and "cmstep" in cmds[1] and "loop" not in cmds[1]
+    names = [r["row"] for r in results]
+    assert len(names) == len(set(names)) and set(names) == set(AT_CASE)
+    assert crossings.groups("") == [(crossings.BENCHES, "")]
+
+
 def test_rows_listed_as_pending():
     assert crossings.pending("tests/cases/crossings_pending") == {"power_order_overshoot", "model_agreement"}
 
