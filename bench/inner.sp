@@ -8,15 +8,17 @@ inner: the compensation's inner loop by double injection, at one sense point mv
 *     so every path through the cut runs G - Cc - XC - MNCB - D2 and back to G.
 *   - the outer loop (A - pair - D2 - MP3 - G - MP0 - I_S - A) passes neither Cc
 *     nor XC, and stays closed, as does the MID loop (R3/R4, Cb, the loads).
-*   - a cut at G or D2 would cut the outer loop too; a cut at XC's far side
-*     (between XC and MNCB) would leave the sink MNBS and the p-well's CPW on the
-*     wrong side, and that at Cc's top (G - Cc) would put the probe on G, the
-*     outer loop's node.
+*   - a cut at G or at D2 would cut the outer loop too (as loop.sp's at G does).
+*   - XC keeps every device on it (MNCB, its sink MNBSc/MNBS, the p-well's CPW2), and
+*     Rz's low end is a quiet node to probe: the double injection takes the loading
+*     of both sides into account, wherever in the branch the cut sits.
 * The probe joins XCZ and XC again, so the circuit is whole:
 *   Vx: 0 V in series, + on XC, - on XCZ (its current is i(vx));
 *   Ix: a current source from ground into XC.
 * One sense point a run, .param mv (mV; 5 here): bench/seeded.py runs the deck at
-* the sense points of bench/loop.sp (5, 10, 20, 30, 40 and 50 mV), each from an
+* the sense points of bench/loop.sp (5, 10, 20, 30, 40 and 50 mV; the phase margin
+* is least at 5 mV and the gain margin at 50 mV at every corner run so far, the
+* points between cost 25 s a rail and gain), each from an
 * operating point that Newton finds from node sets (pass 1, a transient operating
 * point, gives them). Two .ac runs with the same operating point, voltage injection
 * (Vx ac 1, Ix ac 0) then current injection (Vx ac 0, Ix ac 1), each written to its
@@ -25,9 +27,10 @@ inner: the compensation's inner loop by double injection, at one sense point mv
 * bench/meas/inner.py combines them into T(f) with bench/meas/loop.py's combination
 * and prints pm_deg (least over the points), pm_at_<mv>mv_deg, gm_db (least gain
 * margin), gm_at_<mv>mv_db, ugf_hz (the highest unity-gain frequency) and peak_db
-* (the least over the points of |T|'s peak).
-* Cc passes no DC: T vanishes at DC, rises with Cc, and falls past the loop's two
-* poles (near 7 MHz); the sweep runs 1 Hz to 10 GHz, far on both sides.
+* (the highest peak of |T| over the points).
+* Cc passes no DC: T vanishes at DC, rises with Cc through 1 near 0.3 MHz, and falls
+* through 1 again at 2 to 3.5 MHz and past -180 deg near 15 to 20 MHz (tt, slow_cold,
+* fast_hot); the sweep runs 1 Hz to 10 GHz, far on both sides.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25
