@@ -28,7 +28,7 @@ inner: the compensation's inner loop by double injection, at one sense point mv
 * and prints pm_deg (least over the points), pm_at_<mv>mv_deg, gm_db (least gain
 * margin), gm_at_<mv>mv_db, ugf_hz (the highest unity-gain frequency) and peak_db
 * (the highest peak of |T| over the points).
-* Cc passes no DC: T vanishes at DC, rises with Cc through 1 near 0.3 MHz, and falls
+* Cc passes no DC: T vanishes at DC, rises with Cc through 1 at 0.3 to 0.7 MHz, and falls
 * through 1 again at 2 to 3.5 MHz and past -180 deg near 15 to 20 MHz (tt, slow_cold,
 * fast_hot); the sweep runs 1 Hz to 10 GHz, far on both sides.
 .include $ROOT/ip/agrix.spice
