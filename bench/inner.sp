@@ -16,11 +16,10 @@ inner: the compensation's inner loop by double injection, at one sense point mv
 *   Vx: 0 V in series, + on XC, - on XCZ (its current is i(vx));
 *   Ix: a current source from ground into XC.
 * One sense point a run, .param mv (mV; 5 here): bench/seeded.py runs the deck at
-* the sense points of bench/loop.sp (5, 10, 20, 30, 40 and 50 mV; the phase margin
-* is least at 5 mV and the gain margin at 50 mV at every corner run so far, the
-* points between cost 25 s a rail and gain), each from an
-* operating point that Newton finds from node sets (pass 1, a transient operating
-* point, gives them). Two .ac runs with the same operating point, voltage injection
+* the sense points of bench/loop.sp (5, 10, 20, 30, 40 and 50 mV: the least phase
+* margin falls at 5 mV at most corners, at 10 or 20 mV at ff, 105 C, VCC 3.0 V, rail
+* 2.5 V, so no point is left out), each from an operating point that Newton finds
+* from node sets (pass 1, a transient operating point, gives them). Two .ac runs with the same operating point, voltage injection
 * (Vx ac 1, Ix ac 0) then current injection (Vx ac 0, Ix ac 1), each written to its
 * own table, inner_<mv>mv_v.dat and inner_<mv>mv_i.dat: frequency, v(xc), v(xcz),
 * i(vx).
@@ -28,9 +27,9 @@ inner: the compensation's inner loop by double injection, at one sense point mv
 * and prints pm_deg (least over the points), pm_at_<mv>mv_deg, gm_db (least gain
 * margin), gm_at_<mv>mv_db, ugf_hz (the highest unity-gain frequency) and peak_db
 * (the highest peak of |T| over the points).
-* Cc passes no DC: T vanishes at DC, rises with Cc through 1 at 0.3 to 0.7 MHz, and falls
-* through 1 again at 2 to 3.5 MHz and past -180 deg near 15 to 20 MHz (tt, slow_cold,
-* fast_hot); the sweep runs 1 Hz to 10 GHz, far on both sides.
+* Cc passes no DC: T vanishes at DC, rises with Cc through 1 at 0.3 to 0.7 MHz,
+* and falls through 1 again at 2 to 3.5 MHz and past -180 deg near 15 to 20 MHz
+* (tt, slow_cold, fast_hot); the sweep runs 1 Hz to 10 GHz, far on both sides.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25

@@ -46,7 +46,7 @@ def test_the_record_carries_the_inner_loop():
     _, rows = crossings.load(crossings.CONFIG)
     at = crossings.expected(rows, "sf_hot_vcc3")
     assert {"inner_phase_margin", "inner_gain_margin", "inner_phase_margin_g50",
-            "inner_phase_margin_g100"} <= set(at)
+            "inner_phase_margin_g100", "inner_gain_margin_g50", "inner_gain_margin_g100"} <= set(at)
     assert {"inner_phase_margin", "inner_gain_margin"}.isdisjoint(
         crossings.expected(rows, "sf_hot_vcc3", tuple(b for b in crossings.BENCHES if b != "inner")))
 
