@@ -27,47 +27,68 @@ FREQ = np.logspace(0, 10, 10 * 25 + 1)    # bench/inner.sp's sweep
 
 
 class BandPass:
-    """T = k (j f / fz)^n / prod(1 + j f / p): n zeros at DC, real poles p."""
+    """T = k (j f / fz) / prod(1 + j f / p) / prod(Q): a zero at DC (Cc), real poles
+    p, and pairs (f0, q, rhp) with Q = 1 - (f / f0)^2 + j f / (f0 q), or with the
+    last term's sign turned (rhp: a pair in the right half plane)."""
 
-    def __init__(self, k, n, poles, fz=1e5):
-        self.k, self.n, self.poles, self.fz = k, n, poles, fz
+    def __init__(self, k, poles, fz, pairs=()):
+        self.k, self.poles, self.fz, self.pairs = k, poles, fz, pairs
 
     def __call__(self, f):
-        t = self.k * (1j * np.asarray(f) / self.fz) ** self.n
+        f = np.asarray(f, dtype=float)
+        t = self.k * (1j * f / self.fz)
         for p in self.poles:
-            t = t / (1 + 1j * np.asarray(f) / p)
+            t = t / (1 + 1j * f / p)
+        for f0, q, rhp in self.pairs:
+            t = t / (1 - (f / f0) ** 2 + (-1j if rhp else 1j) * f / (f0 * q))
         return t
 
     def phase(self, f):
-        """The phase in deg, continuous: 90 n less each pole's arctangent."""
-        return 90.0 * self.n - sum(np.degrees(np.arctan(f / p)) for p in self.poles)
+        """The phase in deg, continuous: 90, less each pole's arctangent and each
+        pair's angle (which keeps its sign from 0 to 180 deg, so atan2 never jumps)."""
+        ph = 90.0 - sum(np.degrees(np.arctan(f / p)) for p in self.poles)
+        for f0, q, rhp in self.pairs:
+            x = f / f0
+            ph = ph - np.degrees(np.arctan2((-1 if rhp else 1) * x / q, 1 - x * x))
+        return ph
+
+    def roots(self, g):
+        grid = np.linspace(0, 10, 4001)
+        vals = np.array([g(x) for x in grid])
+        return [brentq(g, grid[k], grid[k + 1], xtol=1e-12)
+                for k in np.nonzero(np.sign(vals[:-1]) != np.sign(vals[1:]))[0]]
 
     def crossings(self):
-        """(f, margin) at each |T| = 1, by a root search on the formula."""
-        g = lambda lf: np.log10(abs(self(10 ** lf)))  # noqa: E731
-        grid = np.linspace(0, 10, 2001)
-        vals = np.array([g(x) for x in grid])
+        """(f, margin) at each |T| = 1, by a root search on the formula; the margin
+        is 180 deg less |phase|, the phase within -180 to 180 deg."""
         out = []
-        for k in np.nonzero(np.sign(vals[:-1]) != np.sign(vals[1:]))[0]:
-            fc = 10 ** brentq(g, grid[k], grid[k + 1], xtol=1e-12)
-            out.append((fc, 180.0 - abs(self.phase(fc))))
+        for lf in self.roots(lambda x: np.log10(abs(self(10 ** x)))):
+            p = (self.phase(10 ** lf) + 180.0) % 360.0 - 180.0
+            out.append((10 ** lf, 180.0 - abs(p)))
         return out
 
     def pm(self):
         return min(m for _, m in self.crossings())
 
+    def gm_each(self):
+        """|20 log |T|| at each crossing of -180 deg (and whole turns from it)."""
+        out = []
+        for m in range(-2, 3):
+            for lf in self.roots(lambda x: self.phase(10 ** x) - 180.0 - 360.0 * m):
+                out.append(abs(20.0 * np.log10(abs(self(10 ** lf)))))
+        return out
+
     def gm(self):
-        """-20 log |T| where the phase passes -180 deg (one crossing above the peak)."""
-        lf = brentq(lambda x: self.phase(10 ** x) + 180.0, 5, 10, xtol=1e-12)
-        return -20.0 * np.log10(abs(self(10 ** lf)))
+        return min(self.gm_each())
 
 
 # mid-band 20 dB from 10 kHz to 3 MHz (a zero at DC, poles at 10 kHz, 3 and 20 MHz, 1 GHz)
-GOOD = BandPass(1.0, 1, (1e5 / 10, 3e6, 2e7, 1e9), fz=1e5 / 10 / 10)
+GOOD = BandPass(1.0, (1e4, 3e6, 2e7, 1e9), fz=1e3)
 # the same with twice the gain: less phase margin at the falling crossing
-DOUBLE = BandPass(2.0, 1, GOOD.poles, fz=GOOD.fz)
-# two zeros at DC: the rising crossing, at a lead near 180 deg, is the worse one
-RISING = BandPass(4.0, 2, (2e5, 2e5, 1e6, 1e9), fz=2e5)
+DOUBLE = BandPass(2.0, GOOD.poles, fz=GOOD.fz)
+# a pair in the right half plane at 1 MHz (the rest of the circuit unstable with the
+# branch cut): the phase rises by 180 deg there, T passes -1 on its far side (|T| 4)
+RHP = BandPass(1.0, (2e7, 1e9), fz=2.5e5, pairs=((1e6, 1.0, True),))
 
 
 def write_point(folder, mv, t, f=FREQ, swap=False):
@@ -95,11 +116,15 @@ def test_known_margins():
     assert GOOD.pm() == pytest.approx(51.19, abs=0.01)
     assert GOOD.gm() == pytest.approx(31.87, abs=0.01)
     assert DOUBLE.pm() < GOOD.pm() - 10
-    (_, r1), (_, r2) = RISING.crossings()
-    assert r1 < r2
+    # RHP: rising crossing near 245 kHz at about 104 deg (PM 76), falling near 4 MHz
+    # at about 245 deg (-115: PM 65); -180 deg just above 1 MHz with |T| near 4
+    (r1, m1), (r2, m2) = RHP.crossings()
+    assert r1 == pytest.approx(2.45e5, rel=0.03) and r2 == pytest.approx(3.7e6, rel=0.1)
+    assert m1 == pytest.approx(76, abs=2) and m2 == pytest.approx(65, abs=3)
+    assert RHP.gm() == pytest.approx(12.0, abs=0.5)
 
 
-@pytest.mark.parametrize("shape", [GOOD, DOUBLE, RISING])
+@pytest.mark.parametrize("shape", [GOOD, DOUBLE, RHP])
 def test_margins_of_a_band_pass_loop(shape):
     t = shape(FREQ)
     ugf, pm, n = loop.margin(FREQ, t, bandpass=True)
@@ -107,9 +132,23 @@ def test_margins_of_a_band_pass_loop(shape):
     assert pm == pytest.approx(shape.pm(), abs=0.3)
     assert ugf == pytest.approx(shape.crossings()[-1][0], rel=0.01)
     gm, nph, cond = loop.gain_margin(FREQ, t, bandpass=True)
-    if shape is not RISING:
-        assert gm == pytest.approx(shape.gm(), abs=0.05)
-        assert nph == 1 and cond == 0
+    assert gm == pytest.approx(shape.gm(), abs=0.05)
+    assert nph == len(shape.gm_each())
+    # a crossing of -180 deg with |T| above 1: RHP's alone
+    assert cond == (1 if shape is RHP else 0)
+
+
+def test_the_far_side_crossing_is_a_margin_in_both_orders():
+    # RHP's crossing at |T| 4 (12 dB) is its least; with the loop gain 4 times lower
+    # at the top (a pole at 2 MHz), the high crossing becomes the least
+    assert RHP.gm() == min(RHP.gm_each()) and len(RHP.gm_each()) == 2
+    low = BandPass(1.0, (2e6, 2e7, 1e9), fz=2.5e5, pairs=((1e6, 1.0, True),))
+    each = low.gm_each()
+    assert len(each) == 2 and low.gm() < 10.0
+    gm, _, _ = loop.gain_margin(FREQ, low(FREQ), bandpass=True)
+    assert gm == pytest.approx(low.gm(), abs=0.05)
+    gm, _, _ = loop.gain_margin(FREQ, RHP(FREQ), bandpass=True)
+    assert gm == pytest.approx(RHP.gm(), abs=0.05)
 
 
 def test_through_the_tables_and_a_factor_of_two(tmp_path):
@@ -144,11 +183,21 @@ def test_least_over_points_in_both_orders(tmp_path, worst_first):
     assert out["ugf_hz"] == pytest.approx(DOUBLE.crossings()[-1][0], rel=0.01)
 
 
-def test_least_over_crossings_either_side():
-    # GOOD: the falling crossing is the worse; RISING: the rising one
-    for shape in (GOOD, RISING):
-        _, pm, _ = loop.margin(FREQ, shape(FREQ), bandpass=True)
-        assert pm == pytest.approx(min(m for _, m in shape.crossings()), abs=0.3)
+def piecewise(mag_knots, ph_knots, x_knots):
+    x = np.log10(FREQ)
+    mag = 10 ** (np.interp(x, x_knots, mag_knots) / 20)
+    return mag * np.exp(1j * np.radians(np.interp(x, x_knots, ph_knots)))
+
+
+@pytest.mark.parametrize("rising,falling", [(150.0, -100.0), (100.0, -150.0)])
+def test_least_over_crossings_either_side(rising, falling):
+    # |T| rises through 1 at 1 MHz with the phase at `rising`, falls through 1 at
+    # 10 MHz at `falling`: margins 180 - |phase|, the least either way round
+    x_knots = [0, 5, 6, 6.5, 7, 8, 10]
+    t = piecewise([-100, -20, 0, 10, 0, -20, -60], [90, 110, rising, 0, falling, -170, -200], x_knots)
+    ugf, pm, n = loop.margin(FREQ, t, bandpass=True)
+    assert n == 2 and ugf == pytest.approx(1e7, rel=0.01)
+    assert pm == pytest.approx(min(180 - abs(rising), 180 - abs(falling)), abs=0.01)
 
 
 def test_swapped_injections_fail(tmp_path):

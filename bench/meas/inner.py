@@ -14,11 +14,19 @@ T comes from bench/meas/loop.py's double-injection combination (loop.read_runs,
 with XC as the injection node). The loop closes through Cc, so T vanishes at DC:
 it rises through |T| = 1, peaks and falls through 1 again, and loop.py's margins
 read it as a band-pass loop (loop.margin and loop.gain_margin with
-bandpass=True): the phase is taken against its value at |T|'s peak, and the
-margin at each crossing is 180 deg less |phase| there; the least over the
-crossings (in practice the falling one) is the point's margin. A T that never
-rises above 1, or is not below 1 at both ends of the sweep, or whose phase at the
-peak is not within 90 deg of 0 (the injections swapped, or a positive loop), fails.
+bandpass=True). Cc is also the outer loop's compensation: with its branch cut,
+the outer loop (still closed) may ring or be unstable on its own, which puts a
+pair of poles in T, in the right half plane at some corners (the phase then rises
+by 180 deg across |T|'s peak: ff or sf, 105 C, VCC 3.0 V, rail 2.5 V, 5 mV). So
+no turn of the phase is assumed: the phase margin at each crossing of |T| = 1 is
+the angle between T and -1 there (180 deg less |phase|, the phase within -180 to
+180 deg), and the gain margin at each crossing of -180 deg is |20 log10 |T||, a
+crossing with |T| above 1 (T passing -1 on its far side) being the margin of a
+loop gain cut by that much. The least over the crossings is the point's margin;
+stability itself (the count of encirclements) is the transient benches' (cmstep,
+settle). A T that never rises above 1, or is not below 1 at both ends of the
+sweep, or whose phase at the bottom of the sweep is not within 45 deg of +90 (the
+injections swapped, or a positive loop), fails.
 
 Prints:
     pm_deg           least phase margin over the sense points (the row)

@@ -78,12 +78,16 @@ def margin(f, t, bandpass=False):
     """Return (ugf_hz, pm_deg, crossings) of a loop gain t sampled at f.
 
     f must rise strictly; |t| must start above 1 and end below 1.
-    bandpass: a loop closed through a capacitor, whose T vanishes at DC (the
+    bandpass: a loop closed through one capacitor, whose T vanishes at DC (the
     compensation's inner loop, bench/inner.sp): |t| must start and end below 1
-    and rise above 1 between. Its phase is read against its value at the peak of
-    |T| (whole turns taken off), which must lie within 90 deg of 0: negative
-    feedback where the loop has its gain. The margin at a crossing is then
-    180 deg less |phase|: a lead of the rising side counts as a lag does.
+    and rise above 1 between, and its phase at the sweep's bottom must lie within
+    45 deg of +90 (the capacitor's lead on a negative-feedback loop; the sign
+    swapped starts near -90). The circuit seen from such a break may itself have
+    a pair of poles in the right half plane (the rest of the circuit with the
+    capacitor's branch cut), across which the phase rises by 180 deg instead of
+    falling; so the phase is not read against a reference turn, and the margin
+    at a crossing is the angle between T and -1 there: 180 deg less |phase|, the
+    phase taken within -180 to 180 deg.
     """
     f = np.asarray(f, dtype=float)
     t = np.asarray(t, dtype=complex)
@@ -106,12 +110,10 @@ def margin(f, t, bandpass=False):
         raise MeasureError(f"loop gain: |T| = {10**mag[-1]:.3g} at {f[-1]:.3g} Hz, not below 1")
     phase = np.degrees(np.unwrap(np.angle(t)))
     if bandpass:
-        k = int(np.argmax(mag))
-        phase = phase - 360.0 * np.round(phase[k] / 360.0)
-        if abs(phase[k]) >= 90.0:
+        if abs(phase[0] - 90.0) >= 45.0:
             raise MeasureError(
-                f"loop gain: phase {phase[k]:.1f} deg at |T|'s peak ({f[k]:.3g} Hz); "
-                "a negative-feedback loop is near 0 deg there")
+                f"loop gain: phase {phase[0]:.1f} deg at {f[0]:.3g} Hz; a negative-feedback loop "
+                "closed through a capacitor starts near +90 deg")
     elif abs(phase[0]) >= 90.0:
         raise MeasureError(
             f"loop gain: phase {phase[0]:.1f} deg at {f[0]:.3g} Hz; "
@@ -125,7 +127,7 @@ def margin(f, t, bandpass=False):
         xc = x[k] + w * (x[k + 1] - x[k])
         ugfs.append(10.0 ** xc)
         pc = phase[k] + w * (phase[k + 1] - phase[k])
-        pms.append(180.0 - abs(pc) if bandpass else 180.0 + pc)
+        pms.append(180.0 - abs((pc + 180.0) % 360.0 - 180.0) if bandpass else 180.0 + pc)
     return ugfs[-1], min(pms), len(idx)
 
 
@@ -134,8 +136,11 @@ def gain_margin(f, t, bandpass=False):
 
     crossings: the phase crossings with |T| below 1 (0 when the margin is read at
     the sweep's top); conditional: those with |T| of 1 or more, which give no margin.
-    Checks f and t as margin() does (bandpass as there; the levels -180 deg and
-    whole turns from it are the same whichever turn the phase is read in).
+    Checks f and t as margin() does. bandpass: as there; a phase crossing with |T|
+    of 1 or more (T passing -1 on its far side, as where the circuit seen from the
+    break has a pair of poles in the right half plane) is then a margin too, that of
+    a loop gain cut by 20 log10 |T| there, and counts among the crossings and the
+    conditional ones both.
     """
     margin(f, t, bandpass)
     f = np.asarray(f, dtype=float)
@@ -159,6 +164,8 @@ def gain_margin(f, t, bandpass=False):
                 gms.append(-20.0 * mc)
             else:
                 conditional += 1
+                if bandpass:
+                    gms.append(20.0 * mc)
     if gms:
         return min(gms), len(gms), conditional
     top_db = 20.0 * mag[-1]
