@@ -17,7 +17,7 @@ read it as a band-pass loop (loop.margin and loop.gain_margin with
 bandpass=True). Cc is also the outer loop's compensation: with its branch cut,
 the outer loop (still closed) may ring or be unstable on its own, which puts a
 pair of poles in T, in the right half plane at some corners (the phase then rises
-by 180 deg across |T|'s peak: ff or sf, 105 C, VCC 3.0 V, rail 2.5 V, 5 mV). So
+by 180 deg across |T|'s peak: sf, 105 C, VCC 3.0 V, rail 2.5 V, 5 mV). So
 no turn of the phase is assumed: the phase margin at each crossing of |T| = 1 is
 the angle between T and -1 there (180 deg less |phase|, the phase within -180 to
 180 deg), and the gain margin at each crossing of -180 deg is |20 log10 |T||, a
