@@ -595,3 +595,48 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   loaded LH with its gate (LH's rise 0.4 us). With the dummies alone the glitch
   was 3.4 to 4.5 %.
 
+
+## F23. The inner loop had no margin figure; D2's ringing at a crossing was a step beyond the rail
+
+- Seen (design review R32): bench/loop.sp breaks G with Cc on the amplifier's side, so
+  the compensation's inner loop (G - Cc - Rz - XC - MNCB - D2 - MP3 - G) stayed closed
+  in every bench; doc/crossings.md (commit c054500) read cm_step_d2 29.7 % at
+  sf_hot_vcc3 (limit 25 %).
+- Built: agrix_ea's XC as two ports, XCZ (Rz's end) and XC (MNCB's source), joined by
+  agrix as it joins G; bench/inner.sp probes between them by double injection with the
+  outer loop closed, bench/meas/inner.py reads the margins through loop.py's
+  combination (loop.read_runs). Rows inner_phase_margin (45 deg) and inner_gain_margin
+  (10 dB), and both at gains 50 and 100.
+- F23a. loop.py's margins refused the inner loop's T: |T| is 1e-6 at 1 Hz (Cc passes no
+  DC; "not above 1"). Fix: band-pass margins (loop.margin and loop.gain_margin with
+  bandpass=True), T below 1 at both ends of the sweep and above 1 between.
+- F23b. The first band-pass form read the phase against its value at |T|'s peak, which
+  had to lie within 90 deg of 0. At sf_hot_vcc3, rail 2.5 V, 5 mV it stopped there
+  ("phase -149 deg at |T|'s peak"): Cc is also the outer loop's compensation, and with
+  its branch cut the rest of the circuit is unstable at that point, a pair of poles in
+  the right half plane across which T's phase rises by 180 deg (136 to 274 deg from
+  0.33 to 1.7 MHz) instead of falling. Fix: no assumed turn of the phase. The phase
+  margin at each crossing of |T| = 1 is the angle between T and -1 there, the gain
+  margin at each -180 deg crossing |20 log |T|| (a crossing with |T| above 1, on -1's
+  far side, is the margin of a loop gain cut by that much), the least of each over the
+  crossings; the sign is checked at the sweep's bottom, where Cc's lead puts a
+  negative-feedback loop near +90 deg (swapped: -90). Stability itself, the count of
+  encirclements, is left to the transient benches (cmstep, settle).
+- F23c. The crossings did not run on this circuit: every run stopped on "Undefined
+  parameter [vddl]", the logic supply that bench/fixture.spice takes since the modes,
+  which bench/crossings.toml's corners did not set. Fix: vddl 1.08 V at VCC 3.0 V and
+  1.32 V at 3.6 V, as slow_cold and fast_hot pair them.
+- F23d. D2's ringing at the crossings. cmstep at the ten crossings and the three
+  corners, rails 1.6 and 2.5 V (signoff sim ... cmstep --at vcm=1.6,2.5, commit
+  8eea9b4, schematic blocks, agrix_core extracted): at the row's own rail (the step
+  1.6 to 2.5 V) D2 rings 9.5 % at most (ff_cold_bcs), MID 9.1 % (ss_hot_wcs); with the
+  rail pinned at 2.5 V, as bench/crossings.py pinned it at the fs and sf crossings, D2
+  rings 41.6 % at sf_hot_vcc3 and 22.5 % at sf_cold_vcc3, MID 44.0 % at tt, and at
+  fast_hot and ff_hot_wcs D2 settles too late for a figure (8.7 us). Cause: from 2.5 V
+  the step ends at 3.43 V, beyond the rail's range and above VCC (3.0 V there): B
+  stands above D2 by more than a threshold, MNCB turns into a closed switch (XC at D2,
+  2.21 V, 0.11 us after the edge), PGOOD falls 0.2 us after the edge and OUT goes to
+  0 V (the headroom lockout). The swing is the lockout's transient, not a ring of the
+  inner loop, whose margins there are 92 deg and 19.5 dB (rail 1.6 V). Fix: where a
+  crossing pins the rail, bench/crossings.py runs cmstep apart at its rows' own rail
+  (OWN_RAIL). No device changed: cm_step_d2 holds at every corner and crossing.
