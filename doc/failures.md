@@ -634,9 +634,11 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   rings 41.6 % at sf_hot_vcc3 and 22.5 % at sf_cold_vcc3, MID 44.0 % at tt, and at
   fast_hot and ff_hot_wcs D2 settles too late for a figure (8.7 us). Cause: from 2.5 V
   the step ends at 3.43 V, beyond the rail's range and above VCC (3.0 V there): B
-  stands above D2 by more than a threshold, MNCB turns into a closed switch (XC at D2,
-  2.21 V, 0.11 us after the edge), PGOOD falls 0.2 us after the edge and OUT goes to
-  0 V (the headroom lockout). The swing is the lockout's transient, not a ring of the
-  inner loop, whose margins there are 92 deg and 19.5 dB (rail 1.6 V). Fix: where a
+  stands above D2 by more than a threshold, MNCB turns into a closed switch (XC within
+  20 mV of D2 from 52 ns into the 100 ns edge, the rail at 3.0 V), PGOOD falls 0.3 us
+  after the edge's start and OUT reaches 0 V at 0.42 us (the headroom lockout; cmstep's
+  run.sp at sf_hot_vcc3, rail 2.5 V, with those nodes written). The swing is the
+  lockout's transient, not a ring of the inner loop, whose margins at sf_hot_vcc3 are
+  92.4 deg and 19.5 dB at rail 1.6 V, 63.7 deg and 18.0 dB at 2.5 V. Fix: where a
   crossing pins the rail, bench/crossings.py runs cmstep apart at its rows' own rail
   (OWN_RAIL). No device changed: cm_step_d2 holds at every corner and crossing.
