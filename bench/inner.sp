@@ -31,7 +31,7 @@ inner: the compensation's inner loop by double injection, at one sense point mv
 * and falls through 1 again at 2 to 3.5 MHz and past -180 deg near 15 to 20 MHz
 * (tt, slow_cold, fast_hot); the sweep runs 1 Hz to 10 GHz, far on both sides.
 * Cc is the outer loop's compensation too: with its branch cut, the rest of the
-* circuit may ring on its own (a peak of |T| of 13 to 26 dB near 1 MHz), and at
+* circuit may ring on its own (a peak of |T| of 13 to 29 dB near 1 MHz), and at
 * sf, 105 C, VCC 3.0 V, rail 2.5 V it is unstable at 5 mV; bench/meas/inner.py
 * reads the margins without assuming which (its doc).
 .include $ROOT/ip/agrix.spice

@@ -606,7 +606,8 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   agrix as it joins G; bench/inner.sp probes between them by double injection with the
   outer loop closed, bench/meas/inner.py reads the margins through loop.py's
   combination (loop.read_runs). Rows inner_phase_margin (45 deg) and inner_gain_margin
-  (10 dB), and both at gains 50 and 100.
+  (10 dB), and both at gains 50 and 100; a planted fault without D2's damping
+  (tests/faults/no_d2_damping.patch) reads 34.6 deg at tt, D2 ringing 70 %.
 - F23a. loop.py's margins refused the inner loop's T: |T| is 1e-6 at 1 Hz (Cc passes no
   DC; "not above 1"). Fix: band-pass margins (loop.margin and loop.gain_margin with
   bandpass=True), T below 1 at both ends of the sweep and above 1 between.
