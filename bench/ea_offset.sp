@@ -22,7 +22,7 @@ Vgt GT 0 {vcm-1}
 Ea A B G GT 1e-3
 xcore RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT 0 agrix_core
 xbias VCC 0 IBIAS TAIL NBC VCAS VCP VCC agrix_bias
-xea VCC 0 X1 X2 D1 D2 MID G VCAS VCP IBIAS NBC B RSN XC XC1 NW agrix_ea
+xea VCC 0 X1 X2 D1 D2 MID G VCAS VCP IBIAS NBC B RSN XC XC XC1 NW agrix_ea
 xwj XC NW 0 isolbox w=14u l=12u
 xwj1 XC1 NW 0 isolbox w=14u l=12u
 .control

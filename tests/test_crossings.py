@@ -40,6 +40,17 @@ def test_rows_expected_at_a_crossing():
         {"phase_margin", "loop_gain_margin", "phase_margin_fastest_loop"}
 
 
+def test_the_record_carries_the_inner_loop():
+    # the project's configuration through bench/crossings.toml: the inner loop's rows
+    # (bench/inner.sp) are judged at every crossing, all gains
+    _, rows = crossings.load(crossings.CONFIG)
+    at = crossings.expected(rows, "sf_hot_vcc3")
+    assert {"inner_phase_margin", "inner_gain_margin", "inner_phase_margin_g50",
+            "inner_phase_margin_g100", "inner_gain_margin_g50", "inner_gain_margin_g100"} <= set(at)
+    assert {"inner_phase_margin", "inner_gain_margin"}.isdisjoint(
+        crossings.expected(rows, "sf_hot_vcc3", tuple(b for b in crossings.BENCHES if b != "inner")))
+
+
 def test_every_crossing_is_a_corner():
     assert {c[0] for c in crossings.CROSSINGS} <= set(CORNERS)
 
@@ -121,6 +132,25 @@ def test_a_run_that_cannot_be_read_fails(monkeypatch, tmp_path, code, stdout):
     monkeypatch.setattr(crossings.subprocess, "run", fake)
     results, _ = crossings.run("ff_hot_vcc3", "", ROWS)
     assert [r["status"] for r in results] == ["not read"] and crossings.failed(results[0])
+
+
+def test_a_pinned_rail_runs_cmstep_apart_at_its_own_rail(monkeypatch, tmp_path):
+    # sf_hot_vcc3 pins vcm=2.5; cmstep's rows keep their own rail (no --at) in a run of
+    # their own, and every row is read once from the two runs
+    cmds = []
+
+    def fake(cmd, **kw):
+        cmds.append(cmd)
+        return subprocess.CompletedProcess(cmd, 1, case("crossings_ff_hot_vcc3.log"), "")
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    monkeypatch.setattr(crossings.subprocess, "run", fake)
+    results, _ = crossings.run("ff_hot_vcc3", "vcm=2.5", CASE_ROWS)
+    assert len(cmds) == 2
+    assert "--at" in cmds[0] and "cmstep" not in cmds[0] and "loop" in cmds[0]
+    assert "--at" not in cmds[1] and "cmstep" in cmds[1] and "loop" not in cmds[1]
+    names = [r["row"] for r in results]
+    assert len(names) == len(set(names)) and set(names) == set(AT_CASE)
+    assert crossings.groups("") == [(crossings.BENCHES, "")]
 
 
 def test_rows_listed_as_pending():
