@@ -121,6 +121,13 @@ def dev(name):
     return DEVS[name]
 
 
+def have(elems):
+    """The floor plan's elements whose device the schematic holds: one taken out of the
+    schematic (a planted fault does) is left out of the drawing, whose extraction is
+    what the benches simulate. Every device of the schematic must still be placed."""
+    return [e for name, e in elems if name is None or name in DEVS]
+
+
 # ============================== row elements =======================================
 # An element is drawn at (x, y0) (its active's lower left) and returns its width and
 # its pins: (net, x, side, y_from), side 'b' (to the channel below) or 't' (above).
@@ -326,14 +333,17 @@ def sink_rows():
 
 
 ROWS = [("n", r) for r in sink_rows()] + [
-    ("n", [unit("MN4c"), unit("MNBSc"), unit("MNBTc"), unit("MN2c"), unit("MN1c")]),
-    ("iso", [lambda x, y: iso("MNCB", x, y), lambda x, y: iso("MNCB1", x, y),
-             lambda x, y: pwell_own("MPXC", "NW", x + 2.0, y + 4.0)]),
-    ("r", [lambda x, y: res("Rz", x, y), lambda x, y: res("RNW", x, y),
-           lambda x, y: res_h("Rdd2", x, y)]),
-    ("p", [ntie(), unit("MP3c"), ntie(), dummy("pmosHV", "VCC", "MP1"), unit("MP3a"),
-           ntie(), half("MP1"), half("MP2"), ntie(), half("MP2"), half("MP1"), ntie(),
-           unit("MP3b"), dummy("pmosHV", "VCC", "MP1"), ntie()]),
+    ("n", have([(n, unit(n)) for n in ("MN4c", "MNBSc", "MNBTc", "MN2c", "MN1c")])),
+    ("iso", have([("MNCB", lambda x, y: iso("MNCB", x, y)),
+                  ("MNCB1", lambda x, y: iso("MNCB1", x, y)),
+                  ("MPXC", lambda x, y: pwell_own("MPXC", "NW", x + 2.0, y + 4.0))])),
+    ("r", have([("Rz", lambda x, y: res("Rz", x, y)), ("RNW", lambda x, y: res("RNW", x, y)),
+                ("Rdd2", lambda x, y: res_h("Rdd2", x, y))])),
+    ("p", have([(None, ntie()), ("MP3c", unit("MP3c")), (None, ntie()),
+                (None, dummy("pmosHV", "VCC", "MP1")), ("MP3a", unit("MP3a")), (None, ntie()),
+                ("MP1", half("MP1")), ("MP2", half("MP2")), (None, ntie()), ("MP2", half("MP2")),
+                ("MP1", half("MP1")), (None, ntie()), ("MP3b", unit("MP3b")),
+                (None, dummy("pmosHV", "VCC", "MP1")), (None, ntie())])),
 ]
 
 X0 = 60.0                           # the rows' left edge; trunks and capacitors left of it
@@ -360,7 +370,8 @@ ISOBOXES.clear()
 
 # Which nets need a trunk: every port, the capacitors' nets, and every net found in
 # more than one channel. Trunks left of the rows, VSS's the nearest.
-CAPS = ["Cb3", "Cb4", "Cdd2", "Cc"]     # from the bottom: Cc beside Rz and the buffers
+CAPS = [c for c in ("Cb3", "Cb4", "Cdd2", "Cc") if c in DEVS]  # from the bottom: Cc
+                                    # beside Rz and the buffers
 # Cc's bottom plate (GZ, Metal5) over the substrate drew rail ripple into the
 # compensation (GZ, G and XC follow the rail; 22 fF of GZ to VSS cost about 1.3 dB of
 # rail ripple rejection at 1 MHz, gain 100, fast_hot): a Metal4 plate under it on NW

@@ -3,19 +3,34 @@
 Every PMOS of Agrix sits in an n-well. Where that well is on VCC it only loads the
 supply; where it is on a signal net its junction to the substrate loads that net and
 leaks from it. The compensation buffers MNCB and MNCB1 sit in isolated p-wells, whose
-n-well is on RSN. The kit's MOS models hold no well junction, and the kit's Magic
-extraction leaves n-well capacitance out, so the schematics add them: one junction
-diode per n-well with a local `.model` in each block, and a capacitor per isolated
-p-well.
+n-well is on RSN. The kit's MOS models hold no well junction, and no extraction
+carries one (the kit's Magic extraction leaves well capacitance out), so the
+netlists add them:
 
-- dnwell, an n-well's junction to the p-substrate: the figures of the kit's ddnwpsub
+- dnwell, an n-well's junction to the p-substrate, one diode per n-well on a signal
+  net with a local `.model` in each block: the figures of the kit's ddnwpsub
   (libs.tech/ngspice/models/diodes.lib): saturation current 4.05e-18 A/um2 and
   1.73e-17 A/um of edge, capacitance 70 aF/um2 and 0.47 fF/um of edge at 0 V, with
   their voltage and temperature laws.
-- an isolated p-well's junction to its n-well: a linear capacitor, 103 fF, the
-  kit's dpwdnw law (the inner junction of its isolbox: 0.97 fF/um2 and 0.44 fF/um of
-  edge at 0 V) at 0.75 V reverse, where MNCB's VGS holds it in every state; it never
-  conducts.
+- the isolated p-wells: the kit's own isolbox (diodes.lib: dpwdnw, the p-well's
+  junction to its n-well, and ddnwpsub, the n-well's to the substrate, each with its
+  voltage-dependent capacitance and leakage), 14 x 12 um of nBuLay each as agrix_ea
+  draws them (layout/ea.py). They hang on agrix_ea's ports XC, XC1 (the p-wells,
+  MNCB's and MNCB1's bodies and sources) and NW (their n-well, 1 kOhm from RSN) in
+  ip/agrix.spice, since agrix_ea is simulated from its extraction.
+
+The p-well's junction sits at MNCB's VGS, 0.6 to 0.8 V reverse, in operation. It is
+not reverse in every state: at PGOOD's rise agrix_fb's MNSW joins G (about 0.1 V
+while the loop is open) to MP0's gate at A, and Cc carries that 1.45 V step into XC.
+With the kit's isolbox in place that lifted XC 0.53 V over NW (powerup, rail first,
+fast_hot, rail 1.6 V; doc/failures.md F24). MPXC (agrix_ea: a PMOS from XC to VSS,
+gate on XC1, well on NW) now holds XC once it rises a VSG over XC1; powerup prints
+well_fwd_v, the largest forward bias of any well junction over its five power
+orders (the p-wells over NW, NW and the signal n-wells under the substrate), and the
+row well_junction_forward holds it below 0.4 V at every corner and rail (the figures
+in README.md's table; 0.296 V at fast_hot, rail 1.6 V, bias late, in a run of the
+schematic, `signoff sim signoff/agrix.toml powerup --corner fast_hot`, commit
+9d1329e).
 
 dnwell leaves out the kit's recombination term (isr, nr), its high-injection knee
 (ik), its series resistance and its reverse-leakage fits: with them, and with the
@@ -27,8 +42,8 @@ the kit's full n-well figures (isr included). The kit's process specification
 metal capacitances only and gives no well figure, so the diode library is the source.
 
 The sizes are estimates from the devices' active areas, 0.62 um of n-well enclosure
-of p+ active in thick oxide (the kit's layout rule NW.c1) and a tap ring, until the
-blocks are drawn:
+of p+ active in thick oxide (the kit's layout rule NW.c1) and a tap ring, for the
+blocks not drawn yet; the isolated p-wells are as drawn:
 
 | net | wells | size (um) | in |
 |---|---|---|---|
