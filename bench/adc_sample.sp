@@ -2,12 +2,12 @@ adc_sample: a sampling ADC's 1 pF on OUT, 300 ns a sample, at 1 MHz and 10 kHz, 
 * I_LOAD holds 5 A (50 mV across the 10 mOhm shunt, OUT at its top, 1.25 V); the
 * rail source is vcm + 10 mOhm x 5 A, so the shunt's supply side sits at the rail
 * {vcm}. The fixture's 2 pF stays on OUT: the ADC below is a second, switched load.
-* The ADC: Cs (1 pF, ideal) is emptied to GND by the reset switch MRST, then put
+* The ADC: Cs (1 pF, ideal) is emptied to VSS by the reset switch MRST, then put
 * on OUT by the sample switch MSMP for 300 ns, once a period. Both switches are
-* the kit's sg13_hv_nmos, body on GND, gates driven from 0 V to VCC ({vdd}) by
+* the kit's sg13_hv_nmos, body on VSS, gates driven from 0 V to VCC ({vdd}) by
 * pulse sources with 3 ns edges. They hold as switches: their gate at VCC, 3.0 V
 * or more, stands at least 1.75 V above OUT (at most 1.25 V) and 3.0 V above
-* MRST's source at GND, well above VT with the body effect; no terminal leaves
+* MRST's source at VSS, well above VT with the body effect; no terminal leaves
 * the thick-oxide device's range (at most VCC, 3.6 V, as everywhere in Agrix).
 * Each period: MRST's gate rises at 0 ns and falls at 53 ns; MSMP's gate rises
 * at 100 ns and starts to fall at 400 ns, 300 ns later; what Cs holds is read

@@ -1,5 +1,5 @@
 * fixture: what surrounds Agrix on the die and the board, shared by every deck.
-* The deck adds its own sources: Vrail (RAIL), I_LOAD (LOAD to GND), Vsup (VSUP)
+* The deck adds its own sources: Vrail (RAIL), I_LOAD (LOAD to ground), Vsup (VSUP)
 * and the 1 uA IBIAS source (VCC to IBIAS); the DUT sits on VCC RSP RSN OUT IBIAS
 * and, from the control logic, VDD EN SEL25 SEL50 SEL100 (the subcircuit modes).
 .subckt fixture RAIL LOAD VSUP VCC RSP RSN OUT IBIAS

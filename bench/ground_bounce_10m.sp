@@ -1,5 +1,5 @@
 ground_bounce_10m: the die's ground bounces 50 mV pp at 10 MHz against the board's, 50 and 5 mV sense, through the fixture
-* Node 0 is the die's ground: the DUT's GND pin and the ADC's 2 pF (the
+* Node 0 is the die's ground: the DUT's VSS pin and the ADC's 2 pF (the
 * fixture's Cadc, OUT to 0) sit on it, and OUT is read against it. BOARD is the
 * board's ground: the rail source, I_LOAD and the VCC source return to it; the
 * IBIAS source runs from VCC to IBIAS, as in every deck. Vbounce holds the die's

@@ -2,7 +2,7 @@ overdrive: current limit and recovery after a 500 mV sense overdrive, through th
 * I_LOAD steps (100 ns edges) from 3 A (30 mV) to 50 A (500 mV across the 10 mOhm
 * shunt) and back; the rail source follows as vcm + 10 mOhm x I_LOAD, so the shunt's
 * supply side stays at the rail {vcm}. I_S is the current into RSP (through R1).
-* Run 1, OUT held near GND through 100 Ohm: overdrive from 5 us on; is_lim_ua is the
+* Run 1, OUT held near VSS through 100 Ohm: overdrive from 5 us on; is_lim_ua is the
 *   mean I_S over 30 to 40 us, is_lim_pp_ua its peak-to-peak there (a steady limit).
 * Run 2, OUT on its normal load (fixture's 2 pF and ROUT): overdrive from 5 to 25 us,
 *   release edge starting at 25 us; recover_us is the time from the start of the
@@ -24,7 +24,7 @@ xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 Rshort OUT 0 {rsh}
 .control
 save v(out) i(l.xfix.ltp) v(xfix.rtop) v(load)
-* run 1: OUT to GND through 100 Ohm, overdrive held
+* run 1: OUT to VSS through 100 Ohm, overdrive held
 alterparam rsh = 100
 alterparam toff = 1
 reset

@@ -9,7 +9,7 @@ rail_ripple_10m: a 10 MHz, 50 mV pp ripple on the rail at 50 and 5 mV sense, thr
 * three corners and both rails). The time step is capped at 0.5 ns (200
 * points a period).
 * Writes rail_50mv.dat and rail_5mv.dat: time, v(rail) (the rail source's node)
-* and v(out) (against ground, where the DUT's GND and the ADC's 2 pF sit);
+* and v(out) (against ground, where the DUT's VSS and the ADC's 2 pF sit);
 * bench/meas/ripple.py (--source rail 10e6 20 30) prints rejection_db, the worse
 * of the two sense points (the rail's tone against all that moves at OUT, every
 * harmonic included), and each point's rejection_<mv>mv_db and

@@ -3,7 +3,7 @@ railac: rail source to OUT, small signal, 10 kHz to 10 MHz at 50 mV sense, throu
 * the rail source Vrail is vcm + 10 mOhm x 5 A, so the shunt's supply side sits at
 * the rail {vcm}. Vrail alone carries the AC source (1 V): the shunt, the Kelvin
 * traces, RSP and RSN ride on it; VCC, I_LOAD and IBIAS carry none. OUT is read
-* against ground (node 0, where the ADC's 2 pF returns and the DUT's GND sits).
+* against ground (node 0, where the ADC's 2 pF returns and the DUT's VSS sits).
 * bench/seeded.py runs the deck from an operating point that Newton finds from node
 * sets (pass 1, a transient operating point, gives them; its doc says why); .ac
 * starts from it, and OUT's DC value and the shunt's voltage there are written

@@ -1,6 +1,6 @@
 * agrix_core: the matched heart of Agrix, drawn as one common-centroid core.
 * Input pair MN1/MN2 (gates on the sense nodes A and B), the gain resistors
-* R1 (RSP to its taps), R2 (RSN to its taps), ROUT (OUT to GND), and the averaging
+* R1 (RSP to its taps), R2 (RSN to its taps), ROUT (OUT to VSS), and the averaging
 * pair R3/R4 that joins the pair's drains D1/D2 at MID (the load gates). All
 * resistors are built from one rppd unit (Ru = 5 kOhm, w = 2 um) or one rhigh unit,
 * one orientation, so heads and temperature coefficients scale together:
@@ -83,7 +83,7 @@ XR3b r3m MID VSS rhigh w=0.5u l=185u b=0 m=1
 XR4a D2 r4m VSS rhigh w=0.5u l=185u b=0 m=1
 XR4b r4m MID VSS rhigh w=0.5u l=185u b=0 m=1
 
-* Dummies at the ends of the resistor array and beside the quad: all on GND.
+* Dummies at the ends of the resistor array and beside the quad: all on VSS.
 XRD1 VSS VSS VSS rppd w=2u l=38.4u b=0 m=1
 XRD2 VSS VSS VSS rppd w=2u l=38.4u b=0 m=1
 XMND1 VSS VSS VSS VSS sg13_hv_nmos w=15u l=4u ng=1 m=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u

@@ -14,7 +14,7 @@
 
 * Current limit. The comparator reads V(LS) - V(OUT) = I_S / 2 x Rs through two
 * matched PMOS followers (MFA on OUT, MFB on LS; gates only, 0.5 uA each), which lift
-* both inputs by one VSG so that the pair still works with OUT at GND. Pair: MPCb
+* both inputs by one VSG so that the pair still works with OUT at VSS. Pair: MPCb
 * (4 units, gate LSS) against MPCa (1 unit, gate OS), weak inversion (W/L 16, 0.2 to
 * 0.8 uA a unit), balanced at V(LS) - V(OUT) = n UT ln 4 (about 64 mV at 27 C). Wells
 * on their sources. Tail and follower currents are mirrored from NBL (1 uA).
@@ -36,7 +36,7 @@ XMPCb4 DB LSS T T sg13_hv_pmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u p
 DWT VSS T dnwell area=291.8 pj=68.8
 * Symmetrical OTA output: I(MPCa) up through MNA2/MPD/MPO, I(MPCb) down through MNBO,
 * 1:1 into VJ. VJ integrates the difference on CVJ (0.8 pF: the limit loop's one
-* dominant pole, unity gain near 1 MHz); MNVL (50 nA) keeps VJ at GND when the
+* dominant pole, unity gain near 1 MHz); MNVL (50 nA) keeps VJ at VSS when the
 * comparator is starved (OUT above about VCC - 1.7 V, where the load path itself
 * holds I_S below 20 uA).
 XMNDA DA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -50,7 +50,7 @@ XCVJ VJ VSS cap_cmim w=23u l=23u m=1
 * MNJ: source follower from VCC onto G. Off in operation (VJ near 0 V, G above 1 V);
 * over the limit it lifts G to VJ - VGS against the EA's 4 uA sink, with a low
 * source impedance, so G adds no pole to the limit loop. W/L 24 (two fingers, G on
-* the middle source: about 5 fF to GND) keeps VGS, body effect included, low
+* the middle source: about 5 fF to VSS) keeps VGS, body effect included, low
 * enough for VJ to stay below VCC at slow_cold, rail 2.5 V. The limit draws
 * nothing from A.
 XMNJ VCC VJ G VSS sg13_hv_nmos w=24u l=1u ng=2 m=1 as=4.08p ad=8.16p ps=12.68u pd=25.36u
