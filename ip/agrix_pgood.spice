@@ -130,7 +130,7 @@ XMNR DR A TR VSS sg13_hv_nmos w=7.5u l=2u ng=1 m=1 as=2.55p ad=2.55p ps=15.68u p
 XMNS TR NBL VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * MPY: MPL x 4 (1 uA at most), MPX's supply: twice MNHS, so it decides only when
 * the branch starves.
-XMPY HY DR VCC VCC sg13_hv_pmos w=8u l=6u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPY HY DR VCC VCC sg13_hv_pmos w=16u l=3u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * MPX: W/L 0.1, in strong inversion at 0.5 uA: its VSG exceeds VGS(pair) by H,
 * about 0.35 V (L sets it: L 12 um gave 0.40 V at tt, rail 2.5 V, too near the
 * 0.455 V that slow_cold leaves; L 10 um 0.35 V). Strong inversion keeps
@@ -138,11 +138,14 @@ XMPY HY DR VCC VCC sg13_hv_pmos w=8u l=6u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u p
 * Well on its source. Small (10 um2): HH must fall within a fraction of a us
 * while VCC falls at 0.33 V/us (a larger MPX, W/L 0.01 at 1 x 100 um, held HH
 * up through its channel charge until the EA had lost G).
-XMPX HH TR HY HY sg13_hv_pmos w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPX HH TR HY HY sg13_hv_pmos w=1u l=13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MPX's well on HY: 14.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
 DWHY VSS HY dnwell area=59.22 pj=36.6
 * MNHS: half a bias unit, 0.5 uA, the threshold current.
-XMNHS HH NBL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNHS HH NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNHB HH NBL VSS VSS sg13_hv_nmos w=0.5u l=34u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNT NT NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT NT SD VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Soft-start hold. MPZ copies one EA load (gate MID) at a sixth of its W/L (0.5
 * uA of its 3 uA) against a third of a bias unit (MNZ, 0.33 uA): ZA is high while
