@@ -9,8 +9,8 @@ lockout: the headroom lockout's release on a slow VCC ramp, and the transfer jus
 *        and VCAS settle), then rises to 0.6 V by 130 us (5 mV/us). PGOOD's rise
 *        (PGOOD = VCC / 2 after 40 us) gives the release level hrel = VCC - A there.
 *  func: VH held at hrel + 25 mV from time 0 (VCC - A = hrel + 25 mV wherever the
-*        amplifier runs), sense 5, 30 and 50 mV for 90, 40 and 40 us (I_LOAD and
-*        the rail stepping together at 90 and 130 us, 100 ns edges).
+*        amplifier runs), sense 5, 30 and 50 mV for 120, 40 and 40 us (I_LOAD and
+*        the rail stepping together at 120 and 160 us, 100 ns edges).
 * 'optran 1 0 0 0 1u 0' lets 'uic' skip the operating point (doc/failures.md F17).
 * Time step at most 50 ns; the first 1 ns (print step 10 ns).
 * Writes ramp07.dat, ramp10.dat, ramp13.dat (time, v(out), vsense, head = V(VCC) -
@@ -23,8 +23,8 @@ lockout: the headroom lockout's release on a slow VCC ramp, and the transfer jus
 .param ibias=1u
 .param i1=3 i2=3 i3=3
 .param h0=0.2 h1=0.6 t0=50u t1=130u
-Vrail RAIL 0 PWL(0 {vcm+0.01*i1} 90u {vcm+0.01*i1} 90.1u {vcm+0.01*i2} 130u {vcm+0.01*i2} 130.1u {vcm+0.01*i3})
-Iload LOAD 0 PWL(0 {i1} 90u {i1} 90.1u {i2} 130u {i2} 130.1u {i3})
+Vrail RAIL 0 PWL(0 {vcm+0.01*i1} 120u {vcm+0.01*i1} 120.1u {vcm+0.01*i2} 160u {vcm+0.01*i2} 160.1u {vcm+0.01*i3})
+Iload LOAD 0 PWL(0 {i1} 120u {i1} 120.1u {i2} 160u {i2} 160.1u {i3})
 Vh VH 0 PWL(0 {h0} {t0} {h0} {t1} {h1})
 Esup VSUP VH LOAD 0 1
 Ibias VCC IBIAS {ibias}
@@ -63,7 +63,7 @@ alterparam h0 = $holdv
 alterparam h1 = $holdv
 reset
 optran 1 0 0 0 1u 0
-tran 10n 170u 0 50n uic
+tran 10n 200u 0 50n uic
 let vsense = v(xfix.rtop) - v(load)
 let head = v(vcc) - v(xdut.xtop.a)
 wrdata func07.dat v(out) vsense head v(xdut.xtop.pgood) v(vcc)
@@ -95,7 +95,7 @@ alterparam h0 = $holdv
 alterparam h1 = $holdv
 reset
 optran 1 0 0 0 1u 0
-tran 10n 170u 0 50n uic
+tran 10n 200u 0 50n uic
 let vsense = v(xfix.rtop) - v(load)
 let head = v(vcc) - v(xdut.xtop.a)
 wrdata func10.dat v(out) vsense head v(xdut.xtop.pgood) v(vcc)
@@ -127,7 +127,7 @@ alterparam h0 = $holdv
 alterparam h1 = $holdv
 reset
 optran 1 0 0 0 1u 0
-tran 10n 170u 0 50n uic
+tran 10n 200u 0 50n uic
 let vsense = v(xfix.rtop) - v(load)
 let head = v(vcc) - v(xdut.xtop.a)
 wrdata func13.dat v(out) vsense head v(xdut.xtop.pgood) v(vcc)

@@ -138,7 +138,7 @@ XMPY HY DR VCC VCC sg13_hv_pmos w=16u l=3u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u 
 * Well on its source. Small (10 um2): HH must fall within a fraction of a us
 * while VCC falls at 0.33 V/us (a larger MPX, W/L 0.01 at 1 x 100 um, held HH
 * up through its channel charge until the EA had lost G).
-XMPX HH TR HY HY sg13_hv_pmos w=1u l=13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPX HH TR HY HY sg13_hv_pmos w=1u l=15u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MPX's well on HY: 14.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
 DWHY VSS HY dnwell area=59.22 pj=36.6
 * MNHS: half a bias unit, 0.5 uA, the threshold current.

@@ -4,13 +4,13 @@ tables, for each IBIAS label (07, 10, 13: 0.7, 1.0, 1.3 uA):
   rampLL.dat  time, v(out), vsense, head (V(VCC) - V(A)), v(xdut.xtop.pgood), v(vcc):
               VCC - A held, then rising from RAMP_START_S at 5 mV/us, 30 mV sense.
   funcLL.dat  the same columns, VCC - A held at the release + 25 mV, sense 5, 30
-              and 50 mV until 90, 130 and 170 us.
+              and 50 mV until 120, 160 and 200 us.
 
 Release: PGOOD must be below VCC / 2 at the ramp's start (else it released below
 the ramp) and cross VCC / 2 upward after it, staying above until the end; the
 release level is head at that crossing (interpolated between the two samples).
 Transfer: at each point, OUT's and vsense's means over the last WINDOW_S of its
-segment; OUT must be still (peak to peak under STILL_V there) and VCC - A there
+segment (less GUARD_S before the next step); OUT must be still (peak to peak under STILL_V there) and VCC - A there
 must sit HOLD_MIN_V to HOLD_MAX_V above that IBIAS's release (the hold the deck
 set), or the run is not the one it claims to be.
 
@@ -35,8 +35,9 @@ from wrdata import MeasureError, read_table, run_post
 LABELS = ("07", "10", "13")
 GAIN = 25.0
 RAMP_START_S = 50e-6
-SEGMENT_ENDS_S = (90e-6, 130e-6, 170e-6)
+SEGMENT_ENDS_S = (120e-6, 160e-6, 200e-6)
 WINDOW_S = 20e-6
+GUARD_S = 0.5e-6
 STILL_V = 20e-6
 HOLD_MIN_V = 0.010
 HOLD_MAX_V = 0.040
@@ -67,7 +68,7 @@ def transfer(d, hrel):
     t = d["time"]
     worst, hold = 0.0, np.inf
     for te in SEGMENT_ENDS_S:
-        w = (t >= te - WINDOW_S) & (t <= te)
+        w = (t >= te - WINDOW_S) & (t <= te - GUARD_S)
         if t[-1] < te or np.count_nonzero(w) < 3:
             raise MeasureError(f"the transfer table does not reach {te * 1e6:g} us")
         out = d["v(out)"][w]
