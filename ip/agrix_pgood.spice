@@ -104,21 +104,27 @@ XMPRD RUND SD VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1
 XMNRD RUND SD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCRD RUND VSS cap_cmim w=36u l=36u m=1
 * Headroom lockout. The EA holds G only with VCC - A above its own headroom (the
-* pair's drains, cascodes and loads between A - VGS(pair) and VCC - VSG(load)):
-* about 0.1 to 0.35 V in DC (schematic, VCC swept down with PGOOD held high, 10
-* and 50 mV sense, OUT 5 mV off; tt, slow_cold, fast_hot, rails 1.6 and 2.5 V),
-* more while VCC falls fast. An
-* absolute threshold can't follow that across the rails, so a replica compares
+* pair's drains, cascodes and loads between A - VGS(pair) and VCC - VSG(load), and
+* MP3c's range with G near A - |VTP| at 5 mV sense): about 0.1 V in DC at 30 mV
+* sense with PGOOD held high, more at 5 mV, where at ss, 105 C OUT rang for 150 us
+* with VCC - A at 0.32 V and settled in 70 us at 0.36 V; more while VCC falls fast.
+* An absolute threshold can't follow that across the rails, so a replica compares
 * VCC with A: MNR copies the pair (gate on A only, so nothing leaves A), and its
 * source TR sits at the pair's TAIL, A - VGS(pair); MPX, from VCC onto HH, needs
-* VSG = VGS(pair) + H to beat the sink MNHS, so HH is high only with VCC - A > H.
-* PGOOD follows HH through MNHG. Own runs (VCC ramped down and up at 12 to 18
-* mV/us, 50 mV sense; schematic of this block, extracted core): at rail 2.5 V
-* PGOOD falls and rises at VCC - A = 0.35 V at tt and slow_cold, 0.38 to 0.39 V
-* at fast_hot, 0.38 V at fs 0 C and 0.27 V at sf 0 C (VCC 3.0 V); HH alone falls
-* at 0.49 to 0.53 V at rail 1.6 V (the replica's body effect, which the EA's need
-* shares in part). At slow_cold, rail 2.5 V, VCC 3.0 V, 5 mV sense with 50 mV of
-* VCC ripple, VCC - A dips to 0.455 V: 0.1 V above the release.
+* VSG = VGS(pair) + H to carry the trip current of MNHS and MNHB, so HH is high
+* only with VCC - A > H. PGOOD follows HH through MNHG.
+* The trip current comes from MPT, not from the bias: MPX is in strong inversion
+* (its threshold falls with temperature as MNR's does, so H holds over 0 to 105 C)
+* and its overdrive grows as the root of its current; fed from IBIAS it made H grow
+* by 0.2 V from 0.7 to 1.3 uA (doc/failures.md F22). MPT's current depends on VCC
+* and the PMOS's own threshold and mobility alone, so MPX's overdrive at the trip
+* is a fixed share of VCC - |VTP| whatever the bias; MNR (weak inversion) still
+* moves 20 to 24 mV over that range, which MNHB's small bias-unit share returns.
+* bench/lockout.sp (rail 2.5 V, VCC ramped at 5 mV/us, commit 6b12513, schematic of
+* this block, extracted core): PGOOD rises at VCC - A = 0.355 to 0.364 V at tt and
+* slow_cold, 0.371 to 0.378 V at fast_hot, 0.350 to 0.362 V at ss 105 C and 0.416
+* to 0.426 V at fs 105 C (IBIAS 0.7 to 1.3 uA), drift 2 to 13 mV. At rail 1.6 V
+* the absolute lockout governs (VCC - A is 0.9 V or more there).
 * MPL: the loads' current density (0.25 uA at W/L 1/3, loads 3 uA at W/L 4).
 XMPL DR DR VCC VCC sg13_hv_pmos w=2u l=6u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNR: the pair's current density (0.25 uA at W/L 3.75, pair 2 uA at W/L 30), so
@@ -128,24 +134,30 @@ XMNR DR A TR VSS sg13_hv_nmos w=7.5u l=2u ng=1 m=1 as=2.55p ad=2.55p ps=15.68u p
 * VGS + 0.3 V: a rail still rising) the sink leaves saturation, the branch
 * starves, MPY with it, and HH falls: PGOOD waits for the rail too.
 XMNS TR NBL VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* MPY: MPL x 4 (1 uA at most), MPX's supply: twice MNHS, so it decides only when
-* the branch starves.
+* MPY: MPL x 16 (4 uA at most at 1 uA), MPX's supply, so it decides only when the
+* branch starves; at x 4 it fell short near the trip current at 0.7 uA and its drop
+* added 13 mV to the drift. L 3 um keeps the gate area of the x 4 copy (48 um2).
 XMPY HY DR VCC VCC sg13_hv_pmos w=16u l=3u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* MPX: W/L 0.1, in strong inversion at 0.5 uA: its VSG exceeds VGS(pair) by H,
-* about 0.35 V (L sets it: L 12 um gave 0.40 V at tt, rail 2.5 V, too near the
-* 0.455 V that slow_cold leaves; L 10 um 0.35 V). Strong inversion keeps
-* H flat over temperature, since MPX's and MNR's thresholds fall together.
-* Well on its source. Small (10 um2): HH must fall within a fraction of a us
-* while VCC falls at 0.33 V/us (a larger MPX, W/L 0.01 at 1 x 100 um, held HH
-* up through its channel charge until the EA had lost G).
+* MPX: W/L 1/15, in strong inversion at the trip current: its VSG exceeds VGS(pair)
+* by H (L sets it: L 13 um gave 0.29 V at ss 105 C, where the 5 mV point rang; L 15
+* um 0.35 V, and 0.43 V at fs 105 C, 1.3 uA, against the 0.45 V allowed). Well on
+* its source. Small (15 um2): HH must fall within a fraction of a us while VCC falls
+* at 0.33 V/us (a larger MPX, W/L 0.01 at 1 x 100 um, held HH up through its
+* channel charge until the EA had lost G).
 XMPX HH TR HY HY sg13_hv_pmos w=1u l=15u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* MPX's well on HY: 14.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
-DWHY VSS HY dnwell area=59.22 pj=36.6
-* MNHS: half a bias unit, 0.5 uA, the threshold current.
-XMNHS HH NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNHB HH NBL VSS VSS sg13_hv_nmos w=0.5u l=34u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNT NT NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MPX's well on HY: 19.1 x 4.2 um, the n-well's junction to the substrate (doc/wells.md).
+DWHY VSS HY dnwell area=80.22 pj=46.6
+* The trip current: MPT (W/L 0.5/100, gate SD: VSG = VCC while running, about
+* 0.4 uA at VCC 2.9 V) into the diode MNT, mirrored 1:1 by MNHS. MPT and MPX are
+* both PMOS in strong inversion, so their mobility cancels in MPX's overdrive.
+* Shut down, SD at VCC turns MPT off and the branch draws nothing.
 XMPT NT SD VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNT NT NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNHS HH NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MNHB: a bias-unit share (W/L 0.5/34, about 0.03 uA at 1 uA) beside MNHS: it lifts
+* H by as much as MNR's VGS grows with IBIAS (W/L 0.5/24 overshot: +22 mV drift at
+* fs 105 C, +26 mV at ss 105 C).
+XMNHB HH NBL VSS VSS sg13_hv_nmos w=0.5u l=34u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Soft-start hold. MPZ copies one EA load (gate MID) at a sixth of its W/L (0.5
 * uA of its 3 uA) against a third of a bias unit (MNZ, 0.33 uA): ZA is high while
