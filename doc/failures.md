@@ -595,3 +595,39 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   loaded LH with its gate (LH's rise 0.4 us). With the dummies alone the glitch
   was 3.4 to 4.5 %.
 
+
+## F22. The headroom lockout's threshold grew with the bias current
+
+- Seen (design review R31): at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V with IBIAS
+  1.3 uA OUT sat at 0 V (function_bias_high, 1250 mV). bench/lockout.sp on the
+  circuit of e0e98cd at fs, 105 C, rail 2.5 V: PGOOD rose at VCC - A = 0.366,
+  0.470 and 0.563 V at IBIAS 0.7, 1.0 and 1.3 uA (197 mV of drift). With HH held
+  high (MNHG's gate on VCC, a copy), VCC - A ramped down from 0.6 to 0.1 V, 30 mV
+  sense: OUT within 4 mV of 25 x Vsense down to 0.1 V at tt and fast_hot, within
+  12 mV at fs 105 C, 0.7 uA; the EA is alive far below the release.
+- Cause: MPX (W/L 0.1) is in strong inversion on half a bias unit, so its VSG, and
+  the release, grow as the root of IBIAS (about 0.17 V from 0.7 to 1.3 uA); MNR, in
+  weak inversion like the pair, grows by 20 to 24 mV.
+- Fix: MPX's trip current from a long PMOS (MPT, gate SD) mirrored by MNHS, not
+  from the bias: MPX's overdrive at the trip is then set by VCC - |VTP| and the
+  ratio of two PMOS, whatever the bias; a small bias-unit share (MNHB) returns the
+  20 to 24 mV of MNR; MPY sixteen MPLs, not four. Release 0.350 to 0.426 V, drift
+  2 to 13 mV over tt, slow_cold, fast_hot and the crossings fs and ss at 105 C and
+  fs at 0 C (bench lockout, commit 6b12513).
+- F22a: MPT's current alone, MPY as it was (four MPLs), MPX 1/10: the release
+  fell with the bias, 0.237, 0.209, 0.189 V at fs 105 C (-48 mV) and 0.218, 0.190
+  V at tt: MPY, 1 uA at most at 1 uA, dropped more near the trip current at 0.7 uA,
+  and MNR's 20 mV went the same way; and 0.19 V sat too near the EA's own need.
+- F22b: MPY x 16 (16/3 um) and MPX L 17 um: 0.413, 0.391, 0.374 V at fs 105 C
+  (-39 mV), 0.372, 0.353, 0.339 V at tt (-33 mV): MNR's VGS alone still moved it.
+- F22c: MNHB at W/L 0.5/24 and MPX L 13 um: +22 mV at fs 105 C and +26 mV at ss
+  105 C (too much share); W/L 0.5/34: +12 mV at fs 105 C, +3 mV at tt.
+- F22d: MPX L 13 um put the release at 0.29 to 0.30 V at ss 105 C (res wcs): with
+  VCC - A 25 mV above it and 5 mV sense, OUT rang by +-10 mV with a 25 us period
+  for some 150 us after the soft start (G sits near A - |VTP| at 5 mV, where MP3c
+  runs out of range); at 0.36 V it settled within 70 us. L 15 um: 0.35 V there.
+- Not built, from device sweeps of single transistors at their currents (rail 2.5
+  V): two PMOS in weak inversion (W/L 10) in MPX's place drift by about one
+  weak-inversion VGS, but their thresholds then set the release alone: 0.10 V at
+  ff 105 C to 0.47 V at fs 0 C; a copy of the loads' density (W/L 2/3 at 0.5 uA)
+  against a copy of MNCB (isolated well) moved 35 to 42 mV with IBIAS.
