@@ -16,7 +16,9 @@ lockout: the headroom lockout's release on a slow VCC ramp, and the transfer jus
 * Writes ramp07.dat, ramp10.dat, ramp13.dat (time, v(out), vsense, head = V(VCC) -
 * V(A), v(pgood), v(vcc)) and func07.dat, func10.dat, func13.dat (the same);
 * bench/meas/lockout.py prints the release levels, their drift and the transfer
-* error just above them. Prints nothing itself but its progress.
+* error just above them. The deck itself prints only its own reading of the release
+* (meas: trel, the time of PGOOD's rise, and hrel, VCC - A there), which sets the
+* hold, and a progress line for each IBIAS.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25
