@@ -149,13 +149,14 @@ XMPX HH TR HY HY sg13_hv_pmos w=1u l=15u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=
 DWHY VSS HY dnwell area=80.22 pj=46.6
 * The trip current: MPT (W/L 0.5/100, gate on VSS: VSG = VCC, about 0.4 uA at VCC
 * 2.9 V) into the diode MNT, mirrored 1:1 by MNHS. MPT and MPX are both PMOS in
-* strong inversion, so their mobility cancels in MPX's overdrive. Shut down, MPTS
-* (W/L 1, gate SD; a few mV in triode while running) opens and the branch draws
-* nothing. MPT's own gate on SD (50 um2) kicked NT 1.9 V below VSS as SD fell at
-* power-up, and the model's no-select point stopped on a well diode (F22e).
-XMPTS PTS SD VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPT NT VSS PTS VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNT NT NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* strong inversion, so their mobility cancels in MPX's overdrive. Shut down, MNTS
+* (W/L 1, gate RUN; about 1.5 mV in triode while running, under 1 % of the
+* mirror) opens, NT rises to VCC and the branch draws nothing. MPT's own gate on SD
+* (50 um2), or a switch MPTS between it and VCC, kicked NT 1.9 V below VSS as SD
+* fell at power-up, and the model's DC deck stopped on a well diode (F22e).
+XMPT NT VSS VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNT NT NT NTS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNTS NTS RUN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNHS HH NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MNHB: a bias-unit share (W/L 0.5/34, about 0.03 uA at 1 uA) beside MNHS: it lifts
 * H by as much as MNR's VGS grows with IBIAS (W/L 0.5/24 overshot: +22 mV drift at
