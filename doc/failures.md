@@ -626,13 +626,15 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   VCC - A 25 mV above it and 5 mV sense, OUT rang by +-10 mV with a 25 us period
   for some 150 us after the soft start (G sits near A - |VTP| at 5 mV, where MP3c
   runs out of range); at 0.36 V it settled within 70 us. L 15 um: 0.35 V there.
-- F22e: MPT's own gate on SD (W/L 0.5/100, 50 um2 of gate) coupled SD's fall at
-  power-up into NT, 1.9 V below VSS, and the model bench's DC deck stopped at its
-  no-select point ('Timestep too small', the well diode DNW2 of agrix_ea) at tt,
+- F22e: MPT's own gate on SD (W/L 0.5/100, 50 um2 of gate) kicked NT 1.9 V below
+  VSS as SD fell at power-up, and the model bench's DC deck stopped at its
+  no-select point ('Timestep too small' on the well diode DNW2 of agrix_ea) at tt,
   rail 1.6 V and at slow_cold, rail 2.5 V, where the circuit of e0e98cd ran (same
-  deck, agrix_pgood swapped; so did e0e98cd with MPX 1/11 or DWHY resized). MPT's
-  gate on VSS and a W/L 1 switch MPTS (gate SD) above it: that point runs to its
-  end.
+  deck with agrix_pgood swapped; also with e0e98cd's MPX at 1/11 or DWHY resized).
+  MPT's gate on VSS behind a W/L 1 switch MPTS (gate SD): that point ran, but the
+  30 mV point stopped at 1.3 us on agrix_fb's well diode DWA at tt (rail 1.8 V).
+  MPT on VCC, gate VSS, and the branch cut at MNT's source by MNTS (gate RUN):
+  both points run through (the decks of the two stops, ngspice alone).
 - Not built, from device sweeps of single transistors at their currents (rail 2.5
   V): two PMOS in weak inversion (W/L 10) in MPX's place drift by about one
   weak-inversion VGS, but their thresholds then set the release alone: 0.10 V at
