@@ -157,6 +157,12 @@ DWHY VSS HY dnwell area=80.22 pj=46.6
 XMPT NT VSS VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNT NT NT NTS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNTS NTS RUN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* CNT: 0.2 pF (cap_cmim) on NT. As VCC steps up, MPT's channel (50 um2) takes its
+* charge partly from NT, whose own gates hold some 40 fF: NT swung 2 to 5 V below
+* VSS, and the model's DC deck stopped on a well diode at 3 of 6 corners and
+* rails (F22e). With 0.2 pF the swing is under 1 V; NT settles within about 0.5 us
+* on MNT's 0.4 uA, while the bias itself still comes up.
+XCNT NT VSS cap_cmim w=12u l=12u m=1
 XMNHS HH NT VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MNHB: a bias-unit share (W/L 0.5/34, about 0.03 uA at 1 uA) beside MNHS: it lifts
 * H by as much as MNR's VGS grows with IBIAS (W/L 0.5/24 overshot: +22 mV drift at
