@@ -634,7 +634,11 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   MPT's gate on VSS behind a W/L 1 switch MPTS (gate SD): that point ran, but the
   30 mV point stopped at 1.3 us on agrix_fb's well diode DWA at tt (rail 1.8 V).
   MPT on VCC, gate VSS, and the branch cut at MNT's source by MNTS (gate RUN):
-  both points run through (the decks of the two stops, ngspice alone).
+  those two points ran, but the deck stopped at tt rails 1.6 and 2.5 V and at
+  slow_cold rail 1.6 V (DNW2, DWA, DWVD1 at 1.3 to 3.4 us): NT still swung 5.6 V
+  below VSS as VCC stepped up, MPT's channel (50 um2) taking its charge partly from
+  NT (some 40 fF of gates). Cure: CNT, 0.2 pF on NT; the three stopped decks run
+  through (ngspice alone, commit 4c4c6a4's agrix_pgood).
 - Not built, from device sweeps of single transistors at their currents (rail 2.5
   V): two PMOS in weak inversion (W/L 10) in MPX's place drift by about one
   weak-inversion VGS, but their thresholds then set the release alone: 0.10 V at
