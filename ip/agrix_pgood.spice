@@ -120,11 +120,13 @@ XCRD RUND VSS cap_cmim w=36u l=36u m=1
 * and the PMOS's own threshold and mobility alone, so MPX's overdrive at the trip
 * is a fixed share of VCC - |VTP| whatever the bias; MNR (weak inversion) still
 * moves 20 to 24 mV over that range, which MNHB's small bias-unit share returns.
-* bench/lockout.sp (rail 2.5 V, VCC ramped at 5 mV/us, commit 6b12513, schematic of
-* this block, extracted core): PGOOD rises at VCC - A = 0.355 to 0.364 V at tt and
-* slow_cold, 0.371 to 0.378 V at fast_hot, 0.350 to 0.362 V at ss 105 C and 0.416
-* to 0.426 V at fs 105 C (IBIAS 0.7 to 1.3 uA), drift 2 to 13 mV. At rail 1.6 V
-* the absolute lockout governs (VCC - A is 0.9 V or more there).
+* bench/lockout.sp (rail 2.5 V, VCC - A ramped at 5 mV/us, IBIAS 0.7 to 1.3 uA;
+* schematic of this block, extracted core): PGOOD rises at VCC - A = 0.365 to
+* 0.368 V at tt, 0.357 to 0.360 V at slow_cold, 0.376 to 0.382 V at fast_hot, drift
+* 3 to 6 mV (commit 4c4c6a4); 0.350 to 0.362 V at ss 105 C (res wcs), 0.416 to
+* 0.426 V at fs 105 C and 0.417 to 0.420 V at fs 0 C, VCC 3.0 V (commit 6b12513,
+* before MNTS and CNT). At rail 1.6 V the absolute lockout governs (VCC - A is 0.9
+* V or more there).
 * MPL: the loads' current density (0.25 uA at W/L 1/3, loads 3 uA at W/L 4).
 XMPL DR DR VCC VCC sg13_hv_pmos w=2u l=6u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNR: the pair's current density (0.25 uA at W/L 3.75, pair 2 uA at W/L 30), so

@@ -611,9 +611,10 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
 - Fix: MPX's trip current from a long PMOS (MPT, gate SD) mirrored by MNHS, not
   from the bias: MPX's overdrive at the trip is then set by VCC - |VTP| and the
   ratio of two PMOS, whatever the bias; a small bias-unit share (MNHB) returns the
-  20 to 24 mV of MNR; MPY sixteen MPLs, not four. Release 0.350 to 0.426 V, drift
-  2 to 13 mV over tt, slow_cold, fast_hot and the crossings fs and ss at 105 C and
-  fs at 0 C (bench lockout, commit 6b12513).
+  20 to 24 mV of MNR; MPY sixteen MPLs, not four. Release 0.357 to 0.382 V, drift
+  3 to 6 mV at tt, slow_cold and fast_hot (bench lockout, commit 4c4c6a4); 0.350 to
+  0.426 V, drift 2 to 13 mV at the crossings fs and ss at 105 C and fs at 0 C
+  (commit 6b12513, before MNTS and CNT of F22e).
 - F22a: MPT's current alone, MPY as it was (four MPLs), MPX 1/10: the release
   fell with the bias, 0.237, 0.209, 0.189 V at fs 105 C (-48 mV) and 0.218, 0.190
   V at tt: MPY, 1 uA at most at 1 uA, dropped more near the trip current at 0.7 uA,
