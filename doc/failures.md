@@ -596,6 +596,56 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   was 3.4 to 4.5 %.
 
 
+## F22. The headroom lockout's threshold grew with the bias current
+
+- Seen (design review R31): at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V with IBIAS
+  1.3 uA OUT sat at 0 V (function_bias_high, 1250 mV). bench/lockout.sp on the
+  circuit of e0e98cd at fs, 105 C, rail 2.5 V: PGOOD rose at VCC - A = 0.366,
+  0.470 and 0.563 V at IBIAS 0.7, 1.0 and 1.3 uA (197 mV of drift). With HH held
+  high (MNHG's gate on VCC, a copy), VCC - A ramped down from 0.6 to 0.1 V, 30 mV
+  sense: OUT within 4 mV of 25 x Vsense down to 0.1 V at tt and fast_hot, within
+  12 mV at fs 105 C, 0.7 uA; the EA is alive far below the release.
+- Cause: MPX (W/L 0.1) is in strong inversion on half a bias unit, so its VSG, and
+  the release, grow as the root of IBIAS (about 0.17 V from 0.7 to 1.3 uA); MNR, in
+  weak inversion like the pair, grows by 20 to 24 mV.
+- Fix: MPX's trip current from a long PMOS (MPT, gate SD) mirrored by MNHS, not
+  from the bias: MPX's overdrive at the trip is then set by VCC - |VTP| and the
+  ratio of two PMOS, whatever the bias; a small bias-unit share (MNHB) returns the
+  20 to 24 mV of MNR; MPY sixteen MPLs, not four. Release 0.357 to 0.382 V, drift
+  3 to 6 mV at tt, slow_cold and fast_hot (bench lockout, commit 4c4c6a4); 0.350 to
+  0.426 V, drift 2 to 13 mV at the crossings fs and ss at 105 C and fs at 0 C
+  (commit 6b12513, before MNTS and CNT of F22e).
+- F22a: MPT's current alone, MPY as it was (four MPLs), MPX 1/10: the release
+  fell with the bias, 0.237, 0.209, 0.189 V at fs 105 C (-48 mV) and 0.218, 0.190
+  V at tt: MPY, 1 uA at most at 1 uA, dropped more near the trip current at 0.7 uA,
+  and MNR's 20 mV went the same way; and 0.19 V sat too near the EA's own need.
+- F22b: MPY x 16 (16/3 um) and MPX L 17 um: 0.413, 0.391, 0.374 V at fs 105 C
+  (-39 mV), 0.372, 0.353, 0.339 V at tt (-33 mV): MNR's VGS alone still moved it.
+- F22c: MNHB at W/L 0.5/24 and MPX L 13 um: +22 mV at fs 105 C and +26 mV at ss
+  105 C (too much share); W/L 0.5/34: +12 mV at fs 105 C, +3 mV at tt.
+- F22d: MPX L 13 um put the release at 0.29 to 0.30 V at ss 105 C (res wcs): with
+  VCC - A 25 mV above it and 5 mV sense, OUT rang by +-10 mV with a 25 us period
+  for some 150 us after the soft start (G sits near A - |VTP| at 5 mV, where MP3c
+  runs out of range); at 0.36 V it settled within 70 us. L 15 um: 0.35 V there.
+- F22e: MPT's own gate on SD (W/L 0.5/100, 50 um2 of gate) kicked NT 1.9 V below
+  VSS as SD fell at power-up, and the model bench's DC deck stopped at its
+  no-select point ('Timestep too small' on the well diode DNW2 of agrix_ea) at tt,
+  rail 1.6 V and at slow_cold, rail 2.5 V, where the circuit of e0e98cd ran (same
+  deck with agrix_pgood swapped; also with e0e98cd's MPX at 1/11 or DWHY resized).
+  MPT's gate on VSS behind a W/L 1 switch MPTS (gate SD): that point ran, but the
+  30 mV point stopped at 1.3 us on agrix_fb's well diode DWA at tt (rail 1.8 V).
+  MPT on VCC, gate VSS, and the branch cut at MNT's source by MNTS (gate RUN):
+  those two points ran, but the deck stopped at tt rails 1.6 and 2.5 V and at
+  slow_cold rail 1.6 V (DNW2, DWA, DWVD1 at 1.3 to 3.4 us): NT still swung 5.6 V
+  below VSS as VCC stepped up, MPT's channel (50 um2) taking its charge partly from
+  NT (some 40 fF of gates). Cure: CNT, 0.2 pF on NT; the three stopped decks run
+  through (ngspice alone, commit 4c4c6a4's agrix_pgood).
+- Not built, from device sweeps of single transistors at their currents (rail 2.5
+  V): two PMOS in weak inversion (W/L 10) in MPX's place drift by about one
+  weak-inversion VGS, but their thresholds then set the release alone: 0.10 V at
+  ff 105 C to 0.47 V at fs 0 C; a copy of the loads' density (W/L 2/3 at 0.5 uA)
+  against a copy of MNCB (isolated well) moved 35 to 42 mV with IBIAS.
+
 ## F23. The inner loop had no margin figure; D2's ringing at a crossing was a step beyond the rail
 
 - Seen (design review R32): bench/loop.sp breaks G with Cc on the amplifier's side, so
