@@ -13,10 +13,10 @@
 * Input pair: 2 halves each (2 x 2 quad, common centroid). W L = 480 um2 per side
 * for sigma(VT) = 7 mV um / sqrt(480 um2) = 0.32 mV; W/L = 30 keeps 2 uA a side
 * in weak inversion (gm/Id about 28 /V). 4 fingers of 15 um each half.
-XMN1a X1 A TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u pd=61.52u
-XMN1b X1 A TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u pd=61.52u
-XMN2a X2 B TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u pd=61.52u
-XMN2b X2 B TAIL VSS sg13_hv_nmos w=60u l=4u ng=4 m=1 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+XMN1a X1 A TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
+XMN1b X1 A TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
+XMN2a X2 B TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
+XMN2b X2 B TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
 
 * R1: a string of rppd units tapped at Ru/4, Ru/2 and Ru, one tap for each gain
 * (ROUT / R1 = 100, 50, 25). RSP - [4 units in parallel] - TA4 - [4 in parallel] -

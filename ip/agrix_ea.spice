@@ -28,10 +28,10 @@ XMN1c D1 VCAS X1 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u 
 XMN2c D2 VCAS X2 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * Loads: 3 uA each (the pair's 2 uA and a buffer's 1 uA), W/L 4 in moderate
-* inversion (VSG about 0.85 V, gm about 25 uS, 0.4 x the pair's gm); W L = 144 um2
-* gives sigma(VT) 0.37 mV, 0.15 mV input-referred.
-XMP1 D1 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-XMP2 D2 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+* inversion (VSG about 0.85 V, gm about 25 uS, 0.4 x the pair's gm); W L = 289 um2
+* gives sigma(VT) 0.26 mV, each load about 0.13 mV input-referred (0.5 mV per mV).
+XMP1 D1 MID VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
+XMP2 D2 MID VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
 
 * Cb across R3 and R4: 0.15 pF cap_cmim each. A larger Cb ties D2 to MID, which
 * follows VCC less closely than MP3's own gate does: 0.29 pF cost 2.6 dB of VCC
@@ -41,22 +41,54 @@ XCb4 D2 MID cap_cmim w=10u l=10u m=1
 
 * Second stage: MP3 = two copies of the load (6 uA), separate instances so that
 * each draws its own mismatch. MP3c keeps MP3's drain S3 at VCC - VSG(load).
-XMP3a S3 D2 VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-XMP3b S3 D2 VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XMP3a S3 D2 VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
+XMP3b S3 D2 VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
 * MP3c: small, so its drain junction at G (to its well on VCC) stays a few fF. Its
 * well on VCC, as its replica MPC2's: a well on S3 stalled ngspice's operating
 * point in its junction diode (doc/failures.md F16).
 XMP3c G VCP S3 VCC sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Sink: MN4 = 6 mirror units of the bias (1 uA each, L = 8 um), cascode MN4c:
-* twice a load's 3 uA, as MP3 carries.
+* Sink: MN4 = twice a load's 3 uA, as MP3 carries, built of what it mirrors: 4 bias
+* units (1 uA each, 2u/8u) as the tail's 4 (the pair's 2 uA a side), and two copies
+* of a buffer's sink (4 x 4 units, below), so each part keeps its ratio at every
+* corner. Cascode MN4c.
 XMN4c G NBC S4 VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMN4a S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN4b S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN4c2 S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN4d S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4e S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4f S4 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e11 S4 NB2 n4e11 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e12 n4e11 NB2 n4e12 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e13 n4e12 NB2 n4e13 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e14 n4e13 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e21 S4 NB2 n4e21 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e22 n4e21 NB2 n4e22 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e23 n4e22 NB2 n4e23 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e24 n4e23 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e31 S4 NB2 n4e31 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e32 n4e31 NB2 n4e32 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e33 n4e32 NB2 n4e33 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e34 n4e33 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e41 S4 NB2 n4e41 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e42 n4e41 NB2 n4e42 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e43 n4e42 NB2 n4e43 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4e44 n4e43 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f11 S4 NB2 n4f11 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f12 n4f11 NB2 n4f12 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f13 n4f12 NB2 n4f13 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f14 n4f13 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f21 S4 NB2 n4f21 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f22 n4f21 NB2 n4f22 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f23 n4f22 NB2 n4f23 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f24 n4f23 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f31 S4 NB2 n4f31 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f32 n4f31 NB2 n4f32 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f33 n4f32 NB2 n4f33 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f34 n4f33 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f41 S4 NB2 n4f41 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f42 n4f41 NB2 n4f42 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f43 n4f42 NB2 n4f43 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4f44 n4f43 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Miller compensation, indirect, into a buffer that follows the rail: Cc = 1.6 pF
 * puts the loop's unity gain at 50 mV near 0.9 MHz (tt), with the follower
@@ -79,16 +111,47 @@ XRdd2 D2 DD2 VSS rppd w=1u l=77u b=0 m=1
 XCdd2 DD2 VCC cap_cmim w=36.5u l=36.5u m=1
 * MNCB1: its twin into D1, so both loads carry the same 1 uA; no capacitor on XC1.
 XMNCB1 D1 B XC1 XC1 sg13_hv_nmos w=2u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* The buffers' sinks, one bias unit each (1 uA, the unit's own geometry, as MN4's:
-* a 4/16 device of the same W/L carried about 1 % more and cost -0.3 mV of
-* systematic offset at fast_hot); their mismatch lands in D1 and D2 like the pair's.
-* Cascoded like MN4 and the tail (MNBSc, MNBTc, gate NBC), so all their units sit
-* at one VDS: uncascoded at XC (about 1 V) they carried about 1 % more than MN4's
-* units and the systematic offset was -0.13 mV at tt, -0.33 mV at fast_hot (F14).
+* The buffers' sinks, 1 uA each, of the bias unit itself (2u/8u): 4 strings in
+* parallel of 4 units in series, so the current stays the unit's (a device of other
+* L carries another current and moves the systematic offset) and the mismatch
+* averages over 16 units: sigma(VT) 0.44 mV, about 0.06 mV input-referred each.
+* Their mismatch lands in D1 and D2 like the pair's. Cascoded like MN4 and the tail
+* (MNBSc, MNBTc, gate NBC), so all their units sit at one VDS: uncascoded at XC
+* (about 1 V) they carried about 1 % more than MN4's units (F14).
 XMNBSc XC NBC XCS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNBS XCS NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS11 XCS NB2 nbs11 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS12 nbs11 NB2 nbs12 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS13 nbs12 NB2 nbs13 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS14 nbs13 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS21 XCS NB2 nbs21 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS22 nbs21 NB2 nbs22 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS23 nbs22 NB2 nbs23 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS24 nbs23 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS31 XCS NB2 nbs31 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS32 nbs31 NB2 nbs32 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS33 nbs32 NB2 nbs33 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS34 nbs33 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS41 XCS NB2 nbs41 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS42 nbs41 NB2 nbs42 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS43 nbs42 NB2 nbs43 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBS44 nbs43 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNBTc XC1 NBC XCT VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNBT XCT NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT11 XCT NB2 nbt11 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT12 nbt11 NB2 nbt12 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT13 nbt12 NB2 nbt13 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT14 nbt13 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT21 XCT NB2 nbt21 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT22 nbt21 NB2 nbt22 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT23 nbt22 NB2 nbt23 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT24 nbt23 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT31 XCT NB2 nbt31 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT32 nbt31 NB2 nbt32 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT33 nbt32 NB2 nbt33 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT34 nbt33 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT41 XCT NB2 nbt41 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT42 nbt41 NB2 nbt42 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT43 nbt42 NB2 nbt43 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNBT44 nbt43 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The isolated p-wells (14 x 12 um each, as the kit's isolbox), their n-well NW on
 * RSN: both junctions follow the rail, so no current of their capacitance reaches XC.
 * The n-well's junction to the substrate is a diode (dnwell, 14 x 12 um). The p-well's

@@ -244,21 +244,25 @@ box("M1", x0(46) + 0.02, -2.4, XRING + 1.0, -0.13)       # XRD2 bottom head to t
 box("M1", -4.0, 38.53, x0(0) + 1.98, 40.9)                # XRD1 both heads to the ring
 box("M1", -4.0, -2.4, x0(0) + 1.98, -0.13)
 
-COLS, ROWS = (QX, QX + 22.0), (QY, QY + 20.0)
+NGF = 16                          # fingers of each half (15 um wide, l 4 um)
+RL = 4.38 * NGF + 0.3             # a half's length along x (17.82 um at 4 fingers)
+CP = RL + 4.18                    # column pitch
+COLS, ROWS = (QX, QX + CP), (QY, QY + 20.0)
 # (column, row): gate, drain.  MN1a (0,1)  MN2a (1,1)  /  MN2b (0,0)  MN1b (1,0)
 QUAD = {(0, 1): ("A", "X1"), (1, 1): ("B", "X2"), (0, 0): ("B", "X2"), (1, 0): ("A", "X1")}
 YA, YB = QY + 18.2, QY + 16.9     # gate tracks A and B (Metal2) in the channel
-XX = {"X1": QX + 19.3, "X2": QX + 20.5}                   # drain risers (Metal3)
-XT = QX + 46.0                                            # TAIL riser (Metal3)
+XX = {"X1": QX + RL + 1.48, "X2": QX + RL + 2.68}         # drain risers (Metal3)
+XE = QX + CP + RL                                         # right end of the quad
+XT = XE + 6.18                                            # TAIL riser (Metal3)
 for (c, r), (gate, drain) in QUAD.items():
     x, y = COLS[c], ROWS[r]
-    pcell("nmosHV", {"w": "60u", "l": "4u", "ng": "4"}, x, y)
+    pcell("nmosHV", {"w": "%du" % (15 * NGF), "l": "4u", "ng": "%d" % NGF}, x, y)
     # gate fingers joined by a poly bar on the channel side, contacted along its length
     yb = y + 15.4 if r == 0 else y - 0.4
-    box("GatPoly", x + 0.34, yb - 0.3, x + 17.48, yb + 0.3)
-    for f in range(4):
+    box("GatPoly", x + 0.34, yb - 0.3, x + RL - 0.34, yb + 0.3)
+    for f in range(NGF):
         via("GatPoly", "Metal1", x + 2.34 + 4.38 * f, yb, 8, 1)
-    box("M1", x + 0.34, yb - 0.08, x + 17.48, yb + 0.08)
+    box("M1", x + 0.34, yb - 0.08, x + RL - 0.34, yb + 0.08)
     # a Metal1 stub down (or up) to its gate track; A and B stubs at different x
     yg = YA if gate == "A" else YB
     xs = x + (8.6 if (c, r) in ((0, 1), (1, 0)) else 4.0) + (6.0 if c == 1 else 0.0)
@@ -267,11 +271,11 @@ for (c, r), (gate, drain) in QUAD.items():
     # sources (strips 0, 2, 4) to TAIL, drains (1, 3) to X1 or X2, Metal2 across the row;
     # X1 and X2 straps at different heights so each reaches its riser past the other's
     ytail, yx = y + 4.0, y + (9.0 if drain == "X1" else 11.0)
-    for f in range(5):
+    for f in range(NGF + 1):
         via("Metal1", "Metal2", x + 0.15 + 4.38 * f, ytail if f % 2 == 0 else yx, 1, 2)
-    box("M2", x, ytail - 0.5, XT + 0.25 if c == 1 else x + 22.0, ytail + 0.5)
+    box("M2", x, ytail - 0.5, XT + 0.25 if c == 1 else x + CP, ytail + 0.5)
     xr = XX[drain]
-    box("M2", min(x, xr - 0.25), yx - 0.5, max(x + 17.82, xr + 0.25), yx + 0.5)
+    box("M2", min(x, xr - 0.25), yx - 0.5, max(x + RL, xr + 0.25), yx + 0.5)
     via("Metal2", "Metal3", xr, yx, 1, 2)
 for net, xr in XX.items():
     yl = [ROWS[r] + (9.0 if net == "X1" else 11.0) for r in (0, 1)]
@@ -281,17 +285,17 @@ for r in (0, 1):
     via("Metal2", "Metal3", XT, ROWS[r] + 4.0, 1, 2)
 box("M3", XT - 0.25, ROWS[0] + 3.5, XT + 0.25, ROWS[1] + 4.5)
 port("TAIL", "M3", XT, QY + 17.5)
-box("TGO", QX - 5.6, QY - 0.52, QX + 45.6, QY + 35.52)   # one thick-oxide area
+box("TGO", QX - 5.6, QY - 0.52, XE + 5.78, QY + 35.52)   # one thick-oxide area
 
 # gate tracks A and B, out past the pair's ring to their ports
 XG = QX - 12.0
-box("M2", XG - 0.25, YA - 0.25, QX + 36.85, YA + 0.25)
-box("M2", XG - 0.25, YB - 0.25, QX + 32.35, YB + 0.25)
+box("M2", XG - 0.25, YA - 0.25, QX + CP + 14.85, YA + 0.25)
+box("M2", XG - 0.25, YB - 0.25, QX + CP + 10.35, YB + 0.25)
 port("A", "M2", XG, YA)
 port("B", "M2", XG, YB)
 
 # dummies MND1 / MND2 beside the quad on its centre line, every terminal on GND
-for xd, xring in ((QX - 5.18, XRING + 1.0), (QX + 40.32, QX + 48.5)):
+for xd, xring in ((QX - 5.18, XRING + 1.0), (XE + 0.5, XE + 8.68)):
     yd = QY + 10.0
     pcell("nmosHV", {"w": "15u", "l": "4u", "ng": "1"}, xd, yd)
     box("GatPoly", xd + 0.34, yd + 15.1, xd + 4.34, yd + 15.7)
@@ -321,7 +325,7 @@ for r in (0, 3):                                                # r3m, in Metal2
 box("M2", XR + 188.25, yr(3), XR + 188.75, yr(0))
 
 # ============================ substrate ties on GND ===============================
-XL, XRt, YBt, YTp = -4.5, QX + 52.5, YR - 9.5, 57.5        # outer ring
+XL, XRt, YBt, YTp = -4.5, XE + 12.68, YR - 9.5, 57.5       # outer ring
 
 
 def tap(x1, y1, x2, y2):
@@ -339,7 +343,7 @@ box("M1", XRt - 1.0, YBt, XRt, YTp)
 # the pair's own ring (latch-up: every NMOS within 20 um of a tap)
 tap(XRING, -1.5, XRt - 1.5, -0.5)
 tap(XRING, 39.3, XRt - 1.5, 40.3)
-for xt in (XRING, QX + 48.5):
+for xt in (XRING, XE + 8.68):
     tap(xt, 0.0, xt + 1.0, 38.8)
     box("M1", xt, -1.5, xt + 1.0, 40.3)
 box("M1", XRt - 1.5, -1.5, XRt, -0.5)
