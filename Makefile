@@ -20,6 +20,9 @@
 #                (outside CI)
 #   make ripple-sweep  outside CI: VCC ripple rejection 100 kHz to 10 MHz,
 #                recorded in doc/ripple_sweep.md
+#   make offset-yield  outside CI: the input offset of 300 mismatch samples at each
+#                corner (SAMPLES=N for fewer, JOBS=N runs at once, nproc by default),
+#                recorded in doc/offset_yield.md and .png
 # Needs on PATH: ngspice, signoff, iverilog and vvp, make and the flow's tools ($FLOW_HOME), and a python3 with numpy, scipy, pytest
 # (.ci/run makes that environment); PYTHON_EXE, a python with KLayout's module;
 # OPENVAF, OpenVAF's compiler.
@@ -30,7 +33,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= /usr/local/bin/openvaf
 
-.PHONY: all build layout model bench ctrl flow test signoff pending budget results pytest plots ripple-sweep crossings clean
+.PHONY: all build layout model bench ctrl flow test signoff pending budget results pytest plots ripple-sweep crossings offset-yield clean
 
 all: test
 
@@ -126,3 +129,12 @@ ripple-sweep: build
 # fails while a row is missed or unread there.
 crossings: build
 	$(PYTHON) bench/crossings.py
+
+# The offset's yield, outside CI: bench/offset_yield.py runs the dc bench's SAMPLES
+# mismatch samples at tt, slow_cold and fast_hot in one signoff sim, as many ngspice
+# runs at once as nproc gives; writes doc/offset_yield.md (generated, naming its
+# commit) and doc/offset_yield.png, and fails when a sample gives no value.
+SAMPLES ?= 300
+JOBS ?= $(shell nproc)
+offset-yield: build
+	$(PYTHON) bench/offset_yield.py --samples $(SAMPLES) --jobs $(JOBS)

@@ -25,7 +25,8 @@ Floor plan (x right, y up; um):
   below       likewise under the bottom heads: TA4 (8 um) over segments 1 and 2's, TA1
               in two halves over segment 3's with a 5.6 um bridge under TA4's, then TB4
               and TB1 (1 um); ROUT's link from XRO12 to XRO13 in Metal1 under them.
-  right       the pair: 2 x 2 common-centroid quad MN1a MN2a / MN2b MN1b, dummies
+  right       the pair: 2 x 2 common-centroid quad MN1a MN2a / MN2b MN1b (each half
+              NGF = 16 fingers of 15 um, l 4 um, in one row), dummies
               MND1/MND2 beside it on its centre line, in a ptap ring; its gate tracks A
               and B (Metal2) end left of that ring, where their ports are.
   lowest      R3a R4a R4b R3b: four rhigh units side by side (laid flat, 185 um long).
