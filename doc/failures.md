@@ -595,3 +595,38 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   loaded LH with its gate (LH's rise 0.4 us). With the dummies alone the glitch
   was 3.4 to 4.5 %.
 
+
+## F21. Offset yield: the 2.0 mV row met by the draw, not by design (R29, R30, R34)
+
+- Seen (e0e98cd, `signoff sim signoff/agrix.toml dc --corner tt --samples 30`,
+  agrix_core extracted): the fixed draw's offset sigma 0.595 mV, mean -0.14 mV,
+  samples -1.41 to +0.92 mV, mean -+ 3 sigma -1.93 / +1.64 mV; the review's second
+  draw put one sample at 2.117 mV. The plan budgets sigma 0.45 mV. Each device's
+  share of the variance from VT mismatch (bench/offset_share.py, tt, 30 mV,
+  schematic): the pair 54.9 %, the buffers' sinks MNBS/MNBT 27.1 % (16 um2 each, 0.13
+  mV per mV), the loads MP1/MP2 17.8 %, every other device 0.2 %; sigma 0.61 mV.
+- Fix: the pair's halves 240u/4u, 16 fingers (1920 um2 a side, W/L 120, deeper in
+  weak inversion: VGS lower, headroom kept); the loads and MP3's two copies
+  34u/8.5u (W/L 4 kept, 289 um2); each buffer sink 4 strings of 4 bias units in
+  series (the unit's own W/L and current: the review's single 8u/32u device moved
+  the systematic offset to 0.19 mV); MN4 built of what it mirrors, 4 units (the
+  tail's 4) and two copies of a sink, so its ratio to the loads' currents holds at
+  every corner. layout/core.py draws the quad from its finger count.
+- F21a, the share bench's first form: a 0 V source in series with every MOS gate.
+  Pass 1 (a transient from zero) stalled at 0.5 us (timestep too small at a gate
+  source's branch in agrix_pgood); with pass 1 on the plain netlist, Newton from the
+  node sets failed on the grown circuit (gmin and source stepping failed, singular
+  at GM), node sets on the sources' own nodes too. Fix: 'alter' of the kit's own
+  instance parameters delvto (1 mV) and factuo (1.01) on each device's PSP instance,
+  one at a time: no new nodes. On e0e98cd both forms agree (sigma 0.610 and 0.612
+  mV; pair 55.4 and 54.9 %).
+- F21b (R34), cold stalls: on 5d54682, the dc deck at sf, 0 C, VCC 3.0 V (rail 2.5 V,
+  `signoff sim bench/crossings.toml dc --corner sf_cold_vcc3 --samples 30 --at
+  vcm=2.5 --at vddl=1.2`) stopped in all 30 samples and the nominal run, and at tt,
+  VCC 3.0 V, rail 2.5 V: 'Timestep too small; time = 1.25e-11', trouble at VCP, VCC
+  or X1. Sample 18 powered up by a 10 us VCC ramp at 0 C settles as any other
+  (offset -0.070 mV, OUT still within 0.16 uV): no real state, a numerical one, the
+  first time point of a transient from zero with VCC stepped from 0 to 3.0 V through
+  1 Ohm in no time ('uic'). Tried: .option itl4=100 and ramptime=10u: the same
+  stall at 12.5 ps. Fix: the dc deck's VCC source ramps from 0 V over 10 us (the
+  points are read from 100 us on); slow_cold's 30 samples ran before and after.
