@@ -29,7 +29,7 @@ XMN2c D2 VCAS X2 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u 
 
 * Loads: 3 uA each (the pair's 2 uA and a buffer's 1 uA), W/L 4 in moderate
 * inversion (VSG about 0.85 V, gm about 25 uS, 0.4 x the pair's gm); W L = 289 um2
-* gives sigma(VT) 0.26 mV, each load about 0.13 mV input-referred (0.5 mV per mV).
+* gives sigma(VT) 0.26 mV, each load about 0.11 mV input-referred (0.4 mV per mV).
 XMP1 D1 MID VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
 XMP2 D2 MID VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
 
@@ -114,7 +114,7 @@ XMNCB1 D1 B XC1 XC1 sg13_hv_nmos w=2u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u p
 * The buffers' sinks, 1 uA each, of the bias unit itself (2u/8u): 4 strings in
 * parallel of 4 units in series, so the current stays the unit's (a device of other
 * L carries another current and moves the systematic offset) and the mismatch
-* averages over 16 units: sigma(VT) 0.44 mV, about 0.06 mV input-referred each.
+* averages over 16 units: about 0.05 mV input-referred each (0.23 mV as one unit).
 * Their mismatch lands in D1 and D2 like the pair's. Cascoded like MN4 and the tail
 * (MNBSc, MNBTc, gate NBC), so all their units sit at one VDS: uncascoded at XC
 * (about 1 V) they carried about 1 % more than MN4's units (F14).
