@@ -10,15 +10,16 @@
 *   A B          the pair's gates, joined to a tap outside the core (the top level)
 .subckt agrix_core RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT VSS
 
-* Input pair: 2 halves each (2 x 2 quad, common centroid). W L = 1920 um2 per side
-* for sigma(VT) = 7 mV um / sqrt(1920 um2) = 0.16 mV (the plan's offset sigma of
-* 0.45 mV shared with the loads and the buffers' sinks); W/L = 120 keeps 2 uA a
-* side deep in weak inversion (gm/Id about 28 /V, VGS some 45 mV below W/L 30's).
-* 16 fingers of 15 um each half.
-XMN1a X1 A TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
-XMN1b X1 A TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
-XMN2a X2 B TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
-XMN2b X2 B TAIL VSS sg13_hv_nmos w=240u l=4u ng=16 m=1 as=50.1p ad=45.6p ps=276.68u pd=246.08u
+* Input pair: 2 halves each (2 x 2 quad, common centroid). W L = 960 um2 per side
+* for sigma(VT) = 7 mV um / sqrt(960 um2) = 0.23 mV (the plan's offset sigma of
+* 0.45 mV shared with the loads and the buffers' sinks); W/L = 60 keeps 2 uA a
+* side in weak inversion (gm/Id about 28 /V, VGS some 25 mV below W/L 30's). No
+* larger: its capacitance on TAIL carries a rail step into D1 and D2 (F21c).
+* 8 fingers of 15 um each half.
+XMN1a X1 A TAIL VSS sg13_hv_nmos w=120u l=4u ng=8 m=1 as=27.3p ad=22.8p ps=153.64u pd=123.04u
+XMN1b X1 A TAIL VSS sg13_hv_nmos w=120u l=4u ng=8 m=1 as=27.3p ad=22.8p ps=153.64u pd=123.04u
+XMN2a X2 B TAIL VSS sg13_hv_nmos w=120u l=4u ng=8 m=1 as=27.3p ad=22.8p ps=153.64u pd=123.04u
+XMN2b X2 B TAIL VSS sg13_hv_nmos w=120u l=4u ng=8 m=1 as=27.3p ad=22.8p ps=153.64u pd=123.04u
 
 * R1: a string of rppd units tapped at Ru/4, Ru/2 and Ru, one tap for each gain
 * (ROUT / R1 = 100, 50, 25). RSP - [4 units in parallel] - TA4 - [4 in parallel] -

@@ -30,8 +30,8 @@ XMN2c D2 VCAS X2 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u 
 * Loads: 3 uA each (the pair's 2 uA and a buffer's 1 uA), W/L 4 in moderate
 * inversion (VSG about 0.85 V, gm about 25 uS, 0.4 x the pair's gm); W L = 289 um2
 * gives sigma(VT) 0.26 mV, each load about 0.11 mV input-referred (0.4 mV per mV).
-XMP1 D1 MID VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
-XMP2 D2 MID VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
+XMP1 D1 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XMP2 D2 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
 * Cb across R3 and R4: 0.15 pF cap_cmim each. A larger Cb ties D2 to MID, which
 * follows VCC less closely than MP3's own gate does: 0.29 pF cost 2.6 dB of VCC
@@ -41,8 +41,8 @@ XCb4 D2 MID cap_cmim w=10u l=10u m=1
 
 * Second stage: MP3 = two copies of the load (6 uA), separate instances so that
 * each draws its own mismatch. MP3c keeps MP3's drain S3 at VCC - VSG(load).
-XMP3a S3 D2 VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
-XMP3b S3 D2 VCC VCC sg13_hv_pmos w=34u l=8.5u ng=2 m=1 as=11.56p ad=6.46p ps=69.36u pd=34.76u
+XMP3a S3 D2 VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XMP3b S3 D2 VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * MP3c: small, so its drain junction at G (to its well on VCC) stays a few fF. Its
 * well on VCC, as its replica MPC2's: a well on S3 stalled ngspice's operating
 * point in its junction diode (doc/failures.md F16).

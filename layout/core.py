@@ -26,7 +26,7 @@ Floor plan (x right, y up; um):
               in two halves over segment 3's with a 5.6 um bridge under TA4's, then TB4
               and TB1 (1 um); ROUT's link from XRO12 to XRO13 in Metal1 under them.
   right       the pair: 2 x 2 common-centroid quad MN1a MN2a / MN2b MN1b (each half
-              NGF = 16 fingers of 15 um, l 4 um, in one row), dummies
+              NGF = 8 fingers of 15 um, l 4 um, in one row), dummies
               MND1/MND2 beside it on its centre line, in a ptap ring; its gate tracks A
               and B (Metal2) end left of that ring, where their ports are.
   lowest      R3a R4a R4b R3b: four rhigh units side by side (laid flat, 185 um long).
@@ -245,7 +245,7 @@ box("M1", x0(46) + 0.02, -2.4, XRING + 1.0, -0.13)       # XRD2 bottom head to t
 box("M1", -4.0, 38.53, x0(0) + 1.98, 40.9)                # XRD1 both heads to the ring
 box("M1", -4.0, -2.4, x0(0) + 1.98, -0.13)
 
-NGF = 16                          # fingers of each half (15 um wide, l 4 um)
+NGF = 8                           # fingers of each half (15 um wide, l 4 um)
 RL = 4.38 * NGF + 0.3             # a half's length along x (17.82 um at 4 fingers)
 CP = RL + 4.18                    # column pitch
 COLS, ROWS = (QX, QX + CP), (QY, QY + 20.0)
