@@ -19,10 +19,11 @@ dc: transfer at 10, 20, 60, 90 and 100 % of full scale, through the fixture
 * the modes' switches (doc/failures.md F17), while a transient from zero runs
 * through. Its first step is 1 ns (the print step 10 ns sets it): from 5 ns (a
 * 0.5 us print step) the first time point failed to converge in 3 of 24 runs at tt.
-* VCC rises from 0 V over the first 10 us (Vsup's ramp), the rail and the bias already
+* VCC rises from 0 V over the first 1 us (Vsup's ramp), the rail and the bias already
 * up: with VCC stepped to 3.0 V at time 0 the first time point stalled (timestep too
-* small at 12.5 ps) in every sample at sf, 0 C, VCC 3.0 V and at tt, VCC 3.0 V
-* (doc/failures.md F21); the points are read from 100 us on.
+* small at 12.5 ps) in every sample at sf, 0 C, VCC 3.0 V and at tt, VCC 3.0 V; over
+* 10 us, 6 of 90 samples stalled mid-ramp in the n-well diode DNW2 (doc/failures.md
+* F21b); the points are read from 100 us on.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25
@@ -34,7 +35,7 @@ Vrail RAIL 0 PWL(0 {vcm+0.01*i1*25/gain} 120u {vcm+0.01*i1*25/gain} 120.1u {vcm+
 + 240u {vcm+0.01*i4*25/gain} 240.1u {vcm+0.01*i5*25/gain})
 Iload LOAD 0 PWL(0 {i1*25/gain} 120u {i1*25/gain} 120.1u {i2*25/gain} 160u {i2*25/gain} 160.1u {i3*25/gain}
 + 200u {i3*25/gain} 200.1u {i4*25/gain} 240u {i4*25/gain} 240.1u {i5*25/gain})
-Vsup VSUP 0 PWL(0 0 10u {vdd})
+Vsup VSUP 0 PWL(0 0 1u {vdd})
 Ibias VCC IBIAS {ibias}
 xfix RAIL LOAD VSUP VCC RSP RSN OUT IBIAS fixture
 xmode VDD EN SEL25 SEL50 SEL100 modes

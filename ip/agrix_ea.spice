@@ -28,8 +28,9 @@ XMN1c D1 VCAS X1 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u 
 XMN2c D2 VCAS X2 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * Loads: 3 uA each (the pair's 2 uA and a buffer's 1 uA), W/L 4 in moderate
-* inversion (VSG about 0.85 V, gm about 25 uS, 0.4 x the pair's gm); W L = 289 um2
-* gives sigma(VT) 0.26 mV, each load about 0.11 mV input-referred (0.4 mV per mV).
+* inversion (VSG about 0.85 V, gm about 25 uS, 0.4 x the pair's gm); W L = 144 um2
+* gives sigma(VT) 0.37 mV, 0.15 mV input-referred. Twice the area (and so MP3's)
+* took part in D2's ringing after a rail step (doc/failures.md F21c).
 XMP1 D1 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 XMP2 D2 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 

@@ -605,13 +605,24 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   share of the variance from VT mismatch (bench/offset_share.py, tt, 30 mV,
   schematic): the pair 54.9 %, the buffers' sinks MNBS/MNBT 27.1 % (16 um2 each, 0.13
   mV per mV), the loads MP1/MP2 17.8 %, every other device 0.2 %; sigma 0.61 mV.
-- Fix: the pair's halves 240u/4u, 16 fingers (1920 um2 a side, W/L 120, deeper in
-  weak inversion: VGS lower, headroom kept); the loads and MP3's two copies
-  34u/8.5u (W/L 4 kept, 289 um2); each buffer sink 4 strings of 4 bias units in
-  series (the unit's own W/L and current: the review's single 8u/32u device moved
-  the systematic offset to 0.19 mV); MN4 built of what it mirrors, 4 units (the
-  tail's 4) and two copies of a sink, so its ratio to the loads' currents holds at
-  every corner. layout/core.py draws the quad from its finger count.
+- Fix: the pair's halves 120u/4u, 8 fingers (960 um2 a side, W/L 60, deeper in
+  weak inversion: VGS lower, headroom kept); each buffer sink 4 strings of 4 bias
+  units in series (the unit's own W/L and current: the review's single 8u/32u
+  device moved the systematic offset to 0.19 mV); MN4 built of what it mirrors, 4
+  units (the tail's 4) and two copies of a sink, so its ratio to the loads'
+  currents holds at every corner; the loads as they were. layout/core.py draws the
+  quad from its finger count.
+- F21c, the first sizes (commit 5d54682): the pair 1920 um2 a side (16 fingers), the
+  loads and MP3's copies 34u/8.5u (289 um2, W/L 4): offset sigma 0.285 to 0.295 mV
+  at the three corners (30 samples, worst 0.60 mV), systematic at most 0.184 mV (ff,
+  105 C, VCC 3.0 V), but after a 0.9 V rail step D2 rang 30.7 % (tt) and 33.6 %
+  (slow_cold) against 25 %, OUT overshot 157 mV (tt and slow_cold, rail 1.6 V) and
+  515 mV (tt, rail 2.5 V) in the power orders against 51.25 mV, and the phase
+  margin fell from 84 to 64 to 68 deg (gain margin 14.1 to 16.2 dB). With the loads
+  back at 24u/6u and the pair kept: 23.8 % and 68 mV at tt. The pair's capacitance on
+  TAIL, A and B, four times the first cut's, is taken as the cause (a rail step
+  drives its charge through the pair into D1 and D2); not traced further. Fix: the
+  pair at 960 um2 a side, the loads as they were: 13.5 % and 5.7 mV at tt.
 - F21a, the share bench's first form: a 0 V source in series with every MOS gate.
   Pass 1 (a transient from zero) stalled at 0.5 us (timestep too small at a gate
   source's branch in agrix_pgood); with pass 1 on the plain netlist, Newton from the
@@ -620,7 +631,7 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   instance parameters delvto (1 mV) and factuo (1.01) on each device's PSP instance,
   one at a time: no new nodes. On e0e98cd both forms agree (sigma 0.610 and 0.612
   mV; pair 55.4 and 54.9 %).
-- F21b (R34), cold stalls: on 5d54682, the dc deck at sf, 0 C, VCC 3.0 V (rail 2.5 V,
+- F21b (R34), cold stalls: on 5d54682 (F21c's sizes), the dc deck at sf, 0 C, VCC 3.0 V (rail 2.5 V,
   `signoff sim bench/crossings.toml dc --corner sf_cold_vcc3 --samples 30 --at
   vcm=2.5 --at vddl=1.2`) stopped in all 30 samples and the nominal run, and at tt,
   VCC 3.0 V, rail 2.5 V: 'Timestep too small; time = 1.25e-11', trouble at VCP, VCC
@@ -628,5 +639,9 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   (offset -0.070 mV, OUT still within 0.16 uV): no real state, a numerical one, the
   first time point of a transient from zero with VCC stepped from 0 to 3.0 V through
   1 Ohm in no time ('uic'). Tried: .option itl4=100 and ramptime=10u: the same
-  stall at 12.5 ps. Fix: the dc deck's VCC source ramps from 0 V over 10 us (the
-  points are read from 100 us on); slow_cold's 30 samples ran before and after.
+  stall at 12.5 ps. A 10 us ramp read all 30 samples there, but on e6696df 6 of 90
+  samples and 4 nominal runs at the three corners stalled mid-ramp (VCC 2.1 to 2.7
+  V, 7 to 9 us: timestep too small in the n-well diode DNW2 of agrix_ea). Fix: the
+  dc deck's VCC source ramps from 0 V over 1 us (the points are read from 100 us
+  on): sample 18 at sf_cold_vcc3 and tt's sample 1 (which stalled on the 10 us
+  ramp) both read.
