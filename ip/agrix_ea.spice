@@ -115,7 +115,7 @@ XMNCB1 D1 B XC1 XC1 sg13_hv_nmos w=2u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u p
 * The buffers' sinks, 1 uA each, of the bias unit itself (2u/8u): 4 strings in
 * parallel of 4 units in series, so the current stays the unit's (a device of other
 * L carries another current and moves the systematic offset) and the mismatch
-* averages over 16 units: about 0.05 mV input-referred each (0.23 mV as one unit).
+* averages over 16 units: about 0.06 mV input-referred each (0.23 mV as one unit).
 * Their mismatch lands in D1 and D2 like the pair's. Cascoded like MN4 and the tail
 * (MNBSc, MNBTc, gate NBC), so all their units sit at one VDS: uncascoded at XC
 * (about 1 V) they carried about 1 % more than MN4's units (F14).
