@@ -611,7 +611,11 @@ schematic (ngspice on the leaf blocks' transistors) unless an entry says otherwi
   device moved the systematic offset to 0.19 mV); MN4 built of what it mirrors, 4
   units (the tail's 4) and two copies of a sink, so its ratio to the loads'
   currents holds at every corner; the loads as they were. layout/core.py draws the
-  quad from its finger count.
+  quad from its finger count. On 9ba07a3 (`make offset-yield SAMPLES=30 JOBS=2`):
+  sigma 0.39, 0.38, 0.41 mV at tt, slow_cold, fast_hot, worst sample 0.89 mV,
+  mean -+ 3 sigma within -1.23 / +1.26 mV; systematic at most 0.109 mV, 0.170 mV at
+  ff, 105 C, VCC 3.0 V. The stretch row (-+1.0 mV) is still missed; the share
+  (tt): pair 62 %, loads 33 %, sinks 4 %.
 - F21c, the first sizes (commit 5d54682): the pair 1920 um2 a side (16 fingers), the
   loads and MP3's copies 34u/8.5u (289 um2, W/L 4): offset sigma 0.285 to 0.295 mV
   at the three corners (30 samples, worst 0.60 mV), systematic at most 0.184 mV (ff,
