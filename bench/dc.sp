@@ -19,9 +19,13 @@ dc: transfer at 10, 20, 60, 90 and 100 % of full scale, through the fixture
 * the modes' switches (doc/failures.md F17), while a transient from zero runs
 * through. Its first step is 1 ns (the print step 10 ns sets it): from 5 ns (a
 * 0.5 us print step) the first time point failed to converge in 3 of 24 runs at tt.
-* VCC's source rises over 1 us rather than stepping: with the drawn agrix_ea's
-* extraction a step failed the first time point at every run of rail 1.6 V, VCC
-* 3.3 V at tt (doc/failures.md F25).
+* VCC rises from 0 V over the first 1 us (Vsup's ramp), the rail and the bias already
+* up: with VCC stepped to 3.0 V at time 0 the first time point stalled (timestep too
+* small at 12.5 ps) in every sample at sf, 0 C, VCC 3.0 V and at tt, VCC 3.0 V; over
+* 10 us, 6 of 90 samples stalled mid-ramp in the n-well diode DNW2 (doc/failures.md
+* F21b); the points are read from 100 us on.
+* With the drawn agrix_ea's extraction the same step stopped the first time point at
+* every run of rail 1.6 V, VCC 3.3 V at tt (doc/failures.md F25).
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25
