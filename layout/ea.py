@@ -533,7 +533,8 @@ if "NW" in group and len(group) > 1:
     ys = [y for n in group for y in trunk_y[n]]
     xa, xb = min(XT[n] for n in group) - 1.0, max(XT[n] for n in group) + 1.0
     box("M1", xa, min(ys) - 1.0, xb, max(ys) + 1.0)
-    via("Metal1", "Metal2", XT["NW"], min(trunk_y["NW"]))
+    y_nw = min(yt for n, yt, a, b in tracks if n == "NW")   # on NW's own Metal2 track
+    via("Metal1", "Metal2", XT["NW"], y_nw)
 
 # one thick-oxide area over every device row, less the isolated p-wells' rings (an
 # n+ tie under thick oxide needs 0.62 um of n-well round it, NW.e1, which the kit's
