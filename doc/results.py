@@ -133,15 +133,29 @@ def where_text(where):
     return ", ".join(parts)
 
 
+def drawn_cells(root):
+    """The cells that signoff/agrix.toml simulates from their layouts ([[cell]] with a
+    layout key), in the file's order. Fails if there is none."""
+    with open(os.path.join(root, "signoff", "agrix.toml"), "rb") as f:
+        conf = tomllib.load(f)
+    cells = [c["name"] for c in conf.get("cell", []) if c.get("layout")]
+    if not cells:
+        raise ResultsError("signoff/agrix.toml: no [[cell]] with a layout")
+    return cells
+
+
 def build(root, run):
     spec = os.path.join(root, SPEC)
     table = read_table(os.path.join(spec, "table.md"))
     typ = read_typical(os.path.join(spec, "values.csv"))
     names = row_names(root)
+    drawn = drawn_cells(root)
+    words = (" and ".join(drawn) + (" extracted from their drawn layouts" if len(drawn) > 1
+                                    else " extracted from its drawn layout"))
     out = [BEGIN,
-           f"From `signoff run signoff/agrix.toml`, {run}: agrix_core extracted from its drawn "
-           f"layout, the other blocks' transistors from their schematics; rows with samples are "
-           f"the 30 fixed-seed mismatch samples at tt. tt gives each rail (1.6 / 2.5 V) where the row sweeps "
+           f"From `signoff run signoff/agrix.toml`, {run}: {words}, the other blocks' "
+           f"transistors from their schematics; rows with samples are the 30 fixed-seed "
+           f"mismatch samples at tt, or at the corners the row names. tt gives each rail (1.6 / 2.5 V) where the row sweeps "
            f"it; least and greatest are over every corner, rail and sample of the row. Status is "
            f"the sign-off's own.",
            "",

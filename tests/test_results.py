@@ -87,3 +87,19 @@ def test_where_text():
     assert results.where_text("fast_hot vcm=2.5 vdd=3.0") == "fast_hot, rail 2.5 V, VCC 3 V"
     assert results.where_text("tt ibias=1.3e-06 vcm=1.6") == "tt, IBIAS 1.3 uA, rail 1.6 V"
     assert results.where_text("tt, 3sigma of 30 samples") == "tt, 3sigma of 30 samples"
+
+
+def test_header_names_the_drawn_cells(tmp_path):
+    root = make_root(tmp_path)
+    assert results.main(["--root", str(root), "--run", "test run"]) == 0
+    text = (root / "README.md").read_text() if (root / "README.md").exists() else ""
+    text += (root / "doc" / "datasheet.md").read_text()
+    assert "agrix_core and agrix_ea extracted from their drawn layouts" in text
+
+
+def test_no_drawn_cell_fails(tmp_path):
+    root = make_root(tmp_path)
+    p = root / "signoff" / "agrix.toml"
+    p.write_text(p.read_text().replace("layout = ", "# layout = "))
+    with pytest.raises(results.ResultsError, match="no \\[\\[cell\\]\\] with a layout"):
+        results.build(str(root), "test run")

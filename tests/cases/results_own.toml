@@ -1,3 +1,11 @@
+[[cell]]
+name = "agrix_core"
+layout = "build/layout/agrix_core.gds"
+
+[[cell]]
+name = "agrix_ea"
+layout = "build/layout/agrix_ea.gds"
+
 # test input: one own stretch row
 [[spec]]
 name = "offset_3sigma"
