@@ -1,3 +1,4 @@
+# test input: the drawn cells and one own stretch row
 [[cell]]
 name = "agrix_core"
 layout = "build/layout/agrix_core.gds"
@@ -6,7 +7,6 @@ layout = "build/layout/agrix_core.gds"
 name = "agrix_ea"
 layout = "build/layout/agrix_ea.gds"
 
-# test input: one own stretch row
 [[spec]]
 name = "offset_3sigma"
 figure = "dc.vos_mv"
