@@ -33,12 +33,24 @@ xls50  VCC VSS VDD SEL50 RUN NG50 NGF50 LH50 agrix_ls
 xls100 VCC VSS VDD SEL100 RUN NG100 NGF100 LH100 agrix_ls
 xen    VCC VSS EN IBIAS RUN SD agrix_en
 xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN XCZ XC XC1 NW agrix_ea
-* The junctions of MNCB's and MNCB1's isolated p-wells (agrix_ea), the kit's isolbox
-* (diodes.lib: dpwdnw from the p-well XC to the n-well NW, ddnwpsub from NW to the
-* substrate, each with its voltage-dependent capacitance and leakage), 14 x 12 um of
-* nBuLay each as drawn in agrix_ea. Here, since no extraction carries a well junction.
-xwj    XC  NW VSS isolbox w=14u l=12u
-xwj1   XC1 NW VSS isolbox w=14u l=12u
+* The junctions of MNCB's and MNCB1's isolated p-wells (agrix_ea, 14 x 12 um of nBuLay
+* each as drawn), here since no extraction carries a well junction. The p-well's
+* junction to its n-well (XC, XC1 to NW: 117.81 um2, 37.6 um of edge as the kit counts
+* it) is the kit's dpwdnw capacitance element, dincaparea (diodes.lib), with its own
+* figures and voltage law: its saturation current (1e-25 A/um2) carries no current
+* short of about 1 V forward, and the row well_junction_forward holds the junction
+* below 0.4 V, where the kit's forward diodes carry under a pA. The n-well's junction
+* to the substrate (168 um2, 52 um) is a dnwell, ddnwpsub's figures. The kit's whole
+* isolbox (its forward diodes with 100 nA knees and its reverse-leakage fits, n = 30
+* to 100) stopped ngspice's transients ('timestep too small' in dinrevl, dinneredge
+* and dinner) in 6 of the sign-off's runs, and its forward diodes alone in 2 of 4 dc
+* runs at tt (doc/failures.md F26); bench/wells.sp reads its leakage.
+.model dpwdnw_cv d (level=1 is=1e-25 n=1 cj=9.672e-16 mj=0.3436 vj=0.7312 cjsw=4.36e-16 mjsw=0.3234 php=0.7036 tnom=27)
+.model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
+Dpw    XC  NW dpwdnw_cv area=117.81 pj=37.6
+Dpw1   XC1 NW dpwdnw_cv area=117.81 pj=37.6
+Dnw    VSS NW dnwell area=168 pj=52
+Dnw1   VSS NW dnwell area=168 pj=52
 xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb
 xilim  VCC VSS GFB OUT LS IBIAS agrix_ilim
 xclamp VCC VSS AF GFB D2 IBIAS agrix_clamp

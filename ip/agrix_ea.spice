@@ -19,7 +19,7 @@
 *        top level joins (agrix, as it joins G). The cut opens the inner loop alone:
 *        Cc + Rz is that loop's only branch and carries no other signal (bench/inner.sp).
 *   XC, XC1, NW  the isolated p-wells (MNCB's, MNCB1's bodies) and their n-well: the
-*        top level hangs the kit's junction diodes (isolbox) on them, since no
+*        top level hangs the junction diodes (the kit's dpwdnw figures) on them, since no
 *        extraction of this block carries a well junction
 .subckt agrix_ea VCC VSS X1 X2 D1 D2 MID G VCAS VCP NB2 NBC B RSN XCZ XC XC1 NW
 
@@ -159,7 +159,7 @@ XMNBT43 nbt42 NB2 nbt43 VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps
 XMNBT44 nbt43 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The isolated p-wells' n-well NW is tied to RSN: both junctions follow the rail, so
 * no current of their capacitance reaches XC. Their junctions (p-well to n-well, and
-* n-well to substrate) are the kit's isolbox, on the ports XC, XC1 and NW, in the
+* n-well to substrate) are diodes of the kit's figures on the ports XC, XC1 and NW, in the
 * top level (ip/agrix.spice; doc/wells.md).
 * MPXC: holds XC below its n-well when Cc lifts it. G jumps from about 0.1 V to A
 * (1.45 V) as agrix_fb's MNSW joins it to MP0's gate at PGOOD's rise, Cc carries the

@@ -781,3 +781,24 @@ single capacitor, nor any half of them, did (a bisection stopped at two halves o
 Fix: VCC's source rises over 1 us in the decks that start from zero (dc, shutdown,
 wake), as a supply does. The dc run at tt, rail 1.6 V, gives the same figures as the
 schematic (err_mv 1.04368, vos_mv -0.03128).
+
+## F26: the kit's isolbox in the transients
+
+Cause: with the isolated p-wells' junctions as the kit's isolbox (ip/agrix.spice, on
+agrix_ea's ports), the first whole sign-off run with the drawn agrix_ea (2026-12-24 05:04 UTC, commit
+3791a1e) stopped 'timestep too small' in the isolbox's diodes (dinrevl,
+dinneredge, dinner of its dpwdnw) at about 3 us into the run from zero: pass 1 of
+cmrr, loop and cmstep at slow_cold, rail 1.6 V, and dc at tt, rail 2.5 V. The kit's
+dpwdnw holds reverse-leakage fits with n = 30 to 100 and xti up to 2200, and forward
+diodes with a 100 nA high-injection knee and 500 kOhm of series resistance. A diode
+of the kit's figures without the leakage fits (dinner's and dinneredge's forward
+current, dincaparea's capacitance) still stopped 2 of 4 dc runs at tt (rail 2.5 V,
+IBIAS 0.7 uA and the model bench's DC deck) in that diode, at XC1.
+Fix: the p-well's junction is the kit's capacitance element alone, dincaparea (its own
+saturation current of 1e-25 A/um2, its capacitance law), which carries no current
+short of about 1 V forward; the row well_junction_forward holds the junction below
+0.4 V, where the kit's forward diodes carry under a pA. bench/wells.sp keeps the
+kit's whole isolbox for the leakage (an operating point, which converges). With it,
+cmrr, loop and cmstep at slow_cold and the model and dc benches at tt ran through
+(`signoff sim ... --corner C --samples 0`). The model bench's DC deck also stopped at
+its first time point (VCC stepped at time 0, as F25): its VCC now rises over 1 us.
