@@ -105,7 +105,7 @@ clean:
 
 # The datasheet's curves (generated PNGs in doc/, drawn by doc/plots.py): the dc, loop,
 # settle, railac and noise benches at each of PLOT_CORNERS, then the dc bench's 30 mismatch samples
-# at tt, one corner at a time and two ngspice runs at once; each run's output is kept
+# at tt, one corner at a time and nproc ngspice runs at once; each run's output is kept
 # in build/plots/NAME.log, where doc/plots.py reads its netlists. The ripple curve is
 # drawn from doc/ripple_sweep.md (make ripple-sweep).
 PLOT_CORNERS := tt slow_cold fast_hot
@@ -113,11 +113,11 @@ plots: build
 	@mkdir -p build/plots
 	@set -o pipefail; for c in $(PLOT_CORNERS); do \
 	  echo "== signoff sim signoff/agrix.toml dc loop settle railac noise --corner $$c --samples 0"; \
-	  signoff sim signoff/agrix.toml dc loop settle railac noise --corner $$c --samples 0 -j 2 --out build/plots/$$c \
+	  signoff sim signoff/agrix.toml dc loop settle railac noise --corner $$c --samples 0 -j $$(nproc) --out build/plots/$$c \
 	    | tee build/plots/$$c.log || exit 1; \
 	done
 	@echo "== signoff sim signoff/agrix.toml dc --corner tt --samples 30"
-	@set -o pipefail; signoff sim signoff/agrix.toml dc --corner tt --samples 30 -j 2 --out build/plots/offset \
+	@set -o pipefail; signoff sim signoff/agrix.toml dc --corner tt --samples 30 -j $$(nproc) --out build/plots/offset \
 	  | tee build/plots/offset.log
 	$(PYTHON) doc/plots.py
 

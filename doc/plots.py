@@ -202,7 +202,7 @@ def railac_run(folder):
         f, h, _, _ = railac.read(path)
     except MeasureError as exc:
         raise PlotError(str(exc)) from None
-    return f, 20 * np.log10(np.abs(h)), deck_param(os.path.join(folder, "run.sp"), "vcm")
+    return f, 20 * np.log10(np.abs(h)), deck_param(run_file(folder), "vcm")
 
 
 def offsets(folder, count=SAMPLES):
@@ -236,15 +236,30 @@ def deck_param(path, name):
         raise PlotError(f"{path}: no number for .param {name}") from None
 
 
+def run_file(folder):
+    """The file of a run folder that holds its corner and parameters: a command bench's
+    header.spice (signoff's header for bench/seeded.py's decks), else a deck's run.sp."""
+    header = os.path.join(folder, "header.spice")
+    return header if os.path.isfile(header) else os.path.join(folder, "run.sp")
+
+
 def corner_words(path):
-    """What a run's deck says of its corner: signoff's first line, '* run at ...'."""
+    """What a run says of its corner: a deck's first line, '* run at ...', or from a
+    command bench's header.spice ('* CORNER ...' first, then .temp and .param vdd) the
+    same words, 'CORNER, VDD V, TEMP C'."""
     if not os.path.isfile(path):
         raise PlotError(f"{path}: no such file")
     with open(path) as f:
-        first = f.readline().strip()
-    if not first.startswith("* run at "):
-        raise PlotError(f"{path}: no line '* run at ...' first")
-    return first[len("* run at "):]
+        text = f.read()
+    first = text.split("\n", 1)[0].strip()
+    if first.startswith("* run at "):
+        return first[len("* run at "):]
+    if os.path.basename(path) == "header.spice" and first.startswith("* ") and len(first) > 2:
+        temp = re.search(r"^\.temp\s+(\S+)\s*$", text, re.M)
+        if not temp:
+            raise PlotError(f"{path}: no .temp line")
+        return f"{first[2:].split()[0]}, {deck_param(path, 'vdd'):g} V, {float(temp.group(1)):g} C"
+    raise PlotError(f"{path}: no line '* run at ...' first")
 
 
 def short_netlists(words):
@@ -366,14 +381,14 @@ def load(runs, ripple_path, curves=CURVES):
         if want & {"transfer", "loop", "settle"}:
             data["corners"][c] = corner_words(os.path.join(spec, "dc", f"{c}_vcm_1.6", "run.sp"))
         elif "rail_to_out" in want:
-            data["corners"][c] = corner_words(os.path.join(spec, "railac", c, "run.sp"))
+            data["corners"][c] = corner_words(run_file(os.path.join(spec, "railac", c)))
         if "settle" in want:
             data["settle"][c] = settle_run(os.path.join(spec, "settle", f"{c}_vcm_1.6"))
         if "rail_to_out" in want:
             data["railac"][c] = railac_run(os.path.join(spec, "railac", c))
         if "noise" in want:
             data["noise"][c] = noise_run(os.path.join(spec, "noise", c))
-            data["noise_corners"][c] = corner_words(os.path.join(spec, "noise", c, "run.sp"))
+            data["noise_corners"][c] = corner_words(run_file(os.path.join(spec, "noise", c)))
     if "offset" in want:
         off_log = read_sim_log(os.path.join(runs, "offset.log"))
         data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (runs_words([off_log]),)

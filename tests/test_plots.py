@@ -339,3 +339,13 @@ def test_only_noise_reads_nothing_else(tmp_path):
     assert data["noise_corners"]["tt"] == "tt, 3.3 V, 27 C"
     with pytest.raises(plots.PlotError, match="no such file"):
         plots.load(str(runs), "no ripple file", ["noise", "transfer"])
+
+
+def test_corner_words_of_a_command_benchs_header(tmp_path):
+    h = tmp_path / "header.spice"
+    h.write_text("* fast_hot vcm=1.6\n.lib x mos_ff\n.temp 105\n.param vdd=3.6\n.param vcm=1.6\n")
+    assert plots.corner_words(str(h)) == "fast_hot, 3.6 V, 105 C"
+    assert plots.run_file(str(tmp_path)) == str(h)
+    h.write_text("* fast_hot vcm=1.6\n.param vdd=3.6\n")
+    with pytest.raises(plots.PlotError, match="no .temp"):
+        plots.corner_words(str(h))

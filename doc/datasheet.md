@@ -448,6 +448,15 @@ sim ... model --corner tt`, commit 21e396a) and the ADC's 2 pF: 5.30 pF in all, 
 constant of 0.66 us (a pole at 0.24 MHz). Whatever charge a load takes from OUT comes
 back only through ROUT.
 
+OUT's filter. ROUT with Agrix's own Cout (3 pF, with the rest of OUT's own
+capacitance 3.3 pF at tt) and the ADC's 2 pF is a first-order low-pass at OUT:
+1 / (2 pi x 125 kOhm x 5.3 pF), about 0.24 MHz (0.22 MHz at slow_cold's 136.8 kOhm,
+0.26 MHz at fast_hot's 114.2 kOhm). It holds what a rippling rail, VCC or ground
+leaves at OUT near 10 MHz about 3 dB lower and narrows OUT's noise; it costs
+settling, since OUT's own pole takes ln(100) x 0.66 us = 3.0 us to 1 % alone (the
+settling rows read 3.3 to 3.8 us, limit 5 us; 1.7 us before Cout), and it is what a
+sampling ADC's charge must come back through (below).
+
 A sampling ADC that empties its capacitor Cs and puts it on OUT for a track time
 t takes charge in two ways:
 
@@ -561,16 +570,23 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
 
 ## Known limits
 
-- Input offset: 1.74 mV in the worst of 30 fixed-seed mismatch samples (tt, the
-  sign-off run), against 2 mV; the samples' 3-sigma band is -2.36 to +1.72 mV, so the
-  stretch goal of 1.0 mV is missed. The drawn pair alone has about 0.45 mV of sigma;
-  the compensation buffers' sinks, one bias unit each into D1 and D2, add theirs (the
-  worst sample was 1.17 mV before them).
-- Beyond the three corners (doc/crossings.md, `make crossings` of commit c054500, a
-  circuit older than the tapped R1 of this datasheet's core): at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA the
-  dc bench left OUT at 0 V (function_bias_high 1250 mV); at sf, 105 C D2 overshoots
-  29.7 % after a rail step (cm_step_d2, own limit 25 %); at three cold crossings 2 to
-  5 of 30 mismatch samples stalled in ngspice. Open, in signoff/pending.
+- Input offset: every one of the 30 fixed-seed mismatch samples at each corner within
+  2 mV (rows offset and offset_corners; README.md's table has the sign-off run's
+  figures). The stretch goal, mean -+ 3 sigma within 1.0 mV, is missed: -1.10 / +1.26
+  mV at tt (sigma 0.39 mV, 30 samples of commit 9ba07a3 with agrix_ea's schematic,
+  doc/offset_yield.md; signoff/pending). The pair (960 um2 a side) and the loads carry
+  62 and 33 % of the variance (bench offset_share); a pair twice that met it but rang
+  D2 after a rail step and overshot at power-up (doc/failures.md F21c).
+- Beyond the three corners: doc/crossings.md is of commit c054500, a circuit older
+  than the tapped R1, the modes, the drawn agrix_ea, the offset sizes, the tracking
+  lockout and the inner loop's bench; it has not been rerun on this circuit
+  (signoff/pending, crossings). Runs of single benches there since: function_bias_high
+  met at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA (3.06 and 2.65 mV, was
+  1250 mV; commit 4c4c6a4); the inner loop's least margins over the ten crossings
+  63.7 deg (sf, 105 C, VCC 3.0 V, rail 2.5 V, 5 mV) and 17.4 dB; D2 rings 9.5 % at most
+  after a rail step at the row's own rail (commit 8eea9b4); the headroom lockout
+  releases at 0.426 V at most (fs, 105 C, IBIAS 1.3 uA; commit 6b12513). Those runs
+  simulated agrix_ea's schematic, not its drawing.
 - VCC ripple: the rows hold 20 dB at 100 kHz, 1 MHz and 10 MHz (33.4 dB worst at
   1 MHz in the sign-off run). Between them, doc/ripple_sweep.md gives 21.0 dB at 2 MHz
   (fast_hot, rail 2.5 V) as the least, but it is of an older circuit (before the
@@ -588,18 +604,28 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
   14.4 % less than 25 x Vsense (bench adc_sample); the ADC needs a track of 4.4 us,
   a hold capacitor or a buffer (OUT as a source, above).
 - Not characterised: mismatch of the current limit and of the power-order
-  thresholds; the blocks other than agrix_core are not drawn.
+  thresholds; the blocks other than agrix_core and agrix_ea are not drawn, and the
+  wires between blocks are estimates.
+- agrix_ea as drawn (layout/ea.py) is 334 x 245 um: rows of devices with routing
+  channels, not packed. Its extraction (capacitance) costs rail ripple rejection:
+  rail_ripple_1m at gain 100, fast_hot, rail 1.6 V read 21.6 dB with the schematic and
+  18.9 to 20.2 dB over the drawing's first five versions (doc/failures.md F27); the
+  compensation's nets (G, Cc's bottom plate, XC) are kept short and over plates on NW,
+  which follows the rail. Magic's extraction also counts each gate's area over its
+  well or the substrate with the field oxide's capacitance (87 aF/um2), on top of the
+  model's own gate capacitance: about 6 fF a load finger, 25 fF on each of MID and D2.
 
 ## Curves
 
 Drawn by doc/plots.py from `make plots` (signoff sim of the dc, loop and settle
 benches at tt, slow_cold and fast_hot, and of dc with 30 mismatch samples at tt) and
-`make ripple-sweep` (doc/ripple_sweep.md), 2026-12-23, on older circuits than the
-sign-off run's: none was drawn again after the compensation buffer, Cout and the inner
-loop's damping went in (`make plots` on commit dbd60f0 ran its benches, but doc/plots.py
-could not read railac's run folder, now a command bench's, and wrote no PNG). The
-sign-off run's figures stand in the table above. Each picture's caption names
-its bench and netlists.
+`make ripple-sweep` (doc/ripple_sweep.md), 2026-12-23, on older circuits than this
+one: none was drawn again after the compensation buffer, Cout, the inner loop's
+damping, the modes, the offset sizes and the drawn agrix_ea went in. They are kept
+as records of those circuits, each caption naming its bench and netlists; the sign-off
+run's figures stand in the table above, and regenerating them is open
+(signoff/pending, plots). The offset histogram of doc/offset_yield.md (below) is of
+commit 9ba07a3, this circuit's sizes with agrix_ea's schematic.
 
 Transfer error Vout - 25 x Vsense against the sense, three corners, both rails:
 
@@ -629,11 +655,33 @@ of commit 2c2bb18, agrix_core extracted, the other blocks schematic; drawn by
 The input-referred noise density from 10 Hz to 10 MHz, three corners, 50 and 5 mV
 sense: under Noise, above.
 
-The input offset of the 30 fixed-seed mismatch samples (tt), with the 2 mV limit:
+The input offset of the 30 fixed-seed mismatch samples (tt), with the 2 mV limit
+(an older circuit, before the offset sizes):
 
 ![offset](offset.png)
 
-The drawn core (layout/core.py, which also writes this picture; 197 x 73 um, DRC
-clean, LVS match, `signoff run signoff/core.toml`):
+The input offset of 30 fixed-seed samples at each corner (doc/offset_yield.md, commit
+9ba07a3, agrix_ea's schematic):
+
+![offset yield](offset_yield.png)
+
+The drawn core (layout/core.py, which also writes this picture; 248 x 91 um with the
+960 um2 pair, DRC clean, LVS match, `signoff run signoff/core.toml`):
 
 ![core](core_layout.png)
+
+The drawn error amplifier (layout/ea.py, which reads every size from
+ip/agrix_ea.spice and writes this picture; 334 x 245 um, DRC clean, LVS match, `signoff
+run signoff/ea.toml`, whose row ea_offset holds the drawn amplifier's offset with the
+core's pair and an ideal servo within 0.2 mV and catches a planted slip, one of
+MNBT's four strings left open). From the bottom: four rows of bias units, the buffer
+sinks' 4 x 4 units in common centroid over two rows with MN4's units, a dummy at each
+end; the cascodes; MNCB and MNCB1 each in the kit's isolated p-well (nBuLay under an
+n-well ring on NW, a p+ tap on the buffer's source inside) and MPXC; Rz, RNW and Rdd2;
+the loads in one n-well, MP3a MP1 MP2 | MP2 MP1 MP3b with MP1 and MP2 split in halves
+about the centre, dummies at the ends. Left: the MIM capacitors (Cc on top, over a
+Metal4 shield on NW), the Metal3 trunks, the compensation's nets nearest the rows over
+a Metal1 plate on NW. Between rows, p+ substrate ties on VSS part the rail's devices
+from the loads' n-well.
+
+![ea](ea_layout.png)

@@ -802,3 +802,28 @@ kit's whole isolbox for the leakage (an operating point, which converges). With 
 cmrr, loop and cmstep at slow_cold and the model and dc benches at tt ran through
 (`signoff sim ... --corner C --samples 0`). The model bench's DC deck also stopped at
 its first time point (VCC stepped at time 0, as F25): its VCC now rises over 1 us.
+
+## F27: the drawn agrix_ea's wiring and the rail's ripple at gain 100
+
+Cause: with agrix_ea's extraction in place of its schematic, rail_ripple_1m at gain
+100, fast_hot, rail 1.6 V fell from 21.56 dB (schematic, the sign-off run of acf99c5)
+to 19.38 dB (limit 20 dB; `signoff sim signoff/agrix.toml rail_ripple_1m --corner
+fast_hot --samples 0 --at gain=100 --at vcm=1.6`). The small-signal rail-to-OUT at
+1 MHz on copies of that extraction (railac's deck at 12.5 mV): -18.95 dB with every
+wiring capacitor, -21.94 dB with none; dropping each net's capacitors in turn, the
+compensation's nets counted: G +1.2 dB, Cc's bottom plate GZ +1.3 dB, XC +1.0 dB,
+VSS +2.0 dB. Capacitance from G, GZ and XC (which follow the rail) to the substrate
+draws the rail's ripple into the compensation.
+Attempts, each a layout/ea.py of the same circuit, the same run:
+- 1 μm track pitch, trunks to the block's top, G beside VCP and MID: 19.38 dB
+  (G to MID 14 fF, G to VCP 10.6 fF, XC to XC1 13.6 fF).
+- 2 μm track and 2.5 μm trunk pitch, trunks only as long as their tracks, the loads'
+  n-well round the devices only, G among the rail's nets: 18.95 dB (the couplings gone,
+  but the rows' new order lengthened XC's and GZ's tracks).
+- A Metal4 comb under Cc on NW (GZ to VSS 22 -> 16 fF): 19.43 dB.
+- A Metal1 plate on NW under the compensation's trunks: 19.62 dB; those trunks moved
+  next to the rows: 19.86 dB.
+Fix (the sixth drawing): Rz and the buffer sinks' cascodes first in their rows, so
+that XC's and GZ's tracks are short (XC to VSS 14.5 -> 5.5 fF, GZ 11 -> 7 fF): 20.22 dB
+(20.21 dB after the inner loop's XCZ port). G to VSS stays 13.5 fF, of which Cc's
+top plate's edge is about 4 fF.
