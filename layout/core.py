@@ -35,23 +35,14 @@ Floor plan (x right, y up; um):
 import math
 import os
 import re
-import sys
 
-KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-KL = KIT + "/libs.tech/klayout"
-sys.path += [KL + "/python", KL + "/python/pycell4klayout-api/source/python"]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the PCell library SG13_dev
+import kit  # the kit's PCells and technology (layout/kit.py)
+from kit import KIT, db
 
 OUT_GDS = "build/layout/agrix_core.gds"
 OUT_PNG = "doc/core_layout.png"
 
-tech = db.Technology.create_technology("sg13g2")
-tech.load(KL + "/tech/sg13g2.lyt")
-ly = db.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell("agrix_core")
+ly, top = kit.new_layout("agrix_core")
 L = {n: ly.layer(*ld) for n, ld in {
     "GatPoly": (5, 0), "TGO": (44, 0), "M1": (8, 0), "M2": (10, 0), "M3": (30, 0),
     "Via1": (19, 0), "M2.pin": (10, 2), "M3.pin": (30, 2)}.items()}
@@ -382,15 +373,5 @@ for gain, straps in PATH.items():
 print("wiring_budget_pct = 0.1")
 
 # ============================ picture for the docs ================================
-import klayout.lay as lay  # noqa: E402
-
-view = lay.LayoutView()
-view.load_layout(OUT_GDS, False)
-view.load_layer_props(KL + "/tech/sg13g2.lyp")
-view.max_hier()
-for it in view.each_layer():             # the marker and text layers only clutter it
-    if it.source_layer in (51, 52, 63, 40, 128) or it.source_datatype != 0:
-        it.visible = False
-view.zoom_fit()
-view.save_image_with_options(OUT_PNG, 1400, 600, 0, 0, 0, db.DBox(), False)
+kit.picture(OUT_GDS, OUT_PNG, 1400, 600, hidden=(51, 52, 63, 40, 128))
 print("png = %s" % OUT_PNG)
