@@ -12,12 +12,14 @@ netlists add them:
   (libs.tech/ngspice/models/diodes.lib): saturation current 4.05e-18 A/um2 and
   1.73e-17 A/um of edge, capacitance 70 aF/um2 and 0.47 fF/um of edge at 0 V, with
   their voltage and temperature laws.
-- the isolated p-wells: the kit's own isolbox (diodes.lib: dpwdnw, the p-well's
-  junction to its n-well, and ddnwpsub, the n-well's to the substrate, each with its
-  voltage-dependent capacitance and leakage), 14 x 12 um of nBuLay each as agrix_ea
-  draws them (layout/ea.py). They hang on agrix_ea's ports XC, XC1 (the p-wells,
-  MNCB's and MNCB1's bodies and sources) and NW (their n-well, 1 kOhm from RSN) in
-  ip/agrix.spice, since agrix_ea is simulated from its extraction.
+- the isolated p-wells, 14 x 12 um of nBuLay each as agrix_ea draws them
+  (layout/ea.py): the p-well's junction to its n-well is the kit's capacitance element
+  of dpwdnw, dincaparea (diodes.lib), with its own figures and voltage law, and the
+  n-well's to the substrate a dnwell. They hang on agrix_ea's ports XC, XC1 (the
+  p-wells, MNCB's and MNCB1's bodies and sources) and NW (their n-well, 1 kOhm from
+  RSN) in ip/agrix.spice, since agrix_ea is simulated from its extraction. The kit's
+  whole isolbox (its forward diodes and its reverse-leakage fits) stopped ngspice's
+  transients (doc/failures.md F26); bench/wells.sp reads its leakage with it.
 
 The p-well's junction sits at MNCB's VGS, 0.6 to 0.8 V reverse, in operation. It is
 not reverse in every state: at PGOOD's rise agrix_fb's MNSW joins G (about 0.1 V
@@ -58,14 +60,15 @@ MP3c (agrix_ea) and its replica MPC2 (agrix_bias) have their wells on VCC.
 
 The well on A, and what the wells leak, from bench/wells.sp (each well alone, A and
 RSN at the rail, the p-wells 0.7 V below it, the other wells at VCC - 1 V as a bound;
-`signoff sim signoff/agrix.toml wells --corner C --samples 0`, 2026-12-23, commit
-dbd60f0):
+`signoff sim signoff/agrix.toml wells --corner tt,slow_cold,fast_hot --samples 0`,
+2026-12-24, commit dd4fef9; the isolated p-wells as the kit's whole isolbox, its
+leakage fits included):
 
 | corner | well on A at the rail, 1 MHz | its leakage | every well's leakage |
 |---|---|---|---|
-| tt (27 C, rail 1.8 V) | 37.7 fF | 1.8 pA | 18 pA |
-| slow_cold (0 C, rail 2.5 V) | 34.1 fF | 2.5 pA | 19 pA |
-| fast_hot (105 C, rail 1.6 V) | 36.9 fF | 32 pA | 146 pA |
+| tt (27 C, rail 1.8 V) | 38.7 fF | 1.8 pA | 36 pA |
+| slow_cold (0 C, rail 2.5 V) | 35.1 fF | 2.5 pA | 41 pA |
+| fast_hot (105 C, rail 1.6 V) | 37.9 fF | 32 pA | 210 pA |
 
 The A well's leakage leaves R1's current before MP0, so it is lost from I_S: 32 pA at
 105 C is 0.003 % of the 1 uA at 5 mV sense. The wells on RSN draw from the shunt's
