@@ -33,7 +33,8 @@ powerup: OUT and the rail current in five power orders, through the fixture
 * And well_fwd_v, the largest forward bias of any well junction over the five cases:
 * the isolated p-wells of MNCB and MNCB1 (XC, XC1) over their n-well NW, NW under
 * the substrate, and the n-wells on signal nets (A, OS, LSS, T, VD1, HY) under the
-* substrate (doc/wells.md); each case echoes its own worst and which junction.
+* substrate (doc/wells.md); each case echoes its own worst and which junction. XC is
+* agrix's own net (it joins agrix_open's XCZ and XC), XC1 and NW agrix_open's.
 .include $ROOT/ip/agrix.spice
 .include $ROOT/bench/fixture.spice
 .param gain=25
@@ -48,7 +49,7 @@ xmode VDD EN SEL25 SEL50 SEL100 modes
 xdut VCC 0 VDD RSP RSN OUT IBIAS EN SEL25 SEL50 SEL100 agrix
 .control
 save v(out) v(xfix.rtop) v(load) v(vcc) i(l.xfix.ltp)
-save v(xdut.xtop.xc) v(xdut.xtop.xc1) v(xdut.xtop.nw) v(xdut.xtop.af)
+save v(xdut.xc) v(xdut.xtop.xc1) v(xdut.xtop.nw) v(xdut.xtop.af)
 save v(xdut.xtop.xilim.os) v(xdut.xtop.xilim.lss) v(xdut.xtop.xilim.t)
 save v(xdut.xtop.xpgood.vd1) v(xdut.xtop.xpgood.hy)
 let well_fwd = -1e9
@@ -156,7 +157,7 @@ foreach c 1 2 3 4 5
   let ef = 1000*abs(v(out)[nl] - 25*(v(xfix.rtop)[nl] - v(load)[nl]))
   let iw = (t ge ti0) & (t le ti1)
   let io = 1e6*vecmax(iw*abs(i(l.xfix.ltp)))
-  let wpc = vecmax(v(xdut.xtop.xc) - v(xdut.xtop.nw))
+  let wpc = vecmax(v(xdut.xc) - v(xdut.xtop.nw))
   let wpc1 = vecmax(v(xdut.xtop.xc1) - v(xdut.xtop.nw))
   let wnw = vecmax(-v(xdut.xtop.nw))
   let wsig = vecmax(-v(xdut.xtop.af))

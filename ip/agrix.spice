@@ -34,21 +34,20 @@ xls100 VCC VSS VDD SEL100 RUN NG100 NGF100 LH100 agrix_ls
 xen    VCC VSS EN IBIAS RUN SD agrix_en
 xea    VCC VSS X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B RSN XCZ XC XC1 NW agrix_ea
 * The junctions of MNCB's and MNCB1's isolated p-wells (agrix_ea, 14 x 12 um of nBuLay
-* each as drawn), here since no extraction carries a well junction. The p-well's
-* junction to its n-well (XC, XC1 to NW: 117.81 um2, 37.6 um of edge as the kit counts
-* it) is the kit's dpwdnw capacitance element, dincaparea (diodes.lib), with its own
-* figures and voltage law: its saturation current (1e-25 A/um2) carries no current
-* short of about 1 V forward, and the row well_junction_forward holds the junction
-* below 0.4 V, where the kit's forward diodes carry under a pA. The n-well's junction
-* to the substrate (168 um2, 52 um) is a dnwell, ddnwpsub's figures. The kit's whole
-* isolbox (its forward diodes with 100 nA knees and its reverse-leakage fits, n = 30
-* to 100) stopped ngspice's transients ('timestep too small' in dinrevl, dinneredge
-* and dinner) in 6 of the sign-off's runs, and its forward diodes alone in 2 of 4 dc
-* runs at tt (doc/failures.md F26); bench/wells.sp reads its leakage.
-.model dpwdnw_cv d (level=1 is=1e-25 n=1 cj=9.672e-16 mj=0.3436 vj=0.7312 cjsw=4.36e-16 mjsw=0.3234 php=0.7036 tnom=27)
+* each as drawn), here since no extraction carries a well junction. The n-well's
+* junction to the substrate (168 um2, 52 um) is a dnwell diode, ddnwpsub's figures. The
+* p-well's junction to its n-well (XC, XC1 to NW) is a capacitor: the kit's dpwdnw
+* capacitance (dincaparea in diodes.lib: 117.81 um2 x 0.967 fF/um2 / 1.275 + 37.6 um x
+* 0.436 fF/um / 1.265) at 0.75 V reverse, where MNCB's VGS holds it in operation. The
+* kit's whole isolbox, its forward diodes alone and its capacitance element alone each
+* stopped ngspice's transients ('timestep too small' in that junction, about 3 us into
+* a run from zero, as Cc lifts XC at PGOOD's rise) in some of the sign-off's runs
+* (doc/failures.md F26). powerup prints the junction's worst forward bias and the row
+* well_junction_forward holds it below 0.4 V (MPXC, agrix_ea); bench/wells.sp reads
+* the kit's isolbox for the leakage.
 .model dnwell d (level=1 is=4.05e-18 jsw=1.73e-17 n=1.01 cj=7.01e-17 mj=0.387 vj=0.336 cjsw=4.71e-16 mjsw=0.284 php=0.637 xti=2.11 tnom=27)
-Dpw    XC  NW dpwdnw_cv area=117.81 pj=37.6
-Dpw1   XC1 NW dpwdnw_cv area=117.81 pj=37.6
+Cpw    XC  NW 102f
+Cpw1   XC1 NW 102f
 Dnw    VSS NW dnwell area=168 pj=52
 Dnw1   VSS NW dnwell area=168 pj=52
 xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb

@@ -785,23 +785,29 @@ schematic (err_mv 1.04368, vos_mv -0.03128).
 ## F26: the kit's isolbox in the transients
 
 Cause: with the isolated p-wells' junctions as the kit's isolbox (ip/agrix.spice, on
-agrix_ea's ports), the first whole sign-off run with the drawn agrix_ea (2026-12-24 05:04 UTC, commit
-3791a1e) stopped 'timestep too small' in the isolbox's diodes (dinrevl,
-dinneredge, dinner of its dpwdnw) at about 3 us into the run from zero: pass 1 of
-cmrr, loop and cmstep at slow_cold, rail 1.6 V, and dc at tt, rail 2.5 V. The kit's
-dpwdnw holds reverse-leakage fits with n = 30 to 100 and xti up to 2200, and forward
-diodes with a 100 nA high-injection knee and 500 kOhm of series resistance. A diode
-of the kit's figures without the leakage fits (dinner's and dinneredge's forward
-current, dincaparea's capacitance) still stopped 2 of 4 dc runs at tt (rail 2.5 V,
-IBIAS 0.7 uA and the model bench's DC deck) in that diode, at XC1.
-Fix: the p-well's junction is the kit's capacitance element alone, dincaparea (its own
-saturation current of 1e-25 A/um2, its capacitance law), which carries no current
-short of about 1 V forward; the row well_junction_forward holds the junction below
-0.4 V, where the kit's forward diodes carry under a pA. bench/wells.sp keeps the
-kit's whole isolbox for the leakage (an operating point, which converges). With it,
-cmrr, loop and cmstep at slow_cold and the model and dc benches at tt ran through
-(`signoff sim ... --corner C --samples 0`). The model bench's DC deck also stopped at
-its first time point (VCC stepped at time 0, as F25): its VCC now rises over 1 us.
+agrix_ea's ports), the first whole sign-off run with the drawn agrix_ea (2026-12-24
+05:04 UTC, commit 3791a1e) stopped 'timestep too small' in the isolbox's diodes
+(dinrevl, dinneredge, dinner of its dpwdnw) about 3 us into the run from zero, as
+PGOOD rises and Cc lifts XC: pass 1 of cmrr, loop and cmstep at slow_cold, rail
+1.6 V, and dc at tt, rail 2.5 V. The kit's dpwdnw holds reverse-leakage fits with
+n = 30 to 100 and xti up to 2200, and forward diodes with a 100 nA high-injection
+knee and 500 kOhm of series resistance.
+Attempts:
+- A diode of the kit's figures without the leakage fits (dinner's and dinneredge's
+  forward current, dincaparea's capacitance): 2 of 4 dc runs at tt stopped there.
+- The kit's capacitance element alone, dincaparea (its saturation current 1e-25
+  A/um2): the CI run of 2026-12-24 05:42 UTC (commit d2c7af6) stopped in it in
+  mismatch sample 16 at tt and in pass 1 of cmrr, loop, cmstep and the model's DC
+  deck at fast_hot, rail 1.6 V.
+Fix, short of the kit's element: the p-well's junction is a capacitor of the kit's
+dincaparea capacitance at the 0.75 V reverse where MNCB's VGS holds it (102 fF), as
+before, and the n-well's a dnwell diode; MPXC holds the junction below 0.4 V forward
+(the row well_junction_forward on powerup's well_fwd_v), where the kit's forward
+diodes carry under a pA. bench/wells.sp keeps the kit's whole isolbox for the
+leakage (an operating point, which converges). The kit's element in the transients
+stays open in signoff/pending (wells_isolbox). The model bench's DC deck also
+stopped at its first time point (VCC stepped at time 0, as F25): its VCC now rises
+over 1 us.
 
 ## F27: the drawn agrix_ea's wiring and the rail's ripple at gain 100
 
@@ -827,3 +833,23 @@ Fix (the sixth drawing): Rz and the buffer sinks' cascodes first in their rows, 
 that XC's and GZ's tracks are short (XC to VSS 14.5 -> 5.5 fF, GZ 11 -> 7 fF): 20.22 dB
 (20.21 dB after the inner loop's XCZ port). G to VSS stays 13.5 fF, of which Cc's
 top plate's edge is about 4 fF.
+
+## F28: the rows on agrix_ea's extraction
+
+Cause: with agrix_ea's extraction in every bench of signoff/agrix.toml (the CI run
+of 2026-12-24 05:42 UTC, commit d2c7af6, and own runs of powerup on commit dd4fef9),
+three rows that hold on its schematic were missed: power_order_overshoot 52.9 mV at
+tt, rail 2.5 V (0.39 mV with the schematic; limit 51.25 mV), rail_ripple_1m_g100
+19.34 dB at fast_hot, rail 1.6 V (limit 20 dB), wake 25.2 us at fast_hot, gain 100,
+rail 2.5 V (limit 20 us). The overshoot: before the soft start lets MP0 in, the EA is
+saturated (D2 at 3.03 V, D1 at 1.80 V, G held at A through MPSS and MNSW); when PG2
+reaches about 1.7 V (67 us into case 1) OUT rises from 0 to 1.30 V in 2 us and
+settles at 1.249 V, while D2 swings back 0.6 V. Dropping the extraction's capacitors
+net by net (copies of the run): all of them 0.39 mV, D2's 16.9 mV, D1's 28.2 mV,
+XC's and Cc's plate's 26.3 mV, VCC's 41.1 mV; no single pair of nets (D1 to D2
+39.9 mV, D2 to VCC 43.8 mV, D2 to VSS 46.9 mV): the drawing's whole wiring load on
+the first stage slows its recovery.
+Not mended in this issue: the benches of signoff/agrix.toml simulate agrix_ea's
+schematic again, the drawing is signed off alone (signoff/ea.toml), and the
+extracted rows stand in signoff/pending (ea_extracted). A packed drawing (the rows
+side by side, the bias units folded, the first stage's nets short) is the next step.
