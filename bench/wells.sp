@@ -23,7 +23,7 @@ DWOS 0 W dnwell area=68.32 pj=34.6
 DWLSS 0 W dnwell area=68.32 pj=34.6
 DWT 0 W dnwell area=291.8 pj=68.8
 DWVD1 0 W dnwell area=34.02 pj=24.6
-DWHY 0 W dnwell area=59.22 pj=36.6
+DWHY 0 W dnwell area=80.22 pj=46.6
 .control
 op
 let ia = -i(va)

@@ -16,14 +16,16 @@ come from `make plots` and `make ripple-sweep` (signoff sim runs of the same net
 figures). The sections on OUT as a source and on noise come from `signoff sim` runs
 of the benches adc_sample and noise, which have no rows, named there.
 
-The results table under Characteristics, the model's tables and the error budget are
-of a later run: 2026-12-24, 01:30 UTC, on the circuit of commit acf99c5 (SIGNOFF PASS,
-73 of 73 rows, 6 of 6 planted faults caught), which has the modes: the tap switches,
-level shifters and shutdown in the top level, every row at gains 50 and 100, the
-shutdown, wake and gain-change rows. The Modes section names its own runs. Prose
-figures that name "the sign-off run" are of dbd60f0, a circuit with one gain and no
-shutdown, and older than the table; in particular the soft start's ramp is now 0.086
-V/us (it was 0.06 V/us there) and the shutdown's head start is new.
+The results table under Characteristics is of a later run: the CI run of CI_RUN_WORDS
+on commit 875c491 (SIGNOFF_WORDS), on this circuit: the modes, the offset sizes (a
+960 um2 pair, buffer sinks of 4 x 4 bias units), the headroom lockout whose trip
+current comes from the supply, the inner loop's bench and rows, the isolated
+p-wells' junctions with MPXC, agrix_core extracted and the other blocks, agrix_ea
+among them, from their schematics. The model's per-corner tables and the error
+budget are of the run of 2026-12-24, 01:30 UTC, on commit acf99c5 (SIGNOFF PASS), a
+circuit before this one's offset sizes and lockout: not regenerated (`make budget`
+prints this circuit's budget in CI). Prose figures that name "the sign-off run" are
+of dbd60f0, older still; the soft start's ramp is now about 0.1 V/us.
 
 ## What Agrix is
 
@@ -607,13 +609,20 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
   thresholds; the blocks other than agrix_core and agrix_ea are not drawn, and the
   wires between blocks are estimates.
 - agrix_ea as drawn (layout/ea.py) is 334 x 245 um: rows of devices with routing
-  channels, not packed. Its extraction (capacitance) costs rail ripple rejection:
-  rail_ripple_1m at gain 100, fast_hot, rail 1.6 V read 21.6 dB with the schematic and
-  18.9 to 20.2 dB over the drawing's first five versions (doc/failures.md F27); the
-  compensation's nets (G, Cc's bottom plate, XC) are kept short and over plates on NW,
-  which follows the rail. Magic's extraction also counts each gate's area over its
-  well or the substrate with the field oxide's capacitance (87 aF/um2), on top of the
-  model's own gate capacitance: about 6 fF a load finger, 25 fF on each of MID and D2.
+  channels, not packed. The sign-off's benches simulate its schematic: on its
+  extraction three rows were missed (doc/failures.md F27, F28; signoff/pending,
+  ea_extracted): rail_ripple_1m_g100 19.34 dB at fast_hot, rail 1.6 V (the wiring of
+  G, XC and Cc's plate to the substrate draws the rail's ripple into the
+  compensation), wake 25.2 us at fast_hot, gain 100, rail 2.5 V, and
+  power_order_overshoot 52.9 mV at tt, rail 2.5 V (the wiring on D1 and D2 slows the
+  first stage's recovery from saturation as the soft start lets MP0 in). Magic's
+  extraction also counts each gate's area over its well or the substrate with the
+  field oxide's capacitance (87 aF/um2), on top of the model's own gate capacitance:
+  about 6 fF a load finger, 25 fF on each of MID and D2.
+- The isolated p-wells' junction is simulated as a capacitor (102 fF, the kit's
+  dpwdnw capacitance at 0.75 V reverse), not as the kit's diodes, which stopped
+  ngspice's transients (doc/failures.md F26); MPXC holds it below 0.4 V forward
+  (row well_junction_forward).
 
 ## Curves
 
@@ -673,8 +682,9 @@ The drawn core (layout/core.py, which also writes this picture; 248 x 91 um with
 The drawn error amplifier (layout/ea.py, which reads every size from
 ip/agrix_ea.spice and writes this picture; 334 x 245 um, DRC clean, LVS match, `signoff
 run signoff/ea.toml`, whose row ea_offset holds the drawn amplifier's offset with the
-core's pair and an ideal servo within 0.2 mV and catches a planted slip, one of
-MNBT's four strings left open). From the bottom: four rows of bias units, the buffer
+core's pair and an ideal servo within 0.2 mV, 0.139 mV at most over the three corners
+and both rails, and catches a planted slip, one of MNBT's four strings left open; the
+whole amplifier's rows simulate its schematic, Known limits). From the bottom: four rows of bias units, the buffer
 sinks' 4 x 4 units in common centroid over two rows with MN4's units, a dummy at each
 end; the cascodes; MNCB and MNCB1 each in the kit's isolated p-well (nBuLay under an
 n-well ring on NW, a p+ tap on the buffer's source inside) and MPXC; Rz, RNW and Rdd2;

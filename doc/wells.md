@@ -13,13 +13,14 @@ netlists add them:
   1.73e-17 A/um of edge, capacitance 70 aF/um2 and 0.47 fF/um of edge at 0 V, with
   their voltage and temperature laws.
 - the isolated p-wells, 14 x 12 um of nBuLay each as agrix_ea draws them
-  (layout/ea.py): the p-well's junction to its n-well is the kit's capacitance element
-  of dpwdnw, dincaparea (diodes.lib), with its own figures and voltage law, and the
-  n-well's to the substrate a dnwell. They hang on agrix_ea's ports XC, XC1 (the
-  p-wells, MNCB's and MNCB1's bodies and sources) and NW (their n-well, 1 kOhm from
-  RSN) in ip/agrix.spice, since agrix_ea is simulated from its extraction. The kit's
-  whole isolbox (its forward diodes and its reverse-leakage fits) stopped ngspice's
-  transients (doc/failures.md F26); bench/wells.sp reads its leakage with it.
+  (layout/ea.py), on agrix_ea's ports XC, XC1 (the p-wells, MNCB's and MNCB1's bodies
+  and sources) and NW (their n-well, 1 kOhm from RSN) in ip/agrix.spice: the p-well's
+  junction to its n-well a capacitor, the kit's dpwdnw capacitance (dincaparea:
+  0.967 fF/um2 and 0.436 fF/um of edge at 0 V) at 0.75 V reverse, 102 fF; the
+  n-well's to the substrate a dnwell. The kit's whole isolbox, its forward diodes
+  alone and its capacitance element alone each stopped ngspice's transients
+  (doc/failures.md F26; signoff/pending, wells_isolbox); bench/wells.sp reads the
+  isolbox's leakage with it.
 
 The p-well's junction sits at MNCB's VGS, 0.6 to 0.8 V reverse, in operation. It is
 not reverse in every state: at PGOOD's rise agrix_fb's MNSW joins G (about 0.1 V
@@ -52,7 +53,7 @@ blocks not drawn yet; the isolated p-wells are as drawn:
 | A | MP0, MPR, MPOFF, MPSS in one n-well | 27.1 x 12.9 | agrix_fb (DWA) |
 | OS, LSS | the limit's followers MFA, MFB | 11.2 x 6.1 each | agrix_ilim |
 | T | the limit's pair MPCa, MPCb1 to MPCb4 | 19.2 x 15.2 | agrix_ilim |
-| VD1, HY | MPD2, MPX (the lockouts) | 8.1 x 4.2, 14.1 x 4.2 | agrix_pgood |
+| VD1, HY | MPD2, MPX (the lockouts) | 8.1 x 4.2, 19.1 x 4.2 | agrix_pgood |
 | RSN | the n-wells of MNCB's and MNCB1's isolated p-wells | 14 x 12 each | agrix_ea (DNW1, DNW2) |
 | XC, XC1 | those p-wells (MNCB's, MNCB1's bodies), to the n-well | 11.9 x 9.9 each | agrix_ea (CPW1, CPW2) |
 
@@ -61,14 +62,14 @@ MP3c (agrix_ea) and its replica MPC2 (agrix_bias) have their wells on VCC.
 The well on A, and what the wells leak, from bench/wells.sp (each well alone, A and
 RSN at the rail, the p-wells 0.7 V below it, the other wells at VCC - 1 V as a bound;
 `signoff sim signoff/agrix.toml wells --corner tt,slow_cold,fast_hot --samples 0`,
-2026-12-24, commit dd4fef9; the isolated p-wells as the kit's whole isolbox, its
+2026-12-24, the circuit of commit 875c491, the deck with MPX's well as agrix_pgood sizes it; the isolated p-wells as the kit's whole isolbox, its
 leakage fits included):
 
 | corner | well on A at the rail, 1 MHz | its leakage | every well's leakage |
 |---|---|---|---|
 | tt (27 C, rail 1.8 V) | 38.7 fF | 1.8 pA | 36 pA |
 | slow_cold (0 C, rail 2.5 V) | 35.1 fF | 2.5 pA | 41 pA |
-| fast_hot (105 C, rail 1.6 V) | 37.9 fF | 32 pA | 210 pA |
+| fast_hot (105 C, rail 1.6 V) | 37.9 fF | 32 pA | 213 pA |
 
 The A well's leakage leaves R1's current before MP0, so it is lost from I_S: 32 pA at
 105 C is 0.003 % of the 1 uA at 5 mV sense. The wells on RSN draw from the shunt's
