@@ -504,12 +504,8 @@ def deck_sources(kind="dc", run=POWER_RUNS[0]):
         rail = [f"Vrail RAIL 0 {{vcm+{SHUNT}*{s['lo']:g}*25/gain}}", "Vsup VSUP 0 {vdd}"]
     elif kind in ("dc", "ac"):
         iload = "Iload LOAD 0 {iload*25/gain}"
-        # a DC point powers up from zero: VCC rises over 1 us (a step stopped the first
-        # time point with the drawn agrix_ea, doc/failures.md F25); the ac deck keeps a
-        # DC source for its operating point
-        vsup = "Vsup VSUP 0 PWL(0 0 1u {vc})" if kind == "dc" else "Vsup VSUP 0 {vc}"
         rail = [f".param iload={LOADS[MID] if kind == 'ac' else LOADS[0]} rl={{vcm}} vc={{vdd}}",
-                f"Vrail RAIL 0 {{rl+{SHUNT}*iload*25/gain}}", vsup]
+                f"Vrail RAIL 0 {{rl+{SHUNT}*iload*25/gain}}", "Vsup VSUP 0 {vc}"]
         if kind == "dc":
             modes = [
                 "* the control logic's side as the fixture's subckt modes (VDD through 1 Ohm, EN",

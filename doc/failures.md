@@ -806,8 +806,10 @@ before, and the n-well's a dnwell diode; MPXC holds the junction below 0.4 V for
 diodes carry under a pA. bench/wells.sp keeps the kit's whole isolbox for the
 leakage (an operating point, which converges). The kit's element in the transients
 stays open in signoff/pending (wells_isolbox). The model bench's DC deck also
-stopped at its first time point (VCC stepped at time 0, as F25): its VCC now rises
-over 1 us.
+stopped at its first time point with the extraction (VCC stepped at time 0, as F25);
+a 1 us rise there stopped it instead in the n-well's diode (Dnw) at fast_hot, rail
+1.6 V, and at tt, gain 100, with agrix_ea's schematic (the CI run of 2026-12-24
+06:30 UTC, commit 875c491), so with the schematic that deck steps VCC again.
 
 ## F27: the drawn agrix_ea's wiring and the rail's ripple at gain 100
 
