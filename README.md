@@ -70,7 +70,9 @@ layout/core.py (doc/core_layout.png), agrix_ea by layout/ea.py (doc/ea_layout.pn
 
 The table below is generated (doc/results.py, `make results`) from one run of
 `signoff run signoff/agrix.toml`, named in its first line; doc/datasheet.md carries the
-same table. Corners: tt (VCC 3.3 V, 27 C, rail 1.8 V), slow_cold (ss, 3.0 V, 0 C,
+same table. It is of commit acf99c5, a circuit older than this one (before the offset
+sizes, the tracking lockout, the inner loop's rows, MPXC and the drawn agrix_ea): no
+sign-off run of this circuit ended green yet, and signoff/pending lists what was missed. Corners: tt (VCC 3.3 V, 27 C, rail 1.8 V), slow_cold (ss, 3.0 V, 0 C,
 res/cap wcs, rail 2.5 V) and fast_hot (ff, 3.6 V, 105 C, res/cap bcs, rail 1.6 V); rows
 that sweep the rail run it at 1.6 and 2.5 V. agrix_core, which holds the gain's
 resistors and the input pair, is simulated from its drawn layout's extraction
@@ -164,12 +166,18 @@ From `signoff run signoff/agrix.toml`, signoff run of 2026-12-24 01:30 UTC, comm
 | gain_change_glitch: OUT beyond both its old and its new level during a gain change, in % of the 1.25 V full scale, worst of the four changes | at most 1 % | 0.0422 / 0.118 % | 0.041 % | 0.127 % | slow_cold, rail 2.5 V | met on the schematic |
 <!-- end of results -->
 
-The drawn core alone (`signoff run signoff/core.toml` on commit 1e71d03, SIGNOFF PASS):
-zero DRC errors, LVS match, 213.1 x 91.1 um, ROUT / R1 within 0.0007 % of the gain at
-each of R1's taps (TA1, TA2, TA4: 25, 50, 100) on the extraction at every corner; the
-gain straps, from their drawn size (layout/core.py): 0.12, 0.38 and 0.69 Ohm in R1's
-path at gain 100, 50 and 25 (0.010, 0.015 and 0.014 % of the gain), 8.7 Ohm in ROUT's
-(0.007 %), wiring gain errors of -0.003, -0.008 and -0.007 % against their 0.1 % budget. The crossings of
+The drawn core alone (`signoff run signoff/core.toml` on the offset branch's commit
+e6696df, SIGNOFF PASS; its DRC and LVS again on 3791a1e): zero DRC errors, LVS match,
+248.1 x 91.1 um with the 960 um2 pair, ROUT / R1 within 0.0007 % of the gain at each
+of R1's taps (TA1, TA2, TA4: 25, 50, 100) on the extraction at every corner; the gain
+straps, from their drawn size (layout/core.py): 0.12, 0.38 and 0.69 Ohm in R1's path
+at gain 100, 50 and 25 (0.010, 0.015 and 0.014 % of the gain), 8.7 Ohm in ROUT's
+(0.007 %), wiring gain errors of -0.003, -0.008 and -0.007 % against their 0.1 %
+budget. The drawn error amplifier alone (`signoff run signoff/ea.toml` on commit
+3791a1e, SIGNOFF PASS): zero DRC errors, LVS match, 334 x 245 um, the row ea_offset
+(the extracted EA's offset with the core's pair and an ideal servo) 0.139 mV at most
+against 0.2 mV, a planted slip caught; the whole
+amplifier's rows simulate its schematic (signoff/pending, ea_extracted). The crossings of
 process, supply and temperature beyond the three corners are in doc/crossings.md
 (`make crossings`, outside CI), of commit c054500, an older circuit (before R1 became a tapped string, the modes and cshunt); 12
 items are open there, listed in signoff/pending. Open items, each with its reason and best figure, are
@@ -186,9 +194,10 @@ the machine; read `signoff help`):
     make bench      # the main bench (dc: transfer, gain error, offset) at the typical corner
     make test       # what CI runs (.ci/run): the whole sign-off, the pending list, the tests
 
-`make build` (part of both) draws agrix_core with the kit's PCells: layout/core.py, run
-by $PYTHON_EXE (a python with KLayout's module, /opt/eda/bin/python3 by default),
-writes build/layout/agrix_core.gds and prints the gain straps' resistance.
+`make build` (part of both) draws agrix_core and agrix_ea with the kit's PCells:
+layout/core.py and layout/ea.py, run by $PYTHON_EXE (a python with KLayout's module,
+/opt/eda/bin/python3 by default), write build/layout/agrix_core.gds and agrix_ea.gds;
+core.py prints the gain straps' resistance.
 
 `make build` also compiles the Verilog-A model, model/agrix.va, with OpenVAF into
 build/model/agrix.osdi (`make model`); the bench "model" (bench/model.py) fits its gain,

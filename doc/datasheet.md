@@ -16,16 +16,15 @@ come from `make plots` and `make ripple-sweep` (signoff sim runs of the same net
 figures). The sections on OUT as a source and on noise come from `signoff sim` runs
 of the benches adc_sample and noise, which have no rows, named there.
 
-The results table under Characteristics is of a later run: the CI run of CI_RUN_WORDS
-on commit 875c491 (SIGNOFF_WORDS), on this circuit: the modes, the offset sizes (a
-960 um2 pair, buffer sinks of 4 x 4 bias units), the headroom lockout whose trip
-current comes from the supply, the inner loop's bench and rows, the isolated
-p-wells' junctions with MPXC, agrix_core extracted and the other blocks, agrix_ea
-among them, from their schematics. The model's per-corner tables and the error
-budget are of the run of 2026-12-24, 01:30 UTC, on commit acf99c5 (SIGNOFF PASS), a
-circuit before this one's offset sizes and lockout: not regenerated (`make budget`
-prints this circuit's budget in CI). Prose figures that name "the sign-off run" are
-of dbd60f0, older still; the soft start's ramp is now about 0.1 V/us.
+The results table under Characteristics, the model's per-corner tables and the error
+budget are of the sign-off run of 2026-12-24, 01:30 UTC, on commit acf99c5 (SIGNOFF
+PASS), a circuit older than this one: before the offset sizes (a 960 um2 pair, buffer
+sinks of 4 x 4 bias units), the headroom lockout whose trip current comes from the
+supply, the inner loop's bench and rows, MPXC and the drawn agrix_ea. No sign-off run
+of this circuit ended green in this session (the CI runs of 2026-12-24 05:42 and
+06:30 UTC on commits d2c7af6 and 875c491 failed; signoff/pending lists what was
+missed there), so the table is not regenerated. Prose figures that name "the sign-off
+run" are of dbd60f0, older still; the soft start's ramp is now about 0.1 V/us.
 
 ## What Agrix is
 
