@@ -39,19 +39,23 @@ class ResultsError(Exception):
     """An input is missing or unreadable."""
 
 
+def read_config(path):
+    """One configuration's TOML; fails on a missing or unreadable file."""
+    if not os.path.isfile(path):
+        raise ResultsError(f"{path}: no such file")
+    with open(path, "rb") as f:
+        try:
+            return tomllib.load(f)
+        except tomllib.TOMLDecodeError as exc:
+            raise ResultsError(f"{path}: {exc}") from None
+
+
 def row_names(root=ROOT, configs=CONFIGS):
     """{about: [(name, stretch), ...]} over the [[spec]] rows of the configurations, in
     their order (rows may share an about text, as one figure's min and max rows do)."""
     names = {}
     for cfg in configs:
-        path = os.path.join(root, cfg)
-        if not os.path.isfile(path):
-            raise ResultsError(f"{path}: no such file")
-        with open(path, "rb") as f:
-            try:
-                data = tomllib.load(f)
-            except tomllib.TOMLDecodeError as exc:
-                raise ResultsError(f"{path}: {exc}") from None
+        data = read_config(os.path.join(root, cfg))
         for spec in data.get("spec", []):
             names.setdefault(spec["about"], []).append((spec["name"], bool(spec.get("stretch", False))))
     return names
@@ -136,8 +140,7 @@ def where_text(where):
 def drawn_cells(root):
     """The cells that signoff/agrix.toml simulates from their layouts ([[cell]] with a
     layout key), in the file's order. Fails if there is none."""
-    with open(os.path.join(root, "signoff", "agrix.toml"), "rb") as f:
-        conf = tomllib.load(f)
+    conf = read_config(os.path.join(root, "signoff", "agrix.toml"))
     cells = [c["name"] for c in conf.get("cell", []) if c.get("layout")]
     if not cells:
         raise ResultsError("signoff/agrix.toml: no [[cell]] with a layout")
