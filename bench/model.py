@@ -505,7 +505,9 @@ def deck_sources(kind="dc", run=POWER_RUNS[0]):
     elif kind in ("dc", "ac"):
         iload = "Iload LOAD 0 {iload*25/gain}"
         rail = [f".param iload={LOADS[MID] if kind == 'ac' else LOADS[0]} rl={{vcm}} vc={{vdd}}",
-                f"Vrail RAIL 0 {{rl+{SHUNT}*iload*25/gain}}", "Vsup VSUP 0 {vc}"]
+                f"Vrail RAIL 0 {{rl+{SHUNT}*iload*25/gain}}",
+                "* VCC rises over 1 us: a step stalled the first time point at slow_cold (F29)",
+                "Vsup VSUP 0 PWL(0 0 1u {vc})"]
         if kind == "dc":
             modes = [
                 "* the control logic's side as the fixture's subckt modes (VDD through 1 Ohm, EN",

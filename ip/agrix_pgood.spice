@@ -89,9 +89,11 @@ XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 * holds GM at A firmly; one threshold (PG2 about 0.8 V at rail 1.6 V) left MPSS too
 * weak, and OUT overshot by 34 % of full scale on the wake. After EN rises MNDIS
 * may not empty PG2
-* until RUND rises: MPRD (W/L 0.5/100, about 0.5 uA) charges CRD (2 pF) past
-* MNDE's threshold some 4 us after RUN, when PGOOD is up (1 to 2 us) and PGN
-* low. The ramp then starts from the follower's level. At power-up RUN is high
+* until RUND rises: MPRD (W/L 0.5/250, about 0.2 uA) charges CRD (2 pF) past
+* MNDE's threshold some 5 us after RUN at fast_hot (more at the other corners),
+* when PGOOD is up (2 to 4 us) and PGN low (W/L 0.5/100 let MNDE in before PGN
+* fell at fast_hot, and PG2 lost 0.4 V of its head start: F30). The ramp then
+* starts from the follower's level. At power-up RUN is high
 * from the start, MPEN is off and the ramp starts from 0 V as before: a precharge
 * that also ran at power-up (MPEN on with PGOOD) let MP0 in while a late rail still
 * rose and OUT overshot by 164 mV (powerup case 2, slow_cold, rail 2.5 V). In a VCC
@@ -100,7 +102,7 @@ XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 XMPEN FLD RUN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNFL FLD A FLS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNFD FLS FLS PG2 VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPRD RUND SD VCC VCC sg13_hv_pmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPRD RUND SD VCC VCC sg13_hv_pmos w=0.5u l=250u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNRD RUND SD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCRD RUND VSS cap_cmim w=36u l=36u m=1
 * Headroom lockout. The EA holds G only with VCC - A above its own headroom (the
@@ -176,7 +178,7 @@ XMNHB HH NBL VSS VSS sg13_hv_nmos w=0.5u l=34u ng=1 m=1 as=0.17p ad=0.17p ps=1.6
 * each load carries more than about 2 uA, above the 1 uA that the EA's compensation
 * buffers draw through the loads with the pair still dead, and the inverter gives MPCH's gate
 * ZAN = 0 then (as before: PG2 charges). While the first stage is dead (MID at
-* VCC: VCAS charges 3 pF from 0.25 uA for about 10 us after the bias comes up)
+* VCC: VCAS charges 2.5 pF from 0.25 uA for about 8 us after the bias comes up)
 * ZAN = VCC: MPCH is off and PG2 stays where it is, so MP0 waits. MID carries
 * the loads' common current whatever the EA's differential state, so the hold
 * does not wait on the loop (the EA pulls G down while MPSS holds MP0 off). In

@@ -855,3 +855,60 @@ Not mended in this issue: the benches of signoff/agrix.toml simulate agrix_ea's
 schematic again, the drawing is signed off alone (signoff/ea.toml), and the
 extracted rows stand in signoff/pending (ea_extracted). A packed drawing (the rows
 side by side, the bias units folded, the first stage's nets short) is the next step.
+
+## F29: runs from zero stopped in a reverse-biased well diode
+
+Cause: with the circuit of commit 937139a, the CI run on it failed in the sign-off's
+fault check: the faulted copies of rd_bypassed (loop at slow_cold, rail 2.5 V, 40 mV)
+and rz_to_x2 (rail_ripple_1m at tt, rail 2.5 V, gains 25 and 100) stopped in pass 1
+of bench/seeded.py ('timestep too small' at 2.80 us and 21.2 us, ngspice naming the
+isolated wells' n-well diode Dnw), so they gave no value and caught nothing. The
+model bench stopped the same way at fast_hot, rail 1.6 V (agrix_fb's DWA). The stop
+is not a state of the circuit: the runs to just before it show every node quiet
+(NW at the rail, its diode reverse-biased by 2.45 V), and a maximum step of 0.2 or
+0.1 us stopped at the same time point. More Newton iterations a time point (itl4 =
+100) did not help, so it is the truncation error's estimate, not convergence, that
+drives the step down.
+Fix: ngspice's truncation error allowance trtol 3 in place of its default 7 ([spice]
+options of signoff/agrix.toml). Each of the four stopped runs then ran (trtol 1 and
+2, and method=trap, also did); the faulted copies gave figures that their rows
+catch (rail_ripple_1m 7.03 dB, loop_gain_margin 7.03 dB), and the model bench at
+fast_hot, rail 1.6 V, model_agreement 0.0089 mV. A pass-1 run at slow_cold took 8.1
+s against 7.1 s. With trtol 3 the model bench's DC deck then stopped at its first
+time point at slow_cold ('trouble with node vcc': VCC stepped at t = 0, as F25): it
+now raises VCC over 1 us as the other decks from zero do.
+
+## F30: the wake waited on PG2's lost head start and on VCAS
+
+Cause: the CI run of commit 875c491 missed wake (22.8 us at fast_hot, gain 100, rail
+2.5 V; limit 20 us); slow_cold, rail 2.5 V gave 20.16 us (own run, commit 937139a,
+trtol 3). Traced at fast_hot (bench shutdown): the bias comes up 2 us after EN, PGOOD
+at 3.5 us; RUND, charged by MPRD (W/L 0.5/100), reached MNDE's threshold (about 0.55
+V at 105 C) while PGN was still high, so MNDIS emptied PG2 from 1.09 to 0.69 V; the
+soft start's ramp (0.1 V/us) then waited on ZA until 5.5 us and needed 12 us to
+reach MPSS's level (1.9 V), and OUT rose after that. At slow_cold there was no dip;
+there the ramp and VCAS (charged from 0.25 uA once ZA rose, 1.2 V over Cvc's 3 pF)
+held the EA until 15 us.
+Attempts (bench shutdown at tt, slow_cold and fast_hot, rails 1.6 and 2.5 V, gains
+25 and 100; powerup for the power-up rows):
+1. MPRD W/L 0.5/250 (RUND about 2.5 times slower): PG2 keeps its head start; wake
+   19.54 us at fast_hot (gain 100, rail 2.5 V), 20.16 us at slow_cold (unchanged):
+   kept.
+2. VCAS's boost three times stronger (MPVB W/L 12/4): at fast_hot, rail 1.6 V, the
+   boost's current through the VCAS diode into TAIL starved the pair, the loads
+   never carried ZA's 2 uA, ZA stayed low, and OUT never woke: a latch. Dropped.
+3. VCAS held at the rail while shut down (an NMOS switch, gate SD, from RSN): wake
+   18.97 us at most, but with VCAS high the shut-down current into RSP rose from
+   0.005 to 2.7 to 5.6 uA at tt and slow_cold (row rsp_off, at most 0.1 uA).
+   Dropped.
+4. The VCAS diode switched off while ZA is low (gate ZA), with the stronger boost:
+   rsp_off up to 8 uA, and at fast_hot, gain 25, rail 1.6 V OUT did not settle.
+   Dropped.
+5. Cvc smaller: 2 pF 19.40 us, 1.5 pF 18.94 us at most, but power_order_overshoot
+   at slow_cold, rail 1.6 V went from 0.44 to 71 mV (1.5 pF; limit 51.25 mV); 2.5
+   pF: 19.78 us at most and 36.9 mV; the ripple rows within 0.05 dB of 3 pF's at
+   fast_hot (ripple 30.64 dB, rail_ripple_1m 20.77 dB at gain 100, rail 1.6 V):
+   kept with 1.
+Fix: MPRD W/L 0.5/250 and Cvc 2.5 pF. Wake 10.4 to 19.78 us over the twelve runs
+(schematic, own runs on the circuit of this commit); the margin at slow_cold, rail
+2.5 V is thin (0.22 us), and the power-up overshoot there 36.9 mV against 51.25.
