@@ -45,11 +45,11 @@ XMPVC VCAS PB VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u
 XMNCD VCAS VCAS TAIL VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * VCAS rides on TAIL at 1 MHz too: the diode alone is about 0.5 MOhm, and the
 * cascodes' gate-drain capacitance to D1/D2 (which follow VCC) put VCC ripple on
-* it at -33 dB, which X2 carries through Cc to G. 2.5 pF (cap_cmim) holds it; no
-* more, since VCAS still charges at the wake after ZA rises, and no less, or OUT
-* overshoots at power-up (F30).
-XCvc VCAS TAIL cap_cmim w=41u l=41u m=1
-* VCAS boost: MPVC's 0.25 uA takes about 12 us to lift Cvc's 2.5 pF by 1.2 V after the
+* it at -33 dB, which X2 carries through Cc to G. 3 pF (cap_cmim) holds it. Less
+* is quicker at the wake, but 2.5 pF left a reversed sense drawing 2 to 3 uA out of
+* RSP, and 1.5 to 2.5 pF let OUT overshoot at power-up (F30).
+XCvc VCAS TAIL cap_cmim w=45u l=45u m=1
+* VCAS boost: MPVC's 0.25 uA takes about 14 us to lift Cvc's 3 pF by 1.2 V after the
 * bias comes up (at power-up and at each wake from EN), while the EA's first stage
 * stays dead and the soft start waits (agrix_pgood's ZA low). MPVB, four MPVCs (1
 * uA), adds its current through MPZB while ZA is low: VCAS charges about five times

@@ -178,7 +178,7 @@ XMNHB HH NBL VSS VSS sg13_hv_nmos w=0.5u l=34u ng=1 m=1 as=0.17p ad=0.17p ps=1.6
 * each load carries more than about 2 uA, above the 1 uA that the EA's compensation
 * buffers draw through the loads with the pair still dead, and the inverter gives MPCH's gate
 * ZAN = 0 then (as before: PG2 charges). While the first stage is dead (MID at
-* VCC: VCAS charges 2.5 pF from 0.25 uA for about 8 us after the bias comes up)
+* VCC: VCAS charges 3 pF from 0.25 uA for about 10 us after the bias comes up)
 * ZAN = VCC: MPCH is off and PG2 stays where it is, so MP0 waits. MID carries
 * the loads' common current whatever the EA's differential state, so the hold
 * does not wait on the loop (the EA pulls G down while MPSS holds MP0 off). In

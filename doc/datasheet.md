@@ -91,9 +91,9 @@ close every tap's switches (no node of the strings floats; no current flows in
 them). EN high wakes Agrix through the power-up path: the bias returns, VCAS is
 boosted while the error amplifier's first stage starts, PGOOD rises and the soft
 start lets MP0 in, from a head start that the shutdown keeps on PG2. READY rises
-WAKE_CLKS = 1500 clocks (30 us at 50 MHz) after EN_A: the slowest wake is 19.8 us
-(990 clocks; schematic, own runs of bench shutdown on commit 8676dbe, slow_cold, gain
-25, rail 2.5 V).
+WAKE_CLKS = 1500 clocks (30 us at 50 MHz) after EN_A: the slowest wake is 20.2 us
+(1008 clocks; schematic, own runs of bench shutdown with MPRD W/L 0.5/250, slow_cold,
+gain 25, rail 2.5 V), over the 20 us limit (signoff/pending).
 
 Timing of READY (agrix_ctrl at 50 MHz; counts of rising edges of CLK):
 
@@ -126,10 +126,9 @@ agrix_core, which is extracted from its drawing; tt, slow_cold and fast_hot, rai
   1 uA), current into RSP 0.03 to 5.3 nA (limit 0.1 uA), OUT under 10 uV (limit 0.1 V).
 - Wake (EN high to OUT within 1 %, the same runs): 8.8 to 17.5 us (limit 20 us), the
   slowest at rail 2.5 V; OUT over its final value at most 0.04 % of full scale. On
-  the circuit of commit 8676dbe (the larger pair, MPRD W/L 0.5/250, Cvc 2.5 pF;
-  doc/failures.md F30) own runs of bench shutdown at tt, slow_cold and fast_hot,
-  rails 1.6 and 2.5 V, gains 25 and 100 (schematic) gave 10.4 to 19.8 us, the
-  slowest at slow_cold, gain 25, rail 2.5 V: 0.2 us from the limit.
+  the circuit with the larger pair and MPRD W/L 0.5/250 (doc/failures.md F30) own
+  runs of bench shutdown (schematic) gave 19.54 us at fast_hot, gain 100, rail 2.5 V
+  and 20.16 us at slow_cold, gain 25, rail 2.5 V: missed by 0.16 us there.
 - Gain change (bench gain_change: agrix_ctrl in Icarus through d_cosim, the level
   shifters and switches on transistors; 25 -> 100 and 100 -> 25 V/V at 10 mV, 25 ->
   50 and 50 -> 25 V/V at 20 mV; `signoff sim signoff/agrix.toml gain_change`, commit

@@ -907,8 +907,14 @@ Attempts (bench shutdown at tt, slow_cold and fast_hot, rails 1.6 and 2.5 V, gai
 5. Cvc smaller: 2 pF 19.40 us, 1.5 pF 18.94 us at most, but power_order_overshoot
    at slow_cold, rail 1.6 V went from 0.44 to 71 mV (1.5 pF; limit 51.25 mV); 2.5
    pF: 19.78 us at most and 36.9 mV; the ripple rows within 0.05 dB of 3 pF's at
-   fast_hot (ripple 30.64 dB, rail_ripple_1m 20.77 dB at gain 100, rail 1.6 V):
-   kept with 1.
-Fix: MPRD W/L 0.5/250 and Cvc 2.5 pF. Wake 10.4 to 19.78 us over the twelve runs
-(schematic, own runs on the circuit of this commit); the margin at slow_cold, rail
-2.5 V is thin (0.22 us), and the power-up overshoot there 36.9 mV against 51.25.
+   fast_hot (ripple 30.64 dB, rail_ripple_1m 20.77 dB at gain 100, rail 1.6 V).
+6. 1 with Cvc 2.5 pF (commit 8676dbe): wake 10.4 to 19.78 us in the CI run of
+   2026-12-24 11:29 UTC on commit 4fb37ad, but reverse_rsp_current went from 0.014
+   and 0.069 uA to 2.19 and 3.22 uA at tt and slow_cold, rail 1.6 V (limit 0.5 uA);
+   with 3 pF and MPRD's change alone 0.014 and 0.069 uA again. Dropped.
+Fix: MPRD W/L 0.5/250 (1); Cvc stays 3 pF. Wake 19.54 us at fast_hot, gain 100, rail
+2.5 V (was 22.8), but 20.16 us at slow_cold, gain 25, rail 2.5 V (own runs of bench
+shutdown, schematic): still missed there by 0.16 us, and listed in signoff/pending.
+The next step is a VCAS boost that stops at its own level rather than at ZA (so
+that it can be stronger without starving the pair), or a ZA that waits on the
+pair's VDS.
