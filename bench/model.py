@@ -24,7 +24,7 @@ fit at each gain took some 130 s a run (a quarter of the sign-off's simulation t
 
 How each transistor run starts: the DC points each power up from zero in the deck
 ('optran 1 0 0 0 1u 0' after each reset, 'tran 10n 150u 0 0.5u uic', the sources
-held); the .ac, the step and each lockout run take bench/seeded.py's two passes (a
+held, VCC's rising over its first 1 us); the .ac, the step and each lockout run take bench/seeded.py's two passes (a
 80 us power-up from zero with the sources held, then Newton from node sets
 at its end). ngspice's own transient operating point (the [spice] init's optran)
 stalls with the modes' switches in (doc/failures.md F17).
