@@ -24,7 +24,7 @@ fit at each gain took some 130 s a run (a quarter of the sign-off's simulation t
 
 How each transistor run starts: the DC points each power up from zero in the deck
 ('optran 1 0 0 0 1u 0' after each reset, 'tran 10n 150u 0 0.5u uic', the sources
-held, VCC's rising over its first 1 us); the .ac, the step and each lockout run take bench/seeded.py's two passes (a
+held, VCC and the rail rising over its first 1 us); the .ac, the step and each lockout run take bench/seeded.py's two passes (a
 80 us power-up from zero with the sources held, then Newton from node sets
 at its end). ngspice's own transient operating point (the [spice] init's optran)
 stalls with the modes' switches in (doc/failures.md F17).
@@ -222,6 +222,17 @@ def line_fit(vsense, vout, lo=LO, hi=HI):
     if not (np.isfinite(gain) and gain > 0):
         raise MeasureError(f"the slope Vout / Vsense is {gain:g}: OUT does not follow the sense voltage")
     return gain, vout[lo] / gain - vsense[lo]
+
+
+AC_POINT_TOL_V = 5e-3
+
+
+def ac_point_check(out_op, out_dc, tol=AC_POINT_TOL_V):
+    """The .ac's operating point is the DC deck's 30 mV point: OUT within tol of it.
+    A source held at 0 V (a dead Agrix, OUT at 0 V) or another point fails."""
+    if not (np.isfinite(out_op) and abs(out_op - out_dc) <= tol):
+        raise MeasureError(f"OUT at the .ac's operating point is {out_op:.4g} V, the DC deck's "
+                           f"{out_dc:.4g} V at that point (at most {1e3 * tol:g} mV apart)")
 
 
 def out_capacitance(z, freq):
@@ -504,10 +515,16 @@ def deck_sources(kind="dc", run=POWER_RUNS[0]):
         rail = [f"Vrail RAIL 0 {{vcm+{SHUNT}*{s['lo']:g}*25/gain}}", "Vsup VSUP 0 {vdd}"]
     elif kind in ("dc", "ac"):
         iload = "Iload LOAD 0 {iload*25/gain}"
-        rail = [f".param iload={LOADS[MID] if kind == 'ac' else LOADS[0]} rl={{vcm}} vc={{vdd}}",
-                f"Vrail RAIL 0 {{rl+{SHUNT}*iload*25/gain}}",
-                "* VCC rises over 1 us: a step stalled the first time point at slow_cold (F29)",
-                "Vsup VSUP 0 PWL(0 0 1u {vc})"]
+        rail = [f".param iload={LOADS[MID] if kind == 'ac' else LOADS[0]} rl={{vcm}} vc={{vdd}}"]
+        if kind == "dc":
+            rail += ["* VCC and the rail rise over 1 us: a VCC step stalled the transistors' first",
+                     "* time point at slow_cold, a rail step the model's at fast_hot, rail 1.6 V (F29)",
+                     f"Vrail RAIL 0 PWL(0 0 1u {{rl+{SHUNT}*iload*25/gain}})",
+                     "Vsup VSUP 0 PWL(0 0 1u {vc})"]
+        else:
+            # held values: bench/seeded.py holds a PWL at its first value (0 V) in both
+            # passes, and raises Vsup's one value over 1 us in pass 1 itself
+            rail += [f"Vrail RAIL 0 {{rl+{SHUNT}*iload*25/gain}}", "Vsup VSUP 0 {vc}"]
         if kind == "dc":
             modes = [
                 "* the control logic's side as the fixture's subckt modes (VDD through 1 Ohm, EN",
@@ -590,8 +607,13 @@ DC_NOTE = [
 
 
 def ac_control():
-    """OUT's admittance at 30 mV: the impedance v(out) / 1 A at AC_HZ, printed."""
+    """OUT's admittance at 30 mV: the impedance v(out) / 1 A at AC_HZ, printed, and
+    OUT at the operating point (out_op), which ac_point_check compares with the DC
+    deck's at the same point."""
     return [
+        "op",
+        "let out_op = v(out)",
+        "print out_op",
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
         "let zout_re = real(v(out))",
         "let zout_im = imag(v(out))",
@@ -788,6 +810,7 @@ def main():
     text, _ = two_pass(folder, "model_ac", f"model_ac: Agrix's transistors, {about('ac')}",
                        ac_circuit(header, netlist, params), ac_control(), netlists)
     z = parse_values(text, ("zout_re", "zout_im"), 1)
+    ac_point_check(parse_values(text, ("out_op",), 1)["out_op"][0], tr["vout"][MID])
     gain, vos = line_fit(tr["vpins"], tr["vout"])
     rout = (tr["vout"][HI] - tr["vout"][LO]) / (tr["irsp"][HI] - tr["irsp"][LO])
     if not (np.isfinite(rout) and rout > 0):

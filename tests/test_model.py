@@ -691,8 +691,18 @@ def test_dc_deck_powers_each_point_up_from_zero_at_the_rows_gain():
     # the row's gain after the deck's own; the load and the rail's drop scaled by 25 / gain
     assert lines.index(".param gain=25") < lines.index(".param gain=100.0") < lines.index(".control")
     assert "Iload LOAD 0 {iload*25/gain}" in lines
-    assert "Vrail RAIL 0 {rl+0.01*iload*25/gain}" in lines
+    assert "Vrail RAIL 0 PWL(0 0 1u {rl+0.01*iload*25/gain})" in lines
+    assert "Vsup VSUP 0 PWL(0 0 1u {vc})" in lines
     assert model.DUT in lines
+
+
+def test_ac_circuit_holds_its_sources_for_seeded():
+    # bench/seeded.py holds a PWL at its first value in both passes: a ramp from 0 V
+    # here would leave VCC and the rail at 0 V at the .ac's operating point
+    lines = model.transistor_circuit("ac", "/h.spice", "/c.spice", [".param gain=25"])
+    assert "Vsup VSUP 0 {vc}" in lines
+    assert "Vrail RAIL 0 {rl+0.01*iload*25/gain}" in lines
+    assert not any(ln.startswith(("Vsup", "Vrail")) and "PWL" in ln for ln in lines)
 
 
 @pytest.mark.parametrize("kind", ["ac", "step", "power"])
@@ -778,3 +788,18 @@ def test_model_pole_falls_with_the_gain(tmp_path, sel, tap):
     assert d["v(out)"][-1] == pytest.approx(hi, rel=1e-3)
     t63, _ = model.crossing(d["time"], d["v(out)"], lo + 0.632 * (hi - lo), 1e-6, 6e-6, True, "OUT")
     assert t63 - 1.0005e-6 == pytest.approx(tap / (2 * np.pi * 800e3), rel=0.02)
+
+
+def test_ac_point_check_passes_the_dc_point():
+    model.ac_point_check(0.7512, 0.7498)
+
+
+@pytest.mark.parametrize("out_op, out_dc", [(0.0, 0.75), (0.75, 0.0), (0.757, 0.75), (0.75, 0.757)])
+def test_ac_point_check_fails_on_another_point(out_op, out_dc):
+    with pytest.raises(MeasureError):
+        model.ac_point_check(out_op, out_dc)
+
+
+def test_ac_point_check_fails_on_nan():
+    with pytest.raises(MeasureError):
+        model.ac_point_check(float("nan"), 0.75)

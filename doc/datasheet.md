@@ -40,13 +40,13 @@ diagram is in README.md.
 
 | pin | direction | range | note |
 |---|---|---|---|
-| VCC | supply | 3.0 to 3.6 V | the iq rows give its current at each gain (the results table); shut down, nA |
+| VCC | supply | 3.0 to 3.6 V | the iq rows give its current at each gain (the results table); shut down, 0.14 to 0.15 uA |
 | VSS | supply | 0 V | one ground (the die's) |
 | VDD | supply | 1.08 to 1.32 V | the logic's supply; absent, Agrix reads EN low and shuts down |
 | RSP | input | rail, 1.6 to 2.5 V | the shunt's supply side; sinks I_S = Vsense x gain / ROUT (1 to 10 uA over each gain's range), limited to 13 to 20 uA; sources nothing with the sense reversed; shut down, pA to nA |
 | RSN | input | RSP - 0 to 50 mV | the shunt's load side; gate leakage only |
 | OUT | output | 0 to 1.25 V | gain x Vsense into up to 2 pF (the ADC); 0 V shut down |
-| IBIAS | input | 0.7 to 1.3 uA into the pin | from a current source fed by VCC (1 uA nominal); the pin sits near 0.9 V; shut down, agrix_en takes it to VSS |
+| IBIAS | input | 0.7 to 1.3 uA into the pin | from a current source fed by VCC (1 uA nominal); the pin sits near 0.9 V; shut down, agrix_en holds it near 0.6 V on a wide diode |
 | EN | input | VDD levels | 1 runs, 0 shuts down (agrix_ctrl's EN_A) |
 | SEL25, SEL50, SEL100 | input | VDD levels | the tap of the gain 25, 50, 100 V/V, one at a time, all 0 in a break (agrix_ctrl's outputs) |
 
@@ -85,15 +85,17 @@ READY falls with the old select and rises SETTLE_CLKS = 400 clocks (8 us at 50 M
 after the new one: the slowest change settles to 1 % in 5.04 us (252 clocks).
 
 **Shutdown.** EN low (or VDD absent: EN then reads low) turns agrix_en's RUN low: the
-bias source's current goes to VSS, and every NMOS mirror and every current with it;
+bias source's current goes into a wide diode (MNCL), IBIAS rests near 0.6 V and every
+current of the IP falls to about 1/200 of its value (0.14 to 0.15 uA from VCC);
 PGOOD falls, so MP0 is held off and OUT at 0 V; the level shifters draw nothing and
 close every tap's switches (no node of the strings floats; no current flows in
 them). EN high wakes Agrix through the power-up path: the bias returns, VCAS is
 boosted while the error amplifier's first stage starts, PGOOD rises and the soft
-start lets MP0 in, from a head start that the shutdown keeps on PG2. READY rises
-WAKE_CLKS = 1500 clocks (30 us at 50 MHz) after EN_A: the slowest wake is 20.2 us
-(1008 clocks; schematic, own runs of bench shutdown with MPRD W/L 0.5/250, slow_cold,
-gain 25, rail 2.5 V), over the 20 us limit (signoff/pending).
+start lets MP0 in, from a head start that the shutdown keeps on PG2; IBIAS starts
+from its 0.6 V rest, not from 0 V. READY rises WAKE_CLKS = 1500 clocks (30 us at 50
+MHz) after EN_A: the slowest wake is 18.43 us (922 clocks; schematic, own runs of
+bench shutdown at tt, slow_cold and fast_hot, rails 1.6 and 2.5 V, gains 25 and 100,
+on the circuit of commit WAKECOMMIT: slow_cold, gain 25, rail 2.5 V).
 
 Timing of READY (agrix_ctrl at 50 MHz; counts of rising edges of CLK):
 
@@ -109,7 +111,7 @@ EN        ‾‾‾‾‾‾‾‾‾\____ shut down ____/‾‾‾‾‾‾‾�
 EN_A      ‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 READY     ‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________________/‾‾‾‾‾
                                        |<-------- WAKE_CLKS = 1500 -------->|
-OUT       level ‾‾‾‾‾‾\__ 0 V __________________/‾‾‾ level (within 1 % by 17.5 us)
+OUT       level ‾‾‾‾‾‾\__ 0 V __________________/‾‾‾ level (within 1 % by 18.4 us)
 ```
 
 EN reaches EN_A on the 3rd rising edge after it; a change of GAIN or EN during a count
@@ -121,14 +123,14 @@ agrix_core, which is extracted from its drawing; tt, slow_cold and fast_hot, rai
 
 - Transfer error, gain error, margins, settling, ripple rejection and VCC current
   at gains 50 and 100: the rows *_g50 and *_g100 of the results table.
-- Shut down (bench shutdown, gains 25 and 100; `signoff sim signoff/agrix.toml
-  shutdown`, commit 6f80110): VCC current beside the bias source 2.1 to 8.4 nA (limit
-  1 uA), current into RSP 0.03 to 5.3 nA (limit 0.1 uA), OUT under 10 uV (limit 0.1 V).
-- Wake (EN high to OUT within 1 %, the same runs): 8.8 to 17.5 us (limit 20 us), the
-  slowest at rail 2.5 V; OUT over its final value at most 0.04 % of full scale. On
-  the circuit with the larger pair and MPRD W/L 0.5/250 (doc/failures.md F30) own
-  runs of bench shutdown (schematic) gave 19.54 us at fast_hot, gain 100, rail 2.5 V
-  and 20.16 us at slow_cold, gain 25, rail 2.5 V: missed by 0.16 us there.
+- Shut down (bench shutdown, gains 25 and 100; own run of `signoff sim
+  signoff/agrix.toml shutdown` on the circuit of commit WAKECOMMIT, schematic): VCC
+  current beside the bias source 0.138 to 0.148 uA (limit 1 uA; 2 to 9 nA before the
+  bias rested at 0.6 V), current into RSP 5.6 to 10.9 nA (limit 0.1 uA), OUT under 10
+  uV (limit 0.1 V).
+- Wake (EN high to OUT within 1 %, the same runs): 9.26 to 18.43 us (limit 20 us),
+  the slowest at slow_cold, gain 25, rail 2.5 V; OUT over its final value at most
+  0.005 % of full scale (doc/failures.md F30).
 - Gain change (bench gain_change: agrix_ctrl in Icarus through d_cosim, the level
   shifters and switches on transistors; 25 -> 100 and 100 -> 25 V/V at 10 mV, 25 ->
   50 and 50 -> 25 V/V at 20 mV; `signoff sim signoff/agrix.toml gain_change`, commit
@@ -348,8 +350,8 @@ So Vout = G (Vsense + vos) at DC in range; V(RSP) rout / (rout + the path) once 
 out of headroom (OUT clipped); 0 V while shut down, with no tap selected, with VCC
 below vuvlo, VCC - V(RSP) below vhead or the IBIAS current below ibias_on. When they
 let go, SS climbs from 0 V at sr and OUT rises once SS is within vlet of V(RSP). VCC
-draws iq running and iq_off shut down; IBIAS is a resistor rbias to VSS (shut down, a
-few kOhm more); RSN, EN and the selects draw nothing. Its parameters are set on a
+draws iq running and iq_off shut down; IBIAS is a resistor rbias to VSS (shut down, rbias_off
+beside it, about 1.1 MOhm: the pin rests near 0.6 V); RSN, EN and the selects draw nothing. Its parameters are set on a
 model card, for example `.model magrix agrix gain=24.998 vos=-30u fp=876k
 rout=124.9k cout=3.32p`, with an instance `N1 VCC 0 VDD RSP RSN OUT IBIAS EN SEL25
 SEL50 SEL100 magrix` after `pre_osdi agrix.osdi`. Left out: the current limit's own

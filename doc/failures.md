@@ -912,9 +912,45 @@ Attempts (bench shutdown at tt, slow_cold and fast_hot, rails 1.6 and 2.5 V, gai
    2026-12-24 11:29 UTC on commit 4fb37ad, but reverse_rsp_current went from 0.014
    and 0.069 uA to 2.19 and 3.22 uA at tt and slow_cold, rail 1.6 V (limit 0.5 uA);
    with 3 pF and MPRD's change alone 0.014 and 0.069 uA again. Dropped.
-Fix: MPRD W/L 0.5/250 (1); Cvc stays 3 pF. Wake 19.54 us at fast_hot, gain 100, rail
-2.5 V (was 22.8), but 20.16 us at slow_cold, gain 25, rail 2.5 V (own runs of bench
-shutdown, schematic): still missed there by 0.16 us, and listed in signoff/pending.
-The next step is a VCAS boost that stops at its own level rather than at ZA (so
-that it can be stronger without starving the pair), or a ZA that waits on the
-pair's VDS.
+7. The boost three times stronger (MPVB 3 uA) with a sink of four bias units' worth
+   on TAIL while ZA is low, so that the boost's current through the VCAS diode
+   cannot starve the pair: 18.13 us at slow_cold, but at power-up (powerup cases 2
+   and 4, fast_hot, rail 1.6 V) the 3 uA through the diode lifted VCAS 1.7 V above
+   TAIL, the pair's VDS collapsed, and ZA settled half way (1.5 V): the sink and
+   ZA's inverter made a loop that held OUT 172 mV high for good. Dropped.
+8. A bias kick in agrix_en: a PMOS from VCC into IBIAS while a two-unit detector
+   on IBIAS carried less than 0.2 uA (17.85 us at slow_cold). With the bias source
+   absent (powerup case 4, bias 35 us late) the kick held IBIAS at 0.7 V on its
+   own, a false bias; ZA rose on it and OUT overshot by 69 mV at slow_cold, rail
+   1.6 V (limit 51.25 mV). Dropped.
+9. The bias rests near 0.6 V while shut down: MNSD hands the source's 1 uA to a
+   wide diode (MNCL, the bias units' kind at 800 times their W/L) instead of VSS, so
+   IBIAS starts its wake from 0.6 V, not 0 V, and every current of the IP rests at
+   about 1/200 of its value. Wake 9.26 to 18.43 us over tt, slow_cold and fast_hot,
+   rails 1.6 and 2.5 V, gains 25 and 100 (own runs of bench shutdown, schematic);
+   iq_off 0.138 to 0.148 uA (limit 1 uA), rsp_off at most 10.9 nA (limit 0.1 uA);
+   powerup, reverse, gain_change and iq met at their corners. W/L 400/0.5 gave
+   17.56 us and 0.33 uA; a low-threshold diode (sg13_lv_nmos) did not follow the
+   bias units over the corners (19.2 us at slow_cold, 0.52 uA at fast_hot). Kept.
+Fix: MPRD W/L 0.5/250 (1), Cvc 3 pF, and the bias's rest at 0.6 V (9): the wake is
+18.43 us at most (was 22.8 us in the CI run of commit 875c491).
+
+## F31: the model bench's .ac ran with VCC at 0 V
+
+Cause: F29 gave the model bench's DC deck a VCC that rises over 1 us (a PWL), and
+its .ac deck shares those sources. bench/seeded.py holds every PWL at its first
+value in both of its passes, so from commit 8676dbe the .ac's operating point had
+VCC (and the IBIAS source on it) at 0 V: a dead Agrix, whose OUT admittance is
+ROUT and the pin's capacitance, and cout was fitted from that. No row caught it:
+the rows compare the model's DC and step with the transistors'. In the same run
+the model's own deck (model/agrix.va) stopped at its first time point at fast_hot,
+rail 1.6 V, in the shut-down and no-select points ('timestep too small' on the
+model's internal node; the CI run on 5416778 gave no value for five model rows).
+The rail's step at time 0 did it: trtol 7, method trap and reltol 1e-3 did not
+help; the rail rising over 1 us with VCC did.
+Fix: only the DC decks take the 1 us ramps, of VCC and the rail; the .ac deck holds
+its sources, and bench/seeded.py raises VCC in pass 1 as it does for every seeded
+deck. model.py now reads OUT at the .ac's operating point and fails unless it lies
+within 5 mV of the DC deck's 30 mV point (tests/test_model.py, a dead Agrix and
+both orders). Own run of bench model at tt, slow_cold and fast_hot, rails 1.6 and
+2.5 V: every model_* row met.
