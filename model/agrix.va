@@ -71,11 +71,12 @@
 // Continuous time only: no cross, timer, transition, idtmod or absdelay (OpenVAF
 // compiles them, but wrongly).
 //
-// The defaults are bench/model.py's fit to the transistors (extracted agrix_core and
-// agrix_ea, schematics of the other blocks) at tt, rail 1.8 V, gain 25, in the CI
-// run of 2026-12-24 05:42 UTC on commit d2c7af6 (vos, fp, cout, iq, iq_off,
-// iq_novdd, vuvlo, vhead, ibias_on, sr, vlet; gain, rout, rbias, rbias_off and rpath
-// read the same to their digits), and `... --at gain=25,50,100` (2026-12-23) for the
+// The defaults are bench/model.py's fit to the transistors (extracted agrix_core,
+// schematics of the other blocks) at tt, rail 1.8 V, gain 25, in an own run of
+// `signoff sim signoff/agrix.toml model --corner tt --at vcm=1.8 --at gain=25` on
+// the circuit of commit 42cd438 (vos, fp, cout, iq, iq_off, iq_novdd, rbias_off,
+// ibias_on, sr, vlet; gain, rout, rbias, rpath, vuvlo and vhead read the same to
+// their digits), and `... --at gain=25,50,100` (2026-12-23) for the
 // rest. That 2026-12-23 run fitted the pole at 874, 441 and 220 kHz at gains 25, 50
 // and 100 (fp / T, within 1 %). tap50 and tap100 are the drawn core's ratios
 // (signoff/core.toml's core_ratio: within 0.0007 % of 2 and 4). vlogic is where the
@@ -112,21 +113,21 @@ module agrix(VCC, VSS, VDD, RSP, RSN, OUT, IBIAS, EN, SEL25, SEL50, SEL100);
     parameter real tap50 = 2.0      from (0:inf);  // R1 over its part down to the gain-50 tap (Ru / (Ru/2))
     parameter real tap100 = 4.0     from (0:inf);  // R1 over its part down to the gain-100 tap (Ru / (Ru/4))
     parameter real vos   = -32.2e-6;               // [V] input offset, added to Vsense
-    parameter real fp    = 968e3    from (0:inf);  // [Hz] the loop's dominant pole (I_S), SEL25
+    parameter real fp    = 966e3    from (0:inf);  // [Hz] the loop's dominant pole (I_S), SEL25
     parameter real rout  = 124.93e3 from (0:inf);  // [Ohm] the IP's output resistor ROUT, OUT to VSS
-    parameter real cout  = 3.316e-12 from [0:inf); // [F] the IP's own capacitance at OUT to VSS
+    parameter real cout  = 3.313e-12 from [0:inf); // [F] the IP's own capacitance at OUT to VSS
     parameter real ilim  = 16e-6    from (0:inf);  // [A] the current limit of I_S
     parameter real iq    = 28.68e-6 from [0:inf);  // [A] quiescent current, VCC to VSS, running
-    parameter real iq_off = 1.695e-9 from [0:inf); // [A] VCC to VSS, shut down (EN low)
-    parameter real iq_novdd = 1.690e-9 from [0:inf); // [A] VCC to VSS, VDD absent (EN low with it)
+    parameter real iq_off = 141.0e-9 from [0:inf); // [A] VCC to VSS, shut down (EN low)
+    parameter real iq_novdd = 141.0e-9 from [0:inf); // [A] VCC to VSS, VDD absent (EN low with it)
     parameter real rbias = 865.8e3  from (0:inf);  // [Ohm] the IBIAS input, as a resistor to VSS
-    parameter real rbias_off = 3.273e3 from (0:inf); // [Ohm] the IBIAS input shut down, beside rbias
+    parameter real rbias_off = 1095.4e3 from (0:inf); // [Ohm] the IBIAS input shut down, beside rbias
     parameter real rpath = 15.620e3 from (0:inf);  // [Ohm] RSP to OUT with MP0 fully on (clipped), SEL25
     parameter real vuvlo = 2.4813   from (0:inf);  // [V] VCC below it: OUT held at 0 V
     parameter real vhead = 0.3051;                 // [V] VCC - V(RSP) below it: OUT held at 0 V
-    parameter real ibias_on = 0.4072e-6 from (0:inf); // [A] IBIAS current below it: OUT held at 0 V
-    parameter real sr    = 98.5e3   from (0:inf);  // [V/s] the soft start's climb
-    parameter real vlet  = 1.053;                  // [V] MP0 let in at SS = V(RSP) - vlet
+    parameter real ibias_on = 0.4086e-6 from (0:inf); // [A] IBIAS current below it: OUT held at 0 V
+    parameter real sr    = 98.6e3   from (0:inf);  // [V/s] the soft start's climb
+    parameter real vlet  = 1.049;                  // [V] MP0 let in at SS = V(RSP) - vlet
     parameter real vlogic = 0.6     from (0:inf);  // [V] threshold of EN, the selects and VDD
     parameter real wlogic = 20e-3   from (0:inf);  // [V] width of the logic pins' steps
     parameter real rlogic = 1e12    from (0:inf);  // [Ohm] each logic pin (VDD, EN, SELn) to VSS

@@ -95,7 +95,7 @@ start lets MP0 in, from a head start that the shutdown keeps on PG2; IBIAS start
 from its 0.6 V rest, not from 0 V. READY rises WAKE_CLKS = 1500 clocks (30 us at 50
 MHz) after EN_A: the slowest wake is 18.43 us (922 clocks; schematic, own runs of
 bench shutdown at tt, slow_cold and fast_hot, rails 1.6 and 2.5 V, gains 25 and 100,
-on the circuit of commit WAKECOMMIT: slow_cold, gain 25, rail 2.5 V).
+on the circuit of commit 42cd438: slow_cold, gain 25, rail 2.5 V).
 
 Timing of READY (agrix_ctrl at 50 MHz; counts of rising edges of CLK):
 
@@ -124,7 +124,7 @@ agrix_core, which is extracted from its drawing; tt, slow_cold and fast_hot, rai
 - Transfer error, gain error, margins, settling, ripple rejection and VCC current
   at gains 50 and 100: the rows *_g50 and *_g100 of the results table.
 - Shut down (bench shutdown, gains 25 and 100; own run of `signoff sim
-  signoff/agrix.toml shutdown` on the circuit of commit WAKECOMMIT, schematic): VCC
+  signoff/agrix.toml shutdown` on the circuit of commit 42cd438, schematic): VCC
   current beside the bias source 0.138 to 0.148 uA (limit 1 uA; 2 to 9 nA before the
   bias rested at 0.6 V), current into RSP 5.6 to 10.9 nA (limit 0.1 uA), OUT under 10
   uV (limit 0.1 V).
