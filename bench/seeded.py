@@ -36,6 +36,10 @@ that the bench runs, each a set of the deck's .param values. At each point:
           fails if ngspice still fell back on a transient operating point
           ("Transient op started") or printed an error.
 
+loop and inner (SHARED_SEED) differ from point to point in the sense alone: pass 1
+runs once, at 30 mV, and each point's pass 2 starts from its node sets; a point
+whose Newton does not converge from them takes its own pass 1, and run.log says so.
+
 The row's parameters ($SIGNOFF_HEADER's .param lines) follow the deck's own lines,
 as in the decks that signoff runs itself, so the row's value wins.
 
@@ -93,6 +97,12 @@ BENCHES = {
     "ground_bounce_10m": (ONE, "python3 bench/meas/ripple.py --source ground 10e6 20 30"),
     "adc_sample": (ONE, "python3 bench/meas/adc_sample.py"),
 }
+
+# Benches whose points differ in the sense alone (5 to 50 mV): pass 1 runs once, at
+# the point named here, and every point's pass 2 starts Newton from its node sets; a
+# point whose Newton does not converge from them takes its own pass 1 (two_pass).
+# Pass 1 (80 us from zero) is some 8 to 13 s a point against 1 to 2 s for pass 2.
+SHARED_SEED = {"loop": ("30mv", {"mv": "30"}), "inner": ("30mv", {"mv": "30"})}
 
 # pass 1: optran's first figure 1 keeps Newton's first try, which 'uic' turns into one
 # load at 0 V (no iteration), so neither a transient operating point (step 0: none)
@@ -338,11 +348,8 @@ def newton_after_resets(control):
     return out
 
 
-def two_pass(folder, name, title, circuit, control, netlists):
-    """Pass 1 and pass 2 (the module's doc) of one point: circuit, the deck's lines
-    between its title and .control; control, the lines of its control block;
-    netlists, the files besides the deck that define the project's subcircuits.
-    Returns pass 2's output, stdout and ngspice's notes."""
+def pass_one(folder, name, title, circuit):
+    """Pass 1 of one point (the module's doc): returns the seed file's name, its text."""
     table, seed = name + "_seed.dat", name + "_seed.txt"
     run_ngspice(folder, name + "_seed", compose(
         f"{title} (pass 1: a transient from zero with the sources held, its last node voltages written)",
@@ -354,7 +361,13 @@ def two_pass(folder, name, title, circuit, control, netlists):
                            f"(at most {1e3 * SEED_SETTLE_V:g} mV): not settled")
     with open(os.path.join(folder, seed), "w") as f:
         f.write(text)
-    instances = project_instances([os.path.join(folder, name + "_seed.sp"), *netlists])
+    return seed
+
+
+def pass_two(folder, name, title, circuit, control, netlists, seed):
+    """Pass 2 of one point from the node sets of a pass 1's seed file (its own point's,
+    or another's: SHARED_SEED). Returns its output and ngspice's notes."""
+    instances = project_instances([os.path.join(folder, seed.replace("_seed.txt", "_seed.sp")), *netlists])
     sets = read_seed(os.path.join(folder, seed), instances)
     out = run_ngspice(folder, name, compose(
         title, [*circuit, f"* {len(sets)} node sets from {seed} (pass 1)", *sets],
@@ -363,6 +376,15 @@ def two_pass(folder, name, title, circuit, control, netlists):
         notes = g.read()
     newton_only(out + "\n" + notes, f"{name}.sp")
     return out, notes
+
+
+def two_pass(folder, name, title, circuit, control, netlists):
+    """Pass 1 and pass 2 (the module's doc) of one point: circuit, the deck's lines
+    between its title and .control; control, the lines of its control block;
+    netlists, the files besides the deck that define the project's subcircuits.
+    Returns pass 2's output, stdout and ngspice's notes."""
+    seed = pass_one(folder, name, title, circuit)
+    return pass_two(folder, name, title, circuit, control, netlists, seed)
 
 
 # --------------------------------------------------------------------- decks
@@ -436,9 +458,23 @@ def run_bench(bench):
     circuit = [f".include {header}", f".include {netlist}", *circuit]
     last = ["* the row's parameters, after the deck's own (the last line wins)", *row_params(header)]
     logs, outs = [], []
+    shared = None
+    if bench in SHARED_SEED:
+        label, params = SHARED_SEED[bench]
+        shared = pass_one(folder, f"{bench}_{label}", title, set_params(circuit, params) + last)
     for label, params in points:
         name = f"{bench}_{label}"
-        out, notes = two_pass(folder, name, title, set_params(circuit, params) + last, control, [netlist])
+        point = set_params(circuit, params) + last
+        if shared is None:
+            out, notes = two_pass(folder, name, title, point, control, [netlist])
+        else:
+            try:
+                out, notes = pass_two(folder, name, title, point, control, [netlist], shared)
+            except MeasureError as exc:
+                # Newton did not converge from another point's seed: this point's own
+                # pass 1, as for every other bench
+                out, notes = two_pass(folder, name, title, point, control, [netlist])
+                notes = f"* {name}: from its own pass 1 (from {shared}: {exc})\n{notes}"
         logs.append(f"* {name}.sp\n{out}\n{notes}")
         outs.append(out)
         if len(logs) == 1:

@@ -323,3 +323,68 @@ def test_rise_supply(line, out):
 def test_hold_sources_raises_vcc_only():
     circuit = ["Vsup VSUP 0 PWL(0 0 10u {vdd})", "Vrail RAIL 0 PWL(0 1.6 5u 2.5)"]
     assert seeded.hold_sources(circuit) == ["Vsup VSUP 0 PWL(0 0 1u 0)", "Vrail RAIL 0 1.6"]
+
+
+def test_pass_two_from_another_points_seed(tmp_path):
+    """The divider seeded at 1 V in; pass 2 at 2 V in starts from that seed and reads
+    its own answer (1.5 V), not the seed's (0.75 V)."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt half IN MID\nR1 IN MID 1k\nR2 MID 0 3k\n.ends half\n")
+    circuit = [f".include {netlist}", ".param vin=1", "V1 IN 0 {vin}", "xh IN OUT half"]
+    seed = seeded.pass_one(str(tmp_path), "div_1v", "div: a divider", circuit)
+    assert seed == "div_1v_seed.txt"
+    out, _ = seeded.pass_two(str(tmp_path), "div_2v", "div: a divider", seeded.set_params(circuit, {"vin": "2"}),
+                             ["op", "print v(out)"], [str(netlist)], seed)
+    assert ".nodeset v(out)=7.50000000e-01" in (tmp_path / "div_2v.sp").read_text()
+    assert "v(out) = 1.5" in out
+
+
+def _fake_bench(tmp_path, monkeypatch, fail_from_shared):
+    """run_bench on a made-up bench 'nokit' with three points and a shared seed at the
+    middle one; pass_one, pass_two and two_pass record their calls."""
+    (tmp_path / "nokit.sp").write_text("nokit: a test deck\n.param mv=30\nV1 A 0 {mv}\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "h.spice").write_text(".param vdd=3.3\n")
+    monkeypatch.setattr(seeded, "HERE", str(tmp_path))
+    monkeypatch.setitem(seeded.BENCHES, "nokit", ([(f"{m}mv", {"mv": str(m)}) for m in (5, 30, 50)], None))
+    monkeypatch.setitem(seeded.SHARED_SEED, "nokit", ("30mv", {"mv": "30"}))
+    for k, v in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h.spice"),
+                 ("SIGNOFF_NETLIST", tmp_path / "h.spice")):
+        monkeypatch.setenv(k, str(v))
+    calls = []
+
+    def pass_one(folder, name, title, circuit):
+        calls.append(("one", name))
+        return name + "_seed.txt"
+
+    def pass_two(folder, name, title, circuit, control, netlists, seed):
+        calls.append(("two", name, seed))
+        if name in fail_from_shared and seed != name + "_seed.txt":
+            raise MeasureError("no convergence")
+        (tmp_path / (name + ".sp")).write_text("deck\n")
+        return f"x_{name} = 1\n", ""
+
+    def two_pass(folder, name, title, circuit, control, netlists):
+        return pass_two(folder, name, title, circuit, control, netlists, pass_one(folder, name, title, circuit))
+
+    monkeypatch.setattr(seeded, "pass_one", pass_one)
+    monkeypatch.setattr(seeded, "pass_two", pass_two)
+    monkeypatch.setattr(seeded, "two_pass", two_pass)
+    seeded.run_bench("nokit")
+    return calls
+
+
+def test_shared_seed_runs_pass_one_once(tmp_path, monkeypatch, capsys):
+    calls = _fake_bench(tmp_path, monkeypatch, fail_from_shared=())
+    assert [c for c in calls if c[0] == "one"] == [("one", "nokit_30mv")]
+    assert [c[1:] for c in calls if c[0] == "two"] == [
+        ("nokit_5mv", "nokit_30mv_seed.txt"), ("nokit_30mv", "nokit_30mv_seed.txt"),
+        ("nokit_50mv", "nokit_30mv_seed.txt")]
+    assert capsys.readouterr().out == "x_nokit_5mv = 1\nx_nokit_30mv = 1\nx_nokit_50mv = 1\n"
+
+
+def test_shared_seed_falls_back_to_the_points_own_pass_one(tmp_path, monkeypatch, capsys):
+    calls = _fake_bench(tmp_path, monkeypatch, fail_from_shared=("nokit_50mv",))
+    assert [c for c in calls if c[0] == "one"] == [("one", "nokit_30mv"), ("one", "nokit_50mv")]
+    assert ("two", "nokit_50mv", "nokit_50mv_seed.txt") in calls
+    assert "nokit_50mv: from its own pass 1" in (tmp_path / "run.log").read_text()
+    assert "x_nokit_50mv = 1" in capsys.readouterr().out
