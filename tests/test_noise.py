@@ -48,7 +48,7 @@ RUN_SP = """* run at tt, 3.3 V, 27 C
 xtop VCC GND RSP RSN OUT IBIAS G G agrix_open
 .ends agrix
 .subckt agrix_open VCC GND RSP RSN OUT IBIAS GEA GFB
-xcore  RSP RSN A B TAIL X1 X2 D1 D2 MID OUT GND agrix_core
+xcore  RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT GND agrix_core
 xea    VCC GND X1 X2 D1 D2 MID GEA VCAS VCP IBIAS NBC B agrix_ea
 xfb    GND A GFB OUT LS PGOOD PG2 agrix_fb
 .ends agrix_open
@@ -60,22 +60,24 @@ xdut VCC 0 RSP RSN OUT IBIAS agrix
 XMSWC SWD SWG SWS 0 sg13_hv_nmos w=20u l=0.5u ng=2 m=1
 """
 
-# the extracted core's way: numbered units, R1 two series pairs in parallel between
-# RSP and A, R2 the same to B, a ROUT chain, a dummy, the pair
+# the extracted core's way: numbered units, R1 a string RSP - TA4 - TA2 - TA1 (a
+# series pair, then two units in parallel, then one), R2 the same to TB1, a ROUT
+# chain, a dummy, the pair (its gate on A, joined to a tap outside the core)
 CELLS = """* agrix_core, extracted by Magic
-.subckt agrix_core RSP RSN A B TAIL X1 X2 D1 D2 MID OUT GND
+.subckt agrix_core RSP RSN TA4 TA2 TA1 TB4 TB2 TB1 A B TAIL X1 X2 D1 D2 MID OUT GND
 X0 n33 n30 GND rppd l=38.4u w=2u b=0
 X2 n33 n36 GND rppd l=38.4u w=2u b=0
 X5 RSP n39 GND rppd l=38.4u w=2u b=0
 X8 RSN n42 GND rppd l=38.4u w=2u b=0
-X10 A n39 GND rppd l=38.4u w=2u b=0
-X11 RSN n51 GND rppd l=38.4u w=2u b=0
+X10 TA4 n39 GND rppd l=38.4u w=2u b=0
+X11 TB4 TB2 GND rppd l=38.4u w=2u b=0
 X13 GND GND GND rppd l=38.4u w=2u b=0
-X14 B n42 GND rppd l=38.4u w=2u b=0
-X15 RSP n54
-+ GND rppd l=38.4u w=2u b=0
-X17 B n51 GND rppd l=38.4u w=2u b=0
-X19 A n54 GND rppd l=38.4u w=2u b=0
+X14 TB4 n42 GND rppd l=38.4u w=2u b=0
+X15 TA4
++ TA2 GND rppd l=38.4u w=2u b=0
+X17 TB2 TB1 GND rppd l=38.4u w=2u b=0
+X19 TA4 TA2 GND rppd l=38.4u w=2u b=0
+X21 TA2 TA1 GND rppd l=38.4u w=2u b=0
 X20 X1 A TAIL GND sg13_hv_nmos w=15u l=4u
 X30 OUT n30 GND rppd l=38.4u w=2u b=0
 X31 n36 GND GND rppd l=38.4u w=2u b=0
@@ -94,7 +96,7 @@ XMP1 D1 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1
 .ends agrix_ea
 """
 
-R1_UNITS = ("x5", "x10", "x15", "x19")
+R1_UNITS = ("x5", "x10", "x15", "x19", "x21")
 PMOS_SOURCES = ("flicker", "idid", "igig")
 
 
@@ -118,7 +120,7 @@ def write_raw(path, names, data, binary=True):
 
 
 def contributions(f, h, r1=R1_NV, sw=MNSW_NV, negative=None):
-    """(names, columns) of the noise1 plot: R1's four units (two sources each and a
+    """(names, columns) of the noise1 plot: R1's units (two sources each and a
     device total), MNSW (one source and a total), one PMOS for the rest, a fixture
     resistor of one source."""
     a = np.abs(h)
@@ -130,7 +132,7 @@ def contributions(f, h, r1=R1_NV, sw=MNSW_NV, negative=None):
         cols.append(col)
 
     for u in R1_UNITS:
-        unit = r1 * a / 2
+        unit = r1 * a / np.sqrt(len(R1_UNITS))
         add(f"onoise_n.xdut.xtop.xcore.{u}.nr1", unit)
         add(f"onoise_n.xdut.xtop.xcore.{u}.nr1_body thermal noise", 0.8 * unit)
         add(f"onoise_n.xdut.xtop.xcore.{u}.nr1_end 1 resistance thermal noise", 0.6 * unit)
@@ -274,8 +276,8 @@ def test_r1_units_of_the_schematic_in_either_order(order):
 
 
 def test_no_r1_or_no_mnsw_fails(tmp_path):
-    write_run(tmp_path, cells=CELLS.replace("X5 RSP", "X5 RSN").replace("X15 RSP", "X15 RSN"))
-    with pytest.raises(MeasureError, match="no resistor between rsp and a"):
+    write_run(tmp_path, cells=CELLS.replace("X21 TA2 TA1", "X21 TA2 TB1"))
+    with pytest.raises(MeasureError, match="no resistor between ta2 and ta1"):
         noise.locate(str(tmp_path))
     write_run(tmp_path, cells=CELLS.replace("XMNSW", "XMNS2"))
     with pytest.raises(MeasureError, match="no instance xmnsw"):

@@ -62,7 +62,9 @@ TOTAL_TOL = 0.02     # own integral over the sweep against ngspice's onoise_tota
 BAND = (10.0, 10e6)  # OUT's rms
 SPOTS = (1e3, 100e3)
 RESISTORS = ("rppd", "rhigh", "rsil")
-CORE, R1_ENDS = "agrix_core", ("rsp", "a")
+# R1 at gain 25 (the deck's tap): agrix_core's string RSP - TA4 - TA2 - TA1, whose
+# segments end on the core's ports; the tap's switch to A lies outside the core
+CORE, R1_CHAIN = "agrix_core", ("rsp", "ta4", "ta2", "ta1")
 FB, MNSW = "agrix_fb", "xmnsw"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -272,9 +274,13 @@ def locate(folder):
     if len(cores) != 1 or len(fbs) != 1:
         raise MeasureError(f"{CORE} found {len(cores)} times and {FB} {len(fbs)} times, once each needed")
     ports, instances = subckts[CORE]
-    r1 = resistor_between(ports, instances, R1_ENDS)
-    if not r1:
-        raise MeasureError(f"{CORE}: no resistor between {R1_ENDS[0]} and {R1_ENDS[1]}")
+    r1 = []
+    for ends in zip(R1_CHAIN, R1_CHAIN[1:]):
+        seg = resistor_between(ports, instances, ends)
+        if not seg:
+            raise MeasureError(f"{CORE}: no resistor between {ends[0]} and {ends[1]}")
+        r1 += seg
+    r1 = sorted(r1)
     if MNSW not in [n for n, _, _ in subckts[FB][1]]:
         raise MeasureError(f"{FB}: no instance {MNSW}")
     return [f"{cores[0]}.{u}" for u in r1], f"{fbs[0]}.{MNSW}"
