@@ -116,8 +116,18 @@ def run(corner):
     return rows, netlists.pop()
 
 
-def write(results, date, path=DOC):
-    """results: {corner: (rows, netlists)}, in run order."""
+def commit_name():
+    """The commit the sweep runs on, with '+ uncommitted changes' when the tree differs."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SweepError("git rev-parse failed: the record must name its commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" + uncommitted changes" if dirty else "")
+
+
+def write(results, date, commit, path=DOC):
+    """results: {corner: (rows, netlists)}, in run order; commit: what the runs ran on."""
     lines = [
         "# VCC ripple rejection, 100 kHz to 10 MHz",
         "",
@@ -130,6 +140,8 @@ def write(results, date, path=DOC):
         "--at vcm=1.6,2.5 --at fr=F --at p1=P1 --at p2=P2`), measured over periods P1 to P2 by",
         "bench/meas/ripple.py. rejection_db: VCC's tone against everything that moves at OUT",
         "(every harmonic counts); rejection_fund_db: against OUT's fundamental alone.",
+        "",
+        f"Commit: {commit} (the tree the runs simulated, read before the first run).",
         "",
     ]
     for corner, (_, netlists) in results.items():
@@ -149,11 +161,12 @@ def main(argv):
     date = datetime.date.today().isoformat()
     results = {}
     try:
+        commit = commit_name()
         for corner in corners:
             results[corner] = run(corner)
     except SweepError as exc:
         sys.exit(f"ripple sweep: {exc}; {DOC} not written")
-    write(results, date)
+    write(results, date, commit)
     print(f"wrote {DOC}")
 
 

@@ -349,3 +349,14 @@ def test_corner_words_of_a_command_benchs_header(tmp_path):
     h.write_text("* fast_hot vcm=1.6\n.param vdd=3.6\n")
     with pytest.raises(plots.PlotError, match="no .temp"):
         plots.corner_words(str(h))
+
+
+def test_ripple_sweep_record_names_its_commit(tmp_path):
+    rows = [(f, p1, p2, rail, {"rejection_db": 40.0, "rejection_fund_db": 40.1})
+            for f, p1, p2 in ripple_sweep.SWEEP for rail in ripple_sweep.RAILS]
+    path = tmp_path / "sweep.md"
+    ripple_sweep.write({"tt": (rows, "extracted agrix_core")}, "2026-01-02", "abc1234", path=str(path))
+    text = path.read_text()
+    assert "Commit: abc1234 (the tree the runs simulated" in text
+    date, corners, _, table = plots.read_ripple_sweep(str(path))
+    assert (date, corners) == ("2026-01-02", ["tt"])
