@@ -104,6 +104,10 @@ clean:
 	rm -rf build
 
 # The datasheet's curves (generated PNGs in doc/, drawn by doc/plots.py): the dc, loop,
+# settle, railac and noise benches draw curves whatever their rows say (signoff sim
+# exits non-zero on a missed row: the stretch row offset_3sigma always); a run that
+# gave no value stops doc/plots.py. build/plots/commit.txt names the commit they ran
+# on (doc/ is left out: the records themselves). The dc, loop,
 # settle, railac and noise benches at each of PLOT_CORNERS, then the dc bench's 30 mismatch samples
 # at tt, one corner at a time and nproc ngspice runs at once; each run's output is kept
 # in build/plots/NAME.log, where doc/plots.py reads its netlists. The ripple curve is
@@ -111,13 +115,16 @@ clean:
 PLOT_CORNERS := tt slow_cold fast_hot
 plots: build
 	@mkdir -p build/plots
-	@set -o pipefail; for c in $(PLOT_CORNERS); do \
+	@c=$$(git rev-parse --short HEAD) || exit 1; \
+	  if [ -n "$$(git status --porcelain --untracked-files=no -- . ':(exclude)doc')" ]; then c="$$c + uncommitted changes"; fi; \
+	  echo "$$c" > build/plots/commit.txt
+	@for c in $(PLOT_CORNERS); do \
 	  echo "== signoff sim signoff/agrix.toml dc loop settle railac noise --corner $$c --samples 0"; \
 	  signoff sim signoff/agrix.toml dc loop settle railac noise --corner $$c --samples 0 -j $$(nproc) --out build/plots/$$c \
-	    | tee build/plots/$$c.log || exit 1; \
+	    | tee build/plots/$$c.log; \
 	done
 	@echo "== signoff sim signoff/agrix.toml dc --corner tt --samples 30"
-	@set -o pipefail; signoff sim signoff/agrix.toml dc --corner tt --samples 30 -j $$(nproc) --out build/plots/offset \
+	@signoff sim signoff/agrix.toml dc --corner tt --samples 30 -j $$(nproc) --out build/plots/offset \
 	  | tee build/plots/offset.log
 	$(PYTHON) doc/plots.py
 

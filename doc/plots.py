@@ -37,7 +37,8 @@ Outputs, generated files whose source is this script (about 600 x 400 px each):
                           closed-loop response Vout / Vsense) from 10 Hz to 10 MHz,
                           each corner at 50 and 5 mV sense
 
-Each PNG names its bench, corners, netlists (from signoff's own line) and date.
+Each PNG names its bench, corners, netlists (from signoff's own line), date and the
+commit the runs ran on (build/plots/commit.txt, written by make plots).
 Every input is read and checked before anything is drawn: a missing or garbled
 input fails (exit 1 and the reason) and no PNG is written.
 
@@ -281,6 +282,11 @@ def read_ripple_sweep(path):
     if not m:
         raise PlotError(f"{path}: no line 'Run: DATE, corners ...;'")
     date, corners = m.group(1), [c.strip() for c in m.group(2).split(",")]
+    commit = next((re.match(r"Commit: ([0-9a-f]{7,40}(?: \+ uncommitted changes)?) ", ln)
+                   for ln in lines if ln.startswith("Commit: ")), None)
+    if not commit:
+        raise PlotError(f"{path}: no line 'Commit: HASH ...': the record must name its commit")
+    date = f"{date}, commit {commit.group(1)}"
     netlists = {}
     for ln in lines:
         if nm := re.match(r"Netlists at (\w+): (.+)\.$", ln):
@@ -341,6 +347,18 @@ def save(fig, path):
     Image.open(buf).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
+def read_commit(runs):
+    """The commit the runs ran on, as make plots wrote it in build/plots/commit.txt."""
+    path = os.path.join(runs, "commit.txt")
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file (run make plots): the curves must name their commit")
+    with open(path) as f:
+        commit = f.read().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}( \+ uncommitted changes)?", commit):
+        raise PlotError(f"{path}: not a commit: {commit!r}")
+    return commit
+
+
 def runs_words(logs):
     """'extracted core, schematic ea/fb/bias; 2026-12-23' over some sim logs, or fail
     when they differ in netlists."""
@@ -369,7 +387,7 @@ def load(runs, ripple_path, curves=CURVES):
     want = set(curves)
     if want & {"transfer", "loop", "settle", "rail_to_out", "noise"}:
         logs = {c: read_sim_log(os.path.join(runs, f"{c}.log")) for c in CORNERS}
-        data["runs"] = runs_words(list(logs.values()))
+        data["runs"] = runs_words(list(logs.values())) + f"; commit {read_commit(runs)}"
     for c in CORNERS:
         spec = os.path.join(runs, c, "spec")
         for rail in RAILS:
@@ -391,7 +409,8 @@ def load(runs, ripple_path, curves=CURVES):
             data["noise_corners"][c] = corner_words(run_file(os.path.join(spec, "noise", c)))
     if "offset" in want:
         off_log = read_sim_log(os.path.join(runs, "offset.log"))
-        data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (runs_words([off_log]),)
+        data["offset"] = offsets(os.path.join(runs, "offset", "spec", "dc")) + (
+            runs_words([off_log]) + f"; commit {read_commit(runs)}",)
     if "ripple_sweep" in want:
         data["ripple"] = read_ripple_sweep(ripple_path)
     return data

@@ -180,7 +180,7 @@ def test_loop_worst_missing_table_fails(tmp_path):
 
 def test_ripple_table_known():
     date, corners, netlists, table = plots.read_ripple_sweep(case("plots_ripple_sweep.md"))
-    assert date == "2026-01-02" and corners == ["tt"]
+    assert date == "2026-01-02, commit abc1234" and corners == ["tt"]
     assert netlists["tt"].startswith("extracted agrix_core")
     f, rej = table["tt", 2.5]
     assert list(f) == [1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7]
@@ -286,6 +286,7 @@ def test_script_only_rail_to_out(tmp_path):
         runs.mkdir(exist_ok=True)
         shutil.copy(case("plots_sim.log"), runs / f"{corner}.log")
         write_railac_run(runs / corner / "spec" / "railac" / corner, corner, rail)
+    (runs / "commit.txt").write_text("abc1234\n")
     cmd = [sys.executable, os.path.join(ROOT, "doc", "plots.py"), "--runs", str(runs),
            "--ripple", str(tmp_path / "none.md"), "--out", str(out), "--only", "rail_to_out"]
     r = subprocess.run(cmd, capture_output=True, text=True)
@@ -334,6 +335,7 @@ def test_only_noise_reads_nothing_else(tmp_path):
             write_point(str(folder), mv)
         (folder / "run.sp").write_text(f"* run at {c}, 3.3 V, 27 C\n")
         shutil.copy(case("plots_sim.log"), runs / f"{c}.log")
+    (runs / "commit.txt").write_text("abc1234 + uncommitted changes\n")
     data = plots.load(str(runs), "no ripple file", ["noise"])
     assert sorted(data["noise"]) == sorted(plots.CORNERS)
     assert data["noise_corners"]["tt"] == "tt, 3.3 V, 27 C"
@@ -359,4 +361,18 @@ def test_ripple_sweep_record_names_its_commit(tmp_path):
     text = path.read_text()
     assert "Commit: abc1234 (the tree the runs simulated" in text
     date, corners, _, table = plots.read_ripple_sweep(str(path))
-    assert (date, corners) == ("2026-01-02", ["tt"])
+    assert (date, corners) == ("2026-01-02, commit abc1234", ["tt"])
+    path.write_text(text.replace("Commit: abc1234", "Commit: none"))
+    with pytest.raises(plots.PlotError, match="must name its commit"):
+        plots.read_ripple_sweep(str(path))
+
+
+def test_curves_name_their_commit(tmp_path):
+    (tmp_path / "commit.txt").write_text("f321a76\n")
+    assert plots.read_commit(str(tmp_path)) == "f321a76"
+    (tmp_path / "commit.txt").write_text("not a commit\n")
+    with pytest.raises(plots.PlotError, match="not a commit"):
+        plots.read_commit(str(tmp_path))
+    os.remove(tmp_path / "commit.txt")
+    with pytest.raises(plots.PlotError, match="must name their commit"):
+        plots.read_commit(str(tmp_path))

@@ -4,6 +4,8 @@ A test input for tests/test_plots.py.
 
 Run: 2026-01-02, corners tt; bench ripple_sweep (bench/ripple_sweep.sp):
 
+Commit: abc1234 (the tree the runs simulated, read before the first run).
+
 Netlists at tt: extracted agrix_core (capacitance), schematics of agrix_ea, agrix_fb, agrix_bias.
 
 | corner | rail (V) | frequency (Hz) | periods | rejection_db | rejection_fund_db |
