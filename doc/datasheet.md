@@ -516,27 +516,29 @@ What to do:
 ## Noise
 
 Bench noise (bench/noise.sp, bench/meas/noise.py; `signoff sim signoff/agrix.toml
-noise --corner C --samples 0`, runs of 2026-12-23 of commit 21e396a, agrix_core
-extracted from its layout, the other blocks' schematics; the circuit's later change,
-the p-well junction's fc, acts only in forward bias and leaves the operating point
-and small signal alone): .noise at OUT from 10 Hz
-to 100 MHz with every device's own noise (the MOS models' thermal and 1/f noise,
-the poly resistors' thermal and 1/f noise), at 50 and 5 mV sense, each corner at
-its own rail. Input-referred means OUT's density divided by the gain, here the
-whole closed-loop response |H(f)| = |Vout / Vsense| from an .ac of the same
+noise --corner C --samples 0`, the runs of `make plots` of 2026-12-24 on commit
+1692c3d, agrix_core extracted from its layout, the other blocks' schematics): .noise
+at OUT from 10 Hz to 100 MHz with every device's own noise (the MOS models' thermal
+and 1/f noise, the poly resistors' thermal and 1/f noise), at 50 and 5 mV sense,
+each corner at its own rail. Input-referred means OUT's density divided by the gain,
+here the whole closed-loop response |H(f)| = |Vout / Vsense| from an .ac of the same
 operating point: 25 V/V at low frequency, times the loop's response and OUT's pole
-(|H| at 100 kHz: 23.0 V/V at 50 mV and 22.3 V/V at 5 mV, tt). OUT's rms is its
-density integrated from 10 Hz to 10 MHz (and, for comparison, to 100 MHz).
+(|H| at 100 kHz: 23.0 V/V at 50 mV and 22.5 V/V at 5 mV, tt). OUT's rms is its
+density integrated from 10 Hz to 10 MHz (and, for comparison, to 100 MHz). R1's own
+share at 100 kHz is 9.10 nV/rtHz at tt, against 9.10 nV/rtHz of 4kT R1.
 
 | corner | sense | 1 kHz (nV/rtHz) | 100 kHz (nV/rtHz) | OUT rms, 10 Hz to 10 MHz | OUT rms, to 100 MHz |
 |---|---|---|---|---|---|
-| tt | 50 mV | 70.2 | 33.1 | 0.493 mV | 0.493 mV |
-| tt | 5 mV | 70.1 | 33.0 | 0.426 mV | 0.426 mV |
-| slow_cold | 50 mV | 67.0 | 30.6 | 0.431 mV | 0.432 mV |
-| slow_cold | 5 mV | 67.0 | 30.5 | 0.384 mV | 0.384 mV |
-| fast_hot | 50 mV | 81.3 | 40.6 | 0.619 mV | 0.619 mV |
-| fast_hot | 5 mV | 81.2 | 40.5 | 0.503 mV | 0.504 mV |
+| tt | 50 mV | 52.9 | 31.8 | 0.471 mV | 0.472 mV |
+| tt | 5 mV | 52.8 | 31.7 | 0.407 mV | 0.407 mV |
+| slow_cold | 50 mV | 50.0 | 29.1 | 0.406 mV | 0.407 mV |
+| slow_cold | 5 mV | 49.9 | 29.0 | 0.361 mV | 0.361 mV |
+| fast_hot | 50 mV | 62.3 | 39.3 | 0.598 mV | 0.598 mV |
+| fast_hot | 5 mV | 62.2 | 39.2 | 0.486 mV | 0.486 mV |
 
+The pair's larger area (960 um2 a side, the offset sizes) lowered the 1/f density at
+1 kHz from 70.2 to 52.9 nV/rtHz at tt against the runs of 2026-12-23 (commit
+21e396a).
 The input-referred density hardly depends on the sense; OUT's rms does, since the
 loop is slower at 5 mV and OUT's noise bandwidth narrower. Against the circuit
 before the compensation buffers (commit 9146498: 57.3 and 30.5 nV/rtHz at tt) the
@@ -549,15 +551,15 @@ at 1 kHz the input pair's 1/f noise, 48 nV/rtHz of the 57.3; the present circuit
 contributions were not read one by one.
 
 The poly resistors make their noise: R1's share is read from the same run's
-contributions (its four rppd units, which the extracted core numbers anew, found
-in the run's netlist as the resistors between RSP and A) and set against
-sqrt(4kT R1), with R1 the operating point's (V(RSP) - V(A)) / I_S:
+contributions (its ten rppd units, which the extracted core numbers anew, found
+in the run's netlist as agrix_core's string RSP - TA4 - TA2 - TA1, the gain-25 tap)
+and set against sqrt(4kT R1), with R1 the operating point's (V(RSP) - V(A)) / I_S:
 
 | corner | R1 | sqrt(4kT R1) | R1's share at 100 kHz, 50 / 5 mV | at 1 kHz, 50 / 5 mV |
 |---|---|---|---|---|
-| tt, 27 C | 4997 Ohm | 9.10 nV/rtHz | 9.10 / 9.10 | 9.19 / 9.10 |
-| slow_cold, 0 C | 5471 Ohm | 9.08 nV/rtHz | 9.08 / 9.08 | 9.17 / 9.08 |
-| fast_hot, 105 C | 4569 Ohm | 9.77 nV/rtHz | 9.77 / 9.77 | 9.85 / 9.77 |
+| tt, 27 C | 4997 Ohm | 9.10 nV/rtHz | 9.10 / 9.10 | 9.16 / 9.10 |
+| slow_cold, 0 C | 5471 Ohm | 9.08 nV/rtHz | 9.08 / 9.08 | 9.14 / 9.08 |
+| fast_hot, 105 C | 4569 Ohm | 9.77 nV/rtHz | 9.77 / 9.77 | 9.82 / 9.77 |
 
 At 1 kHz R1 adds its own 1/f noise at 10 uA (50 mV), hardly any at 1 uA.
 
@@ -565,13 +567,12 @@ The power-good switch MNSW (agrix_fb) is a fully-on sg13_hv_nmos with no DC
 current, the kind of device that some kits give negative thermal noise. Here every
 contribution of every device is finite and not negative and they add up to OUT's
 density within 1 % at every frequency (the bench fails otherwise); MNSW's own share
-is 0.06 to 0.37 nV/rtHz at 100 kHz. Its copy alone, gate at VCC and source at MP0's
+is 0.06 to 0.33 nV/rtHz at 100 kHz. Its copy alone, gate at VCC and source at MP0's
 gate voltage, shows 1.009 x 4kT Re(Z) at tt (1.012 at slow_cold, 1.010 at fast_hot;
-Z 117, 499 and 122 Ohm): a channel at rest making its thermal noise.
+Z 116, 491 and 122 Ohm): a channel at rest making its thermal noise.
 
 The input-referred density, three corners, 50 mV (solid) and 5 mV (dashed), drawn
-by doc/plots.py (`--only noise`, from the three runs above; `make plots` draws it
-with the other curves), with each curve's figures at 1 and 100 kHz in its legend:
+by doc/plots.py from the three runs above (`make plots`), with each curve's figures at 1 and 100 kHz in its legend:
 
 ![noise](noise.png)
 
@@ -579,9 +580,14 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
 
 - Input offset: every one of the 30 fixed-seed mismatch samples at each corner within
   2 mV (rows offset and offset_corners; README.md's table has the sign-off run's
-  figures). The stretch goal, mean -+ 3 sigma within 1.0 mV, is missed: -1.10 / +1.26
-  mV at tt (sigma 0.39 mV, 30 samples of commit 9ba07a3 with agrix_ea's schematic,
-  doc/offset_yield.md; signoff/pending). The pair (960 um2 a side) and the loads carry
+  figures), and every one of 300 a corner (doc/offset_yield.md, `make offset-yield` on
+  commit b3cfc5b, agrix_core extracted, the other blocks schematic; its '+ uncommitted
+  changes' is doc/ripple_sweep.md, a record written just before): sigma 0.422,
+  0.414 and 0.436 mV at tt, slow_cold and fast_hot (the 0.45 mV budget), worst sample
+  -1.23 mV. The stretch goal, mean -+ 3 sigma within 1.0 mV, is missed: -1.29 / +1.24
+  mV at tt and -1.41 / +1.20 mV at fast_hot over those 300 samples (signoff/pending).
+  A draw of 30 samples scatters sigma by about 0.06 mV: the 30 fixed-seed samples of
+  `make plots` at tt gave 0.451 mV, those of the row offset_sigma 0.38 to 0.41 mV. The pair (960 um2 a side) and the loads carry
   62 and 33 % of the variance (bench offset_share); a pair twice that met it but rang
   D2 after a rail step and overshot at power-up (doc/failures.md F21c).
 - Beyond the three corners: doc/crossings.md is of commit c054500, a circuit older
@@ -595,9 +601,9 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
   releases at 0.426 V at most (fs, 105 C, IBIAS 1.3 uA; commit 6b12513). Those runs
   simulated agrix_ea's schematic, not its drawing.
 - VCC ripple: the rows hold 20 dB at 100 kHz, 1 MHz and 10 MHz (33.4 dB worst at
-  1 MHz in the sign-off run). Between them, doc/ripple_sweep.md gives 21.0 dB at 2 MHz
-  (fast_hot, rail 2.5 V) as the least, but it is of an older circuit (before the
-  compensation buffer) and has not been run again.
+  1 MHz in the sign-off run). Between them, doc/ripple_sweep.md (`make ripple-sweep`,
+  2026-12-24, this circuit; schematic but for the extracted agrix_core) gives 29.9 dB
+  at 2 MHz (fast_hot, rail 2.5 V) as the least.
 - A moving rail (0.9 V at 30 mV sense): OUT within 3.2 mV of 25 x Vsense for a 20 us
   ramp (row rail_ramp, the sign-off run); on the circuit of commit 6eb539f, before the
   compensation buffer, 98 to 120 mV away for a 1 us ramp and 0.40 to 0.46 V for a
@@ -631,15 +637,12 @@ with the other curves), with each curve's figures at 1 and 100 kHz in its legend
 
 ## Curves
 
-Drawn by doc/plots.py from `make plots` (signoff sim of the dc, loop and settle
-benches at tt, slow_cold and fast_hot, and of dc with 30 mismatch samples at tt) and
-`make ripple-sweep` (doc/ripple_sweep.md), 2026-12-23, on older circuits than this
-one: none was drawn again after the compensation buffer, Cout, the inner loop's
-damping, the modes, the offset sizes and the drawn agrix_ea went in. They are kept
-as records of those circuits, each caption naming its bench and netlists; the sign-off
-run's figures stand in the table above, and regenerating them is open
-(signoff/pending, plots). The offset histogram of doc/offset_yield.md (below) is of
-commit 9ba07a3, this circuit's sizes with agrix_ea's schematic.
+Drawn by doc/plots.py from `make plots` (signoff sim of the dc, loop, settle, railac
+and noise benches at tt, slow_cold and fast_hot, and of dc with 30 mismatch samples
+at tt) and `make ripple-sweep` (doc/ripple_sweep.md), 2026-12-24, on this circuit
+(agrix_core extracted, the other blocks schematic); each caption names its bench,
+netlists, date and the commit its runs ran on. The offset histogram of
+doc/offset_yield.md (below) holds 300 samples a corner of commit b3cfc5b.
 
 Transfer error Vout - 25 x Vsense against the sense, three corners, both rails:
 
@@ -659,9 +662,7 @@ VCC ripple rejection from 100 kHz to 10 MHz, 50 mV sense:
 ![ripple](ripple_sweep.png)
 
 The rail's small signal to OUT from 10 kHz to 10 MHz, 50 mV sense, three corners
-(each at its own rail; bench/railac.sp, `signoff sim ... railac` of 2026-12-23, circuit
-of commit 2c2bb18, agrix_core extracted, the other blocks schematic; drawn by
-`python3 doc/plots.py --only rail_to_out` from those runs). The rail ripple rows ask
+(each at its own rail; bench/railac.sp, from `make plots`). The rail ripple rows ask
 20 dB, -20 dB here, at 100 kHz, 1 MHz and 10 MHz:
 
 ![rail to OUT](rail_to_out.png)
@@ -669,13 +670,13 @@ of commit 2c2bb18, agrix_core extracted, the other blocks schematic; drawn by
 The input-referred noise density from 10 Hz to 10 MHz, three corners, 50 and 5 mV
 sense: under Noise, above.
 
-The input offset of the 30 fixed-seed mismatch samples (tt), with the 2 mV limit
-(an older circuit, before the offset sizes):
+The input offset of the 30 fixed-seed mismatch samples of `make plots` (tt), with the
+2 mV limit:
 
 ![offset](offset.png)
 
-The input offset of 30 fixed-seed samples at each corner (doc/offset_yield.md, commit
-9ba07a3, agrix_ea's schematic):
+The input offset of 300 fixed-seed samples at each corner (doc/offset_yield.md, commit
+b3cfc5b):
 
 ![offset yield](offset_yield.png)
 

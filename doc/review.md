@@ -47,14 +47,14 @@ settling 3.76 us and iq 26.6 uA).
 | R26 | the crossings record was stale (commit 1df2b14) | `make crossings` (bench/crossings.py, bench/crossings.toml), outside CI: dc, cmrr, loop, settle, ripple, rail_ripple_1m, cmstep, overdrive and powerup at the ten crossings | 10 crossings in 16.9 min; at least 23 rows met at each | open, listed in signoff/pending (crossings): function_bias_high misses at fs_hot_vcc3 and ss_hot_wcs (OUT left at 0 V, IBIAS 1.3 uA, rail 2.5 V, VCC 3.0 V, 105 C), cm_step_d2 29.7 % at sf_hot_vcc3, 2 to 5 of 30 mismatch samples stalled at three cold corners. Record of commit c054500 (circuit of dbd60f0) |
 | R27 | the wells on signal nets (MP0's and MPR's n-well on A, and others) were in no simulation | a junction element per well in the schematics: n-wells as diodes with the kit's ddnwpsub figures, the isolated p-wells' junctions as their capacitance (doc/wells.md); bench/wells.sp prints the well on A and every well's leakage with the kit's full figures | A's well 37.7 fF at the rail; 1.8 pA from A, 18 pA all wells | done: at 105 C (fast_hot) 36.9 fF, 32 pA from A (0.003 % of I_S at 5 mV), 146 pA all (`signoff sim ... wells --corner C`, commit dbd60f0). The kit's process specification gives no well figure; the diode library is the source |
 | R28 | a planted patch claimed a catch that no longer happened | tests/faults/loads_on_d1.patch: with the compensation buffers the loop does not come up under it (OUT 1.4 uV); the ripple bench read that still OUT as 75 to 84 dB | the ripple measurement now fails a run whose OUT is not at 25 x the sense (tests/test_ripple.py), and the fault's catch is function_tt; its header says so | caught: 4 of 4 faults pass in the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0; no longer listed in signoff/pending |
-| R29 | offset yield: the 2.0 mV row passed on its draw (sigma 0.68 to 0.70 mV against a 0.45 mV plan) | rows offset (30 samples, tt), offset_corners (30 samples at slow_cold and fast_hot, every one within 2.0 mV), offset_3sigma_corners (mean -+ 3 sigma within -+2.0 mV, every corner), offset_sigma (0.45 mV, every corner); bench offset_share (outside CI): each device's share of the offset variance, the kit's per-device VT and current-factor mismatch moved one device at a time; `make offset-yield` (bench/offset_yield.py): 300 samples a corner, doc/offset_yield.md | sigma 0.393 mV, worst 0.893 mV (30 samples, commit 9ba07a3, schematic EA) | met. The pair 960 um2 a side (was 480), the buffer sinks 4 x 4 bias units each (was one), MN4 of the same units (F21). offset_share at tt: pair 54.9 -> 62.3 %, sinks 27.1 -> 4.0 %, loads 17.8 -> 33.3 %, sigma 0.612 -> 0.406 mV (threshold mismatch alone); slow_cold 0.399, fast_hot 0.417 mV. In the CI run of 875c491 (schematic EA) the offset rows were met at the three corners and offset_3sigma read -1.09 / +1.25 mV; no sign-off run of this circuit ended green this session (signoff/pending). doc/offset_yield.md holds 30 samples a corner of commit 9ba07a3 (older than the drawn EA); the 300-sample run is open in signoff/pending |
+| R29 | offset yield: the 2.0 mV row passed on its draw (sigma 0.68 to 0.70 mV against a 0.45 mV plan) | rows offset (30 samples, tt), offset_corners (30 samples at slow_cold and fast_hot, every one within 2.0 mV), offset_3sigma_corners (mean -+ 3 sigma within -+2.0 mV, every corner), offset_sigma (0.45 mV, every corner); bench offset_share (outside CI): each device's share of the offset variance, the kit's per-device VT and current-factor mismatch moved one device at a time; `make offset-yield` (bench/offset_yield.py): 300 samples a corner, doc/offset_yield.md | sigma 0.422 / 0.414 / 0.436 mV at tt / slow_cold / fast_hot, worst -1.23 mV, none beyond 2 mV (300 samples a corner, `make offset-yield` on commit b3cfc5b, doc/offset_yield.md) | met. The pair 960 um2 a side (was 480), the buffer sinks 4 x 4 bias units each (was one), MN4 of the same units (F21). offset_share at tt: pair 54.9 -> 62.3 %, sinks 27.1 -> 4.0 %, loads 17.8 -> 33.3 %, sigma 0.612 -> 0.406 mV (threshold mismatch alone); slow_cold 0.399, fast_hot 0.417 mV. In the CI run of 875c491 (schematic EA) the offset rows were met at the three corners and offset_3sigma read -1.09 / +1.25 mV; no sign-off run of this circuit ended green this session (signoff/pending). doc/offset_yield.md holds 30 samples a corner of commit 9ba07a3 (older than the drawn EA); the 300-sample run is open in signoff/pending |
 | R30 | a missed stretch row was absent from the pending list | signoff/pending carries every missed figure, stretch rows too | offset_3sigma -1.10 / +1.26 mV (30 samples, tt, commit 9ba07a3) | done: offset_3sigma stands in signoff/pending with its best figure; the 1920 um2 pair met it (-0.85 / +0.88 mV) but rang D2 31 to 34 % and overshot 157 to 515 mV at power-up (F21c) |
 | R31 | the headroom lockout's threshold grew with the bias current: OUT at 0 V at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA | bench/lockout.sp (VCC - A swept at 5 mV/us at IBIAS 0.7, 1.0, 1.3 uA; the transfer held 25 mV above the release); rows lockout_release (0.45 V), lockout_drift (30 mV), lockout_function (51.25 mV), function_bias_high_hot_low_supply (fast_hot, IBIAS 1.3 uA, VCC 3.0 V, rail 2.5 V) | release 0.366 / 0.365 / 0.368 V, drift 3.3 mV, error 2.3 mV (commit 4c4c6a4, schematic) | met. The trip current from the supply (MPT, a long PMOS, as MPX is), a small bias-unit trim (MNHB), MPX 1u/15u (F22); at the crossings fs_hot_vcc3 and ss_hot_wcs function_bias_high 3.06 and 2.65 mV (was 1250 mV), release 0.426 V at most (fs, 105 C, 1.3 uA) |
 | R32 | the inner loop (G, Cc, Rz, XC, MNCB, D2, MP3) had no margin figure; D2 rang 29.7 % at sf_hot_vcc3 | bench/inner.sp: double injection between Rz and XC (agrix_ea's ports XCZ and XC, which the top level joins), the outer loop closed, six sense points; rows inner_phase_margin (45 deg), inner_gain_margin (10 dB), both at gains 50 and 100; planted fault tests/faults/no_d2_damping.patch | 94.5 / 94.8 deg, 18.0 / 17.9 dB (schematic EA, commit b84ee60) | met. Over the ten crossings (schematic EA) least 63.7 deg (sf_hot_vcc3, rail 2.5 V, 5 mV) and 17.4 dB; in the CI run of 875c491 the inner rows were met at the three corners. The 29.7 % was a step beyond the rail (the crossing pinned the rail at 2.5 V, the step ended at 3.43 V, above VCC): at the row's own rail D2 rings 9.5 % at most over the crossings (F23d) |
 | R33 | MNCB's isolated p-well was an ideal 103 fF and a hand-written diode, and it forward-biased 0.337 V at power-up | the junctions on agrix_ea's ports XC, XC1, NW (ip/agrix.spice); powerup prints well_fwd_v over its five power orders; row well_junction_forward (0.4 V) | 0.165 V at tt (commit dd4fef9, extracted EA) | partly met. The kit's isolbox showed XC 0.526 V over NW at fast_hot (F24): MPXC (a PMOS from XC to VSS, gate XC1) now holds XC at PGOOD's rise, 0.296 V at most at fast_hot, and the row holds it. The kit's diodes are not in the transients: the whole isolbox, its forward diodes alone and its capacitance element alone each stopped ngspice in some of the sign-off's runs (F26), so the p-well's junction is a capacitor of the kit's dincaparea capacitance at 0.75 V reverse (102 fF) and the n-well's a diode of ddnwpsub's figures; bench/wells.sp reads the isolbox's leakage; open in signoff/pending (wells_isolbox) |
 | R34 | mismatch samples stalled at cold ('timestep too small') | the offset rows at slow_cold and fast_hot (90 samples, none may give no value); sample 18 at sf_cold_vcc3 powered up by a VCC ramp at 0 C | every sample reads (commit 9ba07a3) | numerical, not a state of the circuit: the dc deck stepped VCC to 3.0 V through 1 Ohm at time zero, and the first time point failed; sample 18 ramped settles normally (-0.070 mV). The decks that start from zero (dc, shutdown, wake, the model's DC deck, seeded.py's pass 1) now raise VCC over 1 us (F21b, F25). The other 29 samples at the cold crossings are not rerun (signoff/pending, crossings) |
 | R35 | margins the repair gave away (settling, wake, Iq, a sampling ADC's error) were not stated where they stood | the crossings record (`make crossings`) with settle and wake at every crossing (bench/crossings.py now runs them); the datasheet's "OUT's filter" | settling 3.31 us, wake 8.8 us (tt) | the datasheet states OUT's filter (Cout 3 pF with ROUT: a pole near 0.24 MHz with the ADC's 2 pF) and its cost in settling and in a sampling ADC's error; the crossings rerun on this circuit is open (signoff/pending, crossings) |
-| R36 | records older than the circuit | each record names its commit; `make plots` reads the seeded benches' run folders (doc/plots.py: a command bench's header.spice) | | partly: doc/crossings.md, the curves (doc/*.png but the layouts) and doc/ripple_sweep.md are marked in the datasheet as older than this circuit and listed in signoff/pending (crossings, plots), not regenerated this session; model/agrix.va's defaults (cout 3.316 pF, iq 28.68 uA, vos, fp, the lockouts, the soft start) from the fit of the CI run of commit d2c7af6; one name for the ground port, VSS, in README, model, subcircuits, decks and rows |
+| R36 | records older than the circuit | each record names its commit; `make plots` reads the seeded benches' run folders (doc/plots.py: a command bench's header.spice) | doc/offset_yield.md, doc/ripple_sweep.md and the curves (doc/*.png but the layouts) regenerated on 2026-12-24 (commits b3cfc5b, f321a76, 1692c3d; the same circuit), each naming its commit | partly: the curves, doc/ripple_sweep.md and doc/offset_yield.md are of this circuit and name their commits (make plots draws whatever the rows say, a run with no value still stops it; noise.py reads R1 through the taps); model/agrix.va's defaults from an own fit at tt, rail 1.8 V on commit 42cd438; one name for the ground port, VSS, in README, model, subcircuits, decks and rows; doc/crossings.md is still of commit c054500 (signoff/pending, crossings) |
 
 R21 and R22: the figures before the repair are `signoff sim signoff/agrix.toml BENCH
 --corner C --samples 0` runs of 2026-12-23 on the circuit of commit 2c2bb18; after it,
