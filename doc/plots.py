@@ -59,6 +59,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 
 import matplotlib
 
@@ -328,8 +329,15 @@ def read_ripple_sweep(path):
     return date, corners, netlists, table
 
 
+CAPTION_CHARS = 130   # a line of the 7 pt caption across the 600 px figure
+
+
 def caption(fig, text):
-    fig.text(0.01, 0.01, text, fontsize=7, color="0.3", ha="left", va="bottom")
+    """The caption at the figure's foot, wrapped; returns the height it takes (a share of
+    the figure), where tight_layout's rect starts."""
+    lines = [w for part in text.split("\n") for w in (textwrap.wrap(part, CAPTION_CHARS) or [""])]
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.3", ha="left", va="bottom")
+    return 0.01 + 0.022 * len(lines)
 
 
 def corners_caption(corners):
@@ -426,8 +434,8 @@ def transfer_plot(path, d, runs, corners):
     ax.set_xlim(0, 55)
     ax.legend(fontsize=8, ncol=2)
     ax.set_title("Agrix transfer error Vout - 25 x Vsense, 5 to 50 mV sense", fontsize=10)
-    caption(fig, f"bench/dc.sp (signoff sim dc), rails 1.6 and 2.5 V; {runs}\n{corners_caption(corners)}")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    bottom = caption(fig, f"bench/dc.sp (signoff sim dc), rails 1.6 and 2.5 V; {runs}\n{corners_caption(corners)}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     save(fig, path)
 
 
@@ -450,8 +458,8 @@ def loop_plot(path, d, runs, corners):
     ax2.set_ylim(-270, 0)
     ax1.legend(fontsize=7, loc="lower left")
     ax1.set_title("Agrix loop gain T at G; each at its sense point of least PM (PM marked)", fontsize=10)
-    caption(fig, f"bench/loop.sp (signoff sim loop), double injection; {runs}\n{corners_caption(corners)}")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    bottom = caption(fig, f"bench/loop.sp (signoff sim loop), double injection; {runs}\n{corners_caption(corners)}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     save(fig, path)
 
 
@@ -473,8 +481,8 @@ def settle_plot(path, d, runs, corners):
         ax.set_xlabel("time from the load edge (us)")
         ax.legend(fontsize=7, loc="center right")
     fig.suptitle("Agrix sense steps, rail 1.6 V, 2 pF load", fontsize=10)
-    caption(fig, f"bench/settle.sp (signoff sim settle); {runs}\n{corners_caption(corners)}")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    bottom = caption(fig, f"bench/settle.sp (signoff sim settle); {runs}\n{corners_caption(corners)}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     save(fig, path)
 
 
@@ -493,8 +501,8 @@ def offset_plot(path, vos, rail, runs):
     ax.set_xlim(-2.6, 2.6)
     ax.set_title(f"Agrix input offset, {vos.size} mismatch samples, tt, rail {rail:g} V: mean "
                  f"{mean:+.2f} mV, sigma {sigma:.2f} mV, worst |Vos| {np.max(np.abs(vos)):.2f} mV", fontsize=9)
-    caption(fig, f"bench/dc.sp (signoff sim dc --samples 30, fixed seeds 1 to {vos.size}); {runs}")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    bottom = caption(fig, f"bench/dc.sp (signoff sim dc --samples 30, fixed seeds 1 to {vos.size}); {runs}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     save(fig, path)
 
 
@@ -510,9 +518,9 @@ def ripple_plot(path, ripple):
     ax.legend(fontsize=8)
     ax.set_title("Agrix: 50 mV VCC ripple against all it moves at OUT, 50 mV sense", fontsize=10)
     nets = set(short_netlists(netlists[c]) for c in corners)
-    caption(fig, f"bench/ripple_sweep.sp (make ripple-sweep, doc/ripple_sweep.md); "
+    bottom = caption(fig, f"bench/ripple_sweep.sp (make ripple-sweep, doc/ripple_sweep.md); "
                  f"{'; '.join(sorted(nets))}; {date}")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     save(fig, path)
 
 
@@ -528,9 +536,9 @@ def rail_to_out_plot(path, d, runs, corners):
     ax.set_xlim(1e4, 1e7)
     ax.legend(fontsize=8)
     ax.set_title("Agrix: the rail's small signal to OUT, 50 mV sense, 2 pF", fontsize=10)
-    caption(fig, f"bench/railac.sp (signoff sim railac), .ac on the rail source alone; {runs}\n"
+    bottom = caption(fig, f"bench/railac.sp (signoff sim railac), .ac on the rail source alone; {runs}\n"
                  f"{corners_caption(corners)}")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     save(fig, path)
 
 
@@ -553,8 +561,8 @@ def noise_plot(path, d, runs, corners):
     ax.legend(fontsize=7, loc="upper right")
     ax.set_title("Agrix input-referred noise: OUT's density over |Vout / Vsense| (closed loop)",
                  fontsize=10)
-    caption(fig, f"bench/noise.sp (signoff sim noise), .noise at OUT; {runs}\n{corners_caption(corners)}")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    bottom = caption(fig, f"bench/noise.sp (signoff sim noise), .noise at OUT; {runs}\n{corners_caption(corners)}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     save(fig, path)
 
 
