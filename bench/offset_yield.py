@@ -32,6 +32,8 @@ import sys
 
 import numpy as np
 
+from record import RecordError, commit_name
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LIMIT_MV = 2.0
@@ -127,15 +129,6 @@ def histogram(data, path):
     plt.close(fig)
 
 
-def commit_name():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise YieldError("git rev-parse failed: the record must name its commit")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" + uncommitted changes" if dirty else "")
-
-
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--samples", type=int, default=300)
@@ -147,7 +140,10 @@ def main(argv):
     try:
         command = (f"signoff sim signoff/agrix.toml dc --corner {','.join(CORNERS)} --samples {args.samples} "
                    f"-j {args.jobs} --out {args.out}")
-        commit = commit_name()
+        try:
+            commit = commit_name(ROOT)
+        except RecordError as exc:
+            raise YieldError(str(exc)) from None
         done = subprocess.run(command.split(), cwd=ROOT)
         if done.returncode != 0:
             raise YieldError(f"'{command}' exited with {done.returncode}")

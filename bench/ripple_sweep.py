@@ -19,6 +19,7 @@ import re
 import shlex
 import subprocess
 import sys
+from record import RecordError, commit_name
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/agrix.toml"
@@ -116,16 +117,6 @@ def run(corner):
     return rows, netlists.pop()
 
 
-def commit_name():
-    """The commit the sweep runs on, with '+ uncommitted changes' when the tree differs."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise SweepError("git rev-parse failed: the record must name its commit")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" + uncommitted changes" if dirty else "")
-
-
 def write(results, date, commit, path=DOC):
     """results: {corner: (rows, netlists)}, in run order; commit: what the runs ran on."""
     lines = [
@@ -161,7 +152,10 @@ def main(argv):
     date = datetime.date.today().isoformat()
     results = {}
     try:
-        commit = commit_name()
+        try:
+            commit = commit_name(ROOT)
+        except RecordError as exc:
+            raise SweepError(str(exc)) from None
         for corner in corners:
             results[corner] = run(corner)
     except SweepError as exc:
