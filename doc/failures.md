@@ -954,3 +954,19 @@ deck. model.py now reads OUT at the .ac's operating point and fails unless it li
 within 5 mV of the DC deck's 30 mV point (tests/test_model.py, a dead Agrix and
 both orders). Own run of bench model at tt, slow_cold and fast_hot, rails 1.6 and
 2.5 V: every model_* row met.
+
+## F32: offset_sigma over its 0.45 mV on a 30-sample draw
+
+Cause: the CI run of 2026-12-24 17:27 UTC on commit 2bda146 gave sigma 0.442, 0.451
+and 0.461 mV over the 30 fixed-seed samples at slow_cold, tt and fast_hot (row
+offset_sigma, at most 0.45 mV), where the run on commit 4fb37ad had given 0.38 to 0.41
+mV. The change between them (agrix_en's MNCL and MNSD, off while running) is not on
+the offset's path; the draw differs. `make offset-yield` on commit b3cfc5b (the same
+circuit) gives 0.422, 0.414 and 0.436 mV over 300 samples a corner: the budget holds,
+by 3 to 8 %, and 30 samples estimate sigma within about +-13 % (one standard error of
+a sigma from 30 samples), so the row passes or fails on its draw.
+Fix: not mended. The loads MP1/MP2 (W/L 24/6) carry about a third of the variance
+(bench offset_share); twice their area would bring sigma near 0.39 mV at the cost of
+MID's and D1/D2's capacitance, and agrix_ea's drawing (layout/ea.py, LVS in
+signoff/ea.toml) would have to follow. Listed in signoff/pending.
+
