@@ -349,7 +349,7 @@ def newton_after_resets(control):
 
 
 def pass_one(folder, name, title, circuit):
-    """Pass 1 of one point (the module's doc): returns the seed file's name, its text."""
+    """Pass 1 of one point (the module's doc): writes its seed file and returns its name."""
     table, seed = name + "_seed.dat", name + "_seed.txt"
     run_ngspice(folder, name + "_seed", compose(
         f"{title} (pass 1: a transient from zero with the sources held, its last node voltages written)",
