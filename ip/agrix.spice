@@ -50,10 +50,10 @@ Cpw    XC  NW 102f
 Cpw1   XC1 NW 102f
 Dnw    VSS NW dnwell area=168 pj=52
 Dnw1   VSS NW dnwell area=168 pj=52
-xfb    VSS AF GFB OUT LS PGOOD PG2 agrix_fb
+xfb    VSS AF GFB OUT LS PGOOD PG2 PGN RUN agrix_fb
 xilim  VCC VSS GFB OUT LS IBIAS agrix_ilim
 xclamp VCC VSS AF GFB D2 IBIAS agrix_clamp
-xpgood VCC VSS AF OUT IBIAS MID RUN SD PGOOD PG2 ZA agrix_pgood
+xpgood VCC VSS AF OUT IBIAS MID RUN SD PGOOD PG2 ZA PGN agrix_pgood
 xbias  VCC VSS IBIAS TAIL NBC VCAS VCP ZA agrix_bias
 * Estimated wire loads between blocks (about 0.1 fF/um of metal over field). The
 * taps run inside agrix_core, whose extraction carries them; A and B run from

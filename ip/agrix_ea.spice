@@ -31,7 +31,8 @@ XMN2c D2 VCAS X2 VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u 
 * Loads: 3 uA each (the pair's 2 uA and a buffer's 1 uA), W/L 4 in moderate
 * inversion (VSG about 0.85 V, gm about 25 uS, 0.4 x the pair's gm); W L = 144 um2
 * gives sigma(VT) 0.37 mV, 0.15 mV input-referred. Twice the area (and so MP3's)
-* took part in D2's ringing after a rail step (doc/failures.md F21c).
+* took part in D2's ringing after a rail step (doc/failures.md F21c), and slowed G's
+* following of the rail: 1.5 dB less rail ripple rejection at 1 MHz (F32).
 XMP1 D1 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 XMP2 D2 MID VCC VCC sg13_hv_pmos w=24u l=6u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
@@ -161,9 +162,12 @@ XMNBT44 nbt43 NB2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4
 * no current of their capacitance reaches XC. Their junctions (p-well to n-well, and
 * n-well to substrate) are diodes of the kit's figures on the ports XC, XC1 and NW, in the
 * top level (ip/agrix.spice; doc/wells.md).
-* MPXC: holds XC below its n-well when Cc lifts it. G jumps from about 0.1 V to A
-* (1.45 V) as agrix_fb's MNSW joins it to MP0's gate at PGOOD's rise, Cc carries the
+* MPXC: holds XC below its n-well when Cc lifts it. G jumped from about 0.1 V to A
+* (1.45 V) as agrix_fb's MNSW joined it to MP0's gate at PGOOD's rise, Cc carried the
 * step into XC, and XC rose 0.53 V over NW (powerup, rail first, fast_hot, rail 1.6 V).
+* agrix_fb's MNPC now holds G near A while PGOOD is low, so that step is gone (the
+* wells' forward bias 0.12 V at most at fast_hot, 0.30 V before); MPXC stays for any
+* other step that Cc carries into XC.
 * Its gate is XC1, the twin buffer's source, which no capacitor moves: it conducts
 * only once XC is a VSG over XC1 (about NW - 0.2 V at 105 C), and is off in operation,
 * where XC = XC1. Well on NW (its source sits a VGS below it). L = 1 um: 10 uA at

@@ -12,11 +12,13 @@
 * cuts GM from the EA's output G, whose devices (MP3c, MP3) would otherwise drag
 * GM, and A with it, into an unpowered VCC; when PGOOD rises MPSS lets MP0 in
 * slowly as PG2 climbs.
-* Ports: VSS A G OUT LS PGOOD PG2
+* Ports: VSS A G OUT LS PGOOD PG2 PGN RUN
 *   G      the EA's output (with the limit's follower and the idle clamp on it)
 *   LS     the replica's drain, Rs to OUT: the current limit's sense
 *   PGOOD  power good, VCC or 0;  PG2  the soft start's ramp, VCC in operation
-.subckt agrix_fb VSS A G OUT LS PGOOD PG2
+*   PGN    PGOOD's complement (agrix_pgood): VCC while VCC is up and PGOOD low, else 0
+*   RUN    agrix_en's run signal, VCC or 0 V
+.subckt agrix_fb VSS A G OUT LS PGOOD PG2 PGN RUN
 * dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
 * figures of the kit's ddnwpsub (diodes.lib; doc/wells.md), less its recombination
 * term (isr, nr), on which ngspice's transient operating point stalled (doc/failures.md
@@ -56,6 +58,19 @@ XMPOFF GM PGOOD A A sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u
 * MP0's current grows under the loop's control and OUT rises without overshoot.
 * W/L 8 like MPOFF; its gate overlap to GM is about 1 fF.
 XMPSS GM PG2 A A sg13_hv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MNPC: G held near A while VCC is up and PGOOD low. With MP0 held off the loop is
+* open and the EA drives G to 0 V; MNSW closing on that shared GM's charge with G's
+* 1.6 pF (Cc) and, with A still low on a rising rail, MPSS (VSG = A, 0.65 V) could
+* not hold GM: OUT rose ahead of the sense, by 66 mV with the EA's loads at twice
+* their area (powerup case 2, VCC first, fast_hot, rail 2.5 V; doc/failures.md F32).
+* With MNPC: 0.48 mV at fast_hot, 0.51 mV at slow_cold (all five cases). An NMOS
+* with its gate on PGN is off whenever VCC is, so G is never tied to A while VCC is
+* down (MP3c's drain on G sits in a well on VCC). W/L 2 passes MN4's 6 uA with G
+* within a VGS of PGN; in operation PGN is 0 V and MNPC is off.
+* MNPR in series (gate RUN): shut down, PGN is high too, and MN4's rest current
+* (the bias at 1/200) flowed from the rail through MNPC: rsp_off 0.04 uA, not 0.01.
+XMNPC G PGN PCM VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNPR PCM RUN A VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Cout: 3 pF (cap_cmim) on OUT beside ROUT and the ADC's 2 pF: a pole at 250 kHz
 * that holds what a rippling rail or ground leaves at OUT near 10 MHz (about 3 dB
 * more rejection there at fast_hot) and narrows OUT's noise; settling to 1 % grows

@@ -12,13 +12,13 @@
 * Shut down (agrix_en: RUN low, the bias taken away) PGOOD falls as when the bias
 * is late, and MNVD opens the VCC divider, the one branch here that draws from VCC
 * without the bias.
-* Ports: VCC VSS A OUT NBL MID RUN SD PGOOD PG2 ZA
+* Ports: VCC VSS A OUT NBL MID RUN SD PGOOD PG2 ZA PGN
 *   A    read by the replica's gate only;  MID  the EA loads' gate, read by a gate
 *   NBL  the bias unit's gate (IBIAS);  RUN  agrix_en's run signal, VCC or 0 V;
 *   SD   its complement;  ZA  the soft-start hold, low while the EA's first stage
 *        is dead (agrix_bias's VCAS boost reads it)
-*   PGOOD, PG2  to agrix_fb's switches
-.subckt agrix_pgood VCC VSS A OUT NBL MID RUN SD PGOOD PG2 ZA
+*   PGOOD, PG2  to agrix_fb's switches;  PGN  PGOOD's complement, to agrix_fb's MNPC
+.subckt agrix_pgood VCC VSS A OUT NBL MID RUN SD PGOOD PG2 ZA PGN
 * dnwell: an n-well's junction to the p-substrate, per um2 and um of edge, with the
 * figures of the kit's ddnwpsub (diodes.lib; doc/wells.md), less its recombination
 * term (isr, nr), on which ngspice's transient operating point stalled (doc/failures.md

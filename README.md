@@ -36,7 +36,8 @@ break before make, and raises READY once OUT is valid.
           |     Cc + Rz from G to XC, the source of MNCB (common gate, gate B, in an
           |     isolated p-well on RSN) whose drain is D2 (indirect Miller); its twin
           |     MNCB1 into D1; 20 kOhm + 2 pF from D2 to VCC damp the inner loop
-  agrix_fb|  MNSW (power-good switch) -> GM;  MPOFF, MPSS (soft start) hold GM at AF
+  agrix_fb|  MNSW (power-good switch) -> GM;  MPOFF, MPSS (soft start) hold GM at AF;
+          |  MNPC + MNPR hold G near AF while VCC is up and PGOOD low
           AF -- Rd 10k
          MP0 (gate GM, source on AS, well on AF) + replica MPR -> Rs ->+
           |                                                   |

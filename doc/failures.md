@@ -965,8 +965,41 @@ the offset's path; the draw differs. `make offset-yield` on commit b3cfc5b (the 
 circuit) gives 0.422, 0.414 and 0.436 mV over 300 samples a corner: the budget holds,
 by 3 to 8 %, and 30 samples estimate sigma within about +-13 % (one standard error of
 a sigma from 30 samples), so the row passes or fails on its draw.
-Fix: not mended. The loads MP1/MP2 (W/L 24/6) carry about a third of the variance
-(bench offset_share); twice their area would bring sigma near 0.39 mV at the cost of
-MID's and D1/D2's capacitance, and agrix_ea's drawing (layout/ea.py, LVS in
-signoff/ea.toml) would have to follow. Listed in signoff/pending.
-
+Attempts, each in own runs of `signoff sim signoff/agrix.toml BENCH --corner C` on
+the circuit of commit 260fd17 (agrix_core extracted, the other blocks schematic),
+the fixed draw of 30 samples at fast_hot where it was 0.461 mV:
+1. The loads MP1/MP2 at 34u/8.5u (289 um2, W/L 4: the same VSG, so the lockout's
+   replicas hold), MP3's copies left at 24u/6u: sigma 0.405 mV, but the systematic
+   offset went from 0.109 to 0.214 mV at fast_hot, rail 1.6 V, and from 0.170 to
+   0.271 mV at VCC 3.0 V, rail 2.5 V (rows offset_systematic and _hot_low_supply,
+   0.2 mV): MP3's threshold at L 6 um stands off the loads' at 8.5 um, and the
+   first stage's gain of about 30 leaves that at the input. With VCP's replica MPC1
+   at the loads' L too: 0.214 mV again. Dropped.
+2. MP3's copies at 34u/8.5u as well: sigma 0.404 mV, systematic 0.109 / 0.171 mV,
+   cm_step_d2 14.1 %, the loops met (phase margin 70.9 deg, from 80.9 or more; the
+   inner loop's 77.5 deg, from 88.1), but power_order_overshoot 66.3 mV at fast_hot,
+   rail 2.5 V (limit 51.25 mV). A trace of powerup case 2 (VCC first, the rail
+   later): PGOOD rose with A at 0.65 V while the EA, its loop open, held G at 0 V;
+   MNSW closing shared GM's charge with G's 1.6 pF, MPSS (VSG = A) could not hold
+   GM, and OUT rose 0.46 V in 0.4 us, 58 to 66 mV ahead of the sense; the larger
+   MP3 slows the EA's recovery from that.
+3. As 2, with MNSW's gate filter slowed (CSWF 0.6 to 3 pF): power-up 0.41 mV, but
+   wake_overshoot 3.0 % at slow_cold, gain 100, rail 1.6 V (limit 1 %): G was still
+   low when PG2 let MP0 in. 1.8 pF met both at those two corners, 1.35 pF left 27 mV
+   at power-up: a window of +-20 % in C, against the resistor's own spread. Dropped.
+4. As 2, with G held near A while VCC is up and PGOOD low (agrix_fb's MNPC, gate
+   PGN, in series with MNPR, gate RUN): power-up 0.48 mV at fast_hot, wake 16.3 to
+   18.3 us, wake_overshoot 0.41 % at most, rsp_off 0.011 uA at most (MNPC alone:
+   0.04 uA, MN4's rest current from the rail while shut down); cm_step_d2 19.8 % and
+   the inner gain margin 14.5 dB at slow_cold; but rail_ripple_1m_g100 19.26 dB at
+   fast_hot, rail 1.6 V (limit 20 dB; 20.8 dB before) and rail_ripple_1m 20.5 dB at
+   gain 25 there (23.5 dB before). With the loads as they were and MNPC kept: 20.80
+   dB, so the loads' capacitance (MID, and D2 through MP3) slows G's following of
+   the rail at 1 MHz.
+Fix: MNPC and MNPR kept (with the loads as they were: power_order_overshoot 0.48 mV
+at fast_hot and 0.51 mV at slow_cold, from 42.8 mV in the CI run on commit 1ed99f6;
+wake 18.43 us and wake_overshoot 0.0045 % at slow_cold as before). The loads stay at
+144 um2, and offset_sigma stays in signoff/pending: the loads at twice their area
+meet it on this draw but miss rail_ripple_1m_g100, and a larger pair would have to
+be drawn again in agrix_core (layout/core.py places its fingers by hand) with its
+capacitance on B, the buffers' gate, in the same rail path.

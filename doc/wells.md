@@ -22,18 +22,20 @@ netlists add them:
   (doc/failures.md F26; signoff/pending, wells_isolbox); bench/wells.sp reads the
   isolbox's leakage with it.
 
-The p-well's junction sits at MNCB's VGS, 0.6 to 0.8 V reverse, in operation. It is
-not reverse in every state: at PGOOD's rise agrix_fb's MNSW joins G (about 0.1 V
-while the loop is open) to MP0's gate at A, and Cc carries that 1.45 V step into XC.
+The p-well's junction sits at MNCB's VGS, 0.6 to 0.8 V reverse, in operation. It was
+not reverse in every state: at PGOOD's rise agrix_fb's MNSW joined G (about 0.1 V
+while the loop is open) to MP0's gate at A, and Cc carried that 1.45 V step into XC.
 With the kit's isolbox in place that lifted XC 0.53 V over NW (powerup, rail first,
 fast_hot, rail 1.6 V; doc/failures.md F24). MPXC (agrix_ea: a PMOS from XC to VSS,
-gate on XC1, well on NW) now holds XC once it rises a VSG over XC1; powerup prints
+gate on XC1, well on NW) holds XC once it rises a VSG over XC1, and agrix_fb's MNPC
+now holds G near A while PGOOD is low, so the step is gone (F32); powerup prints
 well_fwd_v, the largest forward bias of any well junction over its five power
 orders (the p-wells over NW, NW and the signal n-wells under the substrate), and the
 row well_junction_forward holds it below 0.4 V at every corner and rail (the figures
 in README.md's table; 0.296 V at fast_hot, rail 1.6 V, bias late, in a run of the
 schematic, `signoff sim signoff/agrix.toml powerup --corner fast_hot`, commit
-9d1329e).
+9d1329e, before MNPC; 0.120 V at fast_hot and 0.214 V at slow_cold with it, own runs
+of the same bench on the circuit committed with MNPC, agrix_core extracted).
 
 dnwell leaves out the kit's recombination term (isr, nr), its high-injection knee
 (ik), its series resistance and its reverse-leakage fits: with them, and with the
