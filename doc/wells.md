@@ -34,8 +34,9 @@ orders (the p-wells over NW, NW and the signal n-wells under the substrate), and
 row well_junction_forward holds it below 0.4 V at every corner and rail (the figures
 in README.md's table; 0.296 V at fast_hot, rail 1.6 V, bias late, in a run of the
 schematic, `signoff sim signoff/agrix.toml powerup --corner fast_hot`, commit
-9d1329e, before MNPC; 0.120 V at fast_hot and 0.214 V at slow_cold with it, own runs
-of the same bench on the circuit committed with MNPC, agrix_core extracted).
+9d1329e, before MNPC; 0.120 V at fast_hot, rail 1.6 V, with it, the same command on
+commit e07e227, and 0.214 V at slow_cold in an own run of the same bench on that
+circuit before it was committed; agrix_core extracted).
 
 dnwell leaves out the kit's recombination term (isr, nr), its high-injection knee
 (ik), its series resistance and its reverse-leakage fits: with them, and with the
