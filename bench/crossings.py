@@ -27,8 +27,10 @@ CONFIG = "bench/crossings.toml"
 DOC = "doc/crossings.md"
 PENDING = "signoff/pending"
 OUT = "build/crossings"
+# wake is the settling from no load (row settle_wake); shutdown holds the wake from EN
+# (rows wake and wake_overshoot) and the shut-down currents.
 BENCHES = ("dc", "cmrr", "loop", "inner", "settle", "ripple", "rail_ripple_1m", "cmstep", "overdrive", "powerup",
-           "wake", "lockout")
+           "wake", "shutdown", "lockout")
 # Benches whose rows set their own rail and take none from a crossing's --at: cmstep's
 # rows step the rail 0.9 V up from vcm = 1.6 V, across the whole rail to 2.5 V; from a
 # pinned 2.5 V the step would end at 3.4 V, beyond the rail's range and above VCC
