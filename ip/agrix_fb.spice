@@ -8,10 +8,10 @@
 * cascode compensation leaves) drops by about 7 dB, while the 5 mV end, set by R1,
 * hardly moves.
 * The switches of the power order (agrix_pgood makes PGOOD and the soft start's
-* PG2): while PGOOD is low MPOFF ties GM to A (MP0 off) and the NMOS switch MNSW
-* cuts GM from the EA's output G, whose devices (MP3c, MP3) would otherwise drag
-* GM, and A with it, into an unpowered VCC; when PGOOD rises MPSS lets MP0 in
-* slowly as PG2 climbs.
+* PG2): while PGOOD is low MPOFF ties GM to A (MP0 off) and the switch MNSW, with
+* its PMOS twin MPSW, cuts GM from the EA's output G, whose devices (MP3c, MP3) would
+* otherwise drag GM, and A with it, into an unpowered VCC; when PGOOD rises MPSS lets
+* MP0 in slowly as PG2 climbs.
 * Ports: VSS A G OUT LS PGOOD PG2 PGN RUN
 *   G      the EA's output (with the limit's follower and the idle clamp on it)
 *   LS     the replica's drain, Rs to OUT: the current limit's sense
@@ -30,6 +30,27 @@
 * small, since its channel's 12 fF to its gate is the largest capacitance on G and GM
 * that does not follow the rail (W/L 40 left a rail's 10 MHz ripple 1 dB higher).
 XMNSW G SWG GM VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* MPSW: MNSW's PMOS twin (a transmission gate). With VCC only a few hundred mV above
+* A (VCC sagging, the headroom lockout just released) and G high (5 mV sense, G near
+* A - |VTP|), MNSW's VGS fell to about 0.65 V at sf, 105 C: the switch all but
+* opened and OUT swung 12 mV for over 70 us (bench lockout, IBIAS 1.0 uA; doc/failures.md
+* F34). MPSW conducts with VSG = G once its gate SWP is low. Well on A, like MPOFF's.
+XMPSW GM SWP G A sg13_hv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* SWP: while PGOOD is low MPSU ties it to A, so MPSW is off (G and GM at or below A),
+* also with VCC at 0 V, where G must not reach GM; W/L 0.025 passes about 1 uA, so in
+* a VCC dip MPSW is off within about 1 us on CSWP. MNSD (W/L 0.005, under 1 uA) lowers
+* SWP slowly on CSWP (1 pF) once the soft start's PG2 passes two NMOS thresholds
+* (MNSE's VGS below it; SWP ends there, 0.7 to 0.9 V, MPSW's VSG then G less that), so
+* MPSW closes over a few us near the end of the ramp, when the loop holds G at GM.
+* Closed at once as PGOOD rose (W/L 1, gate on PGOOD), it joined G (about 2 V, where
+* MNPC holds it) to GM (at A): A dipped 0.16 V, and Cc lifted XC 0.39 V over its n-well
+* at slow_cold (row well_junction_forward, 0.4 V); slowly from the filtered PGOOD, XC
+* 0.19 V, but G then sat at A through the soft start and the wake took 20.05 us at
+* slow_cold, gain 100, rail 2.5 V (limit 20 us); from PG2, 0.19 V and 18.4 us (F34).
+XMPSU SWP PGOOD A A sg13_hv_pmos w=0.5u l=20u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNSD SWP PG2 SDS VSS sg13_hv_nmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNSE SDS SDS VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCSWP SWP VSS cap_cmim w=26u l=26u m=1
 
 * MP0 and its replica MPR, equal halves (N = 1): W/L 200 each keeps 5 uA a half in
 * weak to moderate inversion (VSD,sat near 0.12 V). Wells on A; sources on AS.
@@ -76,9 +97,10 @@ XMNPR PCM RUN A VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u p
 * more rejection there at fast_hot) and narrows OUT's noise; settling to 1 % grows
 * to about 3.8 us at slow_cold (limit 5 us).
 XCout OUT VSS cap_cmim w=44.7u l=44.7u m=1
-* The wells on A: MP0, MPR, MPOFF and MPSS in one n-well on A, about 27.1 x 12.9 um
-* (350 um2, 80 um of edge: the devices' active areas, 0.62 um of enclosure and a tap
-* ring), the n-well's junction to the substrate (doc/wells.md): 68 fF at 0 V,
-* 42 to 38 fF at 1.6 to 2.5 V (27 C); the kit's MOS models hold no well junction.
-DWA VSS A dnwell area=349.6 pj=80
+* The wells on A: MP0, MPR, MPOFF, MPSS, MPSW and MPSU in one n-well on A, about
+* 27.1 x 14.4 um (390 um2, 83 um of edge: the devices' active areas, 0.62 um of
+* enclosure and a tap ring; MPSW and MPSU a strip of 1.5 um beside MPOFF and MPSS),
+* the n-well's junction to the substrate (doc/wells.md): 73 fF at 0 V, 45 to 41 fF
+* at 1.6 to 2.5 V (27 C); the kit's MOS models hold no well junction.
+DWA VSS A dnwell area=390.2 pj=83
 .ends agrix_fb

@@ -1003,3 +1003,61 @@ wake 18.43 us and wake_overshoot 0.0045 % at slow_cold as before). The loads sta
 meet it on this draw but miss rail_ripple_1m_g100, and a larger pair would have to
 be drawn again in agrix_core (layout/core.py places its fingers by hand) with its
 capacitance on B, the buffers' gate, in the same rail path.
+
+## F33: settling_g100 at the hot crossings with slow passives
+
+Cause: `make crossings` on commit 8be4690 (2026-12-24, from 22:00 UTC; the record
+was run again on the circuit of F34) gave settling_g100 5.94 us at ss, 105 C, res and
+cap wcs, rail 1.6 V (ss_hot_wcs), 5.74 us at ff_hot_wcs, 5.11 us at fs_hot_vcc3 and
+5.08 us at sf_hot_vcc3 (limit 5 us; 4.71 us at slow_cold). The step is 2.5 to 10 mV
+at gain 100: R1 is Ru/4, MP0 carries 2 to 8 uA in weak inversion, and its 10 kOhm
+source resistor Rd (agrix_fb) leaves the loop a quarter of gain 25's. The tail is one
+pole of about 1.0 us (ss_hot_wcs), the loop's, beside OUT's own (ROUT with Cout and
+the ADC's 2 pF, about 0.7 us there).
+Attempts, each one run of `signoff sim bench/crossings.toml settle --corner
+ss_hot_wcs --samples 0 --at gain=100 --at vcm=1.6` on that circuit:
+1. Cout 3 to 2 pF: 5.51 us. Cout at 1 pF: 5.16 us; with none at all (the ADC's 2 pF
+   alone) 4.88 us, which would give away the 10 MHz rejection that Cout buys (about
+   3 dB at fast_hot, where rail_ripple_10m holds 22.4 dB against 20).
+2. Rd 10 to 5 kOhm: 5.04 us; to 2.5 kOhm: 4.67 us.
+3. Rd as a share of the gain: 2.5 kOhm in agrix_fb, and 2.5 and 7.5 kOhm in the force
+   paths of gains 50 and 25 (agrix_gsel), so MP0 sees 2 x R1 at every gain: 4.67 us,
+   the loops met at sf_hot_vcc3 (phase margin 53.1 deg at gain 25, 55.9 at 50, 62.5 at
+   100), the wake 17.5 us at slow_cold; but rail_ripple_1m_g100 16.5 dB at fast_hot,
+   rail 1.6 V (limit 20 dB; 20.8 dB with Rd at 10 kOhm): the degeneration is what
+   holds the rail's 1 MHz ripple off OUT at gain 100.
+Not mended: the circuit keeps Rd at 10 kOhm and Cout at 3 pF, and settling_g100 at
+those four crossings stands in signoff/pending. The way on is a faster error
+amplifier at gain 100 (the mode switching a part of Cc out), which changes the drawn
+agrix_ea.
+
+## F34: the output switch opened near the headroom lockout's release
+
+Cause: `make crossings` on commit 8be4690 could not read lockout_release, _drift and
+_function at sf, 105 C and sf, 0 C (VCC 3.0 V, rail 2.5 V): held 25 mV above the
+release (VCC - A 0.33 V, VCC 2.83 V), OUT swung 4 to 12 mV for over 70 us at 5 mV
+sense at 105 C (47 uV at 0 C), and bench/meas/lockout.py found it not still. A trace
+of the transfer (IBIAS 0.7 uA): D1, D2, MID and XC steady, G and GM apart by up to
+30 mV and moving on a 30 us period. At 5 mV G sits near A - |VTP| (2.18 V) with
+VCC at 2.83 V: agrix_fb's MNSW (gate on the filtered PGOOD, VCC) had 0.65 V of VGS at
+slow NMOS and 105 C, below its threshold with the body at 2.2 V, and the switch
+between the EA's output and MP0's gate all but opened inside the loop.
+Fix: MPSW, a PMOS beside MNSW (a transmission gate), gate SWP. Three drives of SWP,
+each checked with `signoff sim bench/crossings.toml lockout --corner sf_hot_vcc3
+--samples 0 --at vcm=2.5` and powerup at slow_cold and fast_hot:
+1. SWP to 0 V at PGOOD's rise through a W/L 1 NMOS, to A while PGOOD is low through a
+   W/L 1 PMOS: the ringing went, but PGOOD's rise drew current from A through both
+   and closed the switch at once; A dipped 0.2 V, the bench read the release in the
+   dip (0.51 to 0.54 V).
+2. The pull-up at W/L 0.025, the pull-down on the filtered PGOOD, W/L 0.005, on 1 pF:
+   release 0.31 V, drift 7.2 mV, transfer 7.7 mV, all read; but MPSW joined G (where
+   MNPC holds it, about 2 V) to GM (at A) as the soft start began, Cc lifted XC
+   0.39 V over its n-well at slow_cold (0.19 V with the 1 pF: the slow close), and
+   with G at A through the hold the wake took 20.05 us at slow_cold, gain 100, rail
+   2.5 V (limit 20 us; 18.4 us before).
+3. As 2, the pull-down's gate on PG2 above a diode (MNSE): MPSW closes near the end
+   of the soft start's ramp, when the loop holds G at GM. Lockout at sf_hot_vcc3:
+   release 0.311 V, drift 7.2 mV, transfer error 7.7 mV (was not read); wake 18.39 us
+   at slow_cold, gain 100, rail 2.5 V; powerup 0.84 / 0.69 mV over the sense and
+   0.19 / 0.12 V of well forward bias at slow_cold / fast_hot; gain_change 0.092 %
+   glitch at slow_cold; the loop at fast_hot 82.2 deg and 18.3 dB, as before.
