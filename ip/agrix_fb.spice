@@ -38,18 +38,24 @@ XMNSW G SWG GM VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u p
 XMPSW GM SWP G A sg13_hv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * SWP: while PGOOD is low MPSU ties it to A, so MPSW is off (G and GM at or below A),
 * also with VCC at 0 V, where G must not reach GM; W/L 0.025 passes about 1 uA, so in
-* a VCC dip MPSW is off within about 1 us on CSWP. MNSD (W/L 0.005, under 1 uA) lowers
-* SWP slowly on CSWP (1 pF) once the soft start's PG2 passes two NMOS thresholds
-* (MNSE's VGS below it; SWP ends there, 0.7 to 0.9 V, MPSW's VSG then G less that), so
-* MPSW closes over a few us near the end of the ramp, when the loop holds G at GM.
+* a VCC dip MPSW is off within about 1 us on CSWP. Once PGOOD is up (MNSG, gate on the
+* filtered SWG: shut down, PG2 sits at its head start and the chain would draw from A
+* through MPSU), MNSD (W/L 0.005, under 1 uA) lowers SWP slowly on CSWP (1 pF) once the
+* soft start's PG2 passes two NMOS thresholds (MNSE's VGS below it), so MPSW closes
+* over a few us near the end of the ramp, when the loop holds G at GM. RSE (1.8 MOhm
+* beside MNSE) takes SWP the rest of the way to VSS: on MNSE alone SWP crept down on
+* its subthreshold current and never settled, and Newton failed from pass 1's node
+* sets (cmrr, inner and cmstep at fs, 0 C, VCC 3.0 V).
 * Closed at once as PGOOD rose (W/L 1, gate on PGOOD), it joined G (about 2 V, where
 * MNPC holds it) to GM (at A): A dipped 0.16 V, and Cc lifted XC 0.39 V over its n-well
 * at slow_cold (row well_junction_forward, 0.4 V); slowly from the filtered PGOOD, XC
 * 0.19 V, but G then sat at A through the soft start and the wake took 20.05 us at
 * slow_cold, gain 100, rail 2.5 V (limit 20 us); from PG2, 0.19 V and 18.4 us (F34).
 XMPSU SWP PGOOD A A sg13_hv_pmos w=0.5u l=20u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNSD SWP PG2 SDS VSS sg13_hv_nmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNSD SWP PG2 SDG VSS sg13_hv_nmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNSG SDG SWG SDS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNSE SDS SDS VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRSE SDS VSS VSS rhigh w=0.5u l=555u b=0 m=1
 XCSWP SWP VSS cap_cmim w=26u l=26u m=1
 
 * MP0 and its replica MPR, equal halves (N = 1): W/L 200 each keeps 5 uA a half in

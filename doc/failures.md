@@ -1060,4 +1060,16 @@ each checked with `signoff sim bench/crossings.toml lockout --corner sf_hot_vcc3
    release 0.311 V, drift 7.2 mV, transfer error 7.7 mV (was not read); wake 18.39 us
    at slow_cold, gain 100, rail 2.5 V; powerup 0.84 / 0.69 mV over the sense and
    0.19 / 0.12 V of well forward bias at slow_cold / fast_hot; gain_change 0.092 %
-   glitch at slow_cold; the loop at fast_hot 82.2 deg and 18.3 dB, as before.
+   glitch at slow_cold; the loop at fast_hot 82.2 deg and 18.3 dB, as before. But
+   in the crossings rerun Newton failed from pass 1's node sets in cmrr, inner and
+   cmstep at fs, 0 C, VCC 3.0 V: SWP ends on MNSE's subthreshold current and was
+   still creeping (0.45 V) when pass 1 wrote it.
+4. As 3, with RSE (1.8 MOhm) beside MNSE, so that SWP settles at VSS, and MNSG (gate
+   on the filtered SWG) in series with MNSD: without it the chain drew from A through
+   MPSU while shut down, where PG2 sits at its head start (rsp_off 0.058 uA at ff,
+   105 C, VCC 3.0 V, against 0.011 uA; limit 0.1 uA). cmrr, inner and cmstep at fs,
+   0 C read (108.6 dB, 92.1 deg, 18.6 %); rsp_off 0.011 uA at fast_hot; wake 18.61 /
+   18.47 us at slow_cold / fast_hot; powerup 0.84 / 0.69 / 0.77 mV over the sense and
+   0.19 / 0.11 / 0.15 V of well forward bias at slow_cold / fast_hot / tt; lockout
+   read at tt, sf 0 C and sf 105 C (release 0.367, 0.307, 0.311 V).
+Fix: 4.
