@@ -597,7 +597,8 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
   2 mV (rows offset and offset_corners; README.md's table has the sign-off run's
   figures), and every one of 300 a corner (doc/offset_yield.md, `make offset-yield` on
   commit b3cfc5b, agrix_core extracted, the other blocks schematic; its '+ uncommitted
-  changes' is doc/ripple_sweep.md, a record written just before): sigma 0.422,
+  changes' is doc/ripple_sweep.md, a record written just before; older than MNPC and
+  MPSW in agrix_fb, which carry no current in operation, and not run again): sigma 0.422,
   0.414 and 0.436 mV at tt, slow_cold and fast_hot (the 0.45 mV budget), worst sample
   -1.23 mV. The stretch goal, mean -+ 3 sigma within 1.0 mV, is missed: -1.29 / +1.24
   mV at tt and -1.41 / +1.20 mV at fast_hot over those 300 samples (signoff/pending).
@@ -607,19 +608,26 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
   4fb37ad): the row is missed there (signoff/pending). The pair (960 um2 a side) and the loads carry
   62 and 33 % of the variance (bench offset_share); a pair twice that met it but rang
   D2 after a rail step and overshot at power-up (doc/failures.md F21c).
-- Beyond the three corners: doc/crossings.md is of commit c054500, a circuit older
-  than the tapped R1, the modes, the drawn agrix_ea, the offset sizes, the tracking
-  lockout and the inner loop's bench; it has not been rerun on this circuit
-  (signoff/pending, crossings). Runs of single benches there since: function_bias_high
-  met at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA (3.06 and 2.65 mV, was
-  1250 mV; commit 4c4c6a4); the inner loop's least margins over the ten crossings
-  63.7 deg (sf, 105 C, VCC 3.0 V, rail 2.5 V, 5 mV) and 17.4 dB; D2 rings 9.5 % at most
-  after a rail step at the row's own rail (commit 8eea9b4); the headroom lockout
-  releases at 0.426 V at most (fs, 105 C, IBIAS 1.3 uA; commit 6b12513). Those runs
-  simulated agrix_ea's schematic, not its drawing.
+- Beyond the three corners: doc/crossings.md (`make crossings` on commit 10c24f4,
+  this circuit; agrix_core extracted, the other blocks schematic) runs dc, cmrr, loop,
+  inner, settle, ripple, rail_ripple_1m, cmstep, overdrive, powerup, wake, shutdown
+  and lockout at ten crossings (ss, ff, fs and sf at 0 and 105 C, VCC 3.0 V, and
+  passives bcs or wcs). Least margins there: the loop 76.6 deg (ff_cold_bcs, rail
+  2.5 V) and 15.4 dB (slow_cold), at gains 50 and 100 84.7 / 87.9 deg and 21.2 / 27.4
+  dB; the inner loop 85.4 deg (ff_cold_bcs, rail 1.6 V) and 17.9 dB (slow_cold);
+  D2 after a rail step 23.1 % (ff_cold_bcs; row 25 %); settling 3.96 us at gain 25,
+  4.45 us at gain 50 and from no load 4.35 us (all ss_hot_wcs); OUT over the sense at
+  power-up 33.8 mV (sf_cold_vcc3; row 51.25 mV); well forward bias 0.19 V; the
+  headroom lockout releases at 0.425 V at most (fs_hot_vcc3) with 12.8 mV of drift,
+  and the transfer just above it is within 7.8 mV. Open there (signoff/pending):
+  settling_g100 5.11 to 5.94 us at the four hot crossings with fs, sf or wcs passives
+  (ss_hot_wcs the slowest; doc/failures.md F33), the wake from EN 24.4 to 26.2 us at
+  105 C with VCC 3.0 V (F35), and the lockout rows at ss_cold_bcs, where the absolute
+  lockout (VCC 2.85 to 2.89 V) governs at rail 2.5 V and the bench's hold falls below
+  it at 50 mV.
 - VCC ripple: the rows hold 20 dB at 100 kHz, 1 MHz and 10 MHz (33.4 dB worst at
   1 MHz in the sign-off run). Between them, doc/ripple_sweep.md (`make ripple-sweep`,
-  2026-12-24, this circuit; schematic but for the extracted agrix_core) gives 29.9 dB
+  2026-12-24, commit 10c24f4, this circuit; schematic but for the extracted agrix_core) gives 29.9 dB
   at 2 MHz (fast_hot, rail 2.5 V) as the least.
 - A moving rail (0.9 V at 30 mV sense): OUT within 3.2 mV of 25 x Vsense for a 20 us
   ramp (row rail_ramp, the sign-off run); on the circuit of commit 6eb539f, before the
@@ -643,7 +651,11 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
   G, XC and Cc's plate to the substrate draws the rail's ripple into the
   compensation), wake 25.2 us at fast_hot, gain 100, rail 2.5 V, and
   power_order_overshoot 52.9 mV at tt, rail 2.5 V (the wiring on D1 and D2 slows the
-  first stage's recovery from saturation as the soft start lets MP0 in). Magic's
+  first stage's recovery from saturation as the soft start lets MP0 in). Run again
+  with the extraction on the circuit of commit 8be4690 (after the wake's fix and
+  MNPC; before MPSW): power_order_overshoot 52.4 mV at tt, rail 2.5 V,
+  rail_ripple_1m_g100 19.32 dB at fast_hot, rail 1.6 V, and the wake met (18.35 us at
+  fast_hot, gain 100, rail 2.5 V); own runs, not the sign-off's. Magic's
   extraction also counts each gate's area over its well or the substrate with the
   field oxide's capacitance (87 aF/um2), on top of the model's own gate capacitance:
   about 6 fF a load finger, 25 fF on each of MID and D2.

@@ -1073,3 +1073,21 @@ each checked with `signoff sim bench/crossings.toml lockout --corner sf_hot_vcc3
    0.19 / 0.11 / 0.15 V of well forward bias at slow_cold / fast_hot / tt; lockout
    read at tt, sf 0 C and sf 105 C (release 0.367, 0.307, 0.311 V).
 Fix: 4.
+
+## F35: the wake from EN at 105 C with VCC at 3.0 V
+
+Cause: the crossings rerun with the shutdown bench (commit 10c24f4) gave wake 25.2,
+24.4, 26.2 and 25.1 us at ff, fs, sf and ss, 105 C, VCC 3.0 V, rail 2.5 V, gain 100
+(limit 20 us; at the three corners 18.6 us at most); 24.2 us at ff, 105 C, VCC 3.0 V already on commit
+8be4690, before MPSW (`signoff sim bench/crossings.toml shutdown --corner
+ff_hot_vcc3 --samples 0 --at gain=100 --at vcm=2.5`). A trace of that run: the bias
+is up 2 us after EN, PGOOD 2.5 us, ZA lets the ramp go at 4 us; PG2 starts from its
+head start, 1.09 V (A less two NMOS thresholds), and MPSS lets MP0 in only at PG2
+about 1.87 V (A - 0.63 V), 17 us after EN: the soft start's ramp crosses those 0.78 V
+at about 0.06 V/us, MPCH's current at VSG = VCC = 3.0 V and 105 C, against 0.086 V/us
+at VCC 3.3 V; OUT then settles in about 7 us. At fast_hot (VCC 3.6 V) 18.5 us.
+Not mended: a faster ramp overshot at power-up (0.12 V/us: 76 mV at slow_cold, F20),
+and a head start that follows MPSS's own threshold (a PMOS diode in place of MNFD)
+would lower the gap at ff and sf but widen it at fs. The way on is a ramp whose
+current does not fall with VCC (from the bias), checked against power_order_overshoot
+at slow_cold. The rows stand in signoff/pending.

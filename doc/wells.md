@@ -28,7 +28,9 @@ while the loop is open) to MP0's gate at A, and Cc carried that 1.45 V step into
 With the kit's isolbox in place that lifted XC 0.53 V over NW (powerup, rail first,
 fast_hot, rail 1.6 V; doc/failures.md F24). MPXC (agrix_ea: a PMOS from XC to VSS,
 gate on XC1, well on NW) holds XC once it rises a VSG over XC1, and agrix_fb's MNPC
-now holds G near A while PGOOD is low, so the step is gone (F32); powerup prints
+now holds G near A while PGOOD is low, so the step is gone (F32); MPSW, the output
+switch's PMOS twin, closes slowly near the end of the soft start so as not to bring
+it back (F34: closed at once it lifted XC 0.39 V at slow_cold); powerup prints
 well_fwd_v, the largest forward bias of any well junction over its five power
 orders (the p-wells over NW, NW and the signal n-wells under the substrate), and the
 row well_junction_forward holds it below 0.4 V at every corner and rail (the figures
@@ -36,7 +38,9 @@ in README.md's table; 0.296 V at fast_hot, rail 1.6 V, bias late, in a run of th
 schematic, `signoff sim signoff/agrix.toml powerup --corner fast_hot`, commit
 9d1329e, before MNPC; 0.120 V at fast_hot, rail 1.6 V, with it, the same command on
 commit e07e227, and 0.214 V at slow_cold in an own run of the same bench on that
-circuit before it was committed; agrix_core extracted).
+circuit before it was committed; with MPSW, 0.146, 0.187 and 0.114 V at tt,
+slow_cold and fast_hot, the same command at each corner on the circuit of commit
+10c24f4; agrix_core extracted).
 
 dnwell leaves out the kit's recombination term (isr, nr), its high-injection knee
 (ik), its series resistance and its reverse-leakage fits: with them, and with the
