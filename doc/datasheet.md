@@ -531,8 +531,8 @@ What to do:
 ## Noise
 
 Bench noise (bench/noise.sp, bench/meas/noise.py; `signoff sim signoff/agrix.toml
-noise --corner C --samples 0`, the runs of `make plots` of 2026-12-24 on commit
-1692c3d, agrix_core extracted from its layout, the other blocks' schematics): .noise
+noise --corner C --samples 0`, the runs of `make plots` of 2026-12-25 on commit
+10c24f4, the same figures to their digits as on commit 1692c3d; agrix_core extracted from its layout, the other blocks' schematics): .noise
 at OUT from 10 Hz to 100 MHz with every device's own noise (the MOS models' thermal
 and 1/f noise, the poly resistors' thermal and 1/f noise), at 50 and 5 mV sense,
 each corner at its own rail. Input-referred means OUT's density divided by the gain,
@@ -582,7 +582,7 @@ The power-good switch MNSW (agrix_fb) is a fully-on sg13_hv_nmos with no DC
 current, the kind of device that some kits give negative thermal noise. Here every
 contribution of every device is finite and not negative and they add up to OUT's
 density within 1 % at every frequency (the bench fails otherwise); MNSW's own share
-is 0.06 to 0.33 nV/rtHz at 100 kHz. Its copy alone, gate at VCC and source at MP0's
+is 0.04 to 0.07 nV/rtHz at 100 kHz (those runs; MPSW, its PMOS twin, beside it). Its copy alone, gate at VCC and source at MP0's
 gate voltage, shows 1.009 x 4kT Re(Z) at tt (1.012 at slow_cold, 1.010 at fast_hot;
 Z 116, 491 and 122 Ohm): a channel at rest making its thermal noise.
 
@@ -668,7 +668,8 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
 
 Drawn by doc/plots.py from `make plots` (signoff sim of the dc, loop, settle, railac
 and noise benches at tt, slow_cold and fast_hot, and of dc with 30 mismatch samples
-at tt) and `make ripple-sweep` (doc/ripple_sweep.md), 2026-12-24, on this circuit
+at tt) and `make ripple-sweep` (doc/ripple_sweep.md), 2026-12-24 and 25, on commit
+10c24f4, this circuit
 (agrix_core extracted, the other blocks schematic); each caption names its bench,
 netlists, date and the commit its runs ran on. The offset histogram of
 doc/offset_yield.md (below) holds 300 samples a corner of commit b3cfc5b.
