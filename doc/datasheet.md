@@ -603,7 +603,7 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
   -1.23 mV. The stretch goal, mean -+ 3 sigma within 1.0 mV, is missed: -1.29 / +1.24
   mV at tt and -1.41 / +1.20 mV at fast_hot over those 300 samples (signoff/pending).
   A draw of 30 samples scatters sigma by about 0.06 mV: the 30 fixed-seed samples of
-  `make plots` at tt gave 0.451 mV, and those of the row offset_sigma 0.442 to 0.461
+  `make plots` at tt gave 0.455 mV (commit 10c24f4), and those of the row offset_sigma 0.442 to 0.461
   mV over the three corners in the CI run on commit 2bda146 (0.38 to 0.41 mV on commit
   4fb37ad): the row is missed there (signoff/pending). The pair (960 um2 a side) and the loads carry
   62 and 33 % of the variance (bench offset_share); a pair twice that met it but rang
