@@ -24,7 +24,7 @@ settling 3.76 us and iq 26.6 uA).
 | DR3 | systematic offset from MP3's VSD | bench/dc.sp without mismatch: offset_systematic (R12); offset row over 30 samples | vos +0.032 / +0.030 mV; worst sample 1.17 mV | met: at most 0.058 mV (fast_hot, 1.6 V) against 0.2 mV, after the tail was matched to MN4 (F9) |
 | DR4 | the second pole from MP3's gate | bench/loop.sp: pm_deg, gm_db, ugf_hz over 5 to 50 mV | phase margin 70.3 / 68.7 deg, gain margin 12.7 / 12.3 dB | met; see R11 |
 | DR5 | the current limit at a low rail, and its bias | bench/overdrive.sp: is_lim_ua with OUT at GND, recover_us on the normal load | 15.8 / 16.2 uA; recovery 3.1 / 3.2 us | met at the three corners (14.1 to 18.8 uA, rows 13 to 20 uA) and at ff, 105 C, VCC 3.0 V, rail 2.5 V (19.1 uA, once 21.3 uA; now the row current_limit_hot_low_supply) |
-| DR6 | nothing held MP0 off without VCC or the bias | bench/powerup.sp: out_max_v, irsp_off_ua, out_over_mv, err_final_mv, five power orders (R18) | OUT 2.4 / 2.9 mV unpowered; RSP 1.8 / 2.3 nA at VCC 0 V; OUT 1.2 / 29.3 mV above 25 x Vsense | met: OUT unpowered at most 3.3 mV (row 0.1 V), overshoot at most 40.6 mV (fast_hot, 2.5 V, VCC dip; row 51.25 mV), after the third attempt of F5 (R18) |
+| DR6 | nothing held MP0 off without VCC or the bias | bench/powerup.sp: out_max_v, irsp_off_ua, out_over_mv, err_final_mv, five power orders (R18) | OUT 2.4 / 2.9 mV unpowered; RSP 1.8 / 2.3 nA at VCC 0 V; OUT 1.2 / 29.3 mV above 25 x Vsense | met: OUT unpowered at most 7.6 mV (row 0.1 V), overshoot at most 0.84 mV (slow_cold, rail 1.6 V; row 51.25 mV) in the CI run on commit 32df7f1, after the third attempt of F5 (R18) and MNPC (F32; 40.6 mV before) |
 | DR7 | the MID loop rings | bench/cmstep.sp: overshoot of MID and D2 after a 0.9 V rail step (rail 1.6 V) | MID 0 %, D2 0.9 % | met (own rows, 25 %): D2 3.1 % worst (fast_hot), the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0. With the compensation buffer D2 rang at 59 to 64 % (the inner loop G - Cc - XC - MNCB - D2 - MP3, doc/failures.md F16) until 20 kOhm + 2 pF from D2 to VCC damped it |
 | DR8 | an ideal break at G reads the margin high | bench/loop.sp: Tian's double injection between the EA's output and the feedback block's input, loop whole (agrix_open) | as DR4 | done |
 | DR9 | the corners miss the fastest and slowest loop and the least headroom | doc/crossings.md (`make crossings`, commit 1df2b14): dc, cmrr, loop, settle, ripple, overdrive and powerup at ten crossings, 30 mismatch samples each | phase margin at the fastest loop (ff, 0 C, res/cap bcs) 65.3 deg (row 60 deg) | every row met at every crossing but power_order_overshoot (pending, up to 973 mV) and the stretch offset_3sigma. The crossing ff, 105 C, VCC 3.0 V, rail 2.5 V, once missed (offset -0.46 mV, limit 21.3 uA), is now two rows at fast_hot with vdd 3.0 V |
@@ -36,7 +36,7 @@ settling 3.76 us and iq 26.6 uA).
 | R15 | VCC ripple above and below 1 MHz | bench/ripple_100k.sp, bench/ripple_10m.sp; rows ripple_100k, ripple_10m (20 dB); ripple.py counts every harmonic | 100 kHz 40.8 / 41.7 dB; 10 MHz 28.4 / 27.8 dB | met: 100 kHz 40.6 dB, 10 MHz 27.8 dB worst. At slow_cold, rail 2.5 V the 100 kHz harmonics now cost 1.3 dB (46.4 against 47.7 dB for the fundamental alone); MPVC keeps 0.21 V there |
 | R16 | waking from no load took up to 7.1 us | bench/wake.sp: 0 -> 40 mV to 1 % (wake_us), 0 -> 5 mV to 90 % (wake5_t90_us); row settle_wake (5 us) | 1.79 / 1.77 us; 0 -> 5 mV 2.8 us | met: 1.92 us worst (slow_cold, 2.5 V). The idle clamp holds G 0.09 to 0.38 V below A at zero sense (F8) |
 | R17 | reversed sense drove current out of RSP through forward-biased junctions | bench/reverse.sp at -5 and -50 mV: irsp_out_ua, gma_v, out_mv; rows reverse_rsp_current (0.5 uA), reverse_gm_a (0.3 V), reverse_out (10 mV) | 0 uA; GM - A 0.067 V; OUT 0.002 mV | met: GM - A at most 0.072 V, OUT at most 1.1 mV (fast_hot), no current out of RSP. The same idle clamp (F8) |
-| R18 | a slowly rising VCC overshot (the lockout was absolute, the EA needs VCC - A) | bench/powerup.sp case 5: rail first, 10 mV, VCC 0 to vdd in 1 ms, the bias 0.25 to 0.5 ms into it; row power_order_overshoot over all five cases | case 5 before: 420 mV over at rail 2.5 V (tt); all cases after: 1.2 / 29.3 mV | met at the three corners: 40.6 mV worst (fast_hot, 2.5 V, the VCC dip). Third recorded attempt of F5: a headroom lockout from a replica of the pair (PGOOD at VCC - A of about 0.35 V), a soft-start hold while the EA's first stage is dead, a resistor for the absolute lockout's load. Four crossings rerun once (F5): sf, 0 C, VCC 3.0 V still 59.8 mV over (outside CI; the datasheet's known limits) |
+| R18 | a slowly rising VCC overshot (the lockout was absolute, the EA needs VCC - A) | bench/powerup.sp case 5: rail first, 10 mV, VCC 0 to vdd in 1 ms, the bias 0.25 to 0.5 ms into it; row power_order_overshoot over all five cases | case 5 before: 420 mV over at rail 2.5 V (tt); all cases after: 1.2 / 29.3 mV | met at the three corners: 0.84 mV worst in the CI run on commit 32df7f1 (40.6 mV at fast_hot, 2.5 V, the VCC dip, before MNPC, F32). Third recorded attempt of F5: a headroom lockout from a replica of the pair (PGOOD at VCC - A of about 0.35 V), a soft-start hold while the EA's first stage is dead, a resistor for the absolute lockout's load. Four crossings rerun once (F5): sf, 0 C, VCC 3.0 V still 59.8 mV over (outside CI; the datasheet's known limits) |
 | R19 | the bias tolerance was not stated, and the dc bench lost its operating point at 0.5 and 2 uA | rows function_bias_low and function_bias_high: bench/dc.sp at IBIAS 0.7 and 1.3 uA, every corner and rail; the datasheet states 0.7 to 1.3 uA | 1.02 / 0.95 mV at 0.7 uA, 0.67 / 0.62 mV at 1.3 uA | met: 1.90 mV worst (fast_hot, 0.7 uA, 1.6 V). With the headroom lockout the operating point failed at slow_cold, 2.5 V (err 1125 mV): dc and the model bench now settle each point by a 100 us transient and print nothing unless OUT is still (F5) |
 | R20 | overdrive timed recovery against its own final value, which no row held | overdrive.final_err_mv, \|OUT - 25 x Vsense\| 40 us after the release; row overdrive_final (51.25 mV) | 0.70 / 0.65 mV | met: 1.28 mV worst (fast_hot, 1.6 V) |
 | R21 | the rail itself carries the logic's ripple (the shunt sits in the accelerator's rail), and it reaches OUT | bench/rail_ripple_100k.sp, rail_ripple_1m.sp, rail_ripple_10m.sp: a 25 mV sine on the rail source at 50 and 5 mV sense, rejection_db the worse point (bench/meas/ripple.py --source rail: the whole disturbance at OUT, as for VCC, OUT checked at its working point); rows rail_ripple_100k, rail_ripple_1m, rail_ripple_10m (20 dB), every corner, both rails; bench/railac.sp: the rail's small signal to OUT, 10 kHz to 10 MHz (doc/rail_to_out.png) | 100 kHz 42.0 / 46.5 dB, 1 MHz 29.1 / 30.2 dB, 10 MHz 24.1 / 24.4 dB | met: 35.8, 25.5 and 23.7 dB worst (fast_hot, 1.6 V), the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0. Before the repair (commit 2c2bb18): 2.50 dB at 1 MHz, 15.01 dB at 10 MHz. Repair: Cc returns into a common-gate buffer in an isolated p-well that follows the rail (doc/failures.md F14, F16) |
@@ -47,7 +47,7 @@ settling 3.76 us and iq 26.6 uA).
 | R26 | the crossings record was stale (commit 1df2b14) | `make crossings` (bench/crossings.py, bench/crossings.toml), outside CI: dc, cmrr, loop, settle, ripple, rail_ripple_1m, cmstep, overdrive and powerup at the ten crossings | 10 crossings in 16.9 min; at least 23 rows met at each | open, listed in signoff/pending (crossings): function_bias_high misses at fs_hot_vcc3 and ss_hot_wcs (OUT left at 0 V, IBIAS 1.3 uA, rail 2.5 V, VCC 3.0 V, 105 C), cm_step_d2 29.7 % at sf_hot_vcc3, 2 to 5 of 30 mismatch samples stalled at three cold corners. Record of commit c054500 (circuit of dbd60f0) |
 | R27 | the wells on signal nets (MP0's and MPR's n-well on A, and others) were in no simulation | a junction element per well in the schematics: n-wells as diodes with the kit's ddnwpsub figures, the isolated p-wells' junctions as their capacitance (doc/wells.md); bench/wells.sp prints the well on A and every well's leakage with the kit's full figures | A's well 37.7 fF at the rail; 1.8 pA from A, 18 pA all wells | done: at 105 C (fast_hot) 36.9 fF, 32 pA from A (0.003 % of I_S at 5 mV), 146 pA all (`signoff sim ... wells --corner C`, commit dbd60f0). The kit's process specification gives no well figure; the diode library is the source |
 | R28 | a planted patch claimed a catch that no longer happened | tests/faults/loads_on_d1.patch: with the compensation buffers the loop does not come up under it (OUT 1.4 uV); the ripple bench read that still OUT as 75 to 84 dB | the ripple measurement now fails a run whose OUT is not at 25 x the sense (tests/test_ripple.py), and the fault's catch is function_tt; its header says so | caught: 4 of 4 faults pass in the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0; no longer listed in signoff/pending |
-| R29 | offset yield: the 2.0 mV row passed on its draw (sigma 0.68 to 0.70 mV against a 0.45 mV plan) | rows offset (30 samples, tt), offset_corners (30 samples at slow_cold and fast_hot, every one within 2.0 mV), offset_3sigma_corners (mean -+ 3 sigma within -+2.0 mV, every corner), offset_sigma (0.45 mV, every corner); bench offset_share (outside CI): each device's share of the offset variance, the kit's per-device VT and current-factor mismatch moved one device at a time; `make offset-yield` (bench/offset_yield.py): 300 samples a corner, doc/offset_yield.md | sigma 0.422 / 0.414 / 0.436 mV at tt / slow_cold / fast_hot, worst -1.23 mV, none beyond 2 mV (300 samples a corner, `make offset-yield` on commit b3cfc5b, doc/offset_yield.md) | met. The pair 960 um2 a side (was 480), the buffer sinks 4 x 4 bias units each (was one), MN4 of the same units (F21). offset_share at tt: pair 54.9 -> 62.3 %, sinks 27.1 -> 4.0 %, loads 17.8 -> 33.3 %, sigma 0.612 -> 0.406 mV (threshold mismatch alone); slow_cold 0.399, fast_hot 0.417 mV. In the CI run of 875c491 (schematic EA) the offset rows were met at the three corners and offset_3sigma read -1.09 / +1.25 mV; no sign-off run of this circuit ended green this session (signoff/pending). doc/offset_yield.md holds 30 samples a corner of commit 9ba07a3 (older than the drawn EA); the 300-sample run is open in signoff/pending |
+| R29 | offset yield: the 2.0 mV row passed on its draw (sigma 0.68 to 0.70 mV against a 0.45 mV plan) | rows offset (30 samples, tt), offset_corners (30 samples at slow_cold and fast_hot, every one within 2.0 mV), offset_3sigma_corners (mean -+ 3 sigma within -+2.0 mV, every corner), offset_sigma (0.45 mV, every corner); bench offset_share (outside CI): each device's share of the offset variance, the kit's per-device VT and current-factor mismatch moved one device at a time; `make offset-yield` (bench/offset_yield.py): 300 samples a corner, doc/offset_yield.md | sigma 0.422 / 0.414 / 0.436 mV at tt / slow_cold / fast_hot, worst -1.23 mV, none beyond 2 mV (300 samples a corner, `make offset-yield` on commit b3cfc5b, doc/offset_yield.md) | partly met. The pair 960 um2 a side (was 480), the buffer sinks 4 x 4 bias units each (was one), MN4 of the same units (F21). offset_share at tt: pair 54.9 -> 62.3 %, sinks 27.1 -> 4.0 %, loads 17.8 -> 33.3 %, sigma 0.612 -> 0.406 mV (threshold mismatch alone); slow_cold 0.399, fast_hot 0.417 mV. In the CI run on commit 32df7f1 (2026-12-25 00:11 UTC) every offset sample at the three corners is within 2 mV and mean -+ 3 sigma within 2 mV, but offset_sigma reads 0.445 to 0.469 mV on the 30 fixed-seed samples (0.469 mV at fast_hot) against 0.414 to 0.436 mV over 300 samples a corner (doc/offset_yield.md, commit b3cfc5b): it stands in signoff/pending with F32's four attempts, and the stretch offset_3sigma (-1.36 / +1.37 mV at tt) with it |
 | R30 | a missed stretch row was absent from the pending list | signoff/pending carries every missed figure, stretch rows too | offset_3sigma -1.10 / +1.26 mV (30 samples, tt, commit 9ba07a3) | done: offset_3sigma stands in signoff/pending with its best figure; the 1920 um2 pair met it (-0.85 / +0.88 mV) but rang D2 31 to 34 % and overshot 157 to 515 mV at power-up (F21c) |
 | R31 | the headroom lockout's threshold grew with the bias current: OUT at 0 V at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA | bench/lockout.sp (VCC - A swept at 5 mV/us at IBIAS 0.7, 1.0, 1.3 uA; the transfer held 25 mV above the release); rows lockout_release (0.45 V), lockout_drift (30 mV), lockout_function (51.25 mV), function_bias_high_hot_low_supply (fast_hot, IBIAS 1.3 uA, VCC 3.0 V, rail 2.5 V) | release 0.366 / 0.365 / 0.368 V, drift 3.3 mV, error 2.3 mV (commit 4c4c6a4, schematic) | met. The trip current from the supply (MPT, a long PMOS, as MPX is), a small bias-unit trim (MNHB), MPX 1u/15u (F22); at the crossings fs_hot_vcc3 and ss_hot_wcs function_bias_high 3.06 and 2.65 mV (was 1250 mV), release 0.426 V at most (fs, 105 C, 1.3 uA). In the crossings rerun on commit 8be4690 the transfer just above the release was not still at sf, 105 C and 0 C (OUT swung 12 mV at 5 mV sense): agrix_fb's MNSW lost its gate drive with VCC near A + 0.33 V; MPSW, its PMOS twin closed near the end of the soft start, mends it (F34): on commit 10c24f4 (doc/crossings.md) the lockout rows hold at nine crossings (release 0.425 V at most, drift 12.8 mV, transfer 7.8 mV); at ss_cold_bcs the absolute lockout governs at rail 2.5 V and the rows are not measured (signoff/pending, crossings_lockout_ss_cold_bcs) |
 | R32 | the inner loop (G, Cc, Rz, XC, MNCB, D2, MP3) had no margin figure; D2 rang 29.7 % at sf_hot_vcc3 | bench/inner.sp: double injection between Rz and XC (agrix_ea's ports XCZ and XC, which the top level joins), the outer loop closed, six sense points; rows inner_phase_margin (45 deg), inner_gain_margin (10 dB), both at gains 50 and 100; planted fault tests/faults/no_d2_damping.patch | 94.5 / 94.8 deg, 18.0 / 17.9 dB (schematic EA, commit b84ee60) | met. Over the ten crossings (doc/crossings.md, commit 10c24f4, schematic EA) least 85.4 deg (ff_cold_bcs, rail 1.6 V) and 17.9 dB (slow_cold), and D2 after a rail step 23.1 % (ff_cold_bcs); the outer loop 76.6 deg and 15.4 dB; on commit 8be4690, before MPSW, 61.7 deg and 54.5 deg at sf_hot_vcc3; in the CI run of 875c491 the inner rows were met at the three corners. The 29.7 % was a step beyond the rail (the crossing pinned the rail at 2.5 V, the step ended at 3.43 V, above VCC): at the row's own rail D2 rings 9.5 % at most over the crossings (F23d) |
