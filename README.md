@@ -238,7 +238,8 @@ a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing 
 on signoff/pending. The run of commit 32df7f1 ends SIGNOFF OPEN, offset_sigma (0.469 mV
 against 0.45 mV on its 30-sample draw; 0.414 to 0.436 mV over 300 samples a corner)
 being its one open row; a missed stretch row, the rows missed at the crossings
-(doc/crossings.md: settling_g100 at the hot crossings, the lockout at ss_cold_bcs), the drawn agrix_ea's extraction, the wells' kit diodes and CI's time stand
+(doc/crossings.md: settling_g100 and the wake at the hot crossings, the lockout at
+ss_cold_bcs), the drawn agrix_ea's extraction, the wells' kit diodes and CI's time stand
 in signoff/pending as the project's own rows (keys with no colon), which CI prints.
 
 ## Tree

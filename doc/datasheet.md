@@ -455,7 +455,7 @@ rising over 1 ms after the rail (10 mV):
 - Forward bias of any well junction: at most 0.19 V (slow_cold; row
   well_junction_forward, 0.4 V).
 
-Over the ten crossings of doc/crossings.md the overshoot reaches 33.5 mV (sf, 0 C,
+Over the ten crossings of doc/crossings.md the overshoot reaches 33.8 mV (sf, 0 C,
 VCC 3.0 V, rail 2.5 V).
 
 ## Current limit and overdrive
@@ -620,28 +620,26 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
   (signoff/pending). The pair (960 um2 a side) and the loads carry
   62 and 33 % of the variance (bench offset_share); a pair twice that met it but rang
   D2 after a rail step and overshot at power-up (doc/failures.md F21c).
-- Beyond the three corners: doc/crossings.md (`make crossings` on commit 14e72d7,
+- Beyond the three corners: doc/crossings.md (`make crossings` on commit 10c24f4,
   this circuit; agrix_core extracted, the other blocks schematic) runs dc, cmrr, loop,
   inner, settle, ripple, rail_ripple_1m, cmstep, overdrive, powerup, wake, shutdown
   and lockout at ten crossings (ss, ff, fs and sf at 0 and 105 C, VCC 3.0 V, and
   passives bcs or wcs). Least margins there: the loop 76.6 deg (ff_cold_bcs, rail
   2.5 V) and 15.4 dB (slow_cold), at gains 50 and 100 84.7 / 87.9 deg and 21.2 / 27.4
-  dB; the inner loop 85.5 deg (ff_cold_bcs, rail 1.6 V) and 17.9 dB (slow_cold);
-  D2 after a rail step 22.5 % (ff_cold_bcs; row 25 %); settling 3.96 us at gain 25,
-  4.45 us at gain 50 and from no load 4.35 us (all ss_hot_wcs); the wake from EN
-  19.6 us (sf_hot_vcc3, gain 100, rail 2.5 V; row 20 us); OUT over the sense at
-  power-up 33.5 mV (sf_cold_vcc3; row 51.25 mV); well forward bias 0.19 V; the
+  dB; the inner loop 85.4 deg (ff_cold_bcs, rail 1.6 V) and 17.9 dB (slow_cold);
+  D2 after a rail step 23.1 % (ff_cold_bcs; row 25 %); settling 3.96 us at gain 25,
+  4.45 us at gain 50 and from no load 4.35 us (all ss_hot_wcs); OUT over the sense at
+  power-up 33.8 mV (sf_cold_vcc3; row 51.25 mV); well forward bias 0.19 V; the
   headroom lockout releases at 0.425 V at most (fs_hot_vcc3) with 12.8 mV of drift,
   and the transfer just above it is within 7.8 mV. Open there (signoff/pending):
-  settling_g100 5.12 to 5.94 us at the four hot crossings with fs, sf or wcs passives
-  (ss_hot_wcs the slowest; doc/failures.md F33), and the lockout rows at ss_cold_bcs,
-  where the absolute lockout (VCC 2.85 to 2.89 V) governs at rail 2.5 V and the
-  bench's hold falls below it at 50 mV. The wake missed at four hot crossings with
-  VCC 3.0 V (24.4 to 26.2 us) until the head start followed MPSS's threshold (F35).
+  settling_g100 5.11 to 5.94 us at the four hot crossings with fs, sf or wcs passives
+  (ss_hot_wcs the slowest; doc/failures.md F33), the wake from EN 24.4 to 26.2 us at
+  105 C with VCC 3.0 V (F35), and the lockout rows at ss_cold_bcs, where the absolute
+  lockout (VCC 2.85 to 2.89 V) governs at rail 2.5 V and the bench's hold falls below
+  it at 50 mV.
 - VCC ripple: the rows hold 20 dB at 100 kHz, 1 MHz and 10 MHz (33.4 dB worst at
   1 MHz in the sign-off run). Between them, doc/ripple_sweep.md (`make ripple-sweep`,
-  2026-12-24, commit 10c24f4, before the head start's change, which acts only while
-  shut down; schematic but for the extracted agrix_core) gives 29.9 dB
+  2026-12-24, commit 10c24f4, this circuit; schematic but for the extracted agrix_core) gives 29.9 dB
   at 2 MHz (fast_hot, rail 2.5 V) as the least.
 - A moving rail (0.9 V at 30 mV sense): OUT within 3.2 mV of 25 x Vsense for a 20 us
   ramp (row rail_ramp, the sign-off run); on the circuit of commit 6eb539f, before the
@@ -683,8 +681,7 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
 Drawn by doc/plots.py from `make plots` (signoff sim of the dc, loop, settle, railac
 and noise benches at tt, slow_cold and fast_hot, and of dc with 30 mismatch samples
 at tt) and `make ripple-sweep` (doc/ripple_sweep.md), 2026-12-24 and 25, on commit
-10c24f4 (older than agrix_pgood's head start of commits 85a8331 and 14e72d7, which
-acts only while shut down and at the wake; not run again)
+10c24f4, this circuit
 (agrix_core extracted, the other blocks schematic); each caption names its bench,
 netlists, date and the commit its runs ran on. The offset histogram of
 doc/offset_yield.md (below) holds 300 samples a corner of commit b3cfc5b.

@@ -49,12 +49,12 @@ settling 3.76 us and iq 26.6 uA).
 | R28 | a planted patch claimed a catch that no longer happened | tests/faults/loads_on_d1.patch: with the compensation buffers the loop does not come up under it (OUT 1.4 uV); the ripple bench read that still OUT as 75 to 84 dB | the ripple measurement now fails a run whose OUT is not at 25 x the sense (tests/test_ripple.py), and the fault's catch is function_tt; its header says so | caught: 4 of 4 faults pass in the sign-off run of 2026-12-23 15:46 UTC, commit dbd60f0; no longer listed in signoff/pending |
 | R29 | offset yield: the 2.0 mV row passed on its draw (sigma 0.68 to 0.70 mV against a 0.45 mV plan) | rows offset (30 samples, tt), offset_corners (30 samples at slow_cold and fast_hot, every one within 2.0 mV), offset_3sigma_corners (mean -+ 3 sigma within -+2.0 mV, every corner), offset_sigma (0.45 mV, every corner); bench offset_share (outside CI): each device's share of the offset variance, the kit's per-device VT and current-factor mismatch moved one device at a time; `make offset-yield` (bench/offset_yield.py): 300 samples a corner, doc/offset_yield.md | sigma 0.422 / 0.414 / 0.436 mV at tt / slow_cold / fast_hot, worst -1.23 mV, none beyond 2 mV (300 samples a corner, `make offset-yield` on commit b3cfc5b, doc/offset_yield.md) | partly met. The pair 960 um2 a side (was 480), the buffer sinks 4 x 4 bias units each (was one), MN4 of the same units (F21). offset_share at tt: pair 54.9 -> 62.3 %, sinks 27.1 -> 4.0 %, loads 17.8 -> 33.3 %, sigma 0.612 -> 0.406 mV (threshold mismatch alone); slow_cold 0.399, fast_hot 0.417 mV. In the CI run on commit 32df7f1 (2026-12-25 00:11 UTC) every offset sample at the three corners is within 2 mV and mean -+ 3 sigma within 2 mV, but offset_sigma reads 0.445 to 0.469 mV on the 30 fixed-seed samples (0.469 mV at fast_hot) against 0.414 to 0.436 mV over 300 samples a corner (doc/offset_yield.md, commit b3cfc5b): it stands in signoff/pending with F32's four attempts, and the stretch offset_3sigma (-1.36 / +1.37 mV at tt) with it |
 | R30 | a missed stretch row was absent from the pending list | signoff/pending carries every missed figure, stretch rows too | offset_3sigma -1.10 / +1.26 mV (30 samples, tt, commit 9ba07a3) | done: offset_3sigma stands in signoff/pending with its best figure; the 1920 um2 pair met it (-0.85 / +0.88 mV) but rang D2 31 to 34 % and overshot 157 to 515 mV at power-up (F21c) |
-| R31 | the headroom lockout's threshold grew with the bias current: OUT at 0 V at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA | bench/lockout.sp (VCC - A swept at 5 mV/us at IBIAS 0.7, 1.0, 1.3 uA; the transfer held 25 mV above the release); rows lockout_release (0.45 V), lockout_drift (30 mV), lockout_function (51.25 mV), function_bias_high_hot_low_supply (fast_hot, IBIAS 1.3 uA, VCC 3.0 V, rail 2.5 V) | release 0.366 / 0.365 / 0.368 V, drift 3.3 mV, error 2.3 mV (commit 4c4c6a4, schematic) | met. The trip current from the supply (MPT, a long PMOS, as MPX is), a small bias-unit trim (MNHB), MPX 1u/15u (F22); at the crossings fs_hot_vcc3 and ss_hot_wcs function_bias_high 3.06 and 2.65 mV (was 1250 mV), release 0.426 V at most (fs, 105 C, 1.3 uA). In the crossings rerun on commit 8be4690 the transfer just above the release was not still at sf, 105 C and 0 C (OUT swung 12 mV at 5 mV sense): agrix_fb's MNSW lost its gate drive with VCC near A + 0.33 V; MPSW, its PMOS twin closed near the end of the soft start, mends it (F34): on commit 14e72d7 (doc/crossings.md) the lockout rows hold at nine crossings (release 0.425 V at most, drift 12.8 mV, transfer 7.8 mV); at ss_cold_bcs the absolute lockout governs at rail 2.5 V and the rows are not measured (signoff/pending, crossings_lockout_ss_cold_bcs) |
-| R32 | the inner loop (G, Cc, Rz, XC, MNCB, D2, MP3) had no margin figure; D2 rang 29.7 % at sf_hot_vcc3 | bench/inner.sp: double injection between Rz and XC (agrix_ea's ports XCZ and XC, which the top level joins), the outer loop closed, six sense points; rows inner_phase_margin (45 deg), inner_gain_margin (10 dB), both at gains 50 and 100; planted fault tests/faults/no_d2_damping.patch | 94.5 / 94.8 deg, 18.0 / 17.9 dB (schematic EA, commit b84ee60) | met. Over the ten crossings (doc/crossings.md, commit 14e72d7, schematic EA) least 85.5 deg (ff_cold_bcs, rail 1.6 V) and 17.9 dB (slow_cold), and D2 after a rail step 22.5 % (ff_cold_bcs); the outer loop 76.6 deg and 15.4 dB; on commit 8be4690, before MPSW, 61.7 deg and 54.5 deg at sf_hot_vcc3; in the CI run of 875c491 the inner rows were met at the three corners. The 29.7 % was a step beyond the rail (the crossing pinned the rail at 2.5 V, the step ended at 3.43 V, above VCC): at the row's own rail D2 rings 9.5 % at most over the crossings (F23d) |
+| R31 | the headroom lockout's threshold grew with the bias current: OUT at 0 V at fs and ss, 105 C, VCC 3.0 V, rail 2.5 V, IBIAS 1.3 uA | bench/lockout.sp (VCC - A swept at 5 mV/us at IBIAS 0.7, 1.0, 1.3 uA; the transfer held 25 mV above the release); rows lockout_release (0.45 V), lockout_drift (30 mV), lockout_function (51.25 mV), function_bias_high_hot_low_supply (fast_hot, IBIAS 1.3 uA, VCC 3.0 V, rail 2.5 V) | release 0.366 / 0.365 / 0.368 V, drift 3.3 mV, error 2.3 mV (commit 4c4c6a4, schematic) | met. The trip current from the supply (MPT, a long PMOS, as MPX is), a small bias-unit trim (MNHB), MPX 1u/15u (F22); at the crossings fs_hot_vcc3 and ss_hot_wcs function_bias_high 3.06 and 2.65 mV (was 1250 mV), release 0.426 V at most (fs, 105 C, 1.3 uA). In the crossings rerun on commit 8be4690 the transfer just above the release was not still at sf, 105 C and 0 C (OUT swung 12 mV at 5 mV sense): agrix_fb's MNSW lost its gate drive with VCC near A + 0.33 V; MPSW, its PMOS twin closed near the end of the soft start, mends it (F34): on commit 10c24f4 (doc/crossings.md) the lockout rows hold at nine crossings (release 0.425 V at most, drift 12.8 mV, transfer 7.8 mV); at ss_cold_bcs the absolute lockout governs at rail 2.5 V and the rows are not measured (signoff/pending, crossings_lockout_ss_cold_bcs) |
+| R32 | the inner loop (G, Cc, Rz, XC, MNCB, D2, MP3) had no margin figure; D2 rang 29.7 % at sf_hot_vcc3 | bench/inner.sp: double injection between Rz and XC (agrix_ea's ports XCZ and XC, which the top level joins), the outer loop closed, six sense points; rows inner_phase_margin (45 deg), inner_gain_margin (10 dB), both at gains 50 and 100; planted fault tests/faults/no_d2_damping.patch | 94.5 / 94.8 deg, 18.0 / 17.9 dB (schematic EA, commit b84ee60) | met. Over the ten crossings (doc/crossings.md, commit 10c24f4, schematic EA) least 85.4 deg (ff_cold_bcs, rail 1.6 V) and 17.9 dB (slow_cold), and D2 after a rail step 23.1 % (ff_cold_bcs); the outer loop 76.6 deg and 15.4 dB; on commit 8be4690, before MPSW, 61.7 deg and 54.5 deg at sf_hot_vcc3; in the CI run of 875c491 the inner rows were met at the three corners. The 29.7 % was a step beyond the rail (the crossing pinned the rail at 2.5 V, the step ended at 3.43 V, above VCC): at the row's own rail D2 rings 9.5 % at most over the crossings (F23d) |
 | R33 | MNCB's isolated p-well was an ideal 103 fF and a hand-written diode, and it forward-biased 0.337 V at power-up | the junctions on agrix_ea's ports XC, XC1, NW (ip/agrix.spice); powerup prints well_fwd_v over its five power orders; row well_junction_forward (0.4 V) | 0.165 V at tt (commit dd4fef9, extracted EA) | partly met. The kit's isolbox showed XC 0.526 V over NW at fast_hot (F24): MPXC (a PMOS from XC to VSS, gate XC1) now holds XC at PGOOD's rise (0.296 V at most at fast_hot, commit 9d1329e), and agrix_fb's MNPC holds G near A while PGOOD is low, so the step is gone: 0.120 V at fast_hot (powerup, commit e07e227, F32); the row holds it. The kit's diodes are not in the transients: the whole isolbox, its forward diodes alone and its capacitance element alone each stopped ngspice in some of the sign-off's runs (F26), so the p-well's junction is a capacitor of the kit's dincaparea capacitance at 0.75 V reverse (102 fF) and the n-well's a diode of ddnwpsub's figures; bench/wells.sp reads the isolbox's leakage; open in signoff/pending (wells_isolbox) |
 | R34 | mismatch samples stalled at cold ('timestep too small') | the offset rows at slow_cold and fast_hot (90 samples, none may give no value); sample 18 at sf_cold_vcc3 powered up by a VCC ramp at 0 C | every sample reads (commit 9ba07a3) | numerical, not a state of the circuit: the dc deck stepped VCC to 3.0 V through 1 Ohm at time zero, and the first time point failed; sample 18 ramped settles normally (-0.070 mV). The decks that start from zero (dc, shutdown, wake, the model's DC deck, seeded.py's pass 1) now raise VCC over 1 us (F21b, F25). The other 29 samples at the cold crossings are not rerun (signoff/pending, crossings) |
-| R35 | margins the repair gave away (settling, wake, Iq, a sampling ADC's error) were not stated where they stood | the crossings record (`make crossings`) with settle and wake at every crossing (bench/crossings.py now runs them); the datasheet's "OUT's filter" | settling 3.31 us, wake 8.8 us (tt) | the datasheet states OUT's filter (Cout 3 pF with ROUT: a pole near 0.24 MHz with the ADC's 2 pF) and its cost in settling and in a sampling ADC's error; doc/crossings.md (commit 14e72d7) shows settle (rows settling, settle_fall, settling_g50, settling_g100), settle_wake and the wake from EN (the shutdown bench) at every crossing: settling_g100 is missed at four hot crossings (5.12 to 5.94 us, F33; signoff/pending); the wake, 24.4 to 26.2 us at 105 C with VCC 3.0 V on commit 10c24f4, is 19.6 us at most since the head start follows MPSS's threshold (F35) |
-| R36 | records older than the circuit | each record names its commit; `make plots` reads the seeded benches' run folders (doc/plots.py: a command bench's header.spice) | doc/offset_yield.md, doc/ripple_sweep.md and the curves (doc/*.png but the layouts) regenerated on 2026-12-24 (commits b3cfc5b, f321a76, 1692c3d; the same circuit), each naming its commit | partly: the curves and doc/ripple_sweep.md are of commit 10c24f4 (after MPSW; before the wake's head start of 85a8331 and 14e72d7, which acts only while shut down, as the datasheet says) and name their commits; doc/offset_yield.md is of commit b3cfc5b, before MNPC and MPSW (no current in operation), and says so in the datasheet (make plots draws whatever the rows say, a run with no value still stops it; noise.py reads R1 through the taps); model/agrix.va's defaults from an own fit at tt, rail 1.8 V on commit 42cd438; one name for the ground port, VSS, in README, model, subcircuits, decks and rows; doc/crossings.md is of commit 14e72d7 |
+| R35 | margins the repair gave away (settling, wake, Iq, a sampling ADC's error) were not stated where they stood | the crossings record (`make crossings`) with settle and wake at every crossing (bench/crossings.py now runs them); the datasheet's "OUT's filter" | settling 3.31 us, wake 8.8 us (tt) | the datasheet states OUT's filter (Cout 3 pF with ROUT: a pole near 0.24 MHz with the ADC's 2 pF) and its cost in settling and in a sampling ADC's error; doc/crossings.md (commit 10c24f4) shows settle (rows settling, settle_fall, settling_g50, settling_g100), settle_wake and the wake from EN (the shutdown bench) at every crossing: settling_g100 is missed at four hot crossings (5.11 to 5.94 us, F33) and the wake at four crossings at 105 C, VCC 3.0 V (24.4 to 26.2 us, F35), both in signoff/pending |
+| R36 | records older than the circuit | each record names its commit; `make plots` reads the seeded benches' run folders (doc/plots.py: a command bench's header.spice) | doc/offset_yield.md, doc/ripple_sweep.md and the curves (doc/*.png but the layouts) regenerated on 2026-12-24 (commits b3cfc5b, f321a76, 1692c3d; the same circuit), each naming its commit | partly: the curves and doc/ripple_sweep.md are of this circuit (commit 10c24f4, after MPSW) and name their commits; doc/offset_yield.md is of commit b3cfc5b, before MNPC and MPSW (no current in operation), and says so in the datasheet (make plots draws whatever the rows say, a run with no value still stops it; noise.py reads R1 through the taps); model/agrix.va's defaults from an own fit at tt, rail 1.8 V on commit 42cd438; one name for the ground port, VSS, in README, model, subcircuits, decks and rows; doc/crossings.md is of commit 10c24f4 |
 
 R21 and R22: the figures before the repair are `signoff sim signoff/agrix.toml BENCH
 --corner C --samples 0` runs of 2026-12-23 on the circuit of commit 2c2bb18; after it,
