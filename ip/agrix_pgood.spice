@@ -107,10 +107,7 @@ XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 * first; shut down, it settles to leakage.
 XMPEN FLD RUN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNFL FLD A FLS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* MNFX: MPFD reaches PG2 only while shut down (gate SD). In operation PG2 sits at VCC,
-* above MPFD's well (FLS): MPFD's drain on PG2 would be a forward junction into it.
-XMPFD FLX FLX FLS FLS sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNFX FLX SD PG2 VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPFD PG2 PG2 FLS FLS sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPRD RUND SD VCC VCC sg13_hv_pmos w=0.5u l=250u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNRD RUND SD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCRD RUND VSS cap_cmim w=36u l=36u m=1

@@ -1099,7 +1099,4 @@ shutdown bench at slow_cold and fast_hot, on the circuit of commit 2b772b0:
    fs and sf, 0 C; 16.2 / 14.4 us at slow_cold / fast_hot; wake_overshoot under
    0.015 % of full scale everywhere; iq_off, rsp_off and powerup as before (0.88 /
    0.71 mV over the sense at slow_cold / fast_hot).
-Fix: 2, with MNFX (gate SD) between MPFD and PG2: in operation PG2 sits at VCC, above
-MPFD's well (FLS), and MPFD's drain on PG2 would be a forward junction into it. The
-same runs with MNFX: 19.2, 18.9, 19.6 and 19.5 us at ff, fs, sf and ss, 105 C;
-16.2 / 14.5 us at slow_cold / fast_hot.
+Fix: 2.
