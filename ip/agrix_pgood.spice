@@ -84,16 +84,10 @@ XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 * 30 us (rail 2.5 V) below the level where MPSS starts to let MP0 in (PG2 about
 * |VTP| below A): a wake from EN took 33 us at tt, rail 2.5 V (limit 20 us;
 * doc/failures.md F20). So while shut down (RUN low, MPEN on) the follower MNFL,
-* gate on A (no current from A), and the PMOS diode MPFD hold PG2 at about A less an
-* NMOS and a PMOS threshold, where MPSS still holds GM at A: the PMOS's threshold
-* follows MPSS's own, so the ramp's way to MPSS's release is about one NMOS VGS at
-* every corner. An NMOS diode in its place (A less two NMOS thresholds, 1.09 V at
-* rail 2.5 V, ff, 105 C) left 0.78 V of ramp there, and with VCC at 3.0 V at 105 C the
-* wake took 24.4 to 26.2 us (F35); one NMOS threshold alone (PG2 about 0.8 V at rail
-* 1.6 V) left MPSS too weak, and OUT overshot by 34 % of full scale on the wake.
-* MNFL W/L 2 (was 1/20: its VGS at the leakage it settles to is 0.1 to 0.2 V lower)
-* and MPFD W/L 4: the wake 19.6 us at most over the crossings at rail 2.5 V, its
-* overshoot under 0.02 % of full scale (F35). After EN rises MNDIS
+* gate on A (no current from A), and the diode MNFD hold PG2 at about A less two
+* NMOS thresholds (0 V at rail 1.6 V, about 0.9 V at 2.5 V), where MPSS still
+* holds GM at A firmly; one threshold (PG2 about 0.8 V at rail 1.6 V) left MPSS too
+* weak, and OUT overshot by 34 % of full scale on the wake. After EN rises MNDIS
 * may not empty PG2
 * until RUND rises: MPRD (W/L 0.5/250, about 0.2 uA) charges CRD (2 pF) past
 * MNDE's threshold some 5 us after RUN at fast_hot (more at the other corners),
@@ -106,8 +100,8 @@ XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 * dip RUND holds on CRD, so MNDIS empties PG2 as before. W/L 0.05: a few uA at
 * first; shut down, it settles to leakage.
 XMPEN FLD RUN VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNFL FLD A FLS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPFD PG2 PG2 FLS FLS sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNFL FLD A FLS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNFD FLS FLS PG2 VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPRD RUND SD VCC VCC sg13_hv_pmos w=0.5u l=250u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNRD RUND SD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCRD RUND VSS cap_cmim w=36u l=36u m=1

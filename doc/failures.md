@@ -1086,17 +1086,8 @@ head start, 1.09 V (A less two NMOS thresholds), and MPSS lets MP0 in only at PG
 about 1.87 V (A - 0.63 V), 17 us after EN: the soft start's ramp crosses those 0.78 V
 at about 0.06 V/us, MPCH's current at VSG = VCC = 3.0 V and 105 C, against 0.086 V/us
 at VCC 3.3 V; OUT then settles in about 7 us. At fast_hot (VCC 3.6 V) 18.5 us.
-A faster ramp overshot at power-up (0.12 V/us: 76 mV at slow_cold, F20), so the
-head start moves instead. Attempts, each `signoff sim bench/crossings.toml shutdown
---corner C --samples 0 --at gain=100 --at vcm=2.5` at the four crossings and the
-shutdown bench at slow_cold and fast_hot, on the circuit of commit 2b772b0:
-1. A PMOS diode (MPFD, W/L 4, well on its source) in place of MNFD, so the head start
-   is A less an NMOS and a PMOS threshold and follows MPSS's own: 21.6, 21.4, 22.2 and
-   21.9 us at ff, fs, sf and ss, 105 C (still over), 17.3 / 16.0 us at slow_cold /
-   fast_hot.
-2. As 1, with the follower MNFL at W/L 2 (was 1/20; its VGS at the leakage it
-   settles to 0.1 to 0.2 V lower): 19.2, 18.8, 19.6 and 19.5 us; 15.1 and 15.4 us at
-   fs and sf, 0 C; 16.2 / 14.4 us at slow_cold / fast_hot; wake_overshoot under
-   0.015 % of full scale everywhere; iq_off, rsp_off and powerup as before (0.88 /
-   0.71 mV over the sense at slow_cold / fast_hot).
-Fix: 2.
+Not mended: a faster ramp overshot at power-up (0.12 V/us: 76 mV at slow_cold, F20),
+and a head start that follows MPSS's own threshold (a PMOS diode in place of MNFD)
+would lower the gap at ff and sf but widen it at fs. The way on is a ramp whose
+current does not fall with VCC (from the bias), checked against power_order_overshoot
+at slow_cold. The rows stand in signoff/pending.
