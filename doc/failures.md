@@ -1086,8 +1086,23 @@ head start, 1.09 V (A less two NMOS thresholds), and MPSS lets MP0 in only at PG
 about 1.87 V (A - 0.63 V), 17 us after EN: the soft start's ramp crosses those 0.78 V
 at about 0.06 V/us, MPCH's current at VSG = VCC = 3.0 V and 105 C, against 0.086 V/us
 at VCC 3.3 V; OUT then settles in about 7 us. At fast_hot (VCC 3.6 V) 18.5 us.
-Not mended: a faster ramp overshot at power-up (0.12 V/us: 76 mV at slow_cold, F20),
-and a head start that follows MPSS's own threshold (a PMOS diode in place of MNFD)
-would lower the gap at ff and sf but widen it at fs. The way on is a ramp whose
-current does not fall with VCC (from the bias), checked against power_order_overshoot
-at slow_cold. The rows stand in signoff/pending.
+A faster ramp overshot at power-up (0.12 V/us: 76 mV at slow_cold, F20), so the
+head start was moved instead. Attempts, each `signoff sim bench/crossings.toml
+shutdown --corner C --samples 0 --at vcm=2.5` at the four crossings and the shutdown
+bench at slow_cold and fast_hot:
+1. A PMOS diode (MPFD, W/L 4, well on its source) in place of MNFD, so the head start
+   is A less an NMOS and a PMOS threshold and follows MPSS's own: 21.6, 21.4, 22.2 and
+   21.9 us at ff, fs, sf and ss, 105 C (gain 100), still over.
+2. As 1, with the follower MNFL at W/L 2 (was 1/20): 19.2, 18.8, 19.6 and 19.5 us;
+   16.2 / 14.4 us at slow_cold / fast_hot; wake_overshoot under 0.015 %.
+3. As 2, with MNFX (gate SD) between MPFD and PG2, so that MPFD's drain is never a
+   forward junction into its well while PG2 sits at VCC in operation (commit
+   14e72d7): `make crossings` met the wake at all ten crossings (19.6 us at most),
+   but the CI run of 2026-12-25 01:38 UTC on commit e6a21f2 stopped: the model bench's
+   Verilog-A deck at fast_hot, rail 2.5 V failed with 'Timestep too small' at 0.1 ns
+   in the model's implicit equation (model_gain, model_agreement_rails and
+   model_lockout gave no value), on the fit of that circuit. There was no time left to
+   mend the model's deck and run CI again, so commits 85a8331, 14e72d7 and e6a21f2
+   were reverted: the circuit is that of commit 10c24f4 again.
+Not mended: the rows stand in signoff/pending. The way on is attempt 3 with the
+model bench's deck made robust at fast_hot, rail 2.5 V.
