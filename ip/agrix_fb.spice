@@ -45,12 +45,8 @@ XMPSW GM SWP G A sg13_hv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=
 * over a few us near the end of the ramp, when the loop holds G at GM. RSE (1.8 MOhm
 * beside MNSE) takes SWP the rest of the way to VSS: on MNSE alone SWP crept down on
 * its subthreshold current and never settled, and Newton failed from pass 1's node
-* sets (cmrr, inner and cmstep at fs, 0 C, VCC 3.0 V).
-* Closed at once as PGOOD rose (W/L 1, gate on PGOOD), it joined G (about 2 V, where
-* MNPC holds it) to GM (at A): A dipped 0.16 V, and Cc lifted XC 0.39 V over its n-well
-* at slow_cold (row well_junction_forward, 0.4 V); slowly from the filtered PGOOD, XC
-* 0.19 V, but G then sat at A through the soft start and the wake took 20.05 us at
-* slow_cold, gain 100, rail 2.5 V (limit 20 us); from PG2, 0.19 V and 18.4 us (F34).
+* sets (cmrr, inner and cmstep at fs, 0 C, VCC 3.0 V). Closed at once, or from the
+* filtered PGOOD, it lifted XC over its n-well or slowed the wake (F34).
 XMPSU SWP PGOOD A A sg13_hv_pmos w=0.5u l=20u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNSD SWP PG2 SDG VSS sg13_hv_nmos w=0.5u l=100u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNSG SDG SWG SDS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
