@@ -47,7 +47,7 @@ break before make, and raises READY once OUT is valid.
         ROUT = 25 units --- VSS         ADC: 2 pF
           agrix_pgood: PGOOD (bias, VCC over the lockout, VCC - A over the EA's headroom
           by a replica of the pair), soft start's ramp PG2 (held while the EA is dead,
-          started ahead after a shutdown), MNOUT
+          started ahead after a shutdown from power-up), MNOUT
 
  VDD 1.2 V   CLK  RST_N  EN  GAIN[1:0]
      agrix_ctrl (rtl/): synchronisers, break before make, READY after a settle or wake count
@@ -176,7 +176,7 @@ From `signoff run signoff/agrix.toml`, CI run of 2026-12-25 02:08 UTC, commit 83
 | rsp_off: Current into RSP, shut down (EN low) | at most 0.1 uA | 0.00573 / 0.00597 / 0.00564 / 0.00594 uA | 0.00564 uA | 0.011 uA | fast_hot, gain=25, rail 2.5 V | met on the schematic |
 | out_off: \|OUT\|, shut down (EN low) | at most 0.1 V | 1.15e-8 / 1.62e-8 / 1.15e-8 / 1.62e-8 V | 2.38e-10 V | 9.88e-6 V | fast_hot, gain=25, rail 2.5 V | met on the schematic |
 | wake: EN high to OUT within 1 % of its step, 80 % of full scale | at most 20 us | 9.32 / 16.3 / 11.1 / 17.2 us | 9.32 us | 18.6 us | slow_cold, gain=25, rail 2.5 V | met on the schematic |
-| wake_overshoot: OUT above its final value after EN rises, in % of the 1.25 V full scale | at most 1 % | 0.00264 / 0.00265 / 0.00264 / 0.00716 % | 0.00144 % | 0.00953 % | fast_hot, gain=100, rail 1.6 V | met on the schematic |
+| wake_overshoot: OUT above its final value after EN rises, from a shutdown held since power-up, in % of the 1.25 V full scale | at most 1 % | 0.00264 / 0.00265 / 0.00264 / 0.00716 % | 0.00144 % | 0.00953 % | fast_hot, gain=100, rail 1.6 V | met on the schematic |
 | gain_change_ready: \|OUT - final\| when READY rises after a gain change, in % of the final reading, worst of the four changes | at most 1 % | 0.00456 / 0.00391 % | 0.00391 % | 0.0194 % | slow_cold, rail 2.5 V | met on the schematic |
 | gain_change_glitch: OUT beyond both its old and its new level during a gain change, in % of the 1.25 V full scale, worst of the four changes | at most 1 % | 0.0391 / 0.0844 % | 0.0379 % | 0.0924 % | slow_cold, rail 2.5 V | met on the schematic |
 <!-- end of results -->
@@ -239,8 +239,9 @@ on signoff/pending. The run of commit 83c97ec ends SIGNOFF OPEN, offset_sigma (0
 against 0.45 mV on its 30-sample draw; 0.414 to 0.436 mV over 300 samples a corner)
 being its one open row; a missed stretch row, the rows missed at the crossings
 (doc/crossings.md: settling_g100 and the wake at the hot crossings, the lockout at
-ss_cold_bcs), the drawn agrix_ea's extraction, the wells' kit diodes and CI's time stand
-in signoff/pending as the project's own rows (keys with no colon), which CI prints.
+ss_cold_bcs), the wake's overshoot after a shutdown entered while running, the drawn
+agrix_ea's extraction, the wells' kit diodes and CI's time stand in signoff/pending as
+the project's own rows (keys with no colon), which CI prints.
 
 ## Tree
 

@@ -47,7 +47,7 @@ diagram is in README.md.
 | VDD | supply | 1.08 to 1.32 V | the logic's supply; absent, Agrix reads EN low and shuts down |
 | RSP | input | rail, 1.6 to 2.5 V | the shunt's supply side; sinks I_S = Vsense x gain / ROUT (1 to 10 uA over each gain's range), limited to 13 to 20 uA; sources nothing with the sense reversed; shut down, pA to nA |
 | RSN | input | RSP - 0 to 50 mV | the shunt's load side; gate leakage only |
-| OUT | output | 0 to 1.25 V | gain x Vsense into up to 2 pF (the ADC); 0 V shut down |
+| OUT | output | 0 to 1.25 V | gain x Vsense into up to 2 pF (the ADC); 0 V shut down; overshoots on a wake after running, with READY low |
 | IBIAS | input | 0.7 to 1.3 uA into the pin | from a current source fed by VCC (1 uA nominal); the pin sits near 0.9 V; shut down, agrix_en holds it near 0.6 V on a wide diode |
 | EN | input | VDD levels | 1 runs, 0 shuts down (agrix_ctrl's EN_A) |
 | SEL25, SEL50, SEL100 | input | VDD levels | the tap of the gain 25, 50, 100 V/V, one at a time, all 0 in a break (agrix_ctrl's outputs) |
@@ -93,11 +93,14 @@ PGOOD falls, so MP0 is held off and OUT at 0 V; the level shifters draw nothing 
 close every tap's switches (no node of the strings floats; no current flows in
 them). EN high wakes Agrix through the power-up path: the bias returns, VCAS is
 boosted while the error amplifier's first stage starts, PGOOD rises and the soft
-start lets MP0 in, from a head start that the shutdown keeps on PG2; IBIAS starts
-from its 0.6 V rest, not from 0 V. READY rises WAKE_CLKS = 1500 clocks (30 us at 50
-MHz) after EN_A: the slowest wake is 18.43 us (922 clocks; schematic, own runs of
-bench shutdown at tt, slow_cold and fast_hot, rails 1.6 and 2.5 V, gains 25 and 100,
-on the circuit of commit 42cd438: slow_cold, gain 25, rail 2.5 V).
+start lets MP0 in, from a head start that the shutdown keeps on PG2. After a shutdown
+entered while running, PG2 stays near VCC, the soft start does not act and OUT
+overshoots its final value while READY is low (failing the row wake_overshoot).
+IBIAS starts from its 0.6 V rest, not from 0 V. READY rises WAKE_CLKS = 1500 clocks
+(30 us at 50 MHz) after EN_A: the slowest wake from a shutdown held since power-up is
+18.43 us (922 clocks; schematic, own runs of bench shutdown at tt, slow_cold and
+fast_hot, rails 1.6 and 2.5 V, gains 25 and 100, on the circuit of commit 42cd438:
+slow_cold, gain 25, rail 2.5 V).
 
 Timing of READY (agrix_ctrl at 50 MHz; counts of rising edges of CLK):
 
@@ -113,7 +116,7 @@ EN        ‾‾‾‾‾‾‾‾‾\____ shut down ____/‾‾‾‾‾‾‾�
 EN_A      ‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 READY     ‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________________/‾‾‾‾‾
                                        |<-------- WAKE_CLKS = 1500 -------->|
-OUT       level ‾‾‾‾‾‾\__ 0 V __________________/‾‾‾ level (within 1 % by 18.4 us)
+OUT       level ‾‾‾‾‾‾\__ 0 V __________________/‾‾‾ level (overshoots first: Shutdown)
 ```
 
 EN reaches EN_A on the 3rd rising edge after it; a change of GAIN or EN during a count
@@ -131,8 +134,10 @@ agrix_core, which is extracted from its drawing; tt, slow_cold and fast_hot, rai
   bias rested at 0.6 V), current into RSP 5.6 to 10.9 nA (limit 0.1 uA), OUT under 10
   uV (limit 0.1 V).
 - Wake (EN high to OUT within 1 %, the same runs): 9.26 to 18.43 us (limit 20 us),
-  the slowest at slow_cold, gain 25, rail 2.5 V; OUT over its final value at most
-  0.005 % of full scale (doc/failures.md F30).
+  the slowest at slow_cold, gain 25, rail 2.5 V; from a shutdown held since
+  power-up, OUT over its final value at most 0.005 % of full scale (doc/failures.md
+  F30); after a shutdown entered while running, OUT overshoots far beyond 1 % of full
+  scale (failing; doc/failures.md F36).
 - Gain change (bench gain_change: agrix_ctrl in Icarus through d_cosim, the level
   shifters and switches on transistors; 25 -> 100 and 100 -> 25 V/V at 10 mV, 25 ->
   50 and 50 -> 25 V/V at 20 mV; `signoff sim signoff/agrix.toml gain_change`, commit
@@ -254,7 +259,7 @@ From `signoff run signoff/agrix.toml`, CI run of 2026-12-25 02:08 UTC, commit 83
 | rsp_off: Current into RSP, shut down (EN low) | at most 0.1 uA | 0.00573 / 0.00597 / 0.00564 / 0.00594 uA | 0.00564 uA | 0.011 uA | fast_hot, gain=25, rail 2.5 V | met on the schematic |
 | out_off: \|OUT\|, shut down (EN low) | at most 0.1 V | 1.15e-8 / 1.62e-8 / 1.15e-8 / 1.62e-8 V | 2.38e-10 V | 9.88e-6 V | fast_hot, gain=25, rail 2.5 V | met on the schematic |
 | wake: EN high to OUT within 1 % of its step, 80 % of full scale | at most 20 us | 9.32 / 16.3 / 11.1 / 17.2 us | 9.32 us | 18.6 us | slow_cold, gain=25, rail 2.5 V | met on the schematic |
-| wake_overshoot: OUT above its final value after EN rises, in % of the 1.25 V full scale | at most 1 % | 0.00264 / 0.00265 / 0.00264 / 0.00716 % | 0.00144 % | 0.00953 % | fast_hot, gain=100, rail 1.6 V | met on the schematic |
+| wake_overshoot: OUT above its final value after EN rises, from a shutdown held since power-up, in % of the 1.25 V full scale | at most 1 % | 0.00264 / 0.00265 / 0.00264 / 0.00716 % | 0.00144 % | 0.00953 % | fast_hot, gain=100, rail 1.6 V | met on the schematic |
 | gain_change_ready: \|OUT - final\| when READY rises after a gain change, in % of the final reading, worst of the four changes | at most 1 % | 0.00456 / 0.00391 % | 0.00391 % | 0.0194 % | slow_cold, rail 2.5 V | met on the schematic |
 | gain_change_glitch: OUT beyond both its old and its new level during a gain change, in % of the 1.25 V full scale, worst of the four changes | at most 1 % | 0.0391 / 0.0844 % | 0.0379 % | 0.0924 % | slow_cold, rail 2.5 V | met on the schematic |
 <!-- end of results -->
@@ -671,6 +676,12 @@ by doc/plots.py from the three runs above (`make plots`), with each curve's figu
   extraction also counts each gate's area over its well or the substrate with the
   field oxide's capacitance (87 aF/um2), on top of the model's own gate capacitance:
   about 6 fF a load finger, 25 fF on each of MID and D2.
+- The wake from a shutdown entered while running fails the row wake_overshoot: OUT
+  overshoots its final value while READY is low. PG2 is not emptied: when EN falls,
+  MNRD clears RUND before PGN rises, so MNDIS never empties PG2, which stays near VCC,
+  and the soft start does not act. Bench shutdown enters its shutdown only at
+  power-up, so the sign-off does not measure this case (signoff/pending,
+  wake_overshoot_after_running; doc/failures.md F36).
 - The isolated p-wells' junction is simulated as a capacitor (102 fF, the kit's
   dpwdnw capacitance at 0.75 V reverse), not as the kit's diodes, which stopped
   ngspice's transients (doc/failures.md F26); MPXC holds it below 0.4 V forward

@@ -1106,3 +1106,24 @@ bench at slow_cold and fast_hot:
    were reverted: the circuit is that of commit 10c24f4 again.
 Not mended: the rows stand in signoff/pending. The way on is attempt 3 with the
 model bench's deck made robust at fast_hot, rail 2.5 V.
+
+## F36: the wake after a shutdown entered while running overshoots
+
+Cause: a wake from a shutdown entered while running (EN high and OUT at its level, EN
+low for some microseconds, EN high again), a case that no bench of the project makes,
+overshoots: OUT rises past its final value while READY is low, against the row
+wake_overshoot's 1 % of full scale. The cause, read from ip/agrix_pgood.spice: in
+operation PG2, the soft start's ramp, sits near VCC. When EN falls, SD rises and MNRD
+empties RUND at once, so MNDE is off before PGN rises, and MNDIS, in series with
+MNDE, never empties PG2; MNFL and MNFD can only lift it. PG2 is still near VCC when EN
+rises again, so MPSS is off from the start, the soft start does nothing and MP0
+follows G while the error amplifier's first stage is still starting. bench/shutdown.sp
+holds EN low from t = 0, so Agrix powers up into its shutdown and PG2 starts from the
+head start: the sign-off's rows wake and wake_overshoot measure that wake alone.
+READY stays low through the wake and rises only once OUT is valid, so the main
+function holds. No simulation of this case was run in the project; the change that
+records it runs nothing and alters no circuit: the datasheet (Modes, the modes'
+figures, Pins, Known limits), the row's description and signoff/pending state it.
+Not mended: signoff/pending, wake_overshoot_after_running. The way on is a bench that
+enters the shutdown from running, and PG2 emptied as the shutdown begins, so that the
+follower sets the head start as it does after a shutdown held since power-up.
