@@ -86,12 +86,10 @@ XCPG2 VSS PG2 VSS VSS sg13_hv_pmos w=42u l=42u ng=1 m=1 as=14.3p ad=14.3p ps=84.
 * doc/failures.md F20). So while shut down (RUN low, MPEN on) the follower MNFL,
 * gate on A (no current from A), and the diode MNFD lift PG2 to about A less two
 * NMOS thresholds (0 V at rail 1.6 V, about 0.9 V at 2.5 V), where MPSS still
-* holds GM at A firmly. They only lift it: in a shutdown entered while running
-* MNRD empties RUND before PGN rises, MNDIS never empties PG2 and it stays near
-* VCC, so the soft start does not act on that wake (signoff/pending,
-* wake_overshoot_after_running). One threshold (PG2 about 0.8 V at rail 1.6 V) left MPSS too
-* weak, and OUT overshot by 34 % of full scale on the wake. After EN rises MNDIS
-* may not empty PG2
+* holds GM at A firmly. They only lift it: a shutdown entered while running
+* leaves PG2 near VCC (signoff/pending, wake_overshoot_after_running). One
+* threshold (PG2 about 0.8 V at rail 1.6 V) left MPSS too weak, and OUT overshot
+* by 34 % of full scale on the wake. After EN rises MNDIS may not empty PG2
 * until RUND rises: MPRD (W/L 0.5/250, about 0.2 uA) charges CRD (2 pF) past
 * MNDE's threshold some 5 us after RUN at fast_hot (more at the other corners),
 * when PGOOD is up (2 to 4 us) and PGN low (W/L 0.5/100 let MNDE in before PGN
