@@ -194,9 +194,10 @@ budget. The drawn error amplifier alone (`signoff run signoff/ea.toml` on commit
 against 0.2 mV, a planted slip caught; the whole
 amplifier's rows simulate its schematic (signoff/pending, ea_extracted). The crossings of
 process, supply and temperature beyond the three corners are in doc/crossings.md
-(`make crossings`, outside CI), of commit c054500, an older circuit (before R1 became a tapped string, the modes and cshunt); 12
-items are open there, listed in signoff/pending. Open items, each with its reason and best figure, are
-in signoff/pending, which CI prints. The datasheet with its curves is doc/datasheet.md;
+(`make crossings`, outside CI), of commit 10c24f4, the circuit on main (ip/ has changed
+since in comments only); settling_g100 and the wake missed at the hot crossings and the
+lockout rows not read at ss_cold_bcs are listed in signoff/pending. Open items, each
+with its reason and best figure, are in signoff/pending, which CI prints. The datasheet with its curves is doc/datasheet.md;
 the review table is doc/review.md; design failures and their fixes are in
 doc/failures.md.
 
