@@ -13,7 +13,9 @@ Floor plan (x right, y up; um), rows from the bottom:
      chains (MNBS's S, MNBT's T) two of each to a row, S T T S then T S S T, so both
      sinks share the array's centroid; then MN4's chains, its single units at the
      rows' ends; a dummy unit at each end of every row
-  2  the cascodes: MNBSc and MNBTc beside their sinks, MN4c, then MN1c / MN2c
+  2  the cascodes: MN4c, MNBSc and MNBTc, a p+ tie on VSS, then MN2c / MN1c (the tie
+     keeps every part of their actives within 20 um of one, LU.b: the channels put
+     the strips above and below about 20 um from the row's middle)
   3  MNCB and MNCB1, each in an isolated p-well (the kit's isolbox: nBuLay under an
      n-well ring on NW, a p+ tap inside on the buffer's source), and MPXC in an n-well
      of its own on NW
@@ -257,6 +259,19 @@ def dummy(kind, net, ref):
     return lambda x, y: mos(None, x, y, kind, [net, net, net], w, l_, 1)
 
 
+def ptie(ref):
+    """A p+ substrate tie on VSS amid a row of NMOS, as tall as ref's fingers; its
+    Metal1 runs straight down to the guard strip below (side 'g'), past the channel's
+    Metal2 tracks."""
+    d = DEVS[ref]
+    h = um(d["par"]["w"]) / int(d["par"].get("ng", "1"))
+
+    def draw(x, y):
+        pcell("ptap1", {"w": "1u", "l": "%gu" % h}, x, y)
+        return 1.0, h, [("VSS", x + 0.5, "g", y + 0.2)]
+    return draw
+
+
 def ntie():
     """An n+ tie of the loads' n-well on VCC, as tall as the loads' fingers."""
     d = DEVS["MP1"]
@@ -324,7 +339,8 @@ def sink_rows():
 
 
 ROWS = [("n", r) for r in sink_rows()] + [
-    ("n", have([(n, unit(n)) for n in ("MN4c", "MNBSc", "MNBTc", "MN2c", "MN1c")])),
+    ("n", have([(n, unit(n)) for n in ("MN4c", "MNBSc", "MNBTc")] + [(None, ptie("MN4c"))]
+               + [(n, unit(n)) for n in ("MN2c", "MN1c")])),
     ("iso", have([("MNCB", lambda x, y: iso("MNCB", x, y)),
                   ("MNCB1", lambda x, y: iso("MNCB1", x, y)),
                   ("MPXC", lambda x, y: pwell_own("MPXC", "NW", x + 2.0, y + 4.0))])),
@@ -440,6 +456,9 @@ for kind, elems, y_row, h, ybt, ytt, yg0, yg1, sb, st in layout_rows:
         x += w + STEP + 1.0
     xr_end = x
     for net, px, side, yf in pins:
+        if side == "g":             # a tie's strap down to the guard strip below
+            box("M1", px - 0.2, yg0 + 0.5, px + 0.2, yf)
+            continue
         yt = (ybt if side == "b" else ytt)[net]
         box("M1", px - 0.08, min(yf, yt), px + 0.08, max(yf, yt))
         via("Metal1", "Metal2", px, yt)

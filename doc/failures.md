@@ -1127,3 +1127,18 @@ figures, Pins, Known limits), the row's description and signoff/pending state it
 Not mended: signoff/pending, wake_overshoot_after_running. The way on is a bench that
 enters the shutdown from running, and PG2 emptied as the shutdown begins, so that the
 follower sets the head start as it does after a shutdown held since power-up.
+
+## F37: cascode actives more than 20 um from a substrate tie (LU.b)
+
+Cause: in the drawn error amplifier (layout/ea.py, commit 3c6140b) the cascodes' row
+(MN4c, MNBSc, MNBTc, MN2c, MN1c) had its nearest substrate ties in the full-width p+
+strips below and above it, across the row's two channels of Metal2 tracks. The
+middle 0.9 um of each cascode's active (y 112.6 to 113.5 um) was more than 20 um from
+both strips: five places that break the kit's LU.b, "any portion of N+Activ inside
+PWell within 20 um of a p+ tie". The kit's KLayout deck, as the sign-off runs it,
+passes them, because it flags only an active that lies wholly beyond the distance.
+Fix: a p+ tie on VSS in the row between MNBTc and MN2c, as tall as the cascodes'
+fingers, its Metal1 straight down to the strip below. Every part of every NMOS
+active of the drawing is now within 20 um of a tie (the active less the ties grown
+by 20 um is empty, KLayout on build/layout/agrix_ea.gds); `signoff run
+signoff/ea.toml` still signs off, with ea_offset unchanged at 0.139 mV.

@@ -56,6 +56,7 @@ settling 3.76 us and iq 26.6 uA).
 | R35 | margins the repair gave away (settling, wake, Iq, a sampling ADC's error) were not stated where they stood | the crossings record (`make crossings`) with settle and wake at every crossing (bench/crossings.py now runs them); the datasheet's "OUT's filter" | settling 3.31 us, wake 8.8 us (tt) | the datasheet states OUT's filter (Cout 3 pF with ROUT: a pole near 0.24 MHz with the ADC's 2 pF) and its cost in settling and in a sampling ADC's error; doc/crossings.md (commit 10c24f4) shows settle (rows settling, settle_fall, settling_g50, settling_g100), settle_wake and the wake from EN (the shutdown bench) at every crossing: settling_g100 is missed at four hot crossings (5.11 to 5.94 us, F33) and the wake at four crossings at 105 C, VCC 3.0 V (24.4 to 26.2 us, F35), both in signoff/pending |
 | R36 | records older than the circuit | each record names its commit; `make plots` reads the seeded benches' run folders (doc/plots.py: a command bench's header.spice) | doc/offset_yield.md, doc/ripple_sweep.md and the curves (doc/*.png but the layouts) regenerated on 2026-12-24 (commits b3cfc5b, f321a76, 1692c3d; the same circuit), each naming its commit | partly: the curves and doc/ripple_sweep.md are of this circuit (commit 10c24f4, after MPSW) and name their commits; doc/offset_yield.md is of commit b3cfc5b, before MNPC and MPSW (no current in operation), and says so in the datasheet (make plots draws whatever the rows say, a run with no value still stops it; noise.py reads R1 through the taps); model/agrix.va's defaults from an own fit at tt, rail 1.8 V on commit 42cd438; one name for the ground port, VSS, in README, model, subcircuits, decks and rows; doc/crossings.md is of commit 10c24f4 |
 | R37 | a wake after a shutdown entered while running overshoots: PG2 stays near VCC, so the soft start does not act | none: bench shutdown enters its shutdown only at power-up | not run | open (signoff/pending, wake_overshoot_after_running; F36) |
+| R38 | five parts of the cascodes' actives lay more than 20 um from a substrate tie (LU.b), which the sign-off's DRC passes | a p+ tie on VSS amid the cascodes' row (layout/ea.py); `signoff run signoff/ea.toml` | no part of an NMOS active beyond 20 um of a tie; ea_offset 0.139 mV | done (F37) |
 
 R21 and R22: the figures before the repair are `signoff sim signoff/agrix.toml BENCH
 --corner C --samples 0` runs of 2026-12-23 on the circuit of commit 2c2bb18; after it,
