@@ -189,7 +189,9 @@ straps, from their drawn size (layout/core.py): 0.12, 0.38 and 0.69 Ohm in R1's 
 at gain 100, 50 and 25 (0.010, 0.015 and 0.014 % of the gain), 8.7 Ohm in ROUT's
 (0.007 %), wiring gain errors of -0.003, -0.008 and -0.007 % against their 0.1 %
 budget. The drawn error amplifier alone (`signoff run signoff/ea.toml` on commit
-3791a1e, SIGNOFF PASS): zero DRC errors, LVS match, 334 x 245 um, the row ea_offset
+564bfad, SIGNOFF PASS): zero DRC errors, LVS match, 334 x 245 um, every part of an
+NMOS active within 20 um of a substrate tie (LU.b; the drawing read with KLayout,
+outside the sign-off), the row ea_offset
 (the extracted EA's offset with the core's pair and an ideal servo) 0.139 mV at most
 against 0.2 mV, a planted slip caught; the whole
 amplifier's rows simulate its schematic (signoff/pending, ea_extracted). The crossings of
