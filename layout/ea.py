@@ -157,10 +157,17 @@ def mos(name, x, y0, kind=None, nets=None, w=None, l_=None, ng=None, flip=False)
     return xg + 0.32 - x, wf + 0.6, pins
 
 
-def tap(kind, net, x, y0, h):
-    """A p+ (ptap1) or n+ (ntap1) tie, 1 um wide and h tall, its Metal1 down to net."""
+def tap(kind, net, x, y0, h, side="b"):
+    """A p+ (ptap1) or n+ (ntap1) tie, 1 um wide and h tall, its Metal1 down to net's
+    track (side 'b') or to the guard strip below (side 'g')."""
     pcell(kind, {"w": "1u", "l": "%gu" % h}, x, y0)
-    return 1.0, h, [(net, x + 0.5, "b", y0 + 0.2)]
+    return 1.0, h, [(net, x + 0.5, side, y0 + 0.2)]
+
+
+def finger(name):
+    """The width of one finger of a device of the schematic."""
+    d = DEVS[name]
+    return um(d["par"]["w"]) / int(d["par"].get("ng", "1"))
 
 
 def res(name, x, y0):
@@ -216,7 +223,7 @@ def iso(name, x, y0):
     box("M1", xr - 0.2, y0 + 0.3, xr + 0.2, y0 + 3.0)
     xm, ym = x + 4.5, y0 + 6.0
     _, _, pins = mos(name, xm, ym)
-    w = um(d["par"]["w"]) / int(d["par"].get("ng", "1"))
+    w = finger(name)
     pcell("ptap1", {"w": "1u", "l": "1u"}, xm - 0.35, ym - 2.4)
     # the tap's Metal1 joins the source strip's way down
     box("M1", xm - 0.35, ym - 2.4, xm + 0.65, ym - 1.4)
@@ -261,22 +268,14 @@ def dummy(kind, net, ref):
 
 def ptie(ref):
     """A p+ substrate tie on VSS amid a row of NMOS, as tall as ref's fingers; its
-    Metal1 runs straight down to the guard strip below (side 'g'), past the channel's
-    Metal2 tracks."""
-    d = DEVS[ref]
-    h = um(d["par"]["w"]) / int(d["par"].get("ng", "1"))
-
-    def draw(x, y):
-        pcell("ptap1", {"w": "1u", "l": "%gu" % h}, x, y)
-        return 1.0, h, [("VSS", x + 0.5, "g", y + 0.2)]
-    return draw
+    Metal1 runs straight down to the guard strip below, past the channel's Metal2
+    tracks."""
+    return lambda x, y: tap("ptap1", "VSS", x, y, finger(ref), "g")
 
 
 def ntie():
     """An n+ tie of the loads' n-well on VCC, as tall as the loads' fingers."""
-    d = DEVS["MP1"]
-    h = um(d["par"]["w"]) / int(d["par"].get("ng", "1"))
-    return lambda x, y: tap("ntap1", "VCC", x, y, h)
+    return lambda x, y: tap("ntap1", "VCC", x, y, finger("MP1"))
 
 
 def bias_chains():

@@ -738,19 +738,20 @@ The drawn core (layout/core.py, which also writes this picture; 248 x 91 um with
 
 ![core](core_layout.png)
 
-The drawn error amplifier (layout/ea.py, which reads every size from
-ip/agrix_ea.spice and writes this picture; 334 x 245 um, DRC clean, LVS match, `signoff
-run signoff/ea.toml` on commit 564bfad, whose row ea_offset holds the drawn amplifier's offset with the
-core's pair and an ideal servo within 0.2 mV, 0.139 mV at most over the three corners
-and both rails, and catches a planted slip, one of MNBT's four strings left open; the
-whole amplifier's rows simulate its schematic, Known limits). From the bottom: four rows of bias units, the buffer
-sinks' 4 x 4 units in common centroid over two rows with MN4's units, a dummy at each
-end; the cascodes, with a p+ tie on VSS among them (every part of an NMOS active
-lies within 20 um of a substrate tie, LU.b, read with KLayout outside the sign-off); MNCB and MNCB1 each in the kit's isolated p-well (nBuLay under an
-n-well ring on NW, a p+ tap on the buffer's source inside) and MPXC; Rz, RNW and Rdd2;
-the loads in one n-well, MP3a MP1 MP2 | MP2 MP1 MP3b with MP1 and MP2 split in halves
-about the centre, dummies at the ends. Left: the MIM capacitors (Cc on top, over a
-Metal4 shield on NW), the Metal3 trunks, the compensation's nets nearest the rows over
+The drawn error amplifier (layout/ea.py, which reads every size from ip/agrix_ea.spice
+and writes this picture; 334 x 245 um, DRC clean, LVS match, `signoff run
+signoff/ea.toml` on commit 564bfad, whose row ea_offset holds the drawn amplifier's
+offset with the core's pair and an ideal servo within 0.2 mV, 0.139 mV at most over the
+three corners and both rails, and catches a planted slip, one of MNBT's four strings
+left open; the whole amplifier's rows simulate its schematic, Known limits). From the
+bottom: four rows of bias units, the buffer sinks' 4 x 4 units in common centroid over
+two rows with MN4's units, a dummy at each end; the cascodes, with a p+ tie on VSS among
+them (every part of an NMOS active lies within 20 um of a substrate tie, LU.b, read with
+KLayout outside the sign-off); MNCB and MNCB1 each in the kit's isolated p-well (nBuLay
+under an n-well ring on NW, a p+ tap on the buffer's source inside) and MPXC; Rz, RNW
+and Rdd2; the loads in one n-well, MP3a MP1 MP2 | MP2 MP1 MP3b with MP1 and MP2 split in
+halves about the centre, dummies at the ends. Left: the MIM capacitors (Cc on top, over
+a Metal4 shield on NW), the Metal3 trunks, the compensation's nets nearest the rows over
 a Metal1 plate on NW. Between rows, p+ substrate ties on VSS part the rail's devices
 from the loads' n-well.
 
